@@ -1,0 +1,143 @@
+"""Figures of the transistor loop from its ngspice wrdata file.
+
+    python3 -m model.loopmeasure DATAFILE --fref HZ --window-s S --vdd V [--vc-tol-v V]
+                                 [--layout auto|single|pairs]
+
+DATAFILE holds, in this order, the vectors the loop deck writes:
+    v(ref_at_mux)   REFO, the reference at the multiplexer's REF leg
+    v(fbo)          FBO, the ring's natural edge at the multiplexer's FB leg
+    v(clk)          the output at the PHY load
+    v(vc)           the control voltage
+    i(vdd_analog)   current of the analog supply source (ngspice sign: negative when supplying)
+either as one time column and five vectors (`set wr_singlescale`) or as five t,v pairs.
+
+Edges are rising crossings of vdd/2. Printed, one a line, only when every figure was measured:
+    locked            1 when |phase error| <= window at each of the last 16 reference edges
+                      and VC's peak to peak from 16 reference periods before the last compared
+                      edge to the end of the record is <= --vc-tol-v, else 0
+    dj_pp_ps          largest minus smallest output period, averaged by position within the
+                      reference period, over the last 8 whole reference periods (ps); the
+                      periods are grouped from half an output period before the typical first
+                      clock edge after each reference edge (measure.mid_gap_delay_s)
+    power_mw          vdd x mean current drawn from the analog supply over the last 4 reference
+                      periods (mW)
+    phase_err_last_ps FB minus REF at the last compared reference edge (ps; positive: REF leads)
+    vc_v              mean VC over the 16 reference periods of the lock span (V)
+Any bad input prints a message on stderr, nothing in name = value form, and exits with 1.
+"""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from model import measure
+
+COLUMNS = ("ref", "fbo", "clk", "vc", "i_vdd")
+LOCK_PERIODS = 16    # the specification's lock row: the last 16 reference periods
+DJ_PERIODS = 8       # reference periods averaged for the period pattern
+DJ_POSITIONS = 8     # output periods per reference period (x8)
+POWER_PERIODS = 4    # reference periods averaged for power
+FREF_TOL = 0.01      # each measured reference period within 1 % of 1/fref
+VC_TOL_V = 0.01      # default settling tolerance of VC, peak to peak
+
+
+def measure_loop(path, fref_hz, window_s, vdd_v, vc_tol_v=VC_TOL_V, single_scale=None):
+    """Return the figures (dict, in print order) of one loop run; ValueError on bad input."""
+    fref_hz = measure._scalar(fref_hz, "--fref", positive=True)
+    window_s = measure._scalar(window_s, "--window-s", positive=True)
+    vdd_v = measure._scalar(vdd_v, "--vdd", positive=True)
+    vc_tol_v = measure._scalar(vc_tol_v, "--vc-tol-v", nonnegative=True)
+    tref_s = 1.0 / fref_hz
+
+    w = measure.read_wrdata(path, COLUMNS, single_scale=single_scale)
+    t = w["t"]
+    level = vdd_v / 2
+    ref = measure.crossings(t, w["ref"], level)
+    fbo = measure.crossings(t, w["fbo"], level)
+    clk = measure.crossings(t, w["clk"], level)
+    for name, edges, need in (("v(ref_at_mux)", ref, LOCK_PERIODS + 1),
+                              ("v(fbo)", fbo, 2), ("v(clk)", clk, 2)):
+        if edges.size < need:
+            raise ValueError(f"{path}: {name} has {edges.size} rising edges at {level} V, "
+                             f"at least {need} needed")
+    p_ref = measure.periods(ref)
+    bad = np.abs(p_ref / tref_s - 1) > FREF_TOL
+    if np.any(bad):
+        k = int(np.flatnonzero(bad)[0])
+        raise ValueError(f"{path}: reference period {k} is {p_ref[k]:.10g} s, not 1/fref = "
+                         f"{tref_s:.10g} s within {FREF_TOL:.0%} (wrong column or --fref?)")
+
+    lock = measure.lock_state(ref, fbo, window_s, last_n=LOCK_PERIODS)
+    k_last = int(np.searchsorted(ref, lock.t_ref_s[-1]))
+    if k_last < LOCK_PERIODS:
+        raise ValueError(f"{path}: {k_last} reference periods before the last compared edge, "
+                         f"{LOCK_PERIODS} needed for the lock span")
+    t_lock = ref[k_last - LOCK_PERIODS]
+    vc_settle = measure.settled(t, w["vc"], t_lock, vc_tol_v)
+    vc_v = measure.mean_value(t, w["vc"], t_lock, ref[k_last])
+    locked = int(lock.locked == 1 and vc_settle.settled == 1)
+
+    delay_s = measure.mid_gap_delay_s(clk, ref[-(DJ_PERIODS + 1):], tref_s / DJ_POSITIONS)
+    ref_dj = ref[ref + delay_s <= clk[-1]][-(DJ_PERIODS + 1):]
+    if ref_dj.size < DJ_PERIODS + 1:
+        raise ValueError(f"{path}: {ref_dj.size - 1} whole reference periods with clock edges, "
+                         f"{DJ_PERIODS} needed for DJ")
+    dj = measure.dj_pattern(clk, ref_dj, n=DJ_POSITIONS, delay_s=delay_s)
+
+    p_w = measure.mean_power_w(t, -w["i_vdd"], vdd_v, ref[-(POWER_PERIODS + 1)], ref[-1],
+                               tref_s=tref_s)
+
+    figures = {
+        "locked": locked,
+        "dj_pp_ps": dj.dj_pp_s * 1e12,
+        "power_mw": p_w * 1e3,
+        "phase_err_last_ps": float(lock.phase_err_s[-1]) * 1e12,
+        "vc_v": vc_v,
+    }
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise ValueError(f"{path}: {name} is not finite ({value})")
+    return figures
+
+
+def format_figures(figures):
+    """The figures as `name = value` lines."""
+    return "\n".join([
+        f"locked = {figures['locked']:d}",
+        f"dj_pp_ps = {figures['dj_pp_ps']:.3f}",
+        f"power_mw = {figures['power_mw']:.4f}",
+        f"phase_err_last_ps = {figures['phase_err_last_ps']:.3f}",
+        f"vc_v = {figures['vc_v']:.4f}",
+    ])
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(
+        prog="python3 -m model.loopmeasure",
+        description="Lock, DJ, power, last phase error and VC of the transistor loop "
+                    "from its ngspice wrdata file.")
+    ap.add_argument("datafile", help="wrdata file: time, v(ref_at_mux), v(fbo), v(clk), "
+                                     "v(vc), i(vdd_analog)")
+    ap.add_argument("--fref", type=float, required=True, help="reference frequency (Hz)")
+    ap.add_argument("--window-s", type=float, required=True, help="lock window (s)")
+    ap.add_argument("--vdd", type=float, required=True, help="supply voltage (V)")
+    ap.add_argument("--vc-tol-v", type=float, default=VC_TOL_V,
+                    help=f"VC settling tolerance, peak to peak (V; default {VC_TOL_V})")
+    ap.add_argument("--layout", choices=("auto", "single", "pairs"), default="auto",
+                    help="wrdata layout: one time column (wr_singlescale) or t,v pairs")
+    args = ap.parse_args(argv)
+    single = {"auto": None, "single": True, "pairs": False}[args.layout]
+    try:
+        figures = measure_loop(args.datafile, args.fref, args.window_s, args.vdd,
+                               vc_tol_v=args.vc_tol_v, single_scale=single)
+    except ValueError as err:
+        print(f"loopmeasure: error: {err}", file=sys.stderr)
+        return 1
+    print(format_figures(figures))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
