@@ -1,3 +1,233 @@
-* cp: placeholder port list, replaced by the block design
+* cp: buffered current-steering charge pump of gavotte-mdll.
+*
+* Ports (interface contract): UP UPB DN DNB (PFD, rail to rail, complementary and aligned),
+* VCP (output into the loop filter, 0.5-1.2 V), IREF (the bias block sinks 20 uA from the
+* diode-connected PMOS here), TRIM4..TRIM0 (two's complement, +/-10 % of Icp on the UP side),
+* ICP2..ICP0 (pump current, code 3 about 64 uA), HOLD and VHOLD (HOLD high: VCP driven to VHOLD
+* through the buffer), VDD, VSS.
+*
+* Topology, after "Design of a Charge Pump for a Phase Locked Loop FM Synthesizer in 0.5 um CMOS"
+* (chapters 2-4): a wide-swing cascode PMOS source (node A) and NMOS sink (node B), always on;
+* each current is steered by a pair of complementary triode switches either to VCP or to the
+* buffer output VBUF, which a unity-gain buffer holds at VCP, so the idle node sits at the voltage
+* it will meet when its switch closes and no charge is shared. The reference side:
+*   IREF (20 uA) -> XMPI -> PMOS ICP DAC (40 + 8*code uA) -> NMOS reference XMNR/XMNCR
+*   -> NMOS sink XMND/XMNCD (DN current) and NMOS copy XMNC/XMNCC -> PMOS reference XMPR/XMPCR
+*   -> PMOS source XMPU/XMPCU (UP current).
+* ICP scales the reference current only, so every code uses the same two output pairs and their
+* matching (DR-10). The trim DAC adds to or takes from the PMOS reference current alone.
+*
+* Changes from the 5 V original for 1.8 V (1.71 V at ss), and why:
+* - Overdrive: Vov 0.25 V in the original (raised in its simulation to keep 0.2 V at ff) does not
+*   fit: two stacked devices at 0.25 V plus margins leave no range at 1.71 V. Here the main
+*   devices run at Vov 0.15 V (PMOS) and 0.18 V (NMOS), the cascodes at about 0.12 V, and the
+*   cascode biases give the main devices 80 mV (PMOS) and 130 mV (NMOS) of Vds above Vdsat at
+*   code 3, 70 mV or more at code 7.
+* - Headroom: the original swung 1.1-2.7 V of 5 V. Here VCP spans 0.5-1.2 V of 1.71 V: the source
+*   needs Vsd(main) + Vdsat(cascode) = 0.25 + 0.15 = 0.40 V, the sink 0.30 + 0.13 = 0.43 V (tt
+*   operating point), each within the 0.45 V budget, plus the switch drop (next item).
+* - Control range and switches: the original used single NMOS/PMOS triode switches of 45/0.6 um
+*   with under 50 mV of drop. At 1.8 V a single device is cut off over part of 0.5-1.2 V (an
+*   nfet at 1.2 V has 0.5 V of Vgs against a body-raised Vth near 0.9 V), so every switch is a
+*   transmission gate (nfet 4/0.15, pfet 8/0.15) driven by the complementary pair, and the drop
+*   (largest mid-rail, 0.11 V at tt, about 0.35 V at ss -40 C) is carried by headroom, not by
+*   the current: the idle and active switches of one side are identical, so node A (or B) sits at
+*   the same voltage whichever way its current goes.
+* - Buffer input pair: the original buffer had a PMOS pair (its NMOS pair failed below 1.3 V).
+*   At 1.71 V neither pair alone spans 0.5-1.2 V (pfet_01v8 |Vth| is about 1.0 V at long L, 0.77
+*   V at 0.15 um), so the buffer has both: an NMOS pair (L = 1, Vth about 0.6 V) for the upper
+*   range and a PMOS pair (L = 0.15, bulk tied to its source) for the lower, summed in a folded
+*   cascode. HOLD selects a second, identical set of pairs on VHOLD by their tail switches, so no
+*   series switch sits in the buffer's signal path.
+* - Long-channel main devices sized from the kit's Pelgrom constants (DR-10) rather than from the
+*   original's 3 um rule: PMOS 120/2 (240 um^2), NMOS 50/3 (150 um^2).
+* - Reference: a 20 uA IREF pin current (bias block) in place of the original's reference, and
+*   ICP/TRIM DACs on the reference side, which the original did not have.
+*
+* Hand figures used below (tt, 27 C, from single-device operating points of the kit models):
+* k'n = 238 uA/V^2 (nfet L = 2), k'p = 60 uA/V^2 (pfet L = 2); |Vth| 0.54 V nfet L = 3, 1.05 V
+* pfet L = 2. Simulated figures name their run: "op tt" is an operating point of this cell alone
+* at 1.8 V, 27 C, VCP = 0.85 V, ICP code 3.
 .subckt cp UP UPB DN DNB VCP IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ICP2 ICP1 ICP0 HOLD VHOLD VDD VSS
+*
+* ================= reference input and ICP DAC =================
+* XMPI: the IREF diode. 20 uA; W/L = 2*20/(60*0.18^2) = 20.6 -> 20/1 (5 fingers of 4 um, the
+* unit of every mirror below). Vsg 1.16 V (op tt), so the pin sits at 0.64 V at 1.8 V and about
+* 0.45 V at ss, 1.71 V, -40 C, leaving the bias block's sink its Vds.
+XMPI IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* ICP DAC: Ir = 40 + 8*code uA (code 3: 64 uA, code 7: 96 uA), as fingers of the 4 uA unit:
+* fixed 10 units, ICP0 2, ICP1 4, ICP2 8. L = 1 as XMPI. Accuracy here only sets the loop gain
+* (both output currents follow Ir), so no cascode; Vsd 1.0 V against XMPI's 1.16 V.
+XMPF NR IREF VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMPC0 IB0 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* XSC0-XSC2: static code switches between each branch and NR; nfet with the code bit on its
+* gate passes 0.72 V with 1 V of Vgs. 4/0.15: 1/0.15 let codes 4-7 collapse at ss (first pump
+* run at ss, 1.71 V, 105 C: icp4_ua 65.6); 4/0.15 gives 71.7.
+XSC0 IB0 ICP0 NR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMPC1 IB1 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSC1 IB1 ICP1 NR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMPC2 IB2 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSC2 IB2 ICP2 NR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+*
+* ================= NMOS reference, sink and copy (low-voltage cascode) =================
+* XMNR, XMND, XMNC: main NMOS, one size so the DN current (XMND) and the copy that sets the UP
+* current (XMNC) match. Vov 0.18 V at 64 uA: W/L = 2*64/(238*0.18^2) = 16.6. Matching: sigma
+* Vt = 3.36 mV*um / sqrt(W*L) <= 0.27 mV needs W*L >= 150 um^2 (budget 60): L = 3, W = 50.
+* gm/Id 11.0 /V (op tt) gives sigma(dI/I) = 0.30 % per device, 0.43 % for the pair.
+* Vgs 0.72 V; Vds 0.30 V against Vdsat 0.16 V (op tt; 0.27 V against 0.20 V at code 7), set by VCN.
+* XMNCR, XMNCD, XMNCC: cascodes, W/L = 24 for Vov about 0.12 V with body effect (Vdsat 0.13 V,
+* op tt); short (0.5) since their mismatch is divided by the main device's gm*ro.
+* Rout of the sink: gm(cascode)*ro(cascode)*ro(main) = 0.80m / (11.2u * 8.98u) = 8.0 Mohm
+* (op tt), above 70 V / 64 uA = 1.1 Mohm. At ss (1.71 V, 105 C) the pump bench's Idn moves
+* 0.20 uA from VCP = 0.5 V to 1.2 V: 3.4 Mohm; Iup 0.14 uA: 4.9 Mohm.
+XMNCR NR VCN NRS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XMNR NRS NR VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=3 nf=5 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMNCD B VCN BS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XMND BS NR VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=3 nf=5 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMNCC PR VCN CS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XMNC CS NR VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=3 nf=5 ad=2.9 as=2.9 pd=21.16 ps=21.16
+*
+* ================= PMOS reference and source =================
+* XMPR, XMPU: main PMOS, matched pair (the UP current copies XMPR). Vov 0.15 V at 64 uA: W/L =
+* 2*64/(60*0.15^2) = 95 by hand; a single-device op run of 132/2 gave Vov 0.14 V, so W = 120:
+* Vsg 1.20 V, Vov 0.15 V, Vdsat 0.165 V (op tt). Matching: sigma Vt = 5.86 / sqrt(240) =
+* 0.38 mV, gm/Id 10.1 /V: 0.38 % per device, 0.54 % for the pair; with the NMOS pair, 0.69 %
+* for the mismatch (budget 1.0 %; the pump bench's 40-sample runs give sigma 0.58 %).
+* W*L = 240 um^2 (budget >= 160).
+* XMPCR, XMPCU: cascodes, 40/0.5, bulk tied to their source (own n-well) to remove about 0.15 V
+* of body effect from the stack; Vsd(main) 0.25 V (op tt). Rout of the source =
+* 0.72m / (7.47u * 12.2u) = 7.9 Mohm (op tt).
+XMPR PRS PR VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=2 nf=12 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMPCR PR VCPB PRS PRS sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMPU AS PR VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=2 nf=12 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMPCU A VCPB AS AS sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+*
+* ================= cascode biases =================
+* VCN: XMNB diode at 8 uA (XMPB1, two units). VCN = Vds(main) + Vgs(cascode) = 0.30 + 0.81 =
+* 1.11 V: XMNB at Vov 0.56 V, W/L = 2*8/(238*0.56^2) = 0.21 -> 1/4 (op tt: 1.11 V). The current
+* is fixed, so the margin shrinks as ICP raises the main Vgs: 1/3 (VCN 1.03 V) left code 7 at
+* the edge of saturation and 1.3 % of systematic mismatch at ss, 1.2 V (pump bench,
+* icp_mm_max_pct); 1/4 keeps 70 mV at code 7 and costs 0.07 V of the sink's headroom.
+XMPB1 VCN IREF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMNB VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+* VCPB: XMPB diode carrying Ir/8 from XMNB2 (a 6/3 copy of the NMOS reference, so it follows
+* ICP). VDD - VCPB = Vsd(main) + Vsg(cascode) = 0.25 + 1.11 = 1.36 V: XMPB at Vov about 0.4 V,
+* W/L = 2*8/(60*0.4^2) = 1.7 by hand; 1/0.8 in simulation (1/0.5 left the main PMOS 0.15 V of
+* Vds at 1.71 V: first op run). XMNB2 sees 0.27-0.44 V of Vds, above its Vdsat of 0.16 V.
+XMNB2 VCPB NR VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=3 nf=1 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XMPB VCPB VCPB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.8 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+*
+* ================= trim DAC (UP side, reference only) =================
+* Iup = Ir * (1 + e*(8*T3 + 4*T2 + 2*T1 + T0)) / (1 + 16*e*T4), e about 0.6 %: two's complement,
+* weight -16 on TRIM4. T3..T0 sink extra current from the PMOS reference (more UP current):
+* NMOS mirrors of the NMOS reference with W/L = e * 16.6 * 2^k = 0.11 * 2^k at L = 5 (long, to
+* reach the small ratio above the 0.42 um minimum width). TRIM4 feeds the PMOS reference node
+* from a PMOS copy of it (12/2, W/L 6 = 10 % of XMPR), which takes 1/1.10 of the UP current:
+* range -9.6 % (10000) to +9.2 % (01111), LSB 0.61 % at tt (pump bench; +8.9 to +9.6 % and
+* LSB 0.59-0.62 % over tt, ss and ff). Code 0 turns every trim device off, so the trim adds
+* no mismatch at zero. Switches: static, nfet 1/0.15 (PR at 0.6 V).
+XMT0 T0 NR VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=5 nf=1 ad=0.1595 as=0.1595 pd=2.26 ps=2.26
+XST0 PR TRIM0 T0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XMT1 T1 NR VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=5 nf=1 ad=0.319 as=0.319 pd=3.36 ps=3.36
+XST1 PR TRIM1 T1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XMT2 T2 NR VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=5 nf=1 ad=0.638 as=0.638 pd=5.56 ps=5.56
+XST2 PR TRIM2 T2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XMT3 T3 NR VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=5 nf=1 ad=1.276 as=1.276 pd=9.96 ps=9.96
+XST3 PR TRIM3 T3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XMT4 T4 PR VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XST4 T4 TRIM4 PR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+*
+* ================= steering switches =================
+* Transmission gates, nfet 4/0.15 and pfet 8/0.15 (pfet twice as wide for its lower k'). All four
+* gates are identical, so A (B) sits at the same voltage whether it feeds VCP or VBUF and the
+* gate charges of the two switches of a side cancel as one opens and the other closes. Drop at
+* 64 uA: 0.11 V mid-rail at tt (op tt: 1.7 kohm), largest at 0.85 V; at 0.5 V and 1.2 V one device
+* is strongly on. The drop eats headroom only: A at most 1.29 V with VCP at 1.2 V (ss, 1.71 V,
+* -40 C), under the 1.37 V where XMPCU leaves saturation. Larger gates would inject more charge
+* into VCP at each edge (pumptran bench: 0.15 mV per period with UP and DN both pulsing, tt).
+XSUN1 A UP VCP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSUP1 A UPB VCP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XSUN2 A UPB VBUF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSUP2 A UP VBUF VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XSDN1 B DN VCP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSDP1 B DNB VCP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XSDN2 B DNB VBUF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSDP2 B DN VBUF VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+*
+* ================= unity-gain buffer (VBUF follows VCP, or VHOLD when HOLD) =================
+* Bias from IREF (VBBUF is not on this block's ports): XMPB2 copies 20 uA into the NMOS diode
+* XMNBD (16/1, Vov about 0.1 V by hand) that biases the NMOS tail.
+XMPB2 VBN IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMNBD VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* First stage: folded cascode summing an NMOS and a PMOS pair.
+* NMOS tail XMTN, 20 uA (16/1, Vdsat 0.08 V), steered by XSTN (HOLD low) or XSTNH (HOLD high) to
+* the pair on VCP (XM1/XM2) or the one on VHOLD (XM1H/XM2H). Pairs 6/1: L = 1 for Vth 0.6 V
+* (shorter nfets have a higher Vth in this kit), small so the gate charge kicked into VCP stays
+* small (6 um^2); they work down to VCP = Vgs + Vdsat(tail) = 0.72 + 0.08 = 0.8 V at tt.
+XMTN TNS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XSTN TNS HOLDB TN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XSTNH TNS HOLD TNH VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XM1 P1 VBUF TN VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XM2 P2 VCP TN VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XM1H P1 VBUF TNH VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XM2H P2 VHOLD TNH VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=13.16 ps=13.16
+* PMOS tail XMTP, 28 uA (7 units), steered by XSTP / XSTPH. Pairs 24/0.15, weak inversion, bulk
+* tied to the common source (own n-well) so |Vth| is 0.65 V with no body effect (op tt); they
+* work up to VCP = VDD - Vsg - Vdsat(tail) = 1.8 - 0.63 - 0.16 = 1.0 V at tt and about 0.8 V at
+* ss, 1.71 V, -40 C, where the NMOS pair (0.85 V: 8.6 of 10 uA per side) takes over.
+XMTP TPS IREF VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=1 nf=7 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSTP TPS HOLD TP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSTPH TPS HOLDB TPH VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XM3 N1 VBUF TP TP sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XM4 N2 VCP TP TP sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XM3H N1 VBUF TPH TPH sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XM4H N2 VHOLD TPH TPH sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* Folding: XMP5/XMP6 source 28 uA each (7 units, Vdsat 0.16 V); XMP7/XMP8 cascodes on VCPB
+* (24/0.5, bulk to source: P1 at 1.49 V leaves XMP5 0.31 V at tt and 0.26 V at ss -40 C; 8/0.5
+* with bulk at VDD left 0.15 V there and cut the loop gain). XMN9/XMN10 a low-voltage cascode
+* mirror (8/0.5, 31 uA at tt, gate on O1), XMN11/XMN12 its cascodes on VCN (N1 at 0.28 V).
+XMP5 P1 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=1 nf=7 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMP6 P2 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=1 nf=7 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMP7 O1 VCPB P1 P1 sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMP8 O2 VCPB P2 P2 sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMN9 N1 O1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMN10 N2 O1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMN11 O1 VCN N1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMN12 O2 VCN N2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* Second stage: XMNO common source (72/0.5 = 9 x XMN9: at balance it carries 9 x 28-31 uA, near
+* its load's current) with XMPO, 248 uA (62 units) from IREF. Drive: the buffer must source
+* the DN current and sink the UP current whenever they are steered to it (up to 2*Icp = 128 uA
+* at code 3 with both idle, net 0 then, or Icp alone); 248 uA gives 2x margin on 2*Icp at code 3
+* and the sink side is limited only by XMNO. gm(XMNO) = 3.3 mS puts the output pole near 1 GHz
+* with an estimated 0.45 pF on VBUF. Supply of the whole pump: 575 uA at tt (pump bench idd_ua,
+* with IREF's 20 uA), 1.0 mW, above the architecture's 0.8 mW target, mostly this stage.
+XMNO VBUF O2 VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=4 ad=5.22 as=5.22 pd=37.16 ps=37.16
+XMPO VBUF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=248 l=1 nf=62 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* Miller compensation: Cc = 10 x 10 um MIM (about 0.22 pF) with a zero resistor Rz, res_high_po
+* 0.35 x 0.5 (1.46 kohm with its contact ends, scratch op run), which puts the zero at
+* 1/(Cc*(Rz - 1/gm(XMNO))) = 1/(0.22p*1.16k) = 620 MHz, in the left half plane near the loop's
+* crossover. Closed loop, AC from VCP to VBUF (scratch runs, this cell): -3 dB at 0.17-0.79 GHz
+* over 0.5-1.2 V at tt, ss (105 C and -40 C) and ff, no peaking above 0.01 dB. Rz of 0.35 x 1
+* (1.96 kohm) gave 2.3 dB of peaking at ff and a 3 ns ringing after a pump step at ss; none at
+* all (with 16/2 NMOS pairs) left 4.5 dB at tt. Settling: 3 ns (0.3 Tref) after a 57 mV step of
+* VCP, VBUF is within 0.16 mV of VCP at tt, ss and ff (pumptran bench, buf_err_mv).
+XCC O2 CZ sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XRZ CZ VBUF VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+*
+* ================= HOLD =================
+* HOLDB inverter (1/0.15, 2/0.15): drives the tail steering and the output gate.
+XIHN HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XIHP HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+* XSON/XSOP: output switch, VBUF onto VCP while HOLD is high. VCP then is the buffer output, so
+* the steered pump currents, whichever way they go, end in the buffer, which holds VCP at VHOLD
+* (2/0.15 and 4/0.15: it carries only the filter's charging current, 248 uA at most).
+XSON VBUF HOLD VCP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XSOP VBUF HOLDB VCP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+*
+* Estimated wire loads: the switch nodes A and B (10-15 um of met1 to the transmission gates),
+* VBUF (40 um of met2 along both sides' gates) and VCP (20 um to the filter pin).
+CWA A VSS 5f
+CWB B VSS 5f
+CWBUF VBUF VSS 10f
+CWCP VCP VSS 5f
 .ends cp
