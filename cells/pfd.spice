@@ -1,3 +1,163 @@
-* pfd: placeholder port list, replaced by the block design
+* pfd: tri-state phase-frequency detector of gavotte-mdll, with the EARLY arbiter and the WIDE
+* lock-window flag.
+* Ports: REFO FBO WIN (inputs), UP UPB DN DNB EARLY WIDE (outputs), VDD VSS.
+*
+* Detector: two kit reset flops with D tied high. Both clocks pass the same gate: REFO AND WIN
+* clocks the REF flop and FBO AND WIN the FB flop (the same cell and pin, so both see the same gate
+* delay and load). The REF gate once had its second input tied high (a dummy, matched to the FB
+* gate); it takes WIN now because a slip needs it (DR-3; behavioural loop note "Loop: a slipped
+* window pumps the wrong way when the REF flop sees REFO alone"): when REF is already high as the
+* window opens, the ring stalls to the next REF edge and the REF edge it belongs to came before
+* the window. Clocked by REFO alone the REF flop never saw that edge, and FB's natural edge gave a
+* DN pulse lasting the whole stall for a ring that was slow. With REFO AND WIN, WIN's rise clocks
+* the REF flop: UP from the window's opening to FB's natural edge, about a, REF early.
+* The reset is the AND of both outputs through a delay chain (the flops need a reset pulse long
+* enough for the pump's switches to turn fully on: no dead zone), ORed with WIN low: the reset is
+* held whenever WIN is low, so every pulse ends by WIN's fall and a lost REF or FB never leaves a
+* pulse on. After a comparison's reset a flop (DONE) holds the reset until WIN falls, so the REF
+* edge that restarts a stalled ring in the same window is blanked: each period one REF edge is
+* paired with the FB edge it belongs to (DR-3). At WIN's rise the reset release (two gates) comes
+* before either gated clock (a buffer and the AND) at every corner, else a REF already high at
+* the opening would be lost (run pfd, release_margin_ps: 65 ps tt, 92 ps ss, 53 ps ff).
+* Polarity: REFO rising before FBO (within WIN) gives UP (ring slow, VC up); FBO first gives DN.
+*
+* Outputs: each flop output is buffered to a strong node, then split as in Figure 2.5 of "Design
+* of a Charge Pump for a Phase Locked Loop FM Synthesizer in 0.5 um CMOS": one branch through an
+* inverter (UPB, DNB), the other through an always-on transmission gate sized to the inverter's
+* delay (UP, DN), so each complementary pair crosses together at the pump's switch gates.
+*
+* EARLY: a symmetric NAND (SR) arbiter on the same gated pair (REFO*WIN, FBO*WIN). Its grant passes
+* a Seitz metastability filter (an output rises only once the two arbiter nodes are a threshold
+* apart) and is captured by a flop clocked once both gated edges are in and the filter has
+* resolved, through a buffer: about 100 ps after the later edge, and while both gated inputs are
+* still high (once WIN falls the arbiter drops both; DR-6). DONE blocks the capture clock, so a
+* restarting REF edge in a slipped window cannot overwrite the grant. The flop holds it for the
+* period. EARLY = 1 when REF led.
+*
+* WIDE: two sampling flops, each clocked by one detector output and reading the other's output
+* through a short delay, report which pulse began more than the lock window (about 50 ps) before
+* its partner; a pulse at WIN's rise clears them. Their OR clocks a toggle flop, so WIDE toggles
+* once on each wide comparison and never on a narrow one; there is no clear signal (DR-5).
+* A comparison that loses its FB or REF edge (the pulse then ends at WIN's fall) does not toggle
+* WIDE: the logic's REF watchdog covers a lost REF.
+*
+* Kit cells (sky130_fd_sc_hd) are pulled in by name; body pins VNB = VSS, VPB = VDD.
+
 .subckt pfd REFO FBO WIN UP UPB DN DNB EARLY WIDE VDD VSS
+
+* ---------------- input gating -------------------------------------------------------------
+* Both inputs gated by the same delayed window (WIND): the same cell, the same pin (A) for the
+* clock input, so REF and FB see the same gate delay and the same load. WIN reaches the gates
+* through one buf_1 (WIND, about 80 ps at tt) and the reset release through a nand2 and a nor2:
+* at WIN's rise the detector leaves reset before either gated clock rises, so a REF already high
+* then clocks the REF flop (run pfd, release_margin_ps 65 / 92 / 53 ps at tt / ss / ff). A scratch
+* run with RSTB slowed by extra load kept the REF flop's clock-to-Q at 244 ps (tt) down to 0 ps of
+* margin and 297 ps at -90 ps; the edge was lost (no output within 1.3 ns) from -342 ps at ff,
+* -544 ps at tt and -664 ps at ss. The buffer costs the
+* slip's UP pulse its 80 ps (UP from WIN's rise plus buffer and gate, run pfd, slip_net_ps).
+XGWD WIN VSS VSS VDD VDD WIND sky130_fd_sc_hd__buf_1
+XGF FBO WIND VSS VSS VDD VDD FBG sky130_fd_sc_hd__and2_1
+XGR REFO WIND VSS VSS VDD VDD REFG sky130_fd_sc_hd__and2_1
+* estimated wire load: 15 um of met1 from each gate to its four readers, 10 um for WIND
+CW1 REFG VSS 2f
+CW2 FBG VSS 2f
+CW0 WIND VSS 1.5f
+
+* ---------------- detector flops and reset ------------------------------------------------
+* dfrtp_2: each output drives the reset AND, a buf_4, a buffer to the WIDE samplers and its wire;
+* the _1 flop's edge on that load took 250 ps (10-90 %) at ss (run pfd, ss).
+XFU REFG VDD RSTB VSS VSS VDD VDD UQ sky130_fd_sc_hd__dfrtp_2
+XFD FBG VDD RSTB VSS VSS VDD VDD DQ sky130_fd_sc_hd__dfrtp_2
+CW3 UQ VSS 2f
+CW4 DQ VSS 2f
+* Both high: AND, then the reset delay. One clkdlybuf4s15 in the AND-to-NOR path keeps the
+* reset path at >= 120 ps at ff (run pfd, reset_ps); a NOR joins the window term (WRB) so the
+* reset is also held while WIN is low.
+XRA UQ DQ VSS VSS VDD VDD BOTH sky130_fd_sc_hd__and2_1
+XRD1 BOTH VSS VSS VDD VDD RD2 sky130_fd_sc_hd__clkdlybuf4s15_1
+* DONE: set by the comparison's own reset (RD2 rising), cleared only while WIN is low. Its
+* complement closes the window term, so after one comparison the detector stays in reset to
+* WIN's fall and a REF edge that restarts a stalled ring in the same window is blanked (DR-3);
+* it also blocks EARLY's capture clock, so that edge cannot overwrite the grant. DONE rises
+* one flop delay after the reset starts (190 ps, scratch run of the slip, tt), after EARLY's
+* capture (run pfd, early_lead, early_lag, slip_early).
+XDN RD2 VDD WIN VSS VSS VDD VDD DONE DONEB sky130_fd_sc_hd__dfrbp_1
+XWR WIN DONEB VSS VSS VDD VDD WRB sky130_fd_sc_hd__nand2_1
+* nor2_2: its two-PMOS rise drives the reset net of both flops; the _1 released it 178 ps after
+* WIN and left 27 ps of margin to the gated clock (run pfd, tt, first cut).
+XRN RD2 WRB VSS VSS VDD VDD RSTB sky130_fd_sc_hd__nor2_2
+* WINB (WIN inverted) serves only the WIDE samplers' clear pulse
+XWI WIN VSS VSS VDD VDD WINB sky130_fd_sc_hd__inv_1
+* estimated wire load: the reset net runs to both flops and both WIDE samplers' neighbours
+CW5 RSTB VSS 3f
+CW6 DONEB VSS 1f
+
+* ---------------- complementary aligned outputs (Figure 2.5) -------------------------------
+* buf_4 makes a strong node (UX, DX) that drives both branches and, through the gate, the pump's
+* switch gate (about 10 fF each).
+XBU UQ VSS VSS VDD VDD UX sky130_fd_sc_hd__buf_4
+XBD DQ VSS VSS VDD VDD DX sky130_fd_sc_hd__buf_4
+* Inverter branch: N 2.0 / P 4.5 at L = 0.15. N 1.0 / P 2.0 crossed 16-22 ps after the gate
+* branch into the pump's switches, N 1.5 / P 3.0 13 ps late on UPB's rise (run pfd, tt), and
+* N 1.5 / P 4.5 13 ps late on UPB's fall (run pfd, ss).
+XMUIN UPB UX VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMUIP UPB UX VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=10.16 ps=10.16
+* Transmission gate branch, always on: sized so its RC into the same load equals the inverter's
+* delay (UP and UPB cross together, run pfd, skew_ps).
+XMUTN UX VDD UP VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XMUTP UX VSS UP VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMDIN DNB DX VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMDIP DNB DX VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=10.16 ps=10.16
+XMDTN DX VDD DN VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XMDTP DX VSS DN VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* ---------------- EARLY: arbiter, filter, capture ------------------------------------------
+* Symmetric SR latch of two identical NAND2: ARF falls when REF wins, AFF when FB wins; both
+* high while both inputs are low.
+XN1 REFG AFF VSS VSS VDD VDD ARF sky130_fd_sc_hd__nand2_1
+XN2 FBG ARF VSS VSS VDD VDD AFF sky130_fd_sc_hd__nand2_1
+* Seitz filter: GR rises only when AFF - ARF exceeds a PMOS threshold, so a metastable latch
+* (ARF = AFF) gives 0, never a mid level. The FB side (GF) is its mirror, kept for symmetric load.
+XMGRP GR ARF AFF VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.84 ps=2.84
+XMGRN GR ARF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=2.0 ps=2.0
+XMGFP GF AFF ARF VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.84 ps=2.84
+XMGFN GF AFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=2.0 ps=2.0
+XGRB GR VSS VSS VDD VDD GRD sky130_fd_sc_hd__buf_1
+XGFB GF VSS VSS VDD VDD GFD sky130_fd_sc_hd__buf_1
+* Capture clock: both gated edges in (AND, with a pin-swapped dummy so REFG and FBG see the
+* same load) and the filter resolved (GR or GF high), then a buffer: the flop is clocked about
+* 100 ps after both edges, or later by the time a near tie takes to resolve, and always while
+* both gated inputs are still high. The and3's third input, DONEB, ends the clock once the
+* comparison's reset has set DONE, so no later REF edge in the window clocks it again (run pfd,
+* slip_early). GRD reaches D one gate after GR, ahead of the clock's three gates.
+* (A fixed delay after the AND clocked before a 2 ps tie had resolved: run pfd, tt, first cut.)
+XCA REFG FBG VSS VSS VDD VDD CAP0 sky130_fd_sc_hd__and2_1
+XCAD FBG REFG VSS VSS VDD VDD CAPX sky130_fd_sc_hd__and2_1
+XGO GR GF VSS VSS VDD VDD GOR sky130_fd_sc_hd__or2_1
+XCR CAP0 GOR DONEB VSS VSS VDD VDD CAPR sky130_fd_sc_hd__and3_1
+XCB1 CAPR VSS VSS VDD VDD CAP1 sky130_fd_sc_hd__buf_1
+XCF CAP1 GRD VSS VSS VDD VDD EARLY sky130_fd_sc_hd__dfxtp_1
+
+* ---------------- WIDE: lock-window samplers and toggle ------------------------------------
+* SU reads UQ when DQ rises: 1 if UP began more than the window before DN (REF led widely).
+* SD reads DQ when UQ rises. Both read buffered copies (US, DS: sharp edges whatever the
+* detector's load), the data through two more inv_2 (about 25 ps at tt) so that, with the flop's
+* setup (about 25 ps at tt: an undelayed sampler flipped between 20 and 30 ps of offset, scratch
+* run at tt), the threshold sits near 50 ps of pulse-width difference (run pfd,
+* wide_toggles_*). A pulse at WIN's rise (NAND of WIN and WIN inverted and delayed) clears them;
+* they hold their result until the next window, so the toggle flop has the whole period to see
+* it (note "pfd: WIDE samplers cleared too early, a threshold below zero, then a slow edge at ss").
+XCLD WINB VSS VSS VDD VDD WINBD sky130_fd_sc_hd__clkdlybuf4s15_1
+XCLN WIN WINBD VSS VSS VDD VDD CLRB sky130_fd_sc_hd__nand2_1
+XSBU UQ VSS VSS VDD VDD US sky130_fd_sc_hd__buf_1
+XSBD DQ VSS VSS VDD VDD DS sky130_fd_sc_hd__buf_1
+XSU1 US VSS VSS VDD VDD UQ1 sky130_fd_sc_hd__inv_2
+XSU2 UQ1 VSS VSS VDD VDD UQD sky130_fd_sc_hd__inv_2
+XSD1 DS VSS VSS VDD VDD DQ1 sky130_fd_sc_hd__inv_2
+XSD2 DQ1 VSS VSS VDD VDD DQD sky130_fd_sc_hd__inv_2
+XSU DS UQD CLRB VSS VSS VDD VDD WU sky130_fd_sc_hd__dfrtp_1
+XSD US DQD CLRB VSS VSS VDD VDD WD sky130_fd_sc_hd__dfrtp_1
+XWO WU WD VSS VSS VDD VDD WCK sky130_fd_sc_hd__or2_1
+XWT WCK WQN VSS VSS VDD VDD WIDE WQN sky130_fd_sc_hd__dfxbp_1
+
 .ends pfd

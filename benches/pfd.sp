@@ -1,0 +1,196 @@
+pfd bench: EARLY at +/-2 ps, WIDE toggles, pulse widths, reset delay and a slipped window
+* Three copies of the PFD on one time grid. Copies E and W: five comparisons each at 3, 13, 23,
+* 33 and 43 ns (100 MHz), WIN high from 500 ps before the FB edge to 700 ps after it (FBO*WIN
+* 0.7 ns). Copy L (case slip): three windows, the second one slipped (below).
+* REFO, FBO and WIN each come from a source with 100 ps edges through 50 ohm and 100 fF, standing
+* for the delay line's tap buffers (REFO, FBO) and the select counter (WIN).
+* Load: UP, UPB, DN and DNB drive the real pump (cells/cp.spice: code 3, TRIM 0, HOLD low, IREF
+* sunk by 20 uA) with its output held at 0.85 V; EARLY and WIDE carry 2 fF, one logic flop input.
+* Figures:
+*   early_lead    EARLY read just before the next comparison (the logic's sample time) after
+*                 each comparison with REF leading FB by 2 ps: 1 only if every such read is 1
+*   early_lag     the same after REF lagging by 2 ps: 0 only if every such read is 0. Leading
+*                 and lagging alternate, so each read shows a fresh capture.
+*   wide_toggles_wide    edges of WIDE during the two 150 ps comparisons (2 expected)
+*   wide_toggles_narrow  edges of WIDE during the three narrow ones (0 expected)
+*   pulse_min_ps  shorter of the UP and DN output pulses at zero offset (50 % crossings)
+*   reset_ps      later detector flop output rising to the flops' reset falling, zero offset
+*   skew_ps       largest gap between the 50 % crossings of UP and UPB, and of DN and DNB
+*                 (both edges), zero offset
+* Copy L (case slip), a slip as the delay line and the counter make it (REF at 100 MHz, edges
+* at 2, 12, 22, 32, 42 ns): window 1 (1.45-3.15 ns) a normal comparison with FB leading by
+* 100 ps; window 2 opens at 12.45 ns with REF already high (since 12.05 ns), FB's natural edge
+* comes 300 ps after the opening (a), the ring stays stalled and the window open until the next
+* REF edge at 22.05 ns restarts it (WIN falls at 22.65 ns); window 3 (31.45-33.15 ns) again FB
+* leading by 100 ps.
+* Windows 1 and 3 stay open 1.2 ns after FB so that their pulses end by the detector's own reset.
+*   slip_up_pulses    UP pulses that begin in window 2 (1: the slip's own; the restarting edge
+*                     must give none)
+*   slip_dn_pulses    DN pulses that begin in window 2 (1: the reset's overlap only)
+*   slip_net_ps       UP width minus DN width in window 2 (about a, less the window's gate delay)
+*   slip_early        EARLY at 31.3 ns, after window 2: 1 (REF early); with early_before_slip
+*                     (EARLY at 12.3 ns, after window 1: 0) it shows a fresh capture
+*   early_before_slip EARLY at 12.3 ns (0 expected)
+*   after_slip_dn_ps  DN width minus UP width in window 3 (about 100 ps: the PFD compares again)
+*   release_margin_ps at window 2's opening: the gated REF clock's rise (50 %) after the
+*                     detector's reset release (RSTB's rise, 50 %); positive: the REF flop is
+*                     out of reset when its clock rises, so a REF already high is not lost
+
+VDD vdd 0 {vdd}
+VVH vhold 0 0.85
+VF fbs 0 PULSE(0 {vdd} 2.95n 100p 100p 4.9n 10n)
+VW ws 0 PULSE(0 {vdd} 2.45n 100p 100p 1.1n 10n)
+
+* copy E: EARLY, REF leading and lagging FB by 2 ps in turn; REF leads FB by 2, -2, 2, -2, 2 ps
+VRE rEs 0 PWL(0 0 2.9480n 0 3.0480n {vdd} 7.9480n {vdd} 8.0480n 0 12.9520n 0 13.0520n {vdd} 17.9520n {vdd} 18.0520n 0 22.9480n 0 23.0480n {vdd} 27.9480n {vdd} 28.0480n 0 32.9520n 0 33.0520n {vdd} 37.9520n {vdd} 38.0520n 0 42.9480n 0 43.0480n {vdd} 47.9480n {vdd} 48.0480n 0)
+RRE rEs refE 50
+CRE refE 0 100f
+RFE fbs fbE 50
+CFE fbE 0 100f
+RWE ws winE 50
+CWE winE 0 100f
+XE refE fbE winE upE upbE dnE dnbE earlyE wideE vdd 0 pfd
+XCE upE upbE dnE dnbE vcpE irefE 0 0 0 0 0 0 vdd vdd 0 vhold vdd 0 cp
+IIE irefE 0 20u
+VOE vcpE 0 0.85
+CLEE earlyE 0 2f
+CLWE wideE 0 2f
+
+* copy W: WIDE over two wide (150 ps) and three narrow (25, 25, 0 ps) comparisons; pulse widths,
+* reset delay and output alignment at the last (zero offset); REF leads FB by 150, 25, -150, -25, 0 ps
+VRW rWs 0 PWL(0 0 2.8000n 0 2.9000n {vdd} 7.8000n {vdd} 7.9000n 0 12.9250n 0 13.0250n {vdd} 17.9250n {vdd} 18.0250n 0 23.1000n 0 23.2000n {vdd} 28.1000n {vdd} 28.2000n 0 32.9750n 0 33.0750n {vdd} 37.9750n {vdd} 38.0750n 0 42.9500n 0 43.0500n {vdd} 47.9500n {vdd} 48.0500n 0)
+RRW rWs refW 50
+CRW refW 0 100f
+RFW fbs fbW 50
+CFW fbW 0 100f
+RWW ws winW 50
+CWW winW 0 100f
+XW refW fbW winW upW upbW dnW dnbW earlyW wideW vdd 0 pfd
+XCW upW upbW dnW dnbW vcpW irefW 0 0 0 0 0 0 vdd vdd 0 vhold vdd 0 cp
+IIW irefW 0 20u
+VOW vcpW 0 0.85
+CLEW earlyW 0 2f
+CLWW wideW 0 2f
+* copy L, case slip: the slipped window (see the header). REF, FB and WIN have their own sources.
+VRL rLs 0 PULSE(0 {vdd} 2.0n 100p 100p 4.9n 10n)
+VFL fLs 0 PWL(0 0 1.90n 0 2.00n {vdd} 6.90n {vdd} 7.00n 0 12.70n 0 12.80n {vdd} 22.70n {vdd} 22.80n 0 31.90n 0 32.00n {vdd} 36.90n {vdd} 37.00n 0)
+VWL wLs 0 PWL(0 0 1.40n 0 1.50n {vdd} 3.10n {vdd} 3.20n 0 12.40n 0 12.50n {vdd} 22.60n {vdd} 22.70n 0 31.40n 0 31.50n {vdd} 33.10n {vdd} 33.20n 0)
+RRL rLs refL 50
+CRL refL 0 100f
+RFL fLs fbL 50
+CFL fbL 0 100f
+RWL wLs winL 50
+CWL winL 0 100f
+XL refL fbL winL upL upbL dnL dnbL earlyL wideL vdd 0 pfd
+XCL upL upbL dnL dnbL vcpL irefL 0 0 0 0 0 0 vdd vdd 0 vhold vdd 0 cp
+IIL irefL 0 20u
+VOL vcpL 0 0.85
+CLEL earlyL 0 2f
+CLWL wideL 0 2f
+.save v(vdd) v(earlyE) v(wideW) v(upW) v(upbW) v(dnW) v(dnbW) v(xW.uq) v(xW.dq) v(xW.rstb)
++ v(upL) v(dnL) v(earlyL) v(xL.refg) v(xL.rstb)
+* Steps of at most 20 ps between edges; the sources' corners put breakpoints at every edge and
+* the truncation-error control takes small steps through each transition.
+.tran 1p 45n 0 20p
+
+.control
+set num_threads=1
+run
+let vh = 0.5*v(vdd)[0]
+* EARLY at the logic's sample time, just before each next comparison
+meas tran e0 find v(earlyE) at=12.9n
+meas tran e1 find v(earlyE) at=22.9n
+meas tran e2 find v(earlyE) at=32.9n
+meas tran e3 find v(earlyE) at=42.9n
+meas tran e4 find v(earlyE) at=44.9n
+let el = (e0 gt vh) * (e2 gt vh) * (e4 gt vh)
+let eg = 1 - (e1 lt vh) * (e3 lt vh)
+echo "early_lead = $&el"
+echo "early_lag = $&eg"
+* WIDE edges, each comparison's from 1 ns before its edges to 1 ns before the next
+let tm = time
+let dw = v(wideW) gt vh
+let np = length(dw)
+let ch = abs(dw[1,np-1] - dw[0,np-2])
+let tc = tm[1,np-1]
+let inw = ((tc gt 2n) * (tc lt 12n)) + ((tc gt 22n) * (tc lt 32n))
+let inn = ((tc gt 12n) * (tc lt 22n)) + ((tc gt 32n) * (tc lt 45n))
+let ww = mean(ch * inw) * (np-1)
+let wn = mean(ch * inn) * (np-1)
+echo "wide_toggles_wide = $&ww"
+echo "wide_toggles_narrow = $&wn"
+* zero offset: the fifth comparison (43 ns)
+meas tran tur when v(upW)=$&vh rise=1 td=42.7n
+meas tran tuf when v(upW)=$&vh fall=1 td=42.7n
+meas tran tdr when v(dnW)=$&vh rise=1 td=42.7n
+meas tran tdf when v(dnW)=$&vh fall=1 td=42.7n
+meas tran tubf when v(upbW)=$&vh fall=1 td=42.7n
+meas tran tubr when v(upbW)=$&vh rise=1 td=42.7n
+meas tran tdbf when v(dnbW)=$&vh fall=1 td=42.7n
+meas tran tdbr when v(dnbW)=$&vh rise=1 td=42.7n
+meas tran tuq when v(xW.uq)=$&vh rise=1 td=42.7n
+meas tran tdq when v(xW.dq)=$&vh rise=1 td=42.7n
+meas tran trs when v(xW.rstb)=$&vh fall=1 td=42.7n
+let pu = (tuf - tur) * 1e12
+let pd = (tdf - tdr) * 1e12
+let pm = pu
+if pd lt pu
+  let pm = pd
+end
+let tq = tuq
+if tdq gt tuq
+  let tq = tdq
+end
+let rs = (trs - tq) * 1e12
+let s1 = abs(tur - tubf)
+let s2 = abs(tuf - tubr)
+let s3 = abs(tdr - tdbf)
+let s4 = abs(tdf - tdbr)
+let sk = s1
+if s2 gt sk
+  let sk = s2
+end
+if s3 gt sk
+  let sk = s3
+end
+if s4 gt sk
+  let sk = s4
+end
+let sk = sk * 1e12
+echo "pulse_min_ps = $&pm"
+echo "reset_ps = $&rs"
+echo "skew_ps = $&sk"
+* copy L: pulses that begin in window 2 (12.4 to 22.7 ns), widths there and in window 3
+let dus = v(upL) gt vh
+let dds = v(dnL) gt vh
+let rus = (dus[1,np-1] - dus[0,np-2]) gt 0
+let rds = (dds[1,np-1] - dds[0,np-2]) gt 0
+let in2 = (tc gt 12.4n) * (tc lt 22.7n)
+let nus = mean(rus * in2) * (np-1)
+let nds = mean(rds * in2) * (np-1)
+echo "slip_up_pulses = $&nus"
+echo "slip_dn_pulses = $&nds"
+meas tran sur when v(upL)=$&vh rise=1 td=12.4n
+meas tran suf when v(upL)=$&vh fall=1 td=12.4n
+meas tran sdr when v(dnL)=$&vh rise=1 td=12.4n
+meas tran sdf when v(dnL)=$&vh fall=1 td=12.4n
+let snet = ((suf - sur) - (sdf - sdr)) * 1e12
+echo "slip_net_ps = $&snet"
+meas tran s3ur when v(upL)=$&vh rise=1 td=31.4n
+meas tran s3uf when v(upL)=$&vh fall=1 td=31.4n
+meas tran s3dr when v(dnL)=$&vh rise=1 td=31.4n
+meas tran s3df when v(dnL)=$&vh fall=1 td=31.4n
+let s3net = ((s3df - s3dr) - (s3uf - s3ur)) * 1e12
+echo "after_slip_dn_ps = $&s3net"
+meas tran eb find v(earlyL) at=12.3n
+meas tran ea find v(earlyL) at=31.3n
+let ebs = eb gt vh
+let eas = ea gt vh
+echo "early_before_slip = $&ebs"
+echo "slip_early = $&eas"
+meas tran trg when v(xL.refg)=$&vh rise=1 td=12.3n
+meas tran trr when v(xL.rstb)=$&vh rise=1 td=12.3n
+let rm = (trg - trr) * 1e12
+echo "release_margin_ps = $&rm"
+.endc
+.end
