@@ -47,7 +47,7 @@ ICP_CODE = 3             # nominal pump current
 HOLD_LEVELS = {"00": 0.65, "01": 0.85, "10": 1.05}
 LOCK_WINDOW_S = 50e-12   # lock window at the PFD (about the WIDE threshold)
 PHASE_STEP_S = TREF_S / 4   # the quarter-period phase error (REF late: its edge moves later)
-N_REF_PERIODS = 44       # simulated reference periods: the step at 4, lock within 12, 16 held
+N_REF_PERIODS = 56       # simulated reference periods: the step at 5, lock within 25 (run loop, tt), 16 held
 T_STEP_AT = 5            # the reference period from which REF steps (HOLD ends at 2.2)
 MAXSTEP_S = 1250e-12 / 100   # 100 steps a ring cycle (frequency needs 50, jitter 200)
 REF_T0_S = 15e-9        # first reference edge of the loop run
@@ -148,10 +148,13 @@ def supplies():
 def free_run_freq(band, hlev, name):
     """Ring frequency (Hz) with INJ low and VCP held at the hold level, from PH0's rises after
     T_SETTLE_S (bias started, VCP and VC at the hold level)."""
-    t_stop = T_SETTLE_S + 15e-9
+    t_stop = T_SETTLE_S + 2 * TREF_S + 2e-9
     vh = HOLD_LEVELS[hlev]
+    # REF runs, as during the logic's search: the multiplexer's idle REF leg moves the ring's
+    # rate by about 3 % between REF high and low (ring bench, ref_shift_pct_max), and the
+    # search counts over whole reference periods.
     deck = preamble(f"band search, band {band}, hold level {hlev}") + top(
-        "Vref refsrc 0 0", "Valign align 0 0") + controls(band, ICP_CODE, 0, 1, hlev, 0) + f"""
+        ref_pwl(int(t_stop / TREF_S) + 1, 0, 0.0, t0=1e-9), "Valign align 0 0") + controls(band, ICP_CODE, 0, 1, hlev, 0) + f"""
 .ic v(xmdll.vcp)={vh:g} v(vc)={vh:g}
 .options klu method=trap reltol=1e-3
 .tran 10p {t_stop:g} {T_SETTLE_S:g} {MAXSTEP_S * 2:g}
@@ -169,7 +172,10 @@ wrdata {name}.dat v(xmdll.ph0)
     if rises.size < 6:
         raise RuntimeError(f"{name}: {rises.size} PH0 rises after {T_SETTLE_S * 1e9:.0f} ns "
                            "(ring not running?)")
-    return measure.frequency_hz(rises[1:])
+    # whole reference periods from the first PH0 rise after T_SETTLE_S
+    t_end = rises[0] + 2 * TREF_S
+    whole = rises[rises <= t_end]
+    return (whole.size - 1) / (whole[-1] - whole[0])
 
 
 def band_search():
