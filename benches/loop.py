@@ -79,6 +79,7 @@ set ng_nomodcheck
 set norefvalue
 set numdgt=10
 set ngbehavior=hsa
+optran 1 1 1 50p 60n 0
 """
 
 
@@ -86,7 +87,10 @@ def ngspice(name, deck):
     """Write DECK to WORK/name.sp, run ngspice in batch, return the log; raise on failure.
 
     ngspice reads .spiceinit from its working folder: the same settings as signoff's decks
-    (one thread, HSPICE-compatible parsing of the kit's models)."""
+    (one thread, HSPICE-compatible parsing of the kit's models), and one more: where gmin and
+    source stepping both fail to find the whole MDLL's operating point (seen at ff, run loop),
+    ngspice's transient operating point runs 60 ns in 50 ps steps with the sources at their
+    t = 0 values (bias started, ring running) instead of its default 10 us in 100 ns steps."""
     (WORK / ".spiceinit").write_text(SPICEINIT)
     sp = WORK / f"{name}.sp"
     out = WORK / f"{name}.log"
