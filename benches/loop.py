@@ -5,19 +5,17 @@ A command bench (signoff runs it once a corner, from the project's root, with ev
 `cell`). Each step is a plain ngspice deck that includes the corner's $SIGNOFF_HEADER, the leaf
 cells of $SIGNOFF_NETLIST and cells/mdll.spice, run in $SIGNOFF_DIR with one thread:
 
-0. Every transient starts from ngspice's operating point with the ring stalled or just
-   started (its source stepping reaches it), VCP and VC forced to their presets by `.ic` for
-   the operating point and released for the transient; nothing is measured before
-   T_SETTLE_S.
+0. Every transient starts from ngspice's operating point with HOLD on, VCP and VC forced to
+   the hold level and the ring stalled for it (STALL_IC, hold_ic), released at t = 0; nothing
+   is measured before T_SETTLE_S.
 1. Band search, as the logic does it (architecture, Logic): the whole MDLL with INJ low (ring
    free-running) and HOLD on (the pump's buffer holds VCP at VHOLD); the ring's frequency read
    from its phase PH0. A successive-approximation search over BAND[3:0] at VM = 0.85 V finds
    the slowest band still at or above 8 x fref, then the hold levels 0.65 and 1.05 V place the
    lock voltage (containment: the target must lie between them).
-2. Trim preset: the pump alone (.op, VCP held at the lock voltage): Iup and Idn at each TRIM
-   code; the code with the least |Iup - Idn| is the preset. This balances the pump's DC
-   currents only; the arbiter-driven trim of the logic (which also nulls the dynamic offset of
-   PFD and pump) and the model's calibration replace it once they exist.
+2. Trim preset, as the logic's sign-sign trim on EARLY would settle it: PFD, pump and filter
+   driven at the arbiter's flip point (zero offset: deadzone bench, early_flip_ps), TRIM at 0
+   and +8; the code where the comparison's charge crosses zero (second review case R2-4).
 3. The loop, in the logic's order: the ring free with HOLD on at the hold level nearest the lock
    voltage (the VC preset, off the lock voltage by up to 0.1 V), ALIGN starting the ring on a
    reference edge, INJ on, HOLD released; then a reference phase step of a quarter reference
@@ -51,6 +49,20 @@ N_REF_PERIODS = 56       # simulated reference periods: the step at 5, lock with
 T_STEP_AT = 5            # the reference period from which REF steps (HOLD ends at 2.2)
 MAXSTEP_S = 1250e-12 / 100   # 100 steps a ring cycle (frequency needs 50, jitter 200)
 REF_T0_S = 15e-9        # first reference edge of the loop run
+# The operating point is found with the ring stalled (both multiplexer selects forced low for it,
+# released at t = 0, when the select counter takes them): with the ring running, gmin and source
+# stepping fail at ss and ff (doc/notes/loop-operating-point.md).
+STALL_IC = ".ic v(xmdll.sel)=0 v(xmdll.selb)=0"
+
+
+def hold_ic(hlev):
+    """VCP and VC forced, for the operating point only, to the hold level as the bias's ladder
+    makes it (it follows the supply). Left free, the operating point put VCP at 0.87 V against a
+    VHOLD of 0.62 V at ss (run loop, ss): a second DC solution of the pump's buffer in HOLD,
+    which the transient from a forced start does not reach (doc/notes/cp-hold-op.md)."""
+    v = HOLD_LEVELS[hlev] * VDD / 1.8
+    return f"v(xmdll.vcp)={v:.4f} v(vc)={v:.4f}"
+
 T_SETTLE_S = 10e-9       # VCP and VC settled at a hold level (R C2 = 4.5 ns)
 
 
@@ -151,27 +163,27 @@ def supplies():
 
 def free_run_freq(band, hlev, name):
     """Ring frequency (Hz) with INJ low and VCP held at the hold level, from PH0's rises after
-    T_SETTLE_S (bias started, VCP and VC at the hold level)."""
+    T_SETTLE_S, and the mean VC over the same span (the hold level as the bias makes it at
+    this corner)."""
     t_stop = T_SETTLE_S + 2 * TREF_S + 2e-9
-    vh = HOLD_LEVELS[hlev]
     # REF runs, as during the logic's search: the multiplexer's idle REF leg moves the ring's
     # rate by about 3 % between REF high and low (ring bench, ref_shift_pct_max), and the
     # search counts over whole reference periods.
     deck = preamble(f"band search, band {band}, hold level {hlev}") + top(
         ref_pwl(int(t_stop / TREF_S) + 1, 0, 0.0, t0=1e-9), "Valign align 0 0") + controls(band, ICP_CODE, 0, 1, hlev, 0) + f"""
-.ic v(xmdll.vcp)={vh:g} v(vc)={vh:g}
+{STALL_IC} {hold_ic(hlev)}
 .options klu method=trap reltol=1e-3
 .tran 10p {t_stop:g} {T_SETTLE_S:g} {MAXSTEP_S * 2:g}
 .control
 set wr_singlescale
 set numdgt=15
 run
-wrdata {name}.dat v(xmdll.ph0)
+wrdata {name}.dat v(xmdll.ph0) v(vc)
 .endc
 .end
 """
     ngspice(name, deck)
-    w = measure.read_wrdata(str(WORK / f"{name}.dat"), ("ph0",), single_scale=True)
+    w = measure.read_wrdata(str(WORK / f"{name}.dat"), ("ph0", "vc"), single_scale=True)
     rises = measure.crossings(w["t"], w["ph0"], VDD / 2)
     if rises.size < 6:
         raise RuntimeError(f"{name}: {rises.size} PH0 rises after {T_SETTLE_S * 1e9:.0f} ns "
@@ -179,7 +191,8 @@ wrdata {name}.dat v(xmdll.ph0)
     # whole reference periods from the first PH0 rise after T_SETTLE_S
     t_end = rises[0] + 2 * TREF_S
     whole = rises[rises <= t_end]
-    return (whole.size - 1) / (whole[-1] - whole[0])
+    vc = measure.mean_value(w["t"], w["vc"], whole[0], whole[-1])
+    return (whole.size - 1) / (whole[-1] - whole[0]), vc
 
 
 def band_search():
@@ -187,7 +200,7 @@ def band_search():
     band = 0
     for bit in (3, 2, 1, 0):
         trial = band | (1 << bit)
-        f = free_run_freq(trial, "01", f"search_b{trial}")
+        f, _ = free_run_freq(trial, "01", f"search_b{trial}")
         log(f"band {trial}: {f / 1e6:.1f} MHz at 0.85 V")
         if f >= F_TARGET_HZ:
             band = trial
@@ -197,10 +210,11 @@ def band_search():
 def lock_voltage(band):
     """Frequencies at the three hold levels, the interpolated lock voltage and Kv there."""
     pts = []
-    for hlev, v in sorted(HOLD_LEVELS.items(), key=lambda kv: kv[1]):
-        pts.append((v, free_run_freq(band, hlev, f"hold_b{band}_{hlev}")))
+    for hlev, _ in sorted(HOLD_LEVELS.items(), key=lambda kv: kv[1]):
+        f, v = free_run_freq(band, hlev, f"hold_b{band}_{hlev}")
+        pts.append((v, f))
     (v0, f0), (v1, f1), (v2, f2) = pts
-    log("band {}: {}".format(band, ", ".join(f"{f / 1e6:.1f} MHz at {v} V" for v, f in pts)))
+    log("band {}: {}".format(band, ", ".join(f"{f / 1e6:.1f} MHz at {v:.3f} V" for v, f in pts)))
     if not (f0 < f1 < f2):
         raise RuntimeError(f"band {band}: frequency not rising with VC: {pts}")
     if not (f0 <= F_TARGET_HZ <= f2):
@@ -213,66 +227,67 @@ def lock_voltage(band):
     return vc, kv
 
 
-def trim_preset(vc):
-    """TRIM code (-16..15) with the least |Iup - Idn| at VCP = vc, pump alone at ICP code 3."""
-    codes = list(range(-16, 16))
-    alters = []
-    for c in codes:
-        tb = bits(c & 31, 5)
-        alt = "\n".join(f"alter vtrim{k} dc = {VDD * b:g}" for k, b in zip((4, 3, 2, 1, 0), tb))
-        alters.append(f"""{alt}
-alter vup dc = {VDD:g}
-alter vupb dc = 0
-alter vdn dc = 0
-alter vdnb dc = {VDD:g}
-op
-let iup = i(vout)
-echo "trimup {c} $&iup"
-alter vup dc = 0
-alter vupb dc = {VDD:g}
-alter vdn dc = {VDD:g}
-alter vdnb dc = 0
-op
-let idn = -i(vout)
-echo "trimdn {c} $&idn"
+def trim_preset():
+    """TRIM code (-16..15) that makes the charge of one comparison zero where the arbiter flips.
+
+    The logic's sign-sign trim steps TRIM on EARLY until the loop's phase error sits at the
+    arbiter's flip point; there the pump's net charge per comparison must be zero. The deadzone
+    bench shows the flip within +-1 ps of zero offset at every corner (own row
+    deadzone_early_flip), so this calibration drives PFD, pump and filter as that bench does, at
+    zero offset, with TRIM at 0 and at +8, and takes the code where the charge, linear in the
+    code, crosses zero."""
+    chains = []
+    for tag, code in (("a", 0), ("b", 8)):
+        tb = " ".join("vdd" if b else "0" for b in bits(code, 5))   # nodes, not values
+        chains.append(f"""* TRIM {code}
+RR{tag} rs ref{tag} 50
+CR{tag} ref{tag} 0 100f
+RF{tag} fbs fb{tag} 50
+CF{tag} fb{tag} 0 100f
+RW{tag} ws win{tag} 50
+CW{tag} win{tag} 0 100f
+XP{tag} ref{tag} fb{tag} win{tag} up{tag} upb{tag} dn{tag} dnb{tag} early{tag} wide{tag} vdd 0 pfd
+CE{tag} early{tag} 0 2f
+CWD{tag} wide{tag} 0 2f
+XC{tag} up{tag} upb{tag} dn{tag} dnb{tag} vcp{tag} iref{tag} {tb} 0 vdd vdd 0 vhold vdd 0 cp
+II{tag} iref{tag} 0 20u
+XF{tag} vcp{tag} vc{tag} g{tag} lf
+VG{tag} g{tag} 0 0
+.ic v(vcp{tag})=0.85 v(vc{tag})=0.85
 """)
-    deck = preamble(f"trim preset at {vc:.3f} V") + f"""Vdd vdd 0 {VDD:g}
-* IREF: the bias block's 20 uA sink, through its drain's output resistance.
-Iref iref 0 20u
-Vout vcp 0 {vc:g}
-Vup up 0 0
-Vupb upb 0 {VDD:g}
-Vdn dn 0 0
-Vdnb dnb 0 {VDD:g}
-Vtrim4 t4 0 0
-Vtrim3 t3 0 0
-Vtrim2 t2 0 0
-Vtrim1 t1 0 0
-Vtrim0 t0 0 0
-Vicp2 i2 0 0
-Vicp1 i1 0 {VDD:g}
-Vicp0 i0 0 {VDD:g}
-Vhold hold 0 0
+    deck = (f"* trim calibration: PFD, pump and filter at zero offset, TRIM 0 and +8\n"
+            f".include {HEADER}\n.include {NETLIST}\n") + f"""Vdd vdd 0 {VDD:g}
 Vvhold vhold 0 0.85
-Xcp up upb dn dnb vcp iref t4 t3 t2 t1 t0 i2 i1 i0 hold vhold vdd 0 cp
+* REF and FB cross half-supply together at 0.45 ns (100 ps edges); WIN from 0.15 to 1.15 ns;
+* each through 50 ohm and 100 fF, as on the deadzone bench.
+Vrs rs 0 PWL(0 0 400p 0 500p {VDD:g} 10n {VDD:g})
+Vfbs fbs 0 PULSE(0 {VDD:g} 0.4n 100p 100p 4.9n 10n)
+Vws ws 0 PULSE(0 {VDD:g} 0.1n 100p 100p 0.95n 10n)
+{''.join(chains)}
+.options reltol=1e-6 rshunt=1e12 method=trap
+.tran 0.1p 1.8n 0 2p
 .control
-{''.join(alters)}
+run
+meas tran qa integ i(VGa) from=0.1n to=1.8n
+meas tran qb integ i(VGb) from=0.1n to=1.8n
+echo "trimq $&qa $&qb"
 .endc
 .end
 """
     text = ngspice("trim", deck)
-    ups, dns = {}, {}
     for ln in text.splitlines():
-        if ln.startswith(("trimup", "trimdn")):
-            tag, c, value = ln.split()
-            (ups if tag == "trimup" else dns)[int(c)] = float(value)
-    rows = {c: (ups[c], dns[c]) for c in codes if c in ups and c in dns}
-    if len(rows) != len(codes):
-        raise RuntimeError(f"trim: {len(rows)} of {len(codes)} codes measured")
-    best = min(codes, key=lambda c: abs(rows[c][0] - rows[c][1]))
-    iup, idn = rows[best]
-    log(f"trim code {best}: Iup {iup * 1e6:.3f} uA, Idn {idn * 1e6:.3f} uA")
-    return best
+        if ln.startswith("trimq"):
+            qa, qb = (float(x) for x in ln.split()[1:3])
+            break
+    else:
+        raise RuntimeError("trim: no charge measured")
+    if not (math.isfinite(qa) and math.isfinite(qb)) or qb == qa:
+        raise RuntimeError(f"trim: charges {qa} and {qb} C give no slope")
+    code = round(-qa * 8 / (qb - qa))
+    log(f"trim: charge {qa * 1e15:.3f} fC at code 0, {qb * 1e15:.3f} fC at +8: code {code}")
+    if not -16 <= code <= 15:
+        raise RuntimeError(f"trim: code {code} is outside the trim range -16..15")
+    return code
 
 
 def ref_pwl(n_periods, step_at, step_s, t0=REF_T0_S, edge=100e-12):
@@ -298,7 +313,7 @@ def loop_run(band, vc_lock, trim):
     # and HOLD released two reference periods after ALIGN (the window's two release flops
     # clock on PH6, which the aligned ring makes once a reference period).
     hlev = min(HOLD_LEVELS, key=lambda h: abs(HOLD_LEVELS[h] - vc_lock))
-    vc0 = HOLD_LEVELS[hlev]
+    vc0 = HOLD_LEVELS[hlev]   # nominal; the bias makes it at this corner
     t_al = REF_T0_S + 2e-9
     t_a0 = REF_T0_S - 4e-9
     t_hold = t_al + 2 * TREF_S
@@ -309,7 +324,7 @@ def loop_run(band, vc_lock, trim):
     log(f"loop: VC preset {vc0} V (hold level {hlev}), lock voltage {vc_lock:.3f} V")
     deck = preamble("closed loop") + top(ref_pwl(N_REF_PERIODS, T_STEP_AT, PHASE_STEP_S),
                                          align) + controls(band, ICP_CODE, trim, hold, hlev, inj) + f"""
-.ic v(xmdll.vcp)={vc0:.4f} v(vc)={vc0:.4f}
+{STALL_IC} {hold_ic(hlev)}
 .options klu method=trap reltol=1e-3
 .tran 10p {t_stop:g} {t_save:g} {MAXSTEP_S:g}
 .control
@@ -329,7 +344,7 @@ def main():
     t0 = time.time()
     band = band_search()
     vc_lock, kv = lock_voltage(band)
-    trim = trim_preset(vc_lock)
+    trim = trim_preset()
     data = loop_run(band, vc_lock, trim)
     figs = loopmeasure.measure_loop(str(data), FREF_HZ, LOCK_WINDOW_S, VDD, single_scale=True)
     print(f"band = {band}")
