@@ -18,6 +18,6 @@ tt, ss and ff through `signoff run`. The second review's cases are in doc/design
 | DR-9 | model bench (exact z-domain bandwidth and peaking over every reference, band and lock voltage) | open: the model is not built (signoff/pending) |
 | DR-10 | pump bench: 40-sample mismatch run at 0.5, 0.85, 1.2 V (`pump_mismatch`), nominal at every corner, each ICP code (`pump.icp0_ua`..`icp7_ua`, `pump.icp_mm_max_pct`) | met: mean +- 3 sigma of 40 samples within -2.15..+1.68 % at 0.5, 0.85, 1.2 V (tt); nominal within -0.30..+0.24 % at tt, ss, ff; ICP codes 0-7 give 40.0-95.6 uA with the largest mismatch over the codes 0.95 % (ss, 1.2 V) (signoff run, commit daf514d) |
 | DR-11 | ring bench: every band code at every corner, overlap of every adjacent pair (`ring.overlap_pct`) | met at tt, ss, ff: slowest band 384.7-585.2 MHz at 0.5 V, fastest 884.7-1624.5 MHz at 1.2 V, least adjacent overlap 53.3 % (ss) (signoff run, commit daf514d); band 0 reaches 1096.8 MHz at 0.85 V at tt. Hold-level containment (second review case R2-2): met at tt and ss, 0 at ff (pending, ring_hold_cover) |
-| DR-12 | div bench run 5: REF stopped, the ring runs free within the time-out (`div.timeout_ok`); logic half (watchdog case) | transistor half met at tt, ss, ff: the ring runs free 21.3 / 28.0 / 15.9 ns after REF stops (own row div_timeout; runs div, commit 9a31b6c). Logic half (watchdog case, second review case R2-5) not built |
+| DR-12 | div bench run 5: REF stopped, the ring runs free within the time-out (`div.timeout_ok`); logic half (watchdog case) | transistor half met at tt, ss, ff: the ring runs free 21.3 / 28.0 / 15.9 ns after REF stops (own row div_timeout; runs div, commit 9a31b6c). Not met in the loop at ff: the time-out also fires during ALIGN, whose stalls between REF edges are stalls by design (doc/notes/loop-ff-timeout-during-align.md; pending, lock_corners). Logic half (watchdog case, second review case R2-5) not built |
 | DR-13 | outbuf bench: the loop deck's reduced load within 2 % of delay of the 16 kit cells (`outbuf.load_delay_err_pct`, own row out_load_equiv); loop bench wall time per corner (`loop.wall_s`) | load equivalence met at tt, ss, ff: 0.03-0.05 % of delay (own row out_load_equiv; signoff run, commit daf514d); loop bench wall time per corner: tt 783 s for the whole bench (band search 7 decks, trim calibration, loop deck 544 s), with the ss and ff runs beside it (run loop, tt, cells as at commit 9a31b6c); ss 699 s and ff about 1100 s until they stopped without figures (pending, lock_corners) |
 | DR-14 | deadzone bench: eleven chains on one time grid, 0.1 ps steps, reltol 1e-6, charge from the filter's ground current; pytest on a synthetic charge curve (tests/test_measure.py, dead_zone_gain) | met at tt, ss, ff: gain_ratio 0.832 / 0.815 / 0.773 (signoff run, commit daf514d). The deck computes the ratio in its own .control section with the definition of model/measure.py's dead_zone_gain, whose pytest cases (synthetic charge curves: linear, reversed, flat spot, least gain in both orders, bad input) pass; the bench does not call the Python function |
