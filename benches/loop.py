@@ -63,6 +63,7 @@ def hold_ic(hlev):
     v = HOLD_LEVELS[hlev] * VDD / 1.8
     return f"v(xmdll.vcp)={v:.4f} v(vc)={v:.4f}"
 
+
 T_SETTLE_S = 10e-9       # VCP and VC settled at a hold level (R C2 = 4.5 ns)
 
 
@@ -220,7 +221,7 @@ def lock_voltage(band):
     if not (f0 <= F_TARGET_HZ <= f2):
         raise RuntimeError(f"band {band}: {F_TARGET_HZ / 1e6:.0f} MHz not contained between "
                            f"the hold levels ({f0 / 1e6:.1f}-{f2 / 1e6:.1f} MHz)")
-    # Quadratic through the three points, solved for f = target on the bracketing side.
+    # Linear between the two hold levels that bracket the target (Kv is their slope).
     lo, hi = ((v0, f0), (v1, f1)) if F_TARGET_HZ <= f1 else ((v1, f1), (v2, f2))
     vc = lo[0] + (F_TARGET_HZ - lo[1]) * (hi[0] - lo[0]) / (hi[1] - lo[1])
     kv = (hi[1] - lo[1]) / (hi[0] - lo[0])

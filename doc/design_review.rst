@@ -25,7 +25,7 @@ early by *a* - 30 ps at each corner; extra_edges counts runts and extra edges at
 multiplexer output, fall_after_fb_ps the select's fall after FB's rise (own rows
 div_early_ref_edges, div_fall_after_fb, div_window_quarter, div_b_minus_a).
 
-State (runs div at tt, ss, ff, commit 9a31b6c): the select falls 254, 429 and 210 ps after FB
+State (schematic; runs div at tt, ss, ff, commit 9a31b6c): the select falls 254, 429 and 210 ps after FB
 has risen; extra_edges is 0 at tt and ff and 1 at ss (not traced yet); a/T reaches 0.278 (tt)
 and 0.315 (ff) at 640 MHz and b - a is -8 ps (tt) and -123 ps (ff). The last three are listed
 in signoff/pending.
@@ -44,7 +44,7 @@ ranges) and hold_cover (1 when the union of those ranges covers 640-800 MHz) at 
 the loop bench's band search fails when the target is not contained (own rows
 ring_hold_overlap, ring_hold_cover).
 
-State (signoff run, commit daf514d): hold_overlap_pct 60.1 / 14.0 / 82.6 % and hold_cover
+State (schematic; signoff run, commit daf514d): hold_overlap_pct 60.1 / 14.0 / 82.6 % and hold_cover
 1 / 1 / 0 at tt / ss / ff. At ff the slowest band is at 710 MHz at 0.65 V, so references from
 80 to about 89 MHz fall in no band's hold range: listed in signoff/pending.
 
@@ -75,7 +75,7 @@ prints early_flip_ps (the flip point), early_sign_ok (1 when it flips once, with
 sign) and early_vs_zero_ps (the flip point against the zero-charge offset). Own rows hold the
 flip inside +-1.5 ps with the right sign. The model's trim is to use that flip point.
 
-State (signoff run, commit daf514d): EARLY flips once, with the right sign, at +0.5 ps at tt,
+State (schematic; signoff run, commit daf514d): EARLY flips once, with the right sign, at +0.5 ps at tt,
 ss and ff (rows deadzone_early_sign, deadzone_early_flip met). The loop bench presets TRIM to
 the code that makes the charge of one comparison zero at that flip point (PFD, pump and filter
 at zero offset, TRIM 0 and +8), as the sign-sign trim would settle it.
