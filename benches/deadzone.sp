@@ -3,6 +3,13 @@ deadzone bench: PFD into the pump into the loop filter, charge per comparison at
 * -5 to +5 ps in 1 ps steps, run on one time grid (DR-14). Offset > 0: REF leads FB (UP, charge
 * into the filter). Each REFO, FBO and WIN input comes from a source with 100 ps edges through
 * 50 ohm and 100 fF (the delay line's tap buffers, the select counter's output).
+* WIN is timed as the select counter makes it in lock at this corner: it rises win_a before FB's
+* edge and falls win_b after it. The deck sees the corner only through its supply, so the pair is
+* picked from vdd (1.71 V ss, 1.8 V tt, 1.89 V ff). The tt pair is the loop's (run loop, tt,
+* commit 9a31b6c: WIN 236 ps before REF, 364 ps after). The ss and ff pairs repeat it until the
+* counter's timing at those corners is measured; change the three pairs here when it changes.
+* The detector ends each comparison by its own reset once FB passes the window gate (WIN
+* falling at least 250 ps after FB at ss), so the charge does not depend on win_b beyond that.
 * The pump: code 3 (ICP2..0 = 0,1,1), TRIM 0, HOLD low, VHOLD 0.85 V, IREF sunk by 20 uA (the bias
 * generator). Each filter starts at 0.85 V (.ic) and its ground returns through a 0 V source; the
 * charge of one comparison is that source's current integrated from before the edges until the
@@ -11,35 +18,49 @@ deadzone bench: PFD into the pump into the loop filter, charge per comparison at
 * Time step: at most 0.1 ps over the whole comparison (so across the pulses), breakpoints at
 * every source corner, reltol 1e-6. rshunt 1e12 ohm gives the filter nodes, which have no DC path
 * but the pump's off switches, one for the operating point: without it the ff point failed
-* (note "pfd: dead-zone bench at ff has no operating point"); it leaks 0.85 pA, 1.4e-21 C over
-* the integral, against Icp x 1 ps = 64e-18 C.
+* (note "pfd: dead-zone bench at ff has no operating point"); it leaks 0.85 pA, 2e-21 C over
+* the integral, against Icp x 1 ps = 29e-18 C at code 3.
 * Figures:
 *   q_fc_<n>        charge of the comparison at offset n ps (m5 .. m1, 0, p1 .. p5), fC; > 0 is
 *                   net charge into the filter (UP longer than DN)
 *   icp_ua          pump current, uA (mean of the held source and sink currents)
 *   gain_ratio      least (Q(n+1) - Q(n)) / (1 ps x Icp) over adjacent offsets (locked row
 *                   dead_zone: at least 0.5, so monotonic with no flat spot)
-*   early_flip_ps   offset at which EARLY (read at 1.79 ns, after the comparison) flips from 0 to
+*   early_flip_ps   offset at which EARLY (read at 2.39 ns, after the comparison) flips from 0 to
 *                   1, taken half-way between the two offsets (so +-0.5 ps at best); -5.5 when
 *                   EARLY is already 1 at -5 ps, 5.5 when it never reaches 1
 *   early_sign_ok   1 when EARLY is 0 at every offset below the flip and 1 at every one above
 *                   (one flip only, 0 at -5 ps, 1 at +5 ps), else 0
-*   early_vs_zero_ps  early_flip_ps minus the zero-charge offset, in ps. The zero-charge offset
-*                   is where Q crosses zero, linear between the two offsets around the sign
+*   zero_ps         offset where Q crosses zero, linear between the two offsets around the sign
 *                   change (extended from the end step when Q keeps one sign over +-5 ps; 99 if
-*                   no crossing is found). It is the gap between the point EARLY nulls (the
-*                   trim's target) and the point where PFD and pump put no net charge (where the
-*                   loop settles at this TRIM code): negative when the charge balances only
-*                   with REF leading FB by more than EARLY's flip (net DN charge at the flip).
-*                   It shows the PFD-and-pump offset the trim must take out; it is not a limit.
+*                   no crossing is found): where the loop settles at TRIM 0
+*   early_vs_zero_ps  early_flip_ps minus zero_ps: the gap between the point EARLY nulls (the
+*                   trim's target) and the point where PFD and pump put no net charge, which the
+*                   trim must take out. Negative when the charge balances only with REF leading
+*                   FB by more than EARLY's flip (net DN charge at the flip).
+*   overlap_ps      UP pulse width at zero offset (50 % crossings at the pump's gate): the
+*                   overlap that converts a trim code into an offset
+*   rstb_after_win_ps  zero offset: the detector's reset (RSTB falling) after WIN's fall
+*   gate_width_ps   zero offset, at the pump's switch gates: for each of the four switches, the
+*                   time its pfet gate is below half-supply minus the time its nfet gate is
+*                   above it over the pulse; the figure is the one furthest from 0 (the two
+*                   devices of a switch conduct for the same time when it is near 0)
+*   gate_lead_ps    the same switches: largest lead of a pfet gate's crossing over its nfet
+*                   gate's, either edge
+*   make_before_break_ps  least time, over both sides and both edges, from the nfet gate of the
+*                   switch that closes crossing half-supply to that of the switch that opens;
+*                   positive: one switch of each side is always on
 
 .options reltol=1e-6 rshunt=1e12
 VDD vdd 0 {vdd}
 VVH vhold 0 0.85
-* FB's rising edge crosses half-supply at 0.45 ns; WIN is high from 0.15 ns to 1.15 ns (FB*WIN
-* 0.7 ns, so at ss WIN's fall may end the pulses: both together, as in the loop).
+* Pick the window's timing by corner (ss, tt, ff)
+.param win_a = {vdd < 1.75 ? 236p : (vdd > 1.85 ? 236p : 236p)}
+.param win_b = {vdd < 1.75 ? 364p : (vdd > 1.85 ? 364p : 364p)}
+
+* FB's rising edge crosses half-supply at 0.45 ns
 VF fbs 0 PULSE(0 {vdd} 0.4n 100p 100p 4.9n 10n)
-VW ws 0 PULSE(0 {vdd} 0.1n 100p 100p 0.95n 10n)
+VW ws 0 PWL(0 0 {0.4n - win_a} 0 {0.5n - win_a} {vdd} {0.4n + win_b} {vdd} {0.5n + win_b} 0)
 
 * offset -5 ps
 VRm5 rsm5 0 PWL(0 0 405.0p 0 505.0p {vdd} 10n {vdd})
@@ -236,8 +257,9 @@ XCD 0 vdd vdd 0 vcpd irefd 0 0 0 0 0 0 vdd vdd 0 vhold vdd 0 cp
 IID irefd 0 20u
 VOD vcpd 0 0.85
 
-.save v(vdd) i(VOU) i(VOD) i(VGm5) v(earlym5) i(VGm4) v(earlym4) i(VGm3) v(earlym3) i(VGm2) v(earlym2) i(VGm1) v(earlym1) i(VG0) v(early0) i(VGp1) v(earlyp1) i(VGp2) v(earlyp2) i(VGp3) v(earlyp3) i(VGp4) v(earlyp4) i(VGp5) v(earlyp5)
-.tran 0.1p 1.8n 0 2p
+.save v(xC0.nu1) v(xC0.pu1) v(xC0.nu2) v(xC0.pu2) v(xC0.nd1) v(xC0.pd1) v(xC0.nd2) v(xC0.pd2)
+.save v(vdd) i(VOU) i(VOD) i(VGm5) v(earlym5) i(VGm4) v(earlym4) i(VGm3) v(earlym3) i(VGm2) v(earlym2) i(VGm1) v(earlym1) i(VG0) v(early0) i(VGp1) v(earlyp1) i(VGp2) v(earlyp2) i(VGp3) v(earlyp3) i(VGp4) v(earlyp4) i(VGp5) v(earlyp5) v(up0) v(win0) v(xP0.rstb)
+.tran 0.1p 2.4n 0 2p
 
 .control
 set num_threads=1
@@ -245,78 +267,78 @@ run
 rusage all
 let vh = 0.5*v(vdd)[0]
 * Icp: current out of the pump into the held output, source and sink
-meas tran iu avg i(VOU) from=1.5n to=1.8n
-meas tran id avg i(VOD) from=1.5n to=1.8n
+meas tran iu avg i(VOU) from=2.1n to=2.4n
+meas tran id avg i(VOD) from=2.1n to=2.4n
 let icp = 0.5*(abs(iu) + abs(id))
 let icpu = icp*1e6
 echo "icp_ua = $&icpu"
 let q = vector(11)
 let e = vector(11)
-meas tran qq integ i(VGm5) from=0.1n to=1.8n
+meas tran qq integ i(VGm5) from=0.1n to=2.4n
 let q[0] = qq
 let qf = qq*1e15
 echo "q_fc_m5 = $&qf"
-meas tran ee find v(earlym5) at=1.79n
+meas tran ee find v(earlym5) at=2.39n
 let e[0] = ee gt vh
-meas tran qq integ i(VGm4) from=0.1n to=1.8n
+meas tran qq integ i(VGm4) from=0.1n to=2.4n
 let q[1] = qq
 let qf = qq*1e15
 echo "q_fc_m4 = $&qf"
-meas tran ee find v(earlym4) at=1.79n
+meas tran ee find v(earlym4) at=2.39n
 let e[1] = ee gt vh
-meas tran qq integ i(VGm3) from=0.1n to=1.8n
+meas tran qq integ i(VGm3) from=0.1n to=2.4n
 let q[2] = qq
 let qf = qq*1e15
 echo "q_fc_m3 = $&qf"
-meas tran ee find v(earlym3) at=1.79n
+meas tran ee find v(earlym3) at=2.39n
 let e[2] = ee gt vh
-meas tran qq integ i(VGm2) from=0.1n to=1.8n
+meas tran qq integ i(VGm2) from=0.1n to=2.4n
 let q[3] = qq
 let qf = qq*1e15
 echo "q_fc_m2 = $&qf"
-meas tran ee find v(earlym2) at=1.79n
+meas tran ee find v(earlym2) at=2.39n
 let e[3] = ee gt vh
-meas tran qq integ i(VGm1) from=0.1n to=1.8n
+meas tran qq integ i(VGm1) from=0.1n to=2.4n
 let q[4] = qq
 let qf = qq*1e15
 echo "q_fc_m1 = $&qf"
-meas tran ee find v(earlym1) at=1.79n
+meas tran ee find v(earlym1) at=2.39n
 let e[4] = ee gt vh
-meas tran qq integ i(VG0) from=0.1n to=1.8n
+meas tran qq integ i(VG0) from=0.1n to=2.4n
 let q[5] = qq
 let qf = qq*1e15
 echo "q_fc_0 = $&qf"
-meas tran ee find v(early0) at=1.79n
+meas tran ee find v(early0) at=2.39n
 let e[5] = ee gt vh
-meas tran qq integ i(VGp1) from=0.1n to=1.8n
+meas tran qq integ i(VGp1) from=0.1n to=2.4n
 let q[6] = qq
 let qf = qq*1e15
 echo "q_fc_p1 = $&qf"
-meas tran ee find v(earlyp1) at=1.79n
+meas tran ee find v(earlyp1) at=2.39n
 let e[6] = ee gt vh
-meas tran qq integ i(VGp2) from=0.1n to=1.8n
+meas tran qq integ i(VGp2) from=0.1n to=2.4n
 let q[7] = qq
 let qf = qq*1e15
 echo "q_fc_p2 = $&qf"
-meas tran ee find v(earlyp2) at=1.79n
+meas tran ee find v(earlyp2) at=2.39n
 let e[7] = ee gt vh
-meas tran qq integ i(VGp3) from=0.1n to=1.8n
+meas tran qq integ i(VGp3) from=0.1n to=2.4n
 let q[8] = qq
 let qf = qq*1e15
 echo "q_fc_p3 = $&qf"
-meas tran ee find v(earlyp3) at=1.79n
+meas tran ee find v(earlyp3) at=2.39n
 let e[8] = ee gt vh
-meas tran qq integ i(VGp4) from=0.1n to=1.8n
+meas tran qq integ i(VGp4) from=0.1n to=2.4n
 let q[9] = qq
 let qf = qq*1e15
 echo "q_fc_p4 = $&qf"
-meas tran ee find v(earlyp4) at=1.79n
+meas tran ee find v(earlyp4) at=2.39n
 let e[9] = ee gt vh
-meas tran qq integ i(VGp5) from=0.1n to=1.8n
+meas tran qq integ i(VGp5) from=0.1n to=2.4n
 let q[10] = qq
 let qf = qq*1e15
 echo "q_fc_p5 = $&qf"
-meas tran ee find v(earlyp5) at=1.79n
+meas tran ee find v(earlyp5) at=2.39n
 let e[10] = ee gt vh
 * least charge gain between adjacent offsets, as a share of Icp x 1 ps
 let gmin = 1e9
@@ -365,6 +387,87 @@ if q[10] le 0
   let z = 4 + q[9] / (q[9] - q[10])
 end
 let evz = flip - z
+echo "zero_ps = $&z"
 echo "early_vs_zero_ps = $&evz"
+
+* pulse overlap and the reset against WIN's fall, zero offset
+meas tran tur when v(up0)=$&vh rise=1
+meas tran tuf when v(up0)=$&vh fall=1
+meas tran twf when v(win0)=$&vh fall=1
+meas tran trs when v(xP0.rstb)=$&vh fall=1 td=0.6n
+let ov = (tuf - tur) * 1e12
+let rw = (trs - twf) * 1e12
+echo "overlap_ps = $&ov"
+echo "rstb_after_win_ps = $&rw"
+
+* switch gates at zero offset: VCP switches close on the pulse, VBUF switches open
+meas tran tnu1r when v(xC0.nu1)=$&vh rise=1 td=0.2n
+meas tran tnu1f when v(xC0.nu1)=$&vh fall=1 td=0.2n
+meas tran tpu1f when v(xC0.pu1)=$&vh fall=1 td=0.2n
+meas tran tpu1r when v(xC0.pu1)=$&vh rise=1 td=0.2n
+meas tran tnu2f when v(xC0.nu2)=$&vh fall=1 td=0.2n
+meas tran tnu2r when v(xC0.nu2)=$&vh rise=1 td=0.2n
+meas tran tpu2r when v(xC0.pu2)=$&vh rise=1 td=0.2n
+meas tran tpu2f when v(xC0.pu2)=$&vh fall=1 td=0.2n
+meas tran tnd1r when v(xC0.nd1)=$&vh rise=1 td=0.2n
+meas tran tnd1f when v(xC0.nd1)=$&vh fall=1 td=0.2n
+meas tran tpd1f when v(xC0.pd1)=$&vh fall=1 td=0.2n
+meas tran tpd1r when v(xC0.pd1)=$&vh rise=1 td=0.2n
+meas tran tnd2f when v(xC0.nd2)=$&vh fall=1 td=0.2n
+meas tran tnd2r when v(xC0.nd2)=$&vh rise=1 td=0.2n
+meas tran tpd2r when v(xC0.pd2)=$&vh rise=1 td=0.2n
+meas tran tpd2f when v(xC0.pd2)=$&vh fall=1 td=0.2n
+* conduction width of each pfet less that of its nfet; the VBUF switches conduct outside the pulse
+let gw = vector(4)
+let gw[0] = (tpu1r - tpu1f) - (tnu1f - tnu1r)
+let gw[1] = (tnu2r - tnu2f) - (tpu2f - tpu2r)
+let gw[2] = (tpd1r - tpd1f) - (tnd1f - tnd1r)
+let gw[3] = (tnd2r - tnd2f) - (tpd2f - tpd2r)
+let gwm = 0
+let k = 0
+while k < 4
+  if abs(gw[k]) gt abs(gwm)
+    let gwm = gw[k]
+  end
+  let k = k + 1
+end
+let gwm = gwm * 1e12
+echo "gate_width_ps = $&gwm"
+* pfet gate crossing ahead of its nfet gate, each edge
+let gl = vector(8)
+let gl[0] = tnu1r - tpu1f
+let gl[1] = tnu1f - tpu1r
+let gl[2] = tnu2f - tpu2r
+let gl[3] = tnu2r - tpu2f
+let gl[4] = tnd1r - tpd1f
+let gl[5] = tnd1f - tpd1r
+let gl[6] = tnd2f - tpd2r
+let gl[7] = tnd2r - tpd2f
+let glm = abs(gl[0])
+let k = 1
+while k < 8
+  if abs(gl[k]) gt glm
+    let glm = abs(gl[k])
+  end
+  let k = k + 1
+end
+let glm = glm * 1e12
+echo "gate_lead_ps = $&glm"
+* make before break: the closing switch's nfet crosses before the opening one's
+let mb = vector(4)
+let mb[0] = tnu2f - tnu1r
+let mb[1] = tnu1f - tnu2r
+let mb[2] = tnd2f - tnd1r
+let mb[3] = tnd1f - tnd2r
+let mbm = mb[0]
+let k = 1
+while k < 4
+  if mb[k] lt mbm
+    let mbm = mb[k]
+  end
+  let k = k + 1
+end
+let mbm = mbm * 1e12
+echo "make_before_break_ps = $&mbm"
 .endc
 .end

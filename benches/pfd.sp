@@ -1,5 +1,5 @@
-pfd bench: EARLY at +/-2 ps, WIDE toggles, pulse widths, reset delay and a slipped window
-* Three copies of the PFD on one time grid. Copies E and W: five comparisons each at 3, 13, 23,
+pfd bench: EARLY at +/-2 ps, WIDE toggles, pulse widths, reset delay, a slipped window, a late REF and the window's close
+* Five copies of the PFD on one time grid. Copies E and W: five comparisons each at 3, 13, 23,
 * 33 and 43 ns (100 MHz), WIN high from 500 ps before the FB edge to 700 ps after it (FBO*WIN
 * 0.7 ns). Copy L (case slip): three windows, the second one slipped (below).
 * REFO, FBO and WIN each come from a source with 100 ps edges through 50 ohm and 100 fF, standing
@@ -24,6 +24,26 @@ pfd bench: EARLY at +/-2 ps, WIDE toggles, pulse widths, reset delay and a slipp
 * REF edge at 22.05 ns restarts it (WIN falls at 22.65 ns); window 3 (31.45-33.15 ns) again FB
 * leading by 100 ps.
 * Windows 1 and 3 stay open 1.2 ns after FB so that their pulses end by the detector's own reset.
+* Copy D (case late): REF late, as the select counter closes the window then. FB's natural edge
+* crosses half-supply at 3 ns and 13 ns; WIN rises win_a before it and falls win_b after it (the
+* counter's lock timing, picked from vdd as in the deadzone bench, tt's pair at every corner
+* until ss and ff are measured); REF rises
+* 1 ns after FB in the first window and 2.5 ns after it in the second, with WIN already low.
+* Copy T (case close): two comparisons at zero offset. The first has WIN falling 300 ps after
+* FB, a little above the least b for which FB still passes the window gate at ss (between 200
+* and 250 ps, scratch runs), the second the counter's lock timing.
+*   late_dn_pulses    DN pulses that begin in copy D's two windows (2: one each)
+*   late_up_pulses    UP pulses there (0: the late REF edge gives none)
+*   late_dn_ps        the longer of the two DN widths
+*   late_dn_spread_ps the 2.5 ns case's DN width minus the 1 ns case's (near 0: the pulse does
+*                     not grow with REF's delay)
+*   late_dn_after_close_ps  the later of the two DN falls after its window's WIN fall: what the
+*                     detector adds to b when REF misses the window
+*   own_reset_margin_ps  copy T, WIN falling 300 ps after FB: the stretched window's fall at the
+*                     reset gate (WSD) after the comparison's own reset delay output (RD2), both
+*                     50 %; positive: the comparison ended by its own reset
+*   loop_rstb_after_win_ps  copy T, lock timing: RSTB's fall after WIN's fall
+*   loop_rstb_after_q_ps    the same RSTB fall after the later detector output's rise
 *   slip_up_pulses    UP pulses that begin in window 2 (1: the slip's own; the restarting edge
 *                     must give none)
 *   slip_dn_pulses    DN pulses that begin in window 2 (1: the reset's overlap only)
@@ -87,8 +107,48 @@ IIL irefL 0 20u
 VOL vcpL 0 0.85
 CLEL earlyL 0 2f
 CLWL wideL 0 2f
+
+* Pick the counter's window timing by corner (ss, tt, ff)
+.param win_a = {vdd < 1.75 ? 236p : (vdd > 1.85 ? 236p : 236p)}
+.param win_b = {vdd < 1.75 ? 364p : (vdd > 1.85 ? 364p : 364p)}
+
+* copy D, case late: REF 1 ns and 2.5 ns after FB's natural edge, WIN closed b after FB
+VFD fDs 0 PWL(0 0 2.95n 0 3.05n {vdd} 7.95n {vdd} 8.05n 0 12.95n 0 13.05n {vdd} 17.95n {vdd} 18.05n 0)
+VRD rDs 0 PWL(0 0 3.95n 0 4.05n {vdd} 8.95n {vdd} 9.05n 0 15.45n 0 15.55n {vdd} 20.45n {vdd} 20.55n 0)
+VWD wDs 0 PWL(0 0 {2.95n - win_a} 0 {3.05n - win_a} {vdd} {2.95n + win_b} {vdd} {3.05n + win_b} 0
++ {12.95n - win_a} 0 {13.05n - win_a} {vdd} {12.95n + win_b} {vdd} {13.05n + win_b} 0)
+RRD rDs refD 50
+CRD refD 0 100f
+RFD fDs fbD 50
+CFD fbD 0 100f
+RWD wDs winD 50
+CWD winD 0 100f
+XD refD fbD winD upD upbD dnD dnbD earlyD wideD vdd 0 pfd
+XCD upD upbD dnD dnbD vcpD irefD 0 0 0 0 0 0 vdd vdd 0 vhold vdd 0 cp
+IID irefD 0 20u
+VOD vcpD 0 0.85
+CLED earlyD 0 2f
+CLWD wideD 0 2f
+
+* copy T, case close: zero offset, WIN falling 300 ps after FB, then the lock timing
+VFT fTs 0 PWL(0 0 2.95n 0 3.05n {vdd} 7.95n {vdd} 8.05n 0 12.95n 0 13.05n {vdd} 17.95n {vdd} 18.05n 0)
+VWT wTs 0 PWL(0 0 {2.95n - win_a} 0 {3.05n - win_a} {vdd} 3.25n {vdd} 3.35n 0
++ {12.95n - win_a} 0 {13.05n - win_a} {vdd} {12.95n + win_b} {vdd} {13.05n + win_b} 0)
+RRT fTs refT 50
+CRT refT 0 100f
+RFT fTs fbT 50
+CFT fbT 0 100f
+RWT wTs winT 50
+CWT winT 0 100f
+XT refT fbT winT upT upbT dnT dnbT earlyT wideT vdd 0 pfd
+XCT upT upbT dnT dnbT vcpT irefT 0 0 0 0 0 0 vdd vdd 0 vhold vdd 0 cp
+IIT irefT 0 20u
+VOT vcpT 0 0.85
+CLET earlyT 0 2f
+CLWT wideT 0 2f
 .save v(vdd) v(earlyE) v(wideW) v(upW) v(upbW) v(dnW) v(dnbW) v(xW.uq) v(xW.dq) v(xW.rstb)
-+ v(upL) v(dnL) v(earlyL) v(xL.refg) v(xL.rstb)
++ v(upL) v(dnL) v(earlyL) v(xL.refg) v(xL.rstb) v(upD) v(dnD) v(winD) v(winT) v(xT.wsd) v(xT.rd2)
++ v(xT.rstb) v(xT.uq) v(xT.dq)
 * Steps of at most 20 ps between edges; the sources' corners put breakpoints at every edge and
 * the truncation-error control takes small steps through each transition.
 .tran 1p 45n 0 20p
@@ -192,5 +252,54 @@ meas tran trg when v(xL.refg)=$&vh rise=1 td=12.3n
 meas tran trr when v(xL.rstb)=$&vh rise=1 td=12.3n
 let rm = (trg - trr) * 1e12
 echo "release_margin_ps = $&rm"
+
+* copy D: pulses that begin in its two windows, DN widths
+let dud = v(upD) gt vh
+let ddd = v(dnD) gt vh
+let rud = (dud[1,np-1] - dud[0,np-2]) gt 0
+let rdd = (ddd[1,np-1] - ddd[0,np-2]) gt 0
+let ind = ((tc gt 2.5n) * (tc lt 12n)) + ((tc gt 12.5n) * (tc lt 22n))
+let nud = mean(rud * ind) * (np-1)
+let ndd = mean(rdd * ind) * (np-1)
+echo "late_up_pulses = $&nud"
+echo "late_dn_pulses = $&ndd"
+meas tran ld1r when v(dnD)=$&vh rise=1 td=2.5n
+meas tran ld1f when v(dnD)=$&vh fall=1 td=2.5n
+meas tran ld2r when v(dnD)=$&vh rise=1 td=12.5n
+meas tran ld2f when v(dnD)=$&vh fall=1 td=12.5n
+let lw1 = (ld1f - ld1r) * 1e12
+let lw2 = (ld2f - ld2r) * 1e12
+let lw = lw1
+if lw2 gt lw1
+  let lw = lw2
+end
+let lsp = lw2 - lw1
+echo "late_dn_ps = $&lw"
+echo "late_dn_spread_ps = $&lsp"
+meas tran lw1f when v(winD)=$&vh fall=1 td=2.5n
+meas tran lw2f when v(winD)=$&vh fall=1 td=12.5n
+let lac = (ld1f - lw1f) * 1e12
+if (ld2f - lw2f) * 1e12 gt lac
+  let lac = (ld2f - lw2f) * 1e12
+end
+echo "late_dn_after_close_ps = $&lac"
+
+* copy T: own reset against the stretched window, then the lock timing
+meas tran tcr when v(xT.rd2)=$&vh rise=1 td=2.5n
+meas tran tcw when v(xT.wsd)=$&vh fall=1 td=2.5n
+let orm = (tcw - tcr) * 1e12
+echo "own_reset_margin_ps = $&orm"
+meas tran tlw when v(winT)=$&vh fall=1 td=12.5n
+meas tran tlr when v(xT.rstb)=$&vh fall=1 td=13n
+meas tran tlu when v(xT.uq)=$&vh rise=1 td=12.5n
+meas tran tld when v(xT.dq)=$&vh rise=1 td=12.5n
+let tlq = tlu
+if tld gt tlu
+  let tlq = tld
+end
+let lrw = (tlr - tlw) * 1e12
+let lrq = (tlr - tlq) * 1e12
+echo "loop_rstb_after_win_ps = $&lrw"
+echo "loop_rstb_after_q_ps = $&lrq"
 .endc
 .end

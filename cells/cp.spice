@@ -2,16 +2,16 @@
 *
 * Ports (interface contract): UP UPB DN DNB (PFD, rail to rail, complementary and aligned),
 * VCP (output into the loop filter, 0.5-1.2 V), IREF (the bias block sinks 20 uA from the
-* diode-connected PMOS here), TRIM4..TRIM0 (two's complement, +/-10 % of Icp on the UP side),
-* ICP2..ICP0 (pump current, code 3 about 64 uA), HOLD and VHOLD (HOLD high: VCP driven to VHOLD
-* through the buffer), VDD, VSS.
+* diode-connected PMOS here), TRIM4..TRIM0 (two's complement, LSB about 0.24 % of Icp on the UP
+* side), ICP2..ICP0 (pump current, 12 to 92 uA in steps of about 1.35x), HOLD and VHOLD
+* (HOLD high: VCP driven to VHOLD through the buffer), VDD, VSS.
 *
 * Topology, after "Design of a Charge Pump for a Phase Locked Loop FM Synthesizer in 0.5 um CMOS"
 * (chapters 2-4): a wide-swing cascode PMOS source (node A) and NMOS sink (node B), always on;
 * each current is steered by a pair of complementary triode switches either to VCP or to the
 * buffer output VBUF, which a unity-gain buffer holds at VCP, so the idle node sits at the voltage
 * it will meet when its switch closes and no charge is shared. The reference side:
-*   IREF (20 uA) -> XMPI -> PMOS ICP DAC (40 + 8*code uA) -> NMOS reference XMNR/XMNCR
+*   IREF (20 uA) -> XMPI -> PMOS ICP DAC (12-92 uA) -> NMOS reference XMNR/XMNCR
 *   -> NMOS sink XMND/XMNCD (DN current) and NMOS copy XMNC/XMNCC -> PMOS reference XMPR/XMPCR
 *   -> PMOS source XMPU/XMPCU (UP current).
 * ICP scales the reference current only, so every code uses the same two output pairs and their
@@ -22,14 +22,15 @@
 *   fit: two stacked devices at 0.25 V plus margins leave no range at 1.71 V. Here the main
 *   devices run at Vov 0.15 V (PMOS) and 0.18 V (NMOS), the cascodes at about 0.12 V, and the
 *   cascode biases give the main devices 80 mV (PMOS) and 130 mV (NMOS) of Vds above Vdsat at
-*   code 3, 70 mV or more at code 7.
+*   64 uA, 70 mV or more at 96 uA.
 * - Headroom: the original swung 1.1-2.7 V of 5 V. Here VCP spans 0.5-1.2 V of 1.71 V: the source
 *   needs Vsd(main) + Vdsat(cascode) = 0.25 + 0.15 = 0.40 V, the sink 0.30 + 0.13 = 0.43 V (tt
 *   operating point), each within the 0.45 V budget, plus the switch drop (next item).
 * - Control range and switches: the original used single NMOS/PMOS triode switches of 45/0.6 um
 *   with under 50 mV of drop. At 1.8 V a single device is cut off over part of 0.5-1.2 V (an
 *   nfet at 1.2 V has 0.5 V of Vgs against a body-raised Vth near 0.9 V), so every switch is a
-*   transmission gate (nfet 4/0.15, pfet 8/0.15) driven by the complementary pair, and the drop
+*   transmission gate (nfet 4/0.15, pfet 8/0.15) with its own gate driver fed from the
+*   complementary pair, and the drop
 *   (largest mid-rail, 0.11 V at tt, about 0.35 V at ss -40 C) is carried by headroom, not by
 *   the current: the idle and active switches of one side are identical, so node A (or B) sits at
 *   the same voltage whichever way its current goes.
@@ -47,7 +48,7 @@
 * Hand figures used below (tt, 27 C, from single-device operating points of the kit models):
 * k'n = 238 uA/V^2 (nfet L = 2), k'p = 60 uA/V^2 (pfet L = 2); |Vth| 0.54 V nfet L = 3, 1.05 V
 * pfet L = 2. Simulated figures name their run: "op tt" is an operating point of this cell alone
-* at 1.8 V, 27 C, VCP = 0.85 V, ICP code 3.
+* at 1.8 V, 27 C, VCP = 0.85 V, Ir = 64 uA.
 .subckt cp UP UPB DN DNB VCP IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ICP2 ICP1 ICP0 HOLD VHOLD VDD VSS
 *
 * ================= reference input and ICP DAC =================
@@ -55,26 +56,50 @@
 * unit of every mirror below). Vsg 1.16 V (op tt), so the pin sits at 0.64 V at 1.8 V and about
 * 0.45 V at ss, 1.71 V, -40 C, leaving the bias block's sink its Vds.
 XMPI IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=1.16 as=1.16 pd=9.16 ps=9.16
-* ICP DAC: Ir = 40 + 8*code uA (code 3: 64 uA, code 7: 96 uA), as fingers of the 4 uA unit:
-* fixed 10 units, ICP0 2, ICP1 4, ICP2 8. L = 1 as XMPI. Accuracy here only sets the loop gain
-* (both output currents follow Ir), so no cascode; Vsd 1.0 V against XMPI's 1.16 V.
-XMPF NR IREF VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMPC0 IB0 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-* XSC0-XSC2: static code switches between each branch and NR; nfet with the code bit on its
-* gate passes 0.72 V with 1 V of Vgs. 4/0.15: 1/0.15 let codes 4-7 collapse at ss (first pump
-* run at ss, 1.71 V, 105 C: icp4_ua 65.6); 4/0.15 gives 71.7.
-XSC0 IB0 ICP0 NR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMPC1 IB1 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XSC1 IB1 ICP1 NR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMPC2 IB2 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XSC2 IB2 ICP2 NR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* ICP DAC: Ir = 11.7, 15.7, 21.5, 29.3, 39.1, 52.7, 70.3, 91.7 uA for codes 0-7 (pump run tt),
+* about 1.35x a step, so the loop gain can follow kappa over its 0.16-1.5 /V spread across
+* corners. XMPF (always on) and the steps XMPS1..XMPS7 are built of 4/1.7 fingers of about 2 uA,
+* half of XMPI's 4/1 unit. Accuracy here only sets the loop gain (both output currents follow
+* Ir), so no cascode. Keep every DAC device at 7 um or wider, because the kit's pfet bin for
+* 5-7 um at L 1-2 um has a negative Vsat near L = 1.15 and the sign-off runs skip that check.
+* XMPS7 is 11 fingers, not 13, so code 7 stays near 96 uA at ss, where the PMOS cascode's
+* headroom at VCP = 1.2 V sets the systematic mismatch (op run ss, 1.2 V: -1.11 % at 99.6 uA).
+XMPF NR IREF VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1.7 nf=6 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMPS1 IS1 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1.7 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMPS2 IS2 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1.7 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMPS3 IS3 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1.7 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMPS4 IS4 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1.7 nf=5 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMPS5 IS5 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=1.7 nf=7 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMPS6 IS6 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=1.7 nf=9 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMPS7 IS7 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=1.7 nf=11 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* Step switches: static nfet networks that close step k for every code >= k, a thermometer
+* decode without gates. 4/0.15 alone, 16/0.15 and 24/0.15 in the stacks of steps 6 and 7: 8/0.15
+* left the three-high stack of step 7 with 55 mV of Vsd on XMPS7 at ss, -40 C, VCP = 0.5 V
+* (code 7 at 85 uA, op run), as 1/0.15 did to single switches before (cp-icp-switch-ss).
+XS1A IS1 ICP0 NR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XS1B IS1 ICP1 NR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XS1C IS1 ICP2 NR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XS2B IS2 ICP1 NR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XS2C IS2 ICP2 NR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XS3A IS3 ICP0 M3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XS3B M3 ICP1 NR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XS3C IS3 ICP2 NR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XS4C IS4 ICP2 NR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XS5C IS5 ICP2 M5 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XS5A M5 ICP0 NR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XS5B M5 ICP1 NR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XS6C IS6 ICP2 M6 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XS6B M6 ICP1 NR VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XS7C IS7 ICP2 M7C VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XS7B M7C ICP1 M7B VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XS7A M7B ICP0 NR VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=1.16 as=1.16 pd=9.16 ps=9.16
 *
 * ================= NMOS reference, sink and copy (low-voltage cascode) =================
 * XMNR, XMND, XMNC: main NMOS, one size so the DN current (XMND) and the copy that sets the UP
 * current (XMNC) match. Vov 0.18 V at 64 uA: W/L = 2*64/(238*0.18^2) = 16.6. Matching: sigma
 * Vt = 3.36 mV*um / sqrt(W*L) <= 0.27 mV needs W*L >= 150 um^2 (budget 60): L = 3, W = 50.
 * gm/Id 11.0 /V (op tt) gives sigma(dI/I) = 0.30 % per device, 0.43 % for the pair.
-* Vgs 0.72 V; Vds 0.30 V against Vdsat 0.16 V (op tt; 0.27 V against 0.20 V at code 7), set by VCN.
+* Vgs 0.72 V; Vds 0.30 V against Vdsat 0.16 V (op tt; 0.27 V against 0.20 V at 96 uA), set by VCN.
 * XMNCR, XMNCD, XMNCC: cascodes, W/L = 24 for Vov about 0.12 V with body effect (Vdsat 0.13 V,
 * op tt); short (0.5) since their mismatch is divided by the main device's gm*ro.
 * Rout of the sink: gm(cascode)*ro(cascode)*ro(main) = 0.80m / (11.2u * 8.98u) = 8.0 Mohm
@@ -110,31 +135,40 @@ XMPCU A VCPB AS AS sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.1
 * icp_mm_max_pct); 1/4 keeps 70 mV at code 7 and costs 0.07 V of the sink's headroom.
 XMPB1 VCN IREF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XMNB VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
-* VCPB: XMPB diode carrying Ir/8 from XMNB2 (a 6/3 copy of the NMOS reference, so it follows
-* ICP). VDD - VCPB = Vsd(main) + Vsg(cascode) = 0.25 + 1.11 = 1.36 V: XMPB at Vov about 0.4 V,
-* W/L = 2*8/(60*0.4^2) = 1.7 by hand; 1/0.8 in simulation (1/0.5 left the main PMOS 0.15 V of
-* Vds at 1.71 V: first op run). XMNB2 sees 0.27-0.44 V of Vds, above its Vdsat of 0.16 V.
-XMNB2 VCPB NR VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=3 nf=1 ad=1.74 as=1.74 pd=13.16 ps=13.16
+* VCPB: XMPB diode carrying Ir/10 from XMNB2 (a 5/3 copy of the NMOS reference, so it follows
+* ICP) and a fixed 2 uA from XMNB3. At 64 uA, VDD - VCPB = Vsd(main) + Vsg(cascode) = 0.25 +
+* 1.11 = 1.36 V: XMPB at Vov about 0.4 V, W/L = 2*8/(60*0.4^2) = 1.7 by hand; 1/0.8 in
+* simulation (1/0.5 left the main PMOS 0.15 V of Vds at 1.71 V: first op run). XMNB2 sees
+* 0.21-0.61 V of Vds (op runs, ss and tt), down to its Vdsat at code 7 and -40 C.
+* XMNB3 (gate on the buffer's VBN) and XMNB2 at 5/3 rather than 6/3 leave VCPB at code 7 where
+* it was, while XMPB keeps more Vsg at the low codes. Without XMNB3 the main PMOS had 0.088 V
+* of Vsd at ICP 0 and the mismatch there was -0.96 % (op run ss, -40 C, VCP = 1.2 V); with it
+* 0.145 V and -0.20 %.
+XMNB2 VCPB NR VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=3 nf=1 ad=1.45 as=1.45 pd=11.16 ps=11.16
+XMNB3 VCPB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=1 nf=1 ad=0.46 as=0.46 pd=3.76 ps=3.76
 XMPB VCPB VCPB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.8 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
 *
 * ================= trim DAC (UP side, reference only) =================
-* Iup = Ir * (1 + e*(8*T3 + 4*T2 + 2*T1 + T0)) / (1 + 16*e*T4), e about 0.6 %: two's complement,
-* weight -16 on TRIM4. T3..T0 sink extra current from the PMOS reference (more UP current):
-* NMOS mirrors of the NMOS reference with W/L = e * 16.6 * 2^k = 0.11 * 2^k at L = 5 (long, to
-* reach the small ratio above the 0.42 um minimum width). TRIM4 feeds the PMOS reference node
-* from a PMOS copy of it (12/2, W/L 6 = 10 % of XMPR), which takes 1/1.10 of the UP current:
-* range -9.6 % (10000) to +9.2 % (01111), LSB 0.61 % at tt (pump bench; +8.9 to +9.6 % and
-* LSB 0.59-0.62 % over tt, ss and ff). Code 0 turns every trim device off, so the trim adds
-* no mismatch at zero. Switches: static, nfet 1/0.15 (PR at 0.6 V).
-XMT0 T0 NR VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=5 nf=1 ad=0.1595 as=0.1595 pd=2.26 ps=2.26
+* Iup = Ir * (1 + e*(8*T3 + 4*T2 + 2*T1 + T0)) / (1 + 16*e*T4), e about 0.24 %: two's
+* complement, weight -16 on TRIM4. T3..T0 sink extra current from the PMOS reference (more UP
+* current): NMOS mirrors of the NMOS reference, 0.42 * 2^k / 11.5, long so that the smallest
+* reaches the ratio at minimum width. At L = 10.5 the LSB was 0.256 % at tt, 0.242 % at ss and
+* 0.275 % at ff (pump runs of a first cut), above the 0.24 % the ratio gives. TRIM4 feeds the
+* PMOS reference node from a PMOS copy of it (3.7/2), which takes about 1/1.039 of the UP
+* current (4.2/2 gave -4.2 % at tt).
+* e sets the LSB against the widest pulse overlap (648 ps at ss): at most 1.5 ps of offset
+* needs e <= 0.23 % there. Run pump gave e = 0.236 % tt, 0.222 % ss, 0.253 % ff, so 1.11, 1.44
+* and 0.93 ps with the overlaps of runs deadzone. The earlier e of 0.61 % gave 3.9 ps at ss. Code 0 turns every trim
+* device off, so the trim adds no mismatch at zero. Switches: static, nfet 1/0.15 (PR at 0.6 V).
+XMT0 T0 NR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=11.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XST0 PR TRIM0 T0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
-XMT1 T1 NR VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=5 nf=1 ad=0.319 as=0.319 pd=3.36 ps=3.36
+XMT1 T1 NR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=11.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XST1 PR TRIM1 T1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
-XMT2 T2 NR VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=5 nf=1 ad=0.638 as=0.638 pd=5.56 ps=5.56
+XMT2 T2 NR VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=11.5 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XST2 PR TRIM2 T2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
-XMT3 T3 NR VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=5 nf=1 ad=1.276 as=1.276 pd=9.96 ps=9.96
+XMT3 T3 NR VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=11.5 nf=1 ad=0.97 as=0.97 pd=7.3 ps=7.3
 XST3 PR TRIM3 T3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
-XMT4 T4 PR VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XMT4 T4 PR VDD VDD sky130_fd_pr__pfet_01v8 w=3.7 l=2 nf=1 ad=1.07 as=1.07 pd=7.98 ps=7.98
 XST4 T4 TRIM4 PR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
 *
 * ================= steering switches =================
@@ -145,14 +179,29 @@ XST4 T4 TRIM4 PR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 * is strongly on. The drop eats headroom only: A at most 1.29 V with VCP at 1.2 V (ss, 1.71 V,
 * -40 C), under the 1.37 V where XMPCU leaves saturation. Larger gates would inject more charge
 * into VCP at each edge (pumptran bench: 0.15 mV per period with UP and DN both pulsing, tt).
-XSUN1 A UP VCP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XSUP1 A UPB VCP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XSUN2 A UPB VBUF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XSUP2 A UP VBUF VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XSDN1 B DN VCP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XSDP1 B DNB VCP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XSDN2 B DNB VBUF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XSDP2 B DN VBUF VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XSUN1 A NU1 VCP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSUP1 A PU1 VCP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XSUN2 A NU2 VBUF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSUP2 A PU2 VBUF VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XSDN1 B ND1 VCP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSDP1 B PD1 VCP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XSDN2 B ND2 VBUF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSDP2 B PD2 VBUF VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+*
+* Switch gate drivers. Each switch has its own driver (cp_gate), so no switch gate is UP, UPB,
+* DN or DNB itself. A switch is on while its driver input is low: UPB and DNB for the VCP
+* switches, UP and DN for the VBUF switches.
+* The PFD's pairs used to drive the gates directly. Both switches of a side were then off
+* through part of every edge, A and B left the current sources' flat region, and the UP and DN
+* sides lost different charge, because A conducts mostly through the pfets and B through the
+* nfets (offset -19.8 ps tt, +38.4 ps ss, -42.3 ps ff, runs deadzone before this change).
+* The drivers now turn a switch on early and off late, so the switch that closes conducts
+* before the other opens. Each nfet gate and pfet gate of a switch then moves with the same
+* timing, so the two sides see the same edges whichever device carries their current.
+XGU1 UPB NU1 PU1 VDD VSS cp_gate
+XGU2 UP NU2 PU2 VDD VSS cp_gate
+XGD1 DNB ND1 PD1 VDD VSS cp_gate
+XGD2 DN ND2 PD2 VDD VSS cp_gate
 *
 * ================= unity-gain buffer (VBUF follows VCP, or VHOLD when HOLD) =================
 * Bias from IREF (VBBUF is not on this block's ports): XMPB2 copies 20 uA into the NMOS diode
@@ -231,3 +280,24 @@ CWB B VSS 5f
 CWBUF VBUF VSS 10f
 CWCP VCP VSS 5f
 .ends cp
+
+* Switch gate driver
+.subckt cp_gate IN NG PG VDD VSS
+* High-threshold input inverter (N 0.42 / P 2.0): ON rises early as IN falls and falls late as
+* IN rises, which gives the make-before-break overlap.
+XMHN ON IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMHP ON IN VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* nfet gate through two inverters
+XMAN OB ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMAP OB ON VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBN NG OB VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XMBP NG OB VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
+* pfet gate through one smaller inverter into twice the load. N 0.42 / P 1.1 leads the nfet
+* gate by 18-26 ps on both edges, so both devices of a switch conduct for the same time within
+* 5 ps (scratch runs of one comparison, tt and ff). P 0.9 left 5 ps at ff, P at L = 0.25 left 43 ps.
+XMCN PG ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMCP PG ON VDD VDD sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 nf=1 ad=0.32 as=0.32 pd=2.78 ps=2.78
+* estimated wire load: 3 um of met1 to each switch gate
+CWN NG VSS 0.5f
+CWP PG VSS 0.5f
+.ends cp_gate

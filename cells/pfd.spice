@@ -12,34 +12,41 @@
 * DN pulse lasting the whole stall for a ring that was slow. With REFO AND WIN, WIN's rise clocks
 * the REF flop: UP from the window's opening to FB's natural edge, about a, REF early.
 * The reset is the AND of both outputs through a delay chain (the flops need a reset pulse long
-* enough for the pump's switches to turn fully on: no dead zone), ORed with WIN low: the reset is
-* held whenever WIN is low, so every pulse ends by WIN's fall and a lost REF or FB never leaves a
-* pulse on. After a comparison's reset a flop (DONE) holds the reset until WIN falls, so the REF
-* edge that restarts a stalled ring in the same window is blanked: each period one REF edge is
-* paired with the FB edge it belongs to (DR-3). At WIN's rise the reset release (two gates) comes
-* before either gated clock (a buffer and the AND) at every corner, else a REF already high at
-* the opening would be lost (run pfd, release_margin_ps: 65 ps tt, 92 ps ss, 53 ps ff).
+* enough for the pump's switches to turn fully on: no dead zone), ORed with the stretched window
+* low. WIN's fall reaches the reset only through a three-stage stretcher (WSD), later than a
+* comparison whose later edge passed the window gate takes to end by its own reset, so the
+* window never cuts a comparison short (third review, R3-1). A comparison that lost an edge (a
+* late REF, arriving after WIN fell) ends at the stretched fall, so its pulse is bounded by b and
+* the stretch, however late the edge. After a comparison's reset a flop (DONE) holds the reset
+* until the stretched window falls, so the REF edge that restarts a stalled ring in the same
+* window is blanked: each period one REF edge is paired with the FB edge it belongs to (DR-3).
+* At WIN's rise the reset release (two gates) comes before either gated clock (a buffer and the
+* AND) at every corner, else a REF already high at the opening would be lost (run pfd,
+* release_margin_ps with the o21ai: 53 ps tt, 72 ps ss, 45 ps ff).
 * Polarity: REFO rising before FBO (within WIN) gives UP (ring slow, VC up); FBO first gives DN.
 *
 * Outputs: each flop output is buffered to a strong node, then split as in Figure 2.5 of "Design
 * of a Charge Pump for a Phase Locked Loop FM Synthesizer in 0.5 um CMOS": one branch through an
 * inverter (UPB, DNB), the other through an always-on transmission gate sized to the inverter's
-* delay (UP, DN), so each complementary pair crosses together at the pump's switch gates.
+* delay (UP, DN), so each complementary pair crosses together at the pump's inputs. What
+* changed from Figure 2.5: the pairs no longer drive the pump's switch gates. Crossing together
+* still left both switches of a side off through each edge, and the UP and DN sides lost
+* different charge (third review, R3-2). The pump now drives every switch gate through its own
+* make-before-break driver (cells/cp.spice, cp_gate), and the pairs only time those drivers.
 *
 * EARLY: a symmetric NAND (SR) arbiter on the same gated pair (REFO*WIN, FBO*WIN). Its grant passes
 * a Seitz metastability filter (an output rises only once the two arbiter nodes are a threshold
 * apart) and is captured by a flop clocked once both gated edges are in and the filter has
-* resolved, through a buffer: about 100 ps after the later edge, and while both gated inputs are
-* still high (once WIN falls the arbiter drops both; DR-6). DONE blocks the capture clock, so a
-* restarting REF edge in a slipped window cannot overwrite the grant. The flop holds it for the
-* period. EARLY = 1 when REF led.
+* resolved, two gates later, while both gated inputs are still high (once WIN falls the arbiter
+* drops both; DR-6). DONE blocks the capture clock, so a restarting REF edge in a slipped window
+* cannot overwrite the grant. The flop holds it for the period. EARLY = 1 when REF led.
 *
 * WIDE: two sampling flops, each clocked by one detector output and reading the other's output
 * through a short delay, report which pulse began more than the lock window (about 50 ps) before
 * its partner; a pulse at WIN's rise clears them. Their OR clocks a toggle flop, so WIDE toggles
 * once on each wide comparison and never on a narrow one; there is no clear signal (DR-5).
-* A comparison that loses its FB or REF edge (the pulse then ends at WIN's fall) does not toggle
-* WIDE: the logic's REF watchdog covers a lost REF.
+* A comparison that loses its FB or REF edge (the pulse then ends at the stretched fall) does
+* not toggle WIDE: the logic's REF watchdog covers a lost REF.
 *
 * Kit cells (sky130_fd_sc_hd) are pulled in by name; body pins VNB = VSS, VPB = VDD.
 
@@ -48,13 +55,15 @@
 * ---------------- input gating -------------------------------------------------------------
 * Both inputs gated by the same delayed window (WIND): the same cell, the same pin (A) for the
 * clock input, so REF and FB see the same gate delay and the same load. WIN reaches the gates
-* through one buf_1 (WIND, about 80 ps at tt) and the reset release through a nand2 and a nor2:
+* through one buf_1 (WIND, about 80 ps at tt) and the reset release through an o21ai and a nor2:
 * at WIN's rise the detector leaves reset before either gated clock rises, so a REF already high
-* then clocks the REF flop (run pfd, release_margin_ps 65 / 92 / 53 ps at tt / ss / ff). A scratch
+* then clocks the REF flop (run pfd, release_margin_ps 53 / 72 / 45 ps at tt / ss / ff). A scratch
 * run with RSTB slowed by extra load kept the REF flop's clock-to-Q at 244 ps (tt) down to 0 ps of
 * margin and 297 ps at -90 ps; the edge was lost (no output within 1.3 ns) from -342 ps at ff,
 * -544 ps at tt and -664 ps at ss. The buffer costs the
 * slip's UP pulse its 80 ps (UP from WIN's rise plus buffer and gate, run pfd, slip_net_ps).
+* The gate also sets the least b the detector needs: FB must clear the AND before WIND falls.
+* At ss a window closing 200 ps after FB lost the FB edge and 250 ps clocked it (scratch runs).
 XGWD WIN VSS VSS VDD VDD WIND sky130_fd_sc_hd__buf_1
 XGF FBO WIND VSS VSS VDD VDD FBG sky130_fd_sc_hd__and2_1
 XGR REFO WIND VSS VSS VDD VDD REFG sky130_fd_sc_hd__and2_1
@@ -72,17 +81,31 @@ CW3 UQ VSS 2f
 CW4 DQ VSS 2f
 * Both high: AND, then the reset delay. One clkdlybuf4s15 in the AND-to-NOR path keeps the
 * reset path at >= 120 ps at ff (run pfd, reset_ps); a NOR joins the window term (WRB) so the
-* reset is also held while WIN is low.
+* reset is also held while the stretched window is low.
 XRA UQ DQ VSS VSS VDD VDD BOTH sky130_fd_sc_hd__and2_1
 XRD1 BOTH VSS VSS VDD VDD RD2 sky130_fd_sc_hd__clkdlybuf4s15_1
-* DONE: set by the comparison's own reset (RD2 rising), cleared only while WIN is low. Its
-* complement closes the window term, so after one comparison the detector stays in reset to
-* WIN's fall and a REF edge that restarts a stalled ring in the same window is blanked (DR-3);
-* it also blocks EARLY's capture clock, so that edge cannot overwrite the grant. DONE rises
-* one flop delay after the reset starts (190 ps, scratch run of the slip, tt), after EARLY's
-* capture (run pfd, early_lead, early_lag, slip_early).
-XDN RD2 VDD WIN VSS VSS VDD VDD DONE DONEB sky130_fd_sc_hd__dfrbp_1
-XWR WIN DONEB VSS VSS VDD VDD WRB sky130_fd_sc_hd__nand2_1
+* DONE: set by the comparison's own reset (RD2 rising), cleared only while the stretched window
+* (WSD) is low. Its complement closes the window term, so after one comparison the detector
+* stays in reset to the window's close and a REF edge that restarts a stalled ring in the same
+* window is blanked (DR-3); it also blocks EARLY's capture clock, so that edge cannot overwrite
+* the grant. DONE rises one flop delay after the reset starts (190 ps, scratch run of the slip,
+* tt), after EARLY's capture (run pfd, early_lead, early_lag, slip_early).
+XDN RD2 VDD WSD VSS VSS VDD VDD DONE DONEB sky130_fd_sc_hd__dfrbp_1
+* Stretch WIN's fall before it reaches the reset: three stages, each the OR of WIN and the
+* previous stage through a clkdlybuf4s15. Each stage adds its delay to the fall only, and its
+* delayed input is back high while WIN still is, so the stretch holds for any window longer
+* than one stage (about 230 ps at tt). A plain delay line is no stretcher here: the window is
+* shorter than its delay at ss and the reset dropped in between (scratch run, ss). WIN's fall
+* to WSD's: 806 ps tt, 1124 ps ss, 608 ps ff, against 594, 829 and 467 ps from FB's edge to the
+* own reset delay's output (scratch runs of one comparison at zero offset).
+XWD1 WIN VSS VSS VDD VDD WD1 sky130_fd_sc_hd__clkdlybuf4s15_1
+XWO1 WIN WD1 VSS VSS VDD VDD WS1 sky130_fd_sc_hd__or2_1
+XWD2 WS1 VSS VSS VDD VDD WD2 sky130_fd_sc_hd__clkdlybuf4s15_1
+XWO2 WIN WD2 VSS VSS VDD VDD WS2 sky130_fd_sc_hd__or2_1
+XWD3 WS2 VSS VSS VDD VDD WD3 sky130_fd_sc_hd__clkdlybuf4s15_1
+XWO3 WIN WD3 VSS VSS VDD VDD WSD sky130_fd_sc_hd__or2_1
+* The rise keeps its two-gate path (WIN into the o21ai) for the release margin
+XWR WIN WSD DONEB VSS VSS VDD VDD WRB sky130_fd_sc_hd__o21ai_1
 * nor2_2: its two-PMOS rise drives the reset net of both flops; the _1 released it 178 ps after
 * WIN and left 27 ps of margin to the gated clock (run pfd, tt, first cut).
 XRN RD2 WRB VSS VSS VDD VDD RSTB sky130_fd_sc_hd__nor2_2
@@ -91,10 +114,12 @@ XWI WIN VSS VSS VDD VDD WINB sky130_fd_sc_hd__inv_1
 * estimated wire load: the reset net runs to both flops and both WIDE samplers' neighbours
 CW5 RSTB VSS 3f
 CW6 DONEB VSS 1f
+CW7 WSD VSS 1.5f
 
 * ---------------- complementary aligned outputs (Figure 2.5) -------------------------------
-* buf_4 makes a strong node (UX, DX) that drives both branches and, through the gate, the pump's
-* switch gate (about 10 fF each).
+* buf_4 makes a strong node (UX, DX) that drives both branches and, through the gate, one of the
+* pump's gate drivers. The branches were sized for the switch gates they drove before (about
+* 10 fF each) and now see about 4 fF.
 XBU UQ VSS VSS VDD VDD UX sky130_fd_sc_hd__buf_4
 XBD DQ VSS VSS VDD VDD DX sky130_fd_sc_hd__buf_4
 * Inverter branch: N 2.0 / P 4.5 at L = 0.15. N 1.0 / P 2.0 crossed 16-22 ps after the gate
@@ -122,21 +147,22 @@ XMGRP GR ARF AFF VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 
 XMGRN GR ARF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=2.0 ps=2.0
 XMGFP GF AFF ARF VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.84 ps=2.84
 XMGFN GF AFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=2.0 ps=2.0
-XGRB GR VSS VSS VDD VDD GRD sky130_fd_sc_hd__buf_1
-XGFB GF VSS VSS VDD VDD GFD sky130_fd_sc_hd__buf_1
 * Capture clock: both gated edges in (AND, with a pin-swapped dummy so REFG and FBG see the
-* same load) and the filter resolved (GR or GF high), then a buffer: the flop is clocked about
-* 100 ps after both edges, or later by the time a near tie takes to resolve, and always while
-* both gated inputs are still high. The and3's third input, DONEB, ends the clock once the
-* comparison's reset has set DONE, so no later REF edge in the window clocks it again (run pfd,
-* slip_early). GRD reaches D one gate after GR, ahead of the clock's three gates.
+* same load) and the filter resolved (GR or GF high), in one o211ai and an inverter. DONEB on
+* the o211ai ends the clock once the comparison's reset has set DONE, so no later REF edge in
+* the window clocks it again (run pfd, slip_early). GR drives D directly, two gates ahead of
+* the clock.
+* The clock must rise before WIN's fall takes CAP0 down. At ss a 1-3 ps tie resolves 300-380 ps
+* after the gated edges, and an or2, an and3 and a buffer in the clock path (with GR buffered to
+* D) missed ties of 3 ps and less with WIN closing 364 ps after FB (run deadzone, ss,
+* early_flip_ps 3.5). Now the clock rises 42 ps before CAP0 falls for a 1 ps tie at ss (scratch
+* run, ss). A larger filter pfet (1.68) slowed the latch and left 3 ps.
 * (A fixed delay after the AND clocked before a 2 ps tie had resolved: run pfd, tt, first cut.)
 XCA REFG FBG VSS VSS VDD VDD CAP0 sky130_fd_sc_hd__and2_1
 XCAD FBG REFG VSS VSS VDD VDD CAPX sky130_fd_sc_hd__and2_1
-XGO GR GF VSS VSS VDD VDD GOR sky130_fd_sc_hd__or2_1
-XCR CAP0 GOR DONEB VSS VSS VDD VDD CAPR sky130_fd_sc_hd__and3_1
-XCB1 CAPR VSS VSS VDD VDD CAP1 sky130_fd_sc_hd__buf_1
-XCF CAP1 GRD VSS VSS VDD VDD EARLY sky130_fd_sc_hd__dfxtp_1
+XCR GR GF CAP0 DONEB VSS VSS VDD VDD CAPB sky130_fd_sc_hd__o211ai_1
+XCB1 CAPB VSS VSS VDD VDD CAP1 sky130_fd_sc_hd__inv_1
+XCF CAP1 GR VSS VSS VDD VDD EARLY sky130_fd_sc_hd__dfxtp_1
 
 * ---------------- WIDE: lock-window samplers and toggle ------------------------------------
 * SU reads UQ when DQ rises: 1 if UP began more than the window before DN (REF led widely).
