@@ -5,11 +5,16 @@ deadzone bench: PFD into the pump into the loop filter, charge per comparison at
 * 50 ohm and 100 fF (the delay line's tap buffers, the select counter's output).
 * WIN is timed as the select counter makes it in lock at this corner: it rises win_a before FB's
 * edge and falls win_b after it. The deck sees the corner only through its supply, so the pair is
-* picked from vdd (1.71 V ss, 1.8 V tt, 1.89 V ff). The tt pair is the loop's (run loop, tt,
-* commit 9a31b6c: WIN 236 ps before REF, 364 ps after). The ss and ff pairs repeat it until the
-* counter's timing at those corners is measured; change the three pairs here when it changes.
+* picked from vdd (1.71 V ss, 1.8 V tt, 1.89 V ff). The pairs are the model's window deck, taken
+* at FBO with REF 67-124 ps late, closing after REF (runs model, tt, ss, ff, out last_tt, end_ss,
+* last_ff): 241 / 166 ps at tt, 121 / 257 ps at ss and 290 / 109 ps at ff. The div bench's close
+* at the ring node (525 and 513 ps at ss, 268 ps at ff), less the FBO tap (215 ps at ss, about
+* 140 ps at ff), closes later, at about 300 and 128 ps. Change the three pairs here when the
+* counter changes.
 * The detector ends each comparison by its own reset once FB passes the window gate (WIN
 * falling at least 250 ps after FB at ss), so the charge does not depend on win_b beyond that.
+* EARLY is decided on the PFD's own hold flops and does not depend on win_b beyond the same
+* least close.
 * The pump: code 3 (ICP2..0 = 0,1,1), TRIM 0, HOLD low, VHOLD 0.85 V, IREF sunk by 20 uA (the bias
 * generator). Each filter starts at 0.85 V (.ic) and its ground returns through a 0 V source; the
 * charge of one comparison is that source's current integrated from before the edges until the
@@ -55,8 +60,8 @@ deadzone bench: PFD into the pump into the loop filter, charge per comparison at
 VDD vdd 0 {vdd}
 VVH vhold 0 0.85
 * Pick the window's timing by corner (ss, tt, ff)
-.param win_a = {vdd < 1.75 ? 236p : (vdd > 1.85 ? 236p : 236p)}
-.param win_b = {vdd < 1.75 ? 364p : (vdd > 1.85 ? 364p : 364p)}
+.param win_a = {vdd < 1.75 ? 121p : (vdd > 1.85 ? 290p : 241p)}
+.param win_b = {vdd < 1.75 ? 257p : (vdd > 1.85 ? 109p : 166p)}
 
 * FB's rising edge crosses half-supply at 0.45 ns
 VF fbs 0 PULSE(0 {vdd} 0.4n 100p 100p 4.9n 10n)

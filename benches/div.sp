@@ -7,12 +7,14 @@ div bench: divide-by-8 select counter on the real delay line
 * standing for the logic. INJ, ALIGN, BAND and VC are the logic's static controls; the bench
 * steps them between runs (and BAND within the map run) as its stimulus.
 *
-* Five measured transients (and three calibration runs), each from a supply ramp:
-*   1 map: INJ low. Band 0 at VC = 1.05 V (the fastest code, highest hold level) for 32 ns:
+* Seven measured transients (and three calibration runs), each from a supply ramp:
+*   1 map: INJ low. Band 0 at VC = 1.05 V (the fastest code, highest hold level) for 48 ns:
 *     ring cycles (PH0 rises) per CKD period, counting the periods that start after 6 ns (the
-*     first CKD edge comes from the flops' power-up state, before the ring runs). Then
-*     VC = 0.85 V and BAND stepped 0..15, 6.5 ns each (measured over the last 5 ns), then
-*     VC = 0.65 V and bands 8..15 again: the ring period of every band.
+*     first CKD edge comes from the flops' power-up state, before the ring runs). At ss the
+*     ring starts near 9 ns and CKD first rises from it near 14 ns, so a 32 ns segment held
+*     only one whole CKD period (design note div8-ckd-ratio-ss). Then VC = 0.85 V and BAND
+*     stepped 0..15, 6.5 ns each (measured over the last 5 ns), then VC = 0.65 V and bands
+*     8..15 again: the ring period of every band.
 *   2-4 injected at 640, 800 and 880 MHz: for each target the slowest band at or above it at
 *     0.85 V, or, if that is over 10 % above it, at 0.65 V. INJ rises at 28 ns and REF starts
 *     at 30 ns: the ring starts about 7 ns after the supply ramp and its period settles over
@@ -24,8 +26,11 @@ div bench: divide-by-8 select counter on the real delay line
 *     at most).
 *   5 scenario at the 800 MHz setting (its corrected period): REF periods 0-1 normal; 2 short
 *     by a - 30 ps (REF early by nearly a); 3 normal; 4 long by 300 ps (REF late); 5 normal;
-*     6 short by a + 250 ps (REF already high when the window opens: a slip); 7-8 normal; then
-*     REF stops (low) and the ring must run free within the time-out.
+*     6 short by a + 250 ps (REF already high when the window opens: a slip); 7 normal; 8 long
+*     by a quarter period (REF late, as the loop's phase step); then REF stops (low) and the ring
+*     must run free within the time-out.
+*   6-7 ALIGN at 80 and 100 MHz on the 640 and 800 MHz bands: ALIGN from 4 ns, INJ from 6 ns,
+*     REF from 10 ns, ALIGN falling 2 ns after the second REF edge; run to the fifth REF period.
 * Edges are the 50 % crossings, on the linearized 20 ps grid, interpolated; SEL rises before
 * 20 ns (the supply ramp, INJ low) are not counted. The multiplexer's
 * inputs are read inside the delay line: xdl.rp (REF leg) and xdl.d4n (FB leg), and its
@@ -54,16 +59,26 @@ div bench: divide-by-8 select counter on the real delay line
 *                ring stalls there once (a PH0 gap over 2 T) and no slip elsewhere after alignment
 *   timeout_ns   run 5: PH0 gap after REF stops
 *   timeout_ok   run 5: 1 if that gap is 13-35 ns and the ring then runs (8 or more cycles)
+*   win_rise_*_ps, win_fall_*_ps runs 2 and 3 (640, 800 MHz): last window's WIN rise and fall
+*                from the natural FB rise (REF meeting FB)
+*   late_win_fall_ps run 5: WIN's fall after the natural FB rise in the quarter-period late window
+*   late_ok      run 5: 1 if in that window WIN falls before REF rises, SEL falls after it and the
+*                multiplexer output rises within 1 ns after it
+*   align_exit_*_ns runs 6-7: from AL's last fall to the first PH0 rise followed by the next
+*                within a quarter REF period (the ring running free of the aligned state)
+*   align_exit_max runs 6-7: the larger of those, in REF periods (99 if the ring never left)
+*   align_ok     runs 6-7: 1 if the time-out stays low from INJ's rise on and the ring runs 8
+*                cycles from the exit to the next SEL rise, in both runs
 
-.param injon=0 tinj=28n maprun=1 band=0 vca=1.05 vcb=0.85 vcc=0.65 tsw=32n tm0=38n tseg=6.5n
-.param tm1=142n t0r=30n pr=10n d0=1 d1=1 d2=1 d3=1 d4=1 d5=1 d6=1 d7=1 d8=1 d9=1 d10=1 d11=1
-.param tstop=194n
+.param injon=0 tinj=28n maprun=1 band=0 vca=1.05 vcb=0.85 vcc=0.65 tsw=48n tm0=54n tseg=6.5n
+.param tm1=158n t0r=30n pr=10n d0=1 d1=1 d2=1 d3=1 d4=1 d5=1 d6=1 d7=1 d8=1 d9=1 d10=1 d11=1
+.param tstop=210n alon=0 tal0=4n tal1=30n
 
 * supply ramped from 0 in 1 ns (a power-up; the transients start from it, uic, since an
 * operating point of a ring with its flops is not unique and at ss does not converge)
 VDD vdd 0 PWL(0 0 1n {vdd})
 VINJ inj 0 PWL(0 0 {tinj} 0 {tinj+100p} {vdd*injon})
-VAL align 0 0
+VAL align 0 PWL(0 0 {tal0} 0 {tal0+100p} {vdd*alon} {tal1} {vdd*alon} {tal1+100p} 0)
 VVC vc 0 PWL(0 {vca} {tsw} {vca} {tsw+1n} {vcb} {tm1} {vcb} {tm1+1n} {vcc})
 * BAND: a code (map run: 0 until tm0, then one band each tseg) split into bits, 20 ps edges
 BCODE code 0 V = {maprun}*((time < {tm0}) ? 0 : ((time < {tm1}) ? min(15, floor((time - {tm0})/{tseg})) : 8 + min(7, floor((time - {tm1})/{tseg})))) + (1 - {maprun})*{band}
@@ -140,6 +155,17 @@ let slipok = 0
 let tog = 0
 let tgap = 0
 let tok = 0
+let wr640 = 1
+let wf640 = 1
+let wr800 = 1
+let wf800 = 1
+let latefall = 1
+let lateok = 0
+let exitw = 0
+let exit80 = 1
+let exit100 = 1
+let alok = 1
+let nal = 0
 let tgt = vector(3)
 let tgt[0] = 640e6
 let tgt[1] = 800e6
@@ -158,7 +184,9 @@ let ts = 0
 let tc = 0
 let off = 0
 let tref = 0
-foreach run 1 2 3 4 5
+let dlate = 0
+let tlate = 0
+foreach run 1 2 3 4 5 6 7
   let rn = $run
   if rn = 1
     alterparam injon = 0
@@ -166,11 +194,44 @@ foreach run 1 2 3 4 5
     alterparam vca = 1.05
     alterparam vcb = 0.85
     alterparam vcc = 0.65
-    alterparam tstop = 194e-9
+    alterparam tstop = 210e-9
     reset
-    tran 20p 194n uic
+    tran 20p 210n uic
+  end
+  if rn > 5
+    * ALIGN: the 640 or 800 MHz band at 80 or 100 MHz, ALIGN over two REF edges
+    let ix = rn - 6
+    let bb = bsel[ix]
+    let vv = vsel[ix]
+    let pp = 12.5e-9 - 2.5e-9*ix
+    let tal1 = 10e-9 + pp + 2e-9
+    let ts = 10e-9 + 5*pp + 1e-9
+    alterparam injon = 1
+    alterparam tinj = 6e-9
+    alterparam alon = 1
+    alterparam tal1 = $&tal1
+    alterparam maprun = 0
+    alterparam band = $&bb
+    alterparam vca = $&vv
+    alterparam vcb = $&vv
+    alterparam vcc = $&vv
+    alterparam t0r = 10e-9
+    alterparam pr = $&pp
+    alterparam d0 = 0
+    alterparam d1 = 0
+    alterparam d2 = 0
+    alterparam d3 = 0
+    alterparam d4 = 0
+    alterparam d5 = 0
+    alterparam d6 = 1
+    alterparam d7 = 1
+    alterparam d8 = 1
+    alterparam tstop = $&ts
+    reset
+    tran 20p $&ts uic
   end
   if rn > 1
+  if rn < 6
     if rn = 5
       let ix = 1
     else
@@ -273,14 +334,17 @@ foreach run 1 2 3 4 5
       let dsh = -ea + 300e-12 - (a800 + 250e-12)
       alterparam d6 = $&dsh
       alterparam d7 = $&dsh
-      alterparam d8 = $&dsh
-      let ts = t0 + 8*pp + dsh + 55e-9
+      let dlate = dsh + pp/4
+      let tlate = t0 + 8*pp + dlate
+      alterparam d8 = $&dlate
+      let ts = t0 + 8*pp + dlate + 55e-9
     end
     alterparam tstop = $&ts
     reset
     tran 20p $&ts uic
   end
-  linearize v(ph0) v(xdl.m) v(sel) v(selb) v(xdl.rp) v(xdl.d4n) v(ckd) v(slip) v(vdd)
+  end
+  linearize v(ph0) v(xdl.m) v(sel) v(selb) v(xdl.rp) v(xdl.d4n) v(ckd) v(slip) v(win) v(xdv.al) v(xdv.to) v(vdd)
   * ---- edges (50 % crossings, interpolated); m also at 30 % and 70 %
   let vh = 0.5*vecmax(v(vdd))
   let vl3 = 0.3*vecmax(v(vdd))
@@ -295,6 +359,9 @@ foreach run 1 2 3 4 5
   let sf = v(xdl.d4n)
   let sc = v(ckd)
   let sl = v(slip)
+  let sw = v(win)
+  let sa = v(xdv.al)
+  let so = v(xdv.to)
   let e_p = vector(400)*0
   let e_mr = vector(400)*0
   let e_mf = vector(400)*0
@@ -308,6 +375,9 @@ foreach run 1 2 3 4 5
   let e_ff = vector(400)*0
   let e_c = vector(60)*0
   let e_l = vector(60)*0
+  let e_wr = vector(400)*0
+  let e_wf = vector(400)*0
+  let e_af = vector(20)*0
   let k_p = 0
   let k_mr = 0
   let k_mf = 0
@@ -323,6 +393,10 @@ foreach run 1 2 3 4 5
   let k_ff = 0
   let k_c = 0
   let k_l = 0
+  let k_wr = 0
+  let k_wf = 0
+  let k_af = 0
+  let tomax = 0
   let i = 1
   while i < n
     let j = i - 1
@@ -417,6 +491,30 @@ foreach run 1 2 3 4 5
         let k_l = k_l + 1
       end
     end
+    if sw[j] < vh
+      if sw[i] >= vh
+        let e_wr[k_wr] = tt[j] + dt*(vh - sw[j])/(sw[i] - sw[j])
+        let k_wr = k_wr + 1
+      end
+    else
+      if sw[i] < vh
+        let e_wf[k_wf] = tt[j] + dt*(vh - sw[j])/(sw[i] - sw[j])
+        let k_wf = k_wf + 1
+      end
+    end
+    if rn > 5
+      if sa[j] >= vh
+        if sa[i] < vh
+          let e_af[k_af] = tt[j] + dt*(vh - sa[j])/(sa[i] - sa[j])
+          let k_af = k_af + 1
+        end
+      end
+      if tt[i] > 6e-9
+        if so[i] > tomax
+          let tomax = so[i]
+        end
+      end
+    end
     let i = i + 1
   end
   * ---- run 1: ring cycles per CKD period (INJ low, fastest code at 1.05 V) and the band map
@@ -425,7 +523,7 @@ foreach run 1 2 3 4 5
     let q = 1
     while q < k_c
       if e_c[q-1] > 6e-9
-      if e_c[q] < 32e-9
+      if e_c[q] < 48e-9
         let nck = nck + 1
         let cnt = 0
         let z = 0
@@ -450,8 +548,8 @@ foreach run 1 2 3 4 5
     let ratio_w = ckd_w
     let bd = 0
     while bd < 16
-      let t1 = 38e-9 + bd*6.5e-9 + 1.5e-9
-      let t2 = 38e-9 + (bd + 1)*6.5e-9
+      let t1 = 54e-9 + bd*6.5e-9 + 1.5e-9
+      let t2 = 54e-9 + (bd + 1)*6.5e-9
       let first = 0
       let last = 0
       let cnt = 0
@@ -477,8 +575,8 @@ foreach run 1 2 3 4 5
     * bands 8-15 again at VC = 0.65 V (the lowest hold level)
     let bd = 0
     while bd < 8
-      let t1 = 142e-9 + bd*6.5e-9 + 1.5e-9
-      let t2 = 142e-9 + (bd + 1)*6.5e-9
+      let t1 = 158e-9 + bd*6.5e-9 + 1.5e-9
+      let t2 = 158e-9 + (bd + 1)*6.5e-9
       let first = 0
       let last = 0
       let cnt = 0
@@ -537,6 +635,7 @@ foreach run 1 2 3 4 5
   end
   * ---- runs 2-5: count between SEL rises; windows
   if rn > 1
+  if rn < 6
     if k_sr < 3
       let ratio_w = 0
     end
@@ -561,6 +660,7 @@ foreach run 1 2 3 4 5
       end
       let q = q + 1
     end
+  end
   end
   if rn > 1
     if rn < 5
@@ -718,6 +818,33 @@ foreach run 1 2 3 4 5
             let b800 = bw
             let off800 = trr - tfr
           end
+          * WIN's edges from the natural FB rise: the rise nearest SEL's, the first fall after it
+          let twr = 0
+          let twf = 1
+          let z = 0
+          while z < k_wr
+            if abs(e_wr[z] - tsr) < abs(twr - tsr)
+              let twr = e_wr[z]
+            end
+            let z = z + 1
+          end
+          let z = 0
+          while z < k_wf
+            if e_wf[z] > tsr
+              if twf = 1
+                let twf = e_wf[z]
+              end
+            end
+            let z = z + 1
+          end
+          if rn = 2
+            let wr640 = twr - tfr
+            let wf640 = twf - tfr
+          end
+          if rn = 3
+            let wr800 = twr - tfr
+            let wf800 = twf - tfr
+          end
         end
         let q = q + 1
       end
@@ -730,7 +857,7 @@ foreach run 1 2 3 4 5
     let emax = t0 + 2*pp + 1e-9
     let smin = t0 + 6*pp - 2e-9
     let smax = t0 + 7.6*pp
-    let tstopref = t0 + 8.5*pp
+    let tstopref = t0 + 8.75*pp
     * narrow pulses of the multiplexer output (before REF stops)
     let z = 1
     while z < k_mr
@@ -782,6 +909,78 @@ foreach run 1 2 3 4 5
       end
       let z = z + 1
     end
+    * REF a quarter period late: WIN closes after FB's natural edge, before REF; SEL waits for
+    * REF and the multiplexer output rises from it
+    let tlr = 0
+    let z = 0
+    while z < k_rr
+      if abs(e_rr[z] - tlate) < 1e-9
+        let tlr = e_rr[z]
+      end
+      let z = z + 1
+    end
+    let tls = 0
+    let z = 0
+    while z < k_sr
+      if e_sr[z] < tlr
+        let tls = e_sr[z]
+      end
+      let z = z + 1
+    end
+    let tlf = 1
+    let tlw = 1
+    let tlm = 1
+    let tls2 = 1
+    let z = 0
+    while z < k_fr
+      if e_fr[z] > tls
+        if tlf = 1
+          let tlf = e_fr[z]
+        end
+      end
+      let z = z + 1
+    end
+    let z = 0
+    while z < k_wf
+      if e_wf[z] > tls
+        if tlw = 1
+          let tlw = e_wf[z]
+        end
+      end
+      let z = z + 1
+    end
+    let z = 0
+    while z < k_mr
+      if e_mr[z] > tls
+        if tlm = 1
+          let tlm = e_mr[z]
+        end
+      end
+      let z = z + 1
+    end
+    let z = 0
+    while z < k_sf
+      if e_sf[z] > tls
+        if tls2 = 1
+          let tls2 = e_sf[z]
+        end
+      end
+      let z = z + 1
+    end
+    if tlr > 0
+      if tls > 0
+        let latefall = tlw - tlf
+        if tls2 > tlr
+          if tlm > tlr
+            if tlm < tlr + 1e-9
+              if tlw < tlr
+                let lateok = 1
+              end
+            end
+          end
+        end
+      end
+    end
     * SLIP toggles after alignment: all must fall in the slip window, exactly one
     let tin = 0
     let tout = 0
@@ -806,7 +1005,7 @@ foreach run 1 2 3 4 5
     let z = 1
     while z < k_p
       if e_p[z] > smin
-        if e_p[z] < smax + pp
+        if e_p[z] < smax + 0.3*pp
           if e_p[z] - e_p[z-1] > pp/4
             let nst = nst + 1
           end
@@ -849,6 +1048,70 @@ foreach run 1 2 3 4 5
       end
     end
   end
+  * ---- runs 6-7: ALIGN. Exit: the first PH0 rise after AL's last fall that the next follows
+  * within a quarter REF period (the aligned ring makes one a period); then 8 ring cycles to the
+  * next SEL rise, and the time-out low from INJ's rise to the end
+  if rn > 5
+    let tex = 0
+    if k_af > 0
+      let taf = e_af[k_af - 1]
+      let z = 1
+      while z < k_p
+        if e_p[z-1] > taf
+          if e_p[z] - e_p[z-1] < pp/4
+            if tex = 0
+              let tex = e_p[z-1]
+            end
+          end
+        end
+        let z = z + 1
+      end
+    end
+    let cnt = 0
+    let tsn = 0
+    if tex > 0
+      let z = 0
+      while z < k_sr
+        if e_sr[z] > tex
+          if tsn = 0
+            let tsn = e_sr[z]
+          end
+        end
+        let z = z + 1
+      end
+      let z = 0
+      while z < k_p
+        if e_p[z] >= tex
+          if e_p[z] < tsn
+            let cnt = cnt + 1
+          end
+        end
+        let z = z + 1
+      end
+    end
+    if tex > 0
+      let exf = (tex - taf)/pp
+      if rn = 6
+        let exit80 = tex - taf
+      else
+        let exit100 = tex - taf
+      end
+    else
+      let exf = 99
+    end
+    if exf > exitw
+      let exitw = exf
+    end
+    if cnt <> 8
+      let alok = 0
+    end
+    if tomax > vh
+      let alok = 0
+    end
+    let nal = nal + 1
+    let tex_ns = tex*1e9
+    echo "align run $&rn: exit at $&tex_ns ns, $&cnt ring cycles to the next window, TO peak $&tomax V"
+  end
 end
 if nwin < 4
   let margin = -1e-9
@@ -856,6 +1119,10 @@ if nwin < 4
 end
 if nwa < 6
   let afrac = 1
+end
+if nal < 2
+  let exitw = 99
+  let alok = 0
 end
 let ratio_o = ratio_w
 let ckd_o = ckd_w
@@ -868,6 +1135,13 @@ let a880_o = a880*1e12
 let off_o = off800*1e12
 let ffb = fallfb*1e12
 let tgn = tgap*1e9
+let wr640_o = wr640*1e12
+let wf640_o = wf640*1e12
+let wr800_o = wr800*1e12
+let wf800_o = wf800*1e12
+let late_o = latefall*1e12
+let ex80_o = exit80*1e9
+let ex100_o = exit100*1e9
 echo "ratio = $&ratio_o"
 echo "ckd_ratio = $&ckd_o"
 echo "margin_ps = $&mg"
@@ -884,5 +1158,15 @@ echo "slip_ok = $&slipok"
 echo "slip_toggles = $&tog"
 echo "timeout_ns = $&tgn"
 echo "timeout_ok = $&tok"
+echo "win_rise_640_ps = $&wr640_o"
+echo "win_fall_640_ps = $&wf640_o"
+echo "win_rise_800_ps = $&wr800_o"
+echo "win_fall_800_ps = $&wf800_o"
+echo "late_win_fall_ps = $&late_o"
+echo "late_ok = $&lateok"
+echo "align_exit_80_ns = $&ex80_o"
+echo "align_exit_100_ns = $&ex100_o"
+echo "align_exit_max = $&exitw"
+echo "align_ok = $&alok"
 .endc
 .end

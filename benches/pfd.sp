@@ -1,5 +1,5 @@
 pfd bench: EARLY at +/-2 ps, WIDE toggles, pulse widths, reset delay, a slipped window, a late REF and the window's close
-* Five copies of the PFD on one time grid. Copies E and W: five comparisons each at 3, 13, 23,
+* Six copies of the PFD on one time grid. Copies E and W: five comparisons each at 3, 13, 23,
 * 33 and 43 ns (100 MHz), WIN high from 500 ps before the FB edge to 700 ps after it (FBO*WIN
 * 0.7 ns). Copy L (case slip): three windows, the second one slipped (below).
 * REFO, FBO and WIN each come from a source with 100 ps edges through 50 ohm and 100 fF, standing
@@ -26,9 +26,17 @@ pfd bench: EARLY at +/-2 ps, WIDE toggles, pulse widths, reset delay, a slipped 
 * Windows 1 and 3 stay open 1.2 ns after FB so that their pulses end by the detector's own reset.
 * Copy D (case late): REF late, as the select counter closes the window then. FB's natural edge
 * crosses half-supply at 3 ns and 13 ns; WIN rises win_a before it and falls win_b after it (the
-* counter's lock timing, picked from vdd as in the deadzone bench, tt's pair at every corner
-* until ss and ff are measured); REF rises
+* counter's lock timing, picked from vdd as in the deadzone bench); REF rises
 * 1 ns after FB in the first window and 2.5 ns after it in the second, with WIN already low.
+* Copy F (case close_early): copy E's five comparisons (REF leading by 2, -2, 2, -2, 2 ps) with
+* WIN at the counter's lock timing (win_a, win_b) and FBO running at 800 MHz, so FBO falls
+* 625 ps after each compared edge as the ring's tap does. At ff this is the earliest close the
+* counter makes.
+*   early_close_lead  EARLY read before the next comparison after each REF lead of 2 ps in copy F
+*                     (1 only if every read is 1)
+*   early_close_lag   the same after each REF lag of 2 ps (0 only if every read is 0)
+*   early_close_capture_ps  copy F, third comparison (REF leading by 2 ps): EARLY's rise after
+*                     FB's edge at the input, 50 % crossings
 * Copy T (case close): two comparisons at zero offset. The first has WIN falling 300 ps after
 * FB, a little above the least b for which FB still passes the window gate at ss (between 200
 * and 250 ps, scratch runs), the second the counter's lock timing.
@@ -108,9 +116,9 @@ VOL vcpL 0 0.85
 CLEL earlyL 0 2f
 CLWL wideL 0 2f
 
-* Pick the counter's window timing by corner (ss, tt, ff)
-.param win_a = {vdd < 1.75 ? 236p : (vdd > 1.85 ? 236p : 236p)}
-.param win_b = {vdd < 1.75 ? 364p : (vdd > 1.85 ? 364p : 364p)}
+* Pick the counter's window timing by corner (ss, tt, ff), as the deadzone bench does
+.param win_a = {vdd < 1.75 ? 121p : (vdd > 1.85 ? 290p : 241p)}
+.param win_b = {vdd < 1.75 ? 257p : (vdd > 1.85 ? 109p : 166p)}
 
 * copy D, case late: REF 1 ns and 2.5 ns after FB's natural edge, WIN closed b after FB
 VFD fDs 0 PWL(0 0 2.95n 0 3.05n {vdd} 7.95n {vdd} 8.05n 0 12.95n 0 13.05n {vdd} 17.95n {vdd} 18.05n 0)
@@ -146,9 +154,28 @@ IIT irefT 0 20u
 VOT vcpT 0 0.85
 CLET earlyT 0 2f
 CLWT wideT 0 2f
+* copy F, case close_early: EARLY at +-2 ps with the counter's window and an 800 MHz FBO
+VFF fFs 0 PULSE(0 {vdd} 2.95n 100p 100p 0.525n 1.25n)
+VWF wFs 0 PWL(0 0 {2.95n - win_a} 0 {3.05n - win_a} {vdd} {2.95n + win_b} {vdd} {3.05n + win_b} 0
++ {12.95n - win_a} 0 {13.05n - win_a} {vdd} {12.95n + win_b} {vdd} {13.05n + win_b} 0
++ {22.95n - win_a} 0 {23.05n - win_a} {vdd} {22.95n + win_b} {vdd} {23.05n + win_b} 0
++ {32.95n - win_a} 0 {33.05n - win_a} {vdd} {32.95n + win_b} {vdd} {33.05n + win_b} 0
++ {42.95n - win_a} 0 {43.05n - win_a} {vdd} {42.95n + win_b} {vdd} {43.05n + win_b} 0)
+RRF rEs refF 50
+CRF refF 0 100f
+RFF fFs fbF 50
+CFF fbF 0 100f
+RWF wFs winF 50
+CWF winF 0 100f
+XF refF fbF winF upF upbF dnF dnbF earlyF wideF vdd 0 pfd
+XCF upF upbF dnF dnbF vcpF irefF 0 0 0 0 0 0 vdd vdd 0 vhold vdd 0 cp
+IIF irefF 0 20u
+VOF vcpF 0 0.85
+CLEF earlyF 0 2f
+CLWF wideF 0 2f
 .save v(vdd) v(earlyE) v(wideW) v(upW) v(upbW) v(dnW) v(dnbW) v(xW.uq) v(xW.dq) v(xW.rstb)
 + v(upL) v(dnL) v(earlyL) v(xL.refg) v(xL.rstb) v(upD) v(dnD) v(winD) v(winT) v(xT.wsd) v(xT.rd2)
-+ v(xT.rstb) v(xT.uq) v(xT.dq)
++ v(xT.rstb) v(xT.uq) v(xT.dq) v(earlyF) v(fbF)
 * Steps of at most 20 ps between edges; the sources' corners put breakpoints at every edge and
 * the truncation-error control takes small steps through each transition.
 .tran 1p 45n 0 20p
@@ -301,5 +328,20 @@ let lrw = (tlr - tlw) * 1e12
 let lrq = (tlr - tlq) * 1e12
 echo "loop_rstb_after_win_ps = $&lrw"
 echo "loop_rstb_after_q_ps = $&lrq"
+
+* copy F: EARLY after each comparison with the counter's window
+meas tran f0 find v(earlyF) at=12.9n
+meas tran f1 find v(earlyF) at=22.9n
+meas tran f2 find v(earlyF) at=32.9n
+meas tran f3 find v(earlyF) at=42.9n
+meas tran f4 find v(earlyF) at=44.9n
+let fl = (f0 gt vh) * (f2 gt vh) * (f4 gt vh)
+let fg = 1 - (f1 lt vh) * (f3 lt vh)
+echo "early_close_lead = $&fl"
+echo "early_close_lag = $&fg"
+meas tran tfb3 when v(fbF)=$&vh rise=1 td=22.5n
+meas tran tef3 when v(earlyF)=$&vh rise=1 td=22.5n
+let fcp = (tef3 - tfb3) * 1e12
+echo "early_close_capture_ps = $&fcp"
 .endc
 .end

@@ -35,14 +35,16 @@
 *   edge restarts the ring. SLIP toggles when the window is open, REF high and SEL low.
 * - Time-out: PH2, high every ring cycle, discharges an RC; in a stall (PH0-3 low) it charges
 *   past an inverter threshold and sets TO, which forces SEL low and SELB high (the ring runs
-*   free, DR-12). TO clears while INJ and ALIGN are both low (the logic's restart).
+*   free, DR-12). TO clears while INJ and ALIGN are both low (the logic's restart). AL holds
+*   the capacitor discharged, since the aligned ring stalls by design.
 * - INJ low: SEL low, SELB high, the counter runs on, CKD = ring/8 (DR-1).
 * - ALIGN: sets two flops at once (AL); AL forces the window (SELB low, SEL from the arming
 *   gate, the ring follows REF) and loads S7 asynchronously. The flops release AL on PH6's rise,
 *   i.e. while REF is low and half a cycle from the counter's clock (DR-2); the window then stays
 *   open for the next REF edge (INJ high), or the ring runs free (INJ low).
-* - WIN = WO (window open): high from SELB's fall, before REF, until SELB's rise after FB's rise,
-*   low for the rest of the period.
+* - WIN = WO & (!PH7dd | AL): high from the window's opening until SELB's rise after FB's rise
+*   or PH7's rise delayed by five inverters, whichever comes first, so a late REF that holds the
+*   window open does not hold WIN. During ALIGN WIN follows WO alone.
 *
 * Logic is kit sky130_fd_sc_hd cells except the window and select gates (drawn, regular-Vt,
 * sized for their loads); the time-out RC is res_high_po and cap_mim_m3_1. PH3 and PH5 are not
@@ -79,6 +81,9 @@ xrt VDD tn VSS sky130_fd_pr__res_high_po w=0.35 l=62
 xct tn VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * discharge switch: 0.5 pF in well under half a cycle at ss
 xmt tn PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+* hold it discharged while AL forces the window: the aligned ring stalls between REF edges and
+* PH2's one cycle a period does not empty the capacitor, so the time-out fired during ALIGN
+xma tn al VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 xti1 tn VSS VSS VDD VDD tnb sky130_fd_sc_hd__inv_1
 xti2 tnb VSS VSS VDD VDD tos sky130_fd_sc_hd__inv_1
 * TO latch (NOR): set by the time-out, cleared while INJ and ALIGN are both low
@@ -158,9 +163,17 @@ xs10 sn1 hb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 p
 xhb h VSS VSS VDD VDD hb sky130_fd_sc_hd__inv_1
 xsn SEL VSS VSS VDD VDD seln sky130_fd_sc_hd__inv_1
 
-* --- WIN = WO for the PFD; SLIP toggles when the window is open with REF high and SEL low
-* (not during ALIGN)
-xwin wo VSS VSS VDD VDD WIN sky130_fd_sc_hd__buf_2
+* --- WIN for the PFD: the window, cut a fixed delay after FB's natural edge.
+* A late REF keeps the window open for the ring's restart, and WIN used to stay high with it, so
+* the PFD pumped DN for the whole wait. PH7 stays high through such a stall, and p7d through
+* three more inverters (KB low) ends WIN about b after the natural edge. The chain must also have
+* fallen again before the next window opens, which bounds it from above at ff, 640 MHz.
+xk1 p7d VSS VSS VDD VDD k1 sky130_fd_sc_hd__inv_1
+xk2 k1 VSS VSS VDD VDD k2 sky130_fd_sc_hd__inv_1
+xk3 k2 VSS VSS VDD VDD kb sky130_fd_sc_hd__inv_1
+xwin kb al wo VSS VSS VDD VDD WIN sky130_fd_sc_hd__o21a_2
+
+* --- SLIP toggles when the window is open with REF high and SEL low (not during ALIGN)
 xsc wo REFO seln alb VSS VSS VDD VDD slipclk sky130_fd_sc_hd__and4_1
 xsf slipclk slipn VSS VSS VDD VDD SLIP slipn sky130_fd_sc_hd__dfxbp_1
 

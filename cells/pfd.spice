@@ -34,12 +34,14 @@
 * different charge (third review, R3-2). The pump now drives every switch gate through its own
 * make-before-break driver (cells/cp.spice, cp_gate), and the pairs only time those drivers.
 *
-* EARLY: a symmetric NAND (SR) arbiter on the same gated pair (REFO*WIN, FBO*WIN). Its grant passes
-* a Seitz metastability filter (an output rises only once the two arbiter nodes are a threshold
-* apart) and is captured by a flop clocked once both gated edges are in and the filter has
-* resolved, two gates later, while both gated inputs are still high (once WIN falls the arbiter
-* drops both; DR-6). DONE blocks the capture clock, so a restarting REF edge in a slipped window
-* cannot overwrite the grant. The flop holds it for the period. EARLY = 1 when REF led.
+* EARLY: both gated edges set a pair of hold flops, cleared only while the stretched window is
+* low, and a symmetric NAND (SR) arbiter decides which was first. Its grant passes a Seitz
+* metastability filter (an output rises only once the two arbiter nodes are a threshold apart)
+* and is captured by a flop clocked once both held edges are in and the filter has resolved.
+* WIN's fall and FBO's own fall no longer reach the arbiter, so the capture does not depend on
+* when the counter closes WIN beyond the least close the detector needs. DONE blocks the capture
+* clock, so a restarting REF edge in a slipped window cannot overwrite the grant. The flop holds
+* it for the period. EARLY = 1 when REF led.
 *
 * WIDE: two sampling flops, each clocked by one detector output and reading the other's output
 * through a short delay, report which pulse began more than the lock window (about 50 ps) before
@@ -136,30 +138,37 @@ XMDIP DNB DX VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305
 XMDTN DX VDD DN VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XMDTP DX VSS DN VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
-* ---------------- EARLY: arbiter, filter, capture ------------------------------------------
+* ---------------- EARLY: hold flops, arbiter, filter, capture -----------------------------
+* Latch both gated edges in a hold pair (HR, HF) cleared only while the stretched window is low.
+* The arbiter then keeps its inputs after WIN's fall and after FBO's own fall half a ring period
+* later, so a near tie has until DONE to resolve. With the arbiter on the WIND-gated pair,
+* EARLY stayed 0 from -8 to +8 ps once the counter closed WIN near lock (runs model, tt, ss, ff).
+* A 2 ps tie clocks the capture 86 ps (ff) and 114 ps (ss) before DONE rises (scratch runs
+* of copy F).
+* The hold flops load REFG and FBG alike, in place of the NANDs and ANDs they took over.
+XHR REFG VDD WSD VSS VSS VDD VDD HR sky130_fd_sc_hd__dfrtp_1
+XHF FBG VDD WSD VSS VSS VDD VDD HF sky130_fd_sc_hd__dfrtp_1
+CW8 HR VSS 1f
+CW9 HF VSS 1f
+
 * Symmetric SR latch of two identical NAND2: ARF falls when REF wins, AFF when FB wins; both
 * high while both inputs are low.
-XN1 REFG AFF VSS VSS VDD VDD ARF sky130_fd_sc_hd__nand2_1
-XN2 FBG ARF VSS VSS VDD VDD AFF sky130_fd_sc_hd__nand2_1
+XN1 HR AFF VSS VSS VDD VDD ARF sky130_fd_sc_hd__nand2_1
+XN2 HF ARF VSS VSS VDD VDD AFF sky130_fd_sc_hd__nand2_1
+
 * Seitz filter: GR rises only when AFF - ARF exceeds a PMOS threshold, so a metastable latch
 * (ARF = AFF) gives 0, never a mid level. The FB side (GF) is its mirror, kept for symmetric load.
 XMGRP GR ARF AFF VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.84 ps=2.84
 XMGRN GR ARF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=2.0 ps=2.0
 XMGFP GF AFF ARF VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.84 ps=2.84
 XMGFN GF AFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=2.0 ps=2.0
-* Capture clock: both gated edges in (AND, with a pin-swapped dummy so REFG and FBG see the
-* same load) and the filter resolved (GR or GF high), in one o211ai and an inverter. DONEB on
-* the o211ai ends the clock once the comparison's reset has set DONE, so no later REF edge in
-* the window clocks it again (run pfd, slip_early). GR drives D directly, two gates ahead of
-* the clock.
-* The clock must rise before WIN's fall takes CAP0 down. At ss a 1-3 ps tie resolves 300-380 ps
-* after the gated edges, and an or2, an and3 and a buffer in the clock path (with GR buffered to
-* D) missed ties of 3 ps and less with WIN closing 364 ps after FB (run deadzone, ss,
-* early_flip_ps 3.5). Now the clock rises 42 ps before CAP0 falls for a 1 ps tie at ss (scratch
-* run, ss). A larger filter pfet (1.68) slowed the latch and left 3 ps.
-* (A fixed delay after the AND clocked before a 2 ps tie had resolved: run pfd, tt, first cut.)
-XCA REFG FBG VSS VSS VDD VDD CAP0 sky130_fd_sc_hd__and2_1
-XCAD FBG REFG VSS VSS VDD VDD CAPX sky130_fd_sc_hd__and2_1
+
+* Capture clock: both held edges in (CAP0, with a pin-swapped dummy for equal load) and the
+* filter resolved (GR or GF high), in one o211ai and an inverter. DONEB ends the clock once the
+* comparison's reset has set DONE, so a tie that has not resolved by then leaves EARLY at its
+* previous value and no later REF edge in the window clocks it again. GR drives D directly.
+XCA HR HF VSS VSS VDD VDD CAP0 sky130_fd_sc_hd__and2_1
+XCAD HF HR VSS VSS VDD VDD CAPX sky130_fd_sc_hd__and2_1
 XCR GR GF CAP0 DONEB VSS VSS VDD VDD CAPB sky130_fd_sc_hd__o211ai_1
 XCB1 CAPB VSS VSS VDD VDD CAP1 sky130_fd_sc_hd__inv_1
 XCF CAP1 GR VSS VSS VDD VDD EARLY sky130_fd_sc_hd__dfxtp_1
