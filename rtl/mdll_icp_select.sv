@@ -2,7 +2,7 @@
 
 module mdll_icp_select #(
   parameter int unsigned Width = 9,
-  parameter logic [55:0] IcpThresh = {8'd11, 8'd12, 8'd13, 8'd15, 8'd17, 8'd19, 8'd22}
+  parameter logic [55:0] IcpThresh = {8'd8, 8'd11, 8'd14, 8'd19, 8'd26, 8'd35, 8'd47}
 ) (
   input  logic [Width-1:0] count_low_i,
   input  logic [Width-1:0] count_high_i,

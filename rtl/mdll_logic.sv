@@ -12,7 +12,9 @@ module mdll_logic
   parameter int unsigned TrimChanges    = 4,
   parameter int unsigned LossWindow     = 16,
   parameter int unsigned WatchdogEdges  = 8,
-  parameter logic [55:0] IcpThresh  = {8'd11, 8'd12, 8'd13, 8'd15, 8'd17, 8'd19, 8'd22}
+  // ICP thresholds on the CKD count spread between VL and VH, lowest first: the model's table
+  // at tt (run model, tt; model/sampled.py icp_thresholds)
+  parameter logic [55:0] IcpThresh  = {8'd8, 8'd11, 8'd14, 8'd19, 8'd26, 8'd35, 8'd47}
 ) (
   input  logic       clk_ref_i,
   input  logic       clk_ckd_i,

@@ -1,6 +1,7 @@
 """MDLL logic closed around the sampled loop model."""
 
 import dataclasses
+import math
 import os
 from pathlib import Path
 
@@ -34,10 +35,7 @@ STATE_FAIL = 7
 
 
 def params(corner, dut=None):
-    # Take the model bench's file, else the logic's provisional one until that exists
     path = CASES / f"model_{corner}.json"
-    if not path.exists():
-        path = CASES / f"logic_provisional_{corner}.json"
     if dut is not None:
         dut._log.info(f"model parameters from {path.name}")
     return LoopParams.from_json(path)
@@ -292,9 +290,14 @@ async def trim_at_range_end(dut):
 
 @cocotb.test()
 async def lock_cannot_come(dut):
-    # A pump offset of 40 codes leaves every comparison wide, so the lock count never fills
+    # A pump offset that leaves every comparison wide even with TRIM at its end, so the lock
+    # count never fills: the trim's 16 codes plus twice the WIDE threshold in codes. A fixed 40
+    # codes (46 ps at tt) was wide against the 50 ps design value of the threshold but not
+    # against the 90 ps the model bench measures (run model, tt), so that loop locked.
     p = params("tt", dut)
-    p = dataclasses.replace(p, pump_q0_c=p.pump_q0_c + 40 * p.trim_c_per_code)
+    code_s = abs(p.trim_c_per_code) / p.charge_slope(0.0, 0.85, 3)
+    codes = TRIM_MAX + 1 + math.ceil(2 * p.wide_s / code_s)
+    p = dataclasses.replace(p, pump_q0_c=p.pump_q0_c + codes * p.trim_c_per_code)
     await reset(dut)
     h = Harness(dut, p, 100e6)
     n = await h.run_until(lambda: flag(dut, "cal_fail_o"), 3000)
