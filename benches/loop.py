@@ -1,29 +1,10 @@
 #!/usr/bin/env python3
-"""loop bench of gavotte-mdll: the closed loop on transistors at one corner.
+"""Closed loop on transistors at one corner (command bench `loop`).
 
-A command bench (signoff runs it once a corner, from the project's root, with every leaf block in
-`cell`). Each step is a plain ngspice deck that includes the corner's $SIGNOFF_HEADER, the leaf
-cells of $SIGNOFF_NETLIST and cells/mdll.spice, run in $SIGNOFF_DIR with one thread:
-
-0. Every transient starts from ngspice's operating point with HOLD on, VCP and VC forced to
-   the hold level and the ring stalled for it (STALL_IC, hold_ic), released at t = 0; nothing
-   is measured before T_SETTLE_S.
-1. Band search, as the logic does it (architecture, Logic): the whole MDLL with INJ low (ring
-   free-running) and HOLD on (the pump's buffer holds VCP at VHOLD); the ring's frequency read
-   from its phase PH0. A successive-approximation search over BAND[3:0] at VM = 0.85 V finds
-   the slowest band still at or above 8 x fref, then the hold levels 0.65 and 1.05 V place the
-   lock voltage (containment: the target must lie between them).
-2. Trim preset, as the logic's sign-sign trim on EARLY would settle it: PFD, pump and filter
-   driven at the arbiter's flip point (zero offset: deadzone bench, early_flip_ps), TRIM at 0
-   and +8; the code where the comparison's charge crosses zero (second review case R2-4).
-3. The loop, in the logic's order: the ring free with HOLD on at the hold level nearest the lock
-   voltage (the VC preset, off the lock voltage by up to 0.1 V), ALIGN starting the ring on a
-   reference edge, INJ on, HOLD released; then a reference phase step of a quarter reference
-   period (REF late), run until settled; model.loopmeasure reads the record.
-
-Printed (name = value, judged by the loop rows): locked, dj_pp_ps, power_mw; and for the record
-band, vc_lock_v, trim_code, kv_mhz_per_v, phase_err_last_ps, vc_v, wall_s. Any failed
-simulation or measurement exits non-zero, printing no figure of that step.
+Band search and lock voltage on the whole MDLL (100 steps a ring cycle), the trim preset on PFD,
+pump and filter, then the lock deck of the whole transistor MDLL at 200 steps a ring cycle and
+reltol 1e-3: acquisition, the sign-sign trim check, a phase step, its response compared with
+the model, and DJ and power over the last periods.
 """
 
 import math
@@ -33,21 +14,44 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 from model import measure, loopmeasure  # noqa: E402
 
-FREF_HZ = 100e6          # the dj_injected row's reference
+# The dj_injected row's reference is 100 MHz; `make loop80` runs the bench at 80 MHz.
+FREF_HZ = float(os.environ.get("LOOP_FREF_HZ", "100e6"))
 N_MULT = 8
 F_TARGET_HZ = N_MULT * FREF_HZ
 TREF_S = 1.0 / FREF_HZ
-ICP_CODE = 3             # nominal pump current
+ICP_SEARCH = 3           # ICP held by the logic until its search has chosen one
+# The logic's ICP table (rtl/mdll_icp_select.sv, IcpThresh): ICP is the number of entries that
+# d, the CKD count at VH less that at VL over COUNT_PERIODS reference periods, is below.
+ICP_THRESH = (47, 35, 26, 19, 14, 11, 8)
+COUNT_PERIODS = 64
 HOLD_LEVELS = {"00": 0.65, "01": 0.85, "10": 1.05}
 LOCK_WINDOW_S = 50e-12   # lock window at the PFD (about the WIDE threshold)
-PHASE_STEP_S = TREF_S / 4   # the quarter-period phase error (REF late: its edge moves later)
-N_REF_PERIODS = 56       # simulated reference periods: the step at 5, lock within 25 (run loop, tt), 16 held
-T_STEP_AT = 5            # the reference period from which REF steps (HOLD ends at 2.2)
-MAXSTEP_S = 1250e-12 / 100   # 100 steps a ring cycle (frequency needs 50, jitter 200)
+# Reference periods from the start to the trim check (HOLD ends at 2.2). At 16 the ss loop was
+# still acquiring through the trim check and the step (errors 126 ps falling to 41 ps over
+# periods 20-31, run loop, ss), so EARLY read acquisition, not the trim, and the model
+# comparison started from an unsettled error; at 40 it has settled to a few ps.
+ACQUIRE = 40
+TRIM_PERIODS = 8         # periods at each trim code in the sign-sign check
+TRIM_STEPS = 2           # at most this many codes tried after the preset
+STEP_AT = ACQUIRE + TRIM_STEPS * TRIM_PERIODS   # reference period of the phase step
+STEP_S = 100e-12         # phase step inside the window (REF late)
+N_COMPARE = 40           # periods compared with the model from the step on
+DJ_PERIODS = 8           # the last periods of the run, for DJ and power
+T_CYCLE_S = 1.0 / F_TARGET_HZ
+# The lock deck's largest step is a ring cycle / DJ_STEPS over the whole run; `make dj-halfstep`
+# halves it once (400 steps a cycle) to show that DJ is resolved. A PULSE of zero width, meant
+# to hold breakpoints over the DJ span only, set none (ngspice takes a zero PW as TSTOP), so the
+# DJ span had run at the deck's 100 steps a cycle (doc/notes/loop-dj-step.md).
+DJ_STEPS = int(os.environ.get("LOOP_DJ_STEPS", "200"))
+MAXSTEP_S = T_CYCLE_S / DJ_STEPS
+# The band search and hold-level decks keep 100 steps a cycle: they read ring rates only.
+SEARCH_MAXSTEP_S = T_CYCLE_S / 100
 REF_T0_S = 15e-9        # first reference edge of the loop run
 # The operating point is found with the ring stalled (both multiplexer selects forced low for it,
 # released at t = 0, when the select counter takes them): with the ring running, gmin and source
@@ -78,6 +82,10 @@ WORK = Path(env("SIGNOFF_DIR"))
 HEADER = env("SIGNOFF_HEADER")
 NETLIST = env("SIGNOFF_NETLIST")
 VDD = float(env("SIGNOFF_VDD"))
+CORNER = env("SIGNOFF_CORNER")
+# WIN against FB's edge at FBO in lock (rise before, fall after, ps): the model's window deck with
+# REF 67-124 ps late, as on the deadzone and pfd benches (benches/deadzone.sp says which runs)
+WINDOW_PS = {"tt": (241, 166), "ss": (121, 257), "ff": (290, 109)}
 MDLL = ROOT / "cells" / "mdll.spice"
 PHYLOAD = ROOT / "cells" / "phyload.spice"
 
@@ -171,10 +179,10 @@ def free_run_freq(band, hlev, name):
     # rate by about 3 % between REF high and low (ring bench, ref_shift_pct_max), and the
     # search counts over whole reference periods.
     deck = preamble(f"band search, band {band}, hold level {hlev}") + top(
-        ref_pwl(int(t_stop / TREF_S) + 1, 0, 0.0, t0=1e-9), "Valign align 0 0") + controls(band, ICP_CODE, 0, 1, hlev, 0) + f"""
+        ref_pwl(int(t_stop / TREF_S) + 1, 0, 0.0, t0=1e-9), "Valign align 0 0") + controls(band, ICP_SEARCH, 0, 1, hlev, 0) + f"""
 {STALL_IC} {hold_ic(hlev)}
 .options klu method=trap reltol=1e-3
-.tran 10p {t_stop:g} {T_SETTLE_S:g} {MAXSTEP_S * 2:g}
+.tran 10p {t_stop:g} {T_SETTLE_S:g} {SEARCH_MAXSTEP_S * 2:g}
 .control
 set wr_singlescale
 set numdgt=15
@@ -215,6 +223,9 @@ def lock_voltage(band):
         f, v = free_run_freq(band, hlev, f"hold_b{band}_{hlev}")
         pts.append((v, f))
     (v0, f0), (v1, f1), (v2, f2) = pts
+    d = round(COUNT_PERIODS * (f2 - f0) / (N_MULT * FREF_HZ))
+    icp = sum(1 for t in ICP_THRESH if d < t)
+    log(f"ICP: count spread {d} between the hold levels, code {icp}")
     log("band {}: {}".format(band, ", ".join(f"{f / 1e6:.1f} MHz at {v:.3f} V" for v, f in pts)))
     if not (f0 < f1 < f2):
         raise RuntimeError(f"band {band}: frequency not rising with VC: {pts}")
@@ -225,21 +236,22 @@ def lock_voltage(band):
     lo, hi = ((v0, f0), (v1, f1)) if F_TARGET_HZ <= f1 else ((v1, f1), (v2, f2))
     vc = lo[0] + (F_TARGET_HZ - lo[1]) * (hi[0] - lo[0]) / (hi[1] - lo[1])
     kv = (hi[1] - lo[1]) / (hi[0] - lo[0])
-    return vc, kv
+    return vc, kv, icp
 
 
-def trim_preset():
-    """TRIM code (-16..15) that makes the charge of one comparison zero where the arbiter flips.
+def trim_preset(vc_v, icp):
+    """TRIM code (-16..15) that makes the charge of one comparison zero at zero offset, and the
+    sign of the charge per code.
 
-    The logic's sign-sign trim steps TRIM on EARLY until the loop's phase error sits at the
-    arbiter's flip point; there the pump's net charge per comparison must be zero. The deadzone
-    bench shows the flip within +-1 ps of zero offset at every corner (own row
-    deadzone_early_flip), so this calibration drives PFD, pump and filter as that bench does, at
-    zero offset, with TRIM at 0 and at +8, and takes the code where the charge, linear in the
-    code, crosses zero."""
+    PFD, pump and filter are driven as on the deadzone bench, at the lock voltage, with WIN
+    timed as the select counter makes it in lock at this corner (WINDOW_PS), at TRIM 0 and +8;
+    the charge is linear in the code. The sign-sign check in the lock deck then moves TRIM to
+    where the arbiter flips."""
+    win_a, win_b = (x * 1e-12 for x in WINDOW_PS[CORNER])
     chains = []
     for tag, code in (("a", 0), ("b", 8)):
         tb = " ".join("vdd" if b else "0" for b in bits(code, 5))   # nodes, not values
+        ib = " ".join("vdd" if b else "0" for b in bits(icp, 3))
         chains.append(f"""* TRIM {code}
 RR{tag} rs ref{tag} 50
 CR{tag} ref{tag} 0 100f
@@ -250,27 +262,27 @@ CW{tag} win{tag} 0 100f
 XP{tag} ref{tag} fb{tag} win{tag} up{tag} upb{tag} dn{tag} dnb{tag} early{tag} wide{tag} vdd 0 pfd
 CE{tag} early{tag} 0 2f
 CWD{tag} wide{tag} 0 2f
-XC{tag} up{tag} upb{tag} dn{tag} dnb{tag} vcp{tag} iref{tag} {tb} 0 vdd vdd 0 vhold vdd 0 cp
+XC{tag} up{tag} upb{tag} dn{tag} dnb{tag} vcp{tag} iref{tag} {tb} {ib} 0 vhold vdd 0 cp
 II{tag} iref{tag} 0 20u
 XF{tag} vcp{tag} vc{tag} g{tag} lf
 VG{tag} g{tag} 0 0
-.ic v(vcp{tag})=0.85 v(vc{tag})=0.85
+.ic v(vcp{tag})={vc_v:.4f} v(vc{tag})={vc_v:.4f}
 """)
     deck = (f"* trim calibration: PFD, pump and filter at zero offset, TRIM 0 and +8\n"
             f".include {HEADER}\n.include {NETLIST}\n") + f"""Vdd vdd 0 {VDD:g}
-Vvhold vhold 0 0.85
-* REF and FB cross half-supply together at 0.45 ns (100 ps edges); WIN from 0.15 to 1.15 ns;
-* each through 50 ohm and 100 fF, as on the deadzone bench.
+Vvhold vhold 0 {vc_v:.4f}
+* REF and FB cross half-supply together at 0.45 ns (100 ps edges), each through 50 ohm and
+* 100 fF, as on the deadzone bench
 Vrs rs 0 PWL(0 0 400p 0 500p {VDD:g} 10n {VDD:g})
 Vfbs fbs 0 PULSE(0 {VDD:g} 0.4n 100p 100p 4.9n 10n)
-Vws ws 0 PULSE(0 {VDD:g} 0.1n 100p 100p 0.95n 10n)
+Vws ws 0 PWL(0 0 {0.4e-9 - win_a:.4e} 0 {0.5e-9 - win_a:.4e} {VDD:g} {0.4e-9 + win_b:.4e} {VDD:g} {0.5e-9 + win_b:.4e} 0)
 {''.join(chains)}
 .options reltol=1e-6 rshunt=1e12 method=trap
-.tran 0.1p 1.8n 0 2p
+.tran 0.1p 2.4n 0 2p
 .control
 run
-meas tran qa integ i(VGa) from=0.1n to=1.8n
-meas tran qb integ i(VGb) from=0.1n to=1.8n
+meas tran qa integ i(VGa) from=0.05n to=2.4n
+meas tran qb integ i(VGb) from=0.05n to=2.4n
 echo "trimq $&qa $&qb"
 .endc
 .end
@@ -287,8 +299,39 @@ echo "trimq $&qa $&qb"
     code = round(-qa * 8 / (qb - qa))
     log(f"trim: charge {qa * 1e15:.3f} fC at code 0, {qb * 1e15:.3f} fC at +8: code {code}")
     if not -16 <= code <= 15:
-        raise RuntimeError(f"trim: code {code} is outside the trim range -16..15")
-    return code
+        # the logic would stop at the end of the range and raise CAL_FAIL; the loop runs there
+        log(f"trim: code {code} is outside the trim range -16..15, held at its end")
+        code = max(-16, min(15, code))
+    return code, (1 if qb > qa else -1)
+
+
+def filter_caps():
+    """C1 and C2 of the loop filter at this corner, from an AC run at 10 kHz: VCP driven with
+    VC open gives C1 + C2, VC driven with VCP grounded gives C2 (R is negligible there)."""
+    deck = (f"* filter capacitances\n.include {HEADER}\n.include {NETLIST}\n"
+            """Va vcpa 0 dc 0 ac 1
+Xa vcpa vca 0 lf
+Vb vcb 0 dc 0 ac 1
+Xb 0 vcb 0 lf
+.control
+ac lin 1 10k 10k
+let ctot = -imag(i(va)) / (2 * pi * 10k)
+let c2 = -imag(i(vb)) / (2 * pi * 10k)
+echo "filtercaps $&ctot $&c2"
+.endc
+.end
+""")
+    text = ngspice("filter", deck)
+    for ln in text.splitlines():
+        if ln.startswith("filtercaps"):
+            ctot, c2 = (float(x) for x in ln.split()[1:3])
+            break
+    else:
+        raise RuntimeError("filter: no capacitance measured")
+    if not 0 < c2 < ctot:
+        raise RuntimeError(f"filter: C1 + C2 {ctot:.4g} F and C2 {c2:.4g} F make no sense")
+    log(f"filter: C1 {(ctot - c2) * 1e15:.1f} fF, C2 {c2 * 1e15:.1f} fF")
+    return ctot - c2, c2
 
 
 def ref_pwl(n_periods, step_at, step_s, t0=REF_T0_S, edge=100e-12):
@@ -303,18 +346,13 @@ def ref_pwl(n_periods, step_at, step_s, t0=REF_T0_S, edge=100e-12):
     return f"Vref refsrc 0 PWL({body})"
 
 
-def loop_run(band, vc_lock, trim):
-    t_stop = REF_T0_S + N_REF_PERIODS * TREF_S
-    t_save = REF_T0_S + (T_STEP_AT + 2) * TREF_S
-    # The logic's order (architecture, Logic): after the band search the ring runs free (INJ
-    # and ALIGN low) with HOLD on, VCP held at the hold level nearest the lock voltage (the VC
-    # preset). The operating point starts the select time-out's capacitor charged, like a lost
-    # REF; PH2 needs about 8 ns to discharge it and clear the time-out latch. Then ALIGN until
-    # 2 ns after the first reference edge (the ring follows REF), INJ high before ALIGN ends,
-    # and HOLD released two reference periods after ALIGN (the window's two release flops
-    # clock on PH6, which the aligned ring makes once a reference period).
-    hlev = min(HOLD_LEVELS, key=lambda h: abs(HOLD_LEVELS[h] - vc_lock))
-    vc0 = HOLD_LEVELS[hlev]   # nominal; the bias makes it at this corner
+def start_sources():
+    """ALIGN, INJ and HOLD in the logic's order.
+
+    The operating point starts the select time-out's capacitor charged, like a lost REF; PH2
+    needs about 8 ns to clear it. ALIGN then runs until 2 ns after the first reference edge, INJ
+    rises before ALIGN ends, and HOLD is released two reference periods after ALIGN (the
+    window's release flops clock on PH6, which the aligned ring makes once a period)."""
     t_al = REF_T0_S + 2e-9
     t_a0 = REF_T0_S - 4e-9
     t_hold = t_al + 2 * TREF_S
@@ -322,9 +360,61 @@ def loop_run(band, vc_lock, trim):
              f"{t_al + 100e-12:g} 0)")
     inj = f"PWL(0 0 {t_a0 + 2e-9:g} 0 {t_a0 + 2.1e-9:g} {VDD:g})"
     hold = f"PWL(0 {VDD:g} {t_hold:g} {VDD:g} {t_hold + 100e-12:g} 0)"
-    log(f"loop: VC preset {vc0} V (hold level {hlev}), lock voltage {vc_lock:.3f} V")
-    deck = preamble("closed loop") + top(ref_pwl(N_REF_PERIODS, T_STEP_AT, PHASE_STEP_S),
-                                         align) + controls(band, ICP_CODE, trim, hold, hlev, inj) + f"""
+    return align, inj, hold
+
+
+def alter_trim(code):
+    """ngspice control lines that set the TRIM pins to code."""
+    return "\n".join(f"alter vtrim{k} dc = {VDD * b:g}"
+                     for k, b in zip((4, 3, 2, 1, 0), bits(code & 31, 5)))
+
+
+def trim_control(preset, slope):
+    """Control lines of the sign-sign trim check, as the logic would step TRIM on EARLY.
+
+    Each read samples EARLY half a reference period after a reference edge; EARLY = 1 (REF led)
+    steps TRIM the way that adds UP charge (slope is the sign of the charge per code). TRIM stays
+    from the first read whose EARLY differs from the one before, or after TRIM_STEPS codes, and
+    the run goes on to its end."""
+    t_first = REF_T0_S + ACQUIRE * TREF_S + TREF_S / 2
+
+    def read(j):
+        t_read = t_first + j * TRIM_PERIODS * TREF_S
+        return [f"stop when time > {t_read:.6e}", "resume" if j else "run",
+                "let n = length(time)", f"let e{j} = v(early)[n-1] gt {VDD / 2:g}",
+                f'echo "trimread {j} $&e{j}"', "delete all"]
+
+    def branch(j, code, previous):
+        # a flip against the read before ends the check; else EARLY picks the next code
+        lines = read(j)
+        if j == TRIM_STEPS:
+            return lines
+        for e, step in ((1, slope), (0, -slope)):
+            if previous is not None and e != previous:
+                continue
+            nxt = max(-16, min(15, code + step))
+            lines += [f"if e{j} = {e}", f'echo "trimcode {nxt}"', alter_trim(nxt)] \
+                + branch(j + 1, nxt, e) + ["end"]
+        return lines
+
+    return "\n".join(branch(0, preset, None) + ["resume"])
+
+
+def lock_run(band, icp, vc_lock, trim, slope):
+    """The lock deck: the logic's start order, the sign-sign trim check, then a phase step
+    inside the window and 40 periods of response, DJ from the last 8, all at DJ_STEPS steps a
+    ring cycle. Returns the wrdata path and the trim check's log lines."""
+    n_periods = STEP_AT + N_COMPARE + 1
+    t_stop = REF_T0_S + n_periods * TREF_S
+    # saved from before the first trim read, which reads the saved EARLY
+    t_save = REF_T0_S + (ACQUIRE - 1) * TREF_S
+    hlev = min(HOLD_LEVELS, key=lambda h: abs(HOLD_LEVELS[h] - vc_lock))
+    align, inj, hold = start_sources()
+    log(f"lock deck: VC preset {HOLD_LEVELS[hlev]} V (hold level {hlev}), lock voltage "
+        f"{vc_lock:.3f} V, TRIM {trim}")
+    deck = preamble("lock deck") + top(ref_pwl(n_periods, STEP_AT, STEP_S), align) \
+        + controls(band, icp, trim, hold, hlev, inj) + f"""
+
 {STALL_IC} {hold_ic(hlev)}
 .options klu method=trap reltol=1e-3
 .tran 10p {t_stop:g} {t_save:g} {MAXSTEP_S:g}
@@ -332,27 +422,96 @@ def loop_run(band, vc_lock, trim):
 set num_threads=1
 set wr_singlescale
 set numdgt=15
-run
-wrdata loop.dat v(xmdll.refo) v(xmdll.fbo) v(clkl) v(vc) i(vdd_analog)
+{trim_control(trim, slope)}
+wrdata lock.dat v(xmdll.refo) v(xmdll.fbo) v(clkl) v(vc) v(xmdll.vcp) v(xmdll.up) v(xmdll.dn)
++ v(early) i(vdd_analog)
 .endc
 .end
 """
-    ngspice("loop", deck)
-    return WORK / "loop.dat"
+    text = ngspice("lock", deck)
+    reads = [ln.split() for ln in text.splitlines() if ln.startswith(("trimread", "trimcode"))]
+    return WORK / "lock.dat", reads
+
+
+def model_comparison(band, icp, trim, vc_v, response_s):
+    """The sampled model's response to the same step from the same locked state, and the loop
+    gain fitted from the errors after the first in both (second review case R2-3).
+
+    Both responses are taken about their own settled value (the mean of their last five
+    errors), so a loop still settling from its acquisition before the step (seen at ss) does
+    not shift one against the other. Returns (model_error_pct, g_transistor, g_model); an entry
+    is None, with the reason logged, when it cannot be made, and its rows go unmeasured."""
+    from model import characterise, sampled
+    tran = np.asarray(response_s, dtype=float)
+    tran = tran - np.mean(tran[-5:])
+    try:
+        corner = characterise.Corner.from_env()
+        params = sampled.LoopParams.from_dict(
+            characterise.loop_parameters_for(corner, band, icp, vc_v))
+        model = np.asarray(sampled.step_response(params, band, icp, trim, vc_v, FREF_HZ,
+                                                 STEP_S, periods=N_COMPARE), dtype=float)
+        deviation = model - np.mean(model[-5:])
+        error = measure.step_response_error(deviation, tran, STEP_S)
+    except (RuntimeError, ValueError, OSError, KeyError, AttributeError) as err:
+        log(f"model comparison not made: {err}")
+        return None, None, None
+    log("step response (ps), transistors: " + " ".join(f"{x * 1e12:.1f}" for x in tran[:8]))
+    log("step response (ps), model: " + " ".join(f"{x * 1e12:.1f}" for x in deviation[:8]))
+    try:
+        g_tran = sampled.fit_gain(tran, STEP_S, settled_s=0.0)
+        g_model = sampled.fit_gain(deviation, STEP_S, settled_s=0.0)
+    except ValueError as err:
+        log(f"loop gain not fitted: {err}")
+        return error, None, None
+    return error, g_tran, g_model
 
 
 def main():
     t0 = time.time()
     band = band_search()
-    vc_lock, kv = lock_voltage(band)
-    trim = trim_preset()
-    data = loop_run(band, vc_lock, trim)
-    figs = loopmeasure.measure_loop(str(data), FREF_HZ, LOCK_WINDOW_S, VDD, single_scale=True)
+    vc_lock, kv, icp = lock_voltage(band)
+    preset, slope = trim_preset(vc_lock, icp)
+    c1, c2 = filter_caps()
+    data, reads = lock_run(band, icp, vc_lock, preset, slope)
+    run = loopmeasure.measure_lock_deck(str(data), FREF_HZ, LOCK_WINDOW_S, VDD,
+                                        REF_T0_S + STEP_AT * TREF_S, N_COMPARE, c1, c2,
+                                        single_scale=True)
+
+    # trim check: the last code tried, and whether EARLY changed sign on the way
+    codes = [preset] + [int(r[1]) for r in reads if r[0] == "trimcode"]
+    early = [int(float(r[2])) for r in reads if r[0] == "trimread"]
+    if len(early) != len(codes):
+        raise RuntimeError(f"trim check: {len(early)} EARLY reads for codes {codes}")
+    flipped = int(any(a != b for a, b in zip(early, early[1:])))
+    final = codes[-1]
+    log(f"trim check: codes {codes}, EARLY {early}")
+    log("DJ periods (ps): " + " ".join(f"{p * 1e12:.1f}" for p in run.dj_periods_s))
+
+    print(f"locked = {run['locked']:d}")
+    print(f"dj_pp_ps = {run['dj_pp_ps']:.3f}")
+    print(f"power_mw = {run['power_mw']:.4f}")
+    print(f"phase_err_lock_ps = {run['phase_err_lock_ps']:.3f}")
+    print(f"up_width_ps = {run['up_width_ps']:.1f}")
+    print(f"dn_width_ps = {run['dn_width_ps']:.1f}")
+    print(f"net_charge_fc = {run['net_charge_fc']:.4f}")
+    print(f"early_share = {run['early_share']:.3f}")
+    print(f"vc_v = {run['vc_v']:.4f}")
     print(f"band = {band}")
     print(f"vc_lock_v = {vc_lock:.4f}")
     print(f"kv_mhz_per_v = {kv / 1e6:.1f}")
-    print(f"trim_code = {trim}")
-    print(loopmeasure.format_figures(figs))
+    print(f"icp_code = {icp}")
+    print(f"trim_preset = {preset}")
+    print(f"trim_code = {final}")
+    print(f"trim_flip = {flipped}")
+    print(f"trim_to_low = {final + 16}")
+    print(f"trim_to_high = {15 - final}")
+    error, g_tran, g_model = model_comparison(band, icp, final, run["vc_v"], run.response_s)
+    if error is not None:
+        print(f"model_error_pct = {error:.2f}")
+    if g_tran is not None:
+        print(f"gain_transistor = {g_tran:.4f}")
+        print(f"gain_model = {g_model:.4f}")
+        print(f"gain_diff_pct = {100 * abs(g_tran - g_model) / g_model:.2f}")
     print(f"wall_s = {time.time() - t0:.0f}")
     return 0
 

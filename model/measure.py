@@ -220,6 +220,25 @@ def crossings(t, v, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def pulse_widths(t, v, level, t_from, t_to):
+    """Widths of the high pulses of v(t) that both rise and fall inside [t_from, t_to] (s).
+
+    Edges are crossings of level (see crossings); a pulse cut by either end of the span is left
+    out. Returns a (possibly empty) array in time order.
+    """
+    t, v = _waveform(t, v, "v")
+    a, b = _span(t, t_from, t_to, "pulse_widths")
+    up = crossings(t, v, level, rising=True)
+    down = crossings(t, v, level, rising=False)
+    up = up[(up >= a) & (up <= b)]
+    widths = []
+    for r in up:
+        k = np.searchsorted(down, r, side="right")
+        if k < down.size and down[k] <= b:
+            widths.append(down[k] - r)
+    return np.asarray(widths, dtype=float)
+
+
 def periods(edges):
     """Periods between successive edges: p_k = e_k+1 - e_k (s). Needs two or more edges."""
     e = _increasing(_vector(edges, "edges", 2), "edges")

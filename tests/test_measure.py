@@ -678,3 +678,113 @@ def test_cli_missing_argument(capsys):
     assert exc.value.code != 0
     out, err = capsys.readouterr()
     assert out == "" and "--window-s" in err
+
+
+# --- pulse_widths --------------------------------------------------------------------------
+
+def test_pulse_widths_known_pulses():
+    t = np.linspace(0, 10 * NS, 10001)
+    v = pwl([(0, 0), (1 * NS, 0), (1.01 * NS, 1.8), (1.27 * NS, 1.8), (1.28 * NS, 0),
+             (5 * NS, 0), (5.01 * NS, 1.8), (5.13 * NS, 1.8), (5.14 * NS, 0)], t)
+    w = m.pulse_widths(t, v, 0.9, 0.5 * NS, 9 * NS)
+    np.testing.assert_allclose(w, [270 * PS, 130 * PS], atol=0.5 * PS)
+
+
+def test_pulse_widths_cut_pulse_left_out():
+    t = np.linspace(0, 10 * NS, 10001)
+    v = pwl([(0, 0), (1 * NS, 0), (1.01 * NS, 1.8), (3 * NS, 1.8), (3.01 * NS, 0)], t)
+    assert m.pulse_widths(t, v, 0.9, 2 * NS, 9 * NS).size == 0
+    assert m.pulse_widths(t, v, 0.9, 0.5 * NS, 2 * NS).size == 0
+
+
+def test_pulse_widths_inverted_signal_gives_gaps():
+    t = np.linspace(0, 10 * NS, 10001)
+    v = pwl([(0, 1.8), (1 * NS, 1.8), (1.01 * NS, 0), (1.21 * NS, 0), (1.22 * NS, 1.8)], t)
+    w = m.pulse_widths(t, 1.8 - v, 0.9, 0.5 * NS, 9 * NS)
+    np.testing.assert_allclose(w, [210 * PS], atol=0.5 * PS)
+    assert m.pulse_widths(t, v, 0.9, 0.5 * NS, 9 * NS).size == 0
+
+
+@pytest.mark.parametrize("t_from, t_to", [(5 * NS, 2 * NS), (-1 * NS, 2 * NS), (1 * NS, 20 * NS)])
+def test_pulse_widths_bad_span(t_from, t_to):
+    t = np.linspace(0, 10 * NS, 101)
+    with pytest.raises(ValueError):
+        m.pulse_widths(t, np.zeros_like(t), 0.9, t_from, t_to)
+
+
+def test_pulse_widths_garbled():
+    with pytest.raises(ValueError):
+        m.pulse_widths([0, 1, 2], [0, float("nan"), 1], 0.5, 0, 2)
+    with pytest.raises(ValueError):
+        m.pulse_widths(None, [0, 1], 0.5, 0, 1)
+
+
+# --- lock deck ------------------------------------------------------------------------------
+
+def write_lock_deck(path, step_err_s, up_w, dn_w, early_level, inject_ps=20.0, n_ref=62):
+    """A synthetic lock-deck record: REF at 100 MHz, FB off REF by err[k], eight clock edges a
+    period with the injected one inject_ps short, UP and DN pulses after each REF edge, flat VC,
+    a supply current of 1 mA."""
+    tref, edge = 10 * NS, 20 * PS
+    err = np.zeros(n_ref)
+    k0 = 30
+    for k in range(k0, n_ref):
+        err[k] = step_err_s * 0.8 ** (k - k0)
+    pts = {n: [(0.0, 0.0)] for n in ("ref", "fbo", "clk", "up", "dn")}
+    for k in range(n_ref):
+        r = 5 * NS + k * tref
+        for name, t0, width in (("ref", r, tref / 2), ("fbo", r + err[k], tref / 2),
+                                ("up", r + 0.2 * NS, up_w), ("dn", r + 0.2 * NS, dn_w)):
+            pts[name] += [(t0, 0.0), (t0 + edge, 1.8), (t0 + width, 1.8), (t0 + width + edge, 0.0)]
+        t0 = r + 0.3 * NS
+        cycle = (tref + inject_ps * PS) / 8
+        for i in range(8):
+            c = t0 + i * cycle - (inject_ps * PS if i == 7 else 0.0)
+            pts["clk"] += [(c, 0.0), (c + edge, 1.8), (c + cycle / 2, 1.8), (c + cycle / 2 + edge, 0.0)]
+    t = np.arange(0, 5 * NS + n_ref * tref, 5 * PS)
+    cols = [t] + [pwl(pts[n], t) for n in ("ref", "fbo", "clk")] \
+        + [np.full_like(t, 0.8), np.full_like(t, 0.8)] \
+        + [pwl(pts[n], t) for n in ("up", "dn")] + [np.full_like(t, early_level), np.full_like(t, -1e-3)]
+    np.savetxt(path, np.column_stack(cols), fmt="%.15e")
+    return 5 * NS + k0 * tref
+
+
+def test_lock_deck_known_figures(tmp_path):
+    path = tmp_path / "lock.dat"
+    t_step = write_lock_deck(path, -100 * PS, 250 * PS, 200 * PS, 1.8)
+    run = loopmeasure.measure_lock_deck(str(path), 100e6, 50 * PS, 1.8, t_step, 30,
+                                        850e-15, 150e-15, single_scale=True)
+    assert run["locked"] == 1
+    np.testing.assert_allclose(run.response_s[:3], [-100 * PS, -80 * PS, -64 * PS], atol=0.2 * PS)
+    assert run["up_width_ps"] == pytest.approx(250, abs=1)
+    assert run["dn_width_ps"] == pytest.approx(200, abs=1)
+    assert run["early_share"] == 1.0
+    assert run["net_charge_fc"] == pytest.approx(0, abs=1e-6)
+    assert run["power_mw"] == pytest.approx(1.8, rel=1e-3)
+    assert run["dj_pp_ps"] == pytest.approx(20, abs=0.5)
+
+
+def test_lock_deck_swapped_pulses_and_early(tmp_path):
+    path = tmp_path / "lock.dat"
+    t_step = write_lock_deck(path, 100 * PS, 200 * PS, 250 * PS, 0.0)
+    run = loopmeasure.measure_lock_deck(str(path), 100e6, 50 * PS, 1.8, t_step, 30,
+                                        850e-15, 150e-15, single_scale=True)
+    assert run.response_s[0] == pytest.approx(100 * PS, abs=0.2 * PS)
+    assert run["up_width_ps"] < run["dn_width_ps"]
+    assert run["early_share"] == 0.0
+
+
+def test_lock_deck_not_locked_when_step_too_late(tmp_path):
+    path = tmp_path / "lock.dat"
+    t_step = write_lock_deck(path, -2 * NS, 250 * PS, 200 * PS, 1.8)
+    with pytest.raises(ValueError):
+        loopmeasure.measure_lock_deck(str(path), 100e6, 50 * PS, 1.8, t_step, 40,
+                                      850e-15, 150e-15, single_scale=True)
+
+
+def test_lock_deck_garbled(tmp_path):
+    path = tmp_path / "lock.dat"
+    path.write_text("0 1 2\n1 2 x\n")
+    with pytest.raises(ValueError):
+        loopmeasure.measure_lock_deck(str(path), 100e6, 50 * PS, 1.8, 1e-9, 30,
+                                      850e-15, 150e-15, single_scale=True)
