@@ -2,21 +2,25 @@
 #   make          set up, then run the transistor loop at the typical corner and print its figures
 #   make test     set up, then run the measurement tests (pytest)
 #   make signoff  every configuration in signoff/, whole (what CI runs after `make test`)
-#   make BENCH    one block bench at the typical corner: ring pump deadzone div bias outbuf pfd
+#   make BENCH    one bench at CORNER (default tt): ring pump pumptran deadzone div bias outbuf pfd
+#                 pumpstart offset align model logic
+#   make sweeps   the whole ALIGN-release and REF-offset sweeps at every corner (hours; outside CI)
+#   make loop80   the transistor loop with an 80 MHz reference at CORNER (outside CI)
+#   make dj-halfstep   the loop at tt with its lock deck at 400 steps a ring cycle (outside CI)
 #   make behavioural   the behavioural loop deck (judged by no row)
 PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/gavotte.toml
-BENCHES := ring pump deadzone div bias outbuf pfd
+BENCHES := ring pump pumptran deadzone div bias outbuf pfd pumpstart offset align model logic
 
-.PHONY: all setup test signoff loop behavioural $(BENCHES) clean
+.PHONY: all setup test signoff loop loop80 dj-halfstep sweeps behavioural $(BENCHES) clean
 
 all: loop
 
 # Installs what the project imports; the EDA tools (ngspice, signoff) come with the machine
 # and are checked, not installed.
 setup:
-	@for t in ngspice signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+	@for t in ngspice signoff iverilog vvp; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 test: setup
@@ -24,6 +28,19 @@ test: setup
 
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+loop80: setup
+	LOOP_FREF_HZ=80e6 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop80/$(CORNER)
+
+dj-halfstep: setup
+	LOOP_DJ_STEPS=400 signoff sim $(CONFIG) loop --corner tt --out build/dj-halfstep
+
+# The whole sweeps run in slices that each fit the bench's time-out.
+sweeps: setup
+	@for c in tt ss ff; do \
+	  for k in 1 2; do GAVOTTE_SWEEP=full:$$k/2 signoff sim $(CONFIG) offset --corner $$c -j 1 --out build/sweeps/offset_$${c}_$$k || exit 1; done; \
+	  for k in $$(seq 1 32); do GAVOTTE_SWEEP=full:$$k/32 signoff sim $(CONFIG) align --corner $$c -j 1 --out build/sweeps/align_$${c}_$$k || exit 1; done; \
+	done
 
 $(BENCHES): setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
