@@ -1,96 +1,195 @@
-Design review: second reading of the plan
-==========================================
+Design review
+=============
 
-Five cases from a second review of the plan (by reading; nothing was simulated for it). Each
-case below held for the plan as written; it is entered here in the project's own words, with
-the check that now covers it and that check's state. The first review's findings (DR-1 to
-DR-14) and their tests are in the review table (doc/review.md).
+The plan was reviewed three times by reading: the first plan (DR-1 to DR-14), the plan as
+fixed after it (R2-1 to R2-5), and the first transistor loop as landed, with its netlists,
+benches, notes and pending list (R3-1 to R3-5). Each finding came with a failing case worked
+step by step; the plan was mended for each, and no requirement was eased. The table gives
+each finding's severity, the fix, the test or run that covers it and that test's state.
 
-R2-1  The select window's delay budget
----------------------------------------
+Severity is *high* where the fault stops lock, breaks the injected cycle or hides a failure
+from every check, *medium* where it costs margin or a corner, *low* where it costs only test
+time. The runs named in the state column are those of the README's results table, all on the
+schematic (junction areas and estimated wire loads): run A is ``signoff run
+signoff/gavotte.toml`` whole; runs M, L and G are ``signoff sim signoff/gavotte.toml model``,
+``loop`` and ``logic`` at the corner named; "model" marks a figure of the sampled loop model. CI
+runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
+``signoff/pending``.
 
-The plan allowed 325 ps of common delay spread in the select counter. A common delay moves
-the select's rise and fall by the same amount, so it shrinks the early margin *a* and grows the
-late one *b* together; with a >= 100 ps, b <= 525 ps and b - a >= 100 ps at 800 MHz the
-spread that fits is (425 - 100) / 2, about 162 ps. With a larger spread, a REF that leads FB
-by less than *a* during acquisition can see the select fall before FB has risen: the
-multiplexer output drops and rises again, an extra clock edge.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 24 18 16
 
-Design: the window of cells/div8.spice is opened and closed by one drawn gate on a ring
-phase, and the select is held until FB has risen (the FB hold term), so its fall follows FB's
-rise for any REF lead up to *a*.
-
-Check: the div bench prints a_ps, b_ps and b_minus_a_ps at 640 and 800 MHz, and injects REF
-early by *a* - 30 ps at each corner; extra_edges counts runts and extra edges at the
-multiplexer output, fall_after_fb_ps the select's fall after FB's rise (own rows
-div_early_ref_edges, div_fall_after_fb, div_window_quarter, div_b_minus_a).
-
-State (schematic; runs div at tt, ss, ff, commit 9a31b6c): the select falls 254, 429 and 210 ps after FB
-has risen; extra_edges is 0 at tt and ff and 1 at ss (not traced yet); a/T reaches 0.278 (tt)
-and 0.315 (ff) at 640 MHz and b - a is -8 ps (tt) and -123 ps (ff). The last three are listed
-in signoff/pending.
-
-R2-2  Band search containment between the hold levels
-------------------------------------------------------
-
-The logic searches the band at 0.85 V and then requires the target inside the band's range
-between the hold levels 0.65 and 1.05 V. That is 0.4 V of the 0.7 V control range; bands
-that overlap by the required share over 0.5-1.2 V can still leave frequencies that no band
-contains between 0.65 and 1.05 V, so calibration would fail for some references between 80
-and 100 MHz although the bands cover them.
-
-Check: the ring bench prints hold_overlap_pct (least overlap of adjacent bands' 0.65-1.05 V
-ranges) and hold_cover (1 when the union of those ranges covers 640-800 MHz) at every corner;
-the loop bench's band search fails when the target is not contained (own rows
-ring_hold_overlap, ring_hold_cover).
-
-State (schematic; signoff run, commit daf514d): hold_overlap_pct 60.1 / 14.0 / 82.6 % and hold_cover
-1 / 1 / 0 at tt / ss / ff. At ff the slowest band is at 710 MHz at 0.65 V, so references from
-80 to about 89 MHz fall in no band's hold range: listed in signoff/pending.
-
-R2-3  Model agreement is weak evidence of the loop gain
---------------------------------------------------------
-
-Injection resets the ring's phase every reference period, so after a reference phase step
-the first error the PFD sees equals the step whatever the loop gain; only the later errors
-(about G times the step, then decaying) carry the gain. A comparison of model and transistors
-by the largest difference as a share of the step passes with the gain wrong by a factor of
-two, and even with no correction at all.
-
-Rule for the model and loop benches (not built yet): besides the locked comparison, fit G
-from the errors after the first, in the model and in the transistor run, and fail the loop
-bench when the two differ by more than 20 %. Listed in signoff/pending until the model
-exists.
-
-R2-4  The transistor arbiter that steers the trim
---------------------------------------------------
-
-The sign-sign trim follows EARLY, so the offset left after trim is wherever the transistor
-arbiter flips. Presetting TRIM in the loop bench, or closing the logic around the model's
-own EARLY, never exercises that arbiter: an inverted EARLY or a flip point several ps off
-would pass every other check.
-
-Check: the deadzone bench records EARLY at each offset from -5 to +5 ps, at every corner, and
-prints early_flip_ps (the flip point), early_sign_ok (1 when it flips once, with the right
-sign) and early_vs_zero_ps (the flip point against the zero-charge offset). Own rows hold the
-flip inside +-1.5 ps with the right sign. The model's trim is to use that flip point.
-
-State (schematic; signoff run, commit daf514d): EARLY flips once, with the right sign, at +0.5 ps at tt,
-ss and ff (rows deadzone_early_sign, deadzone_early_flip met). The loop bench presets TRIM to
-the code that makes the charge of one comparison zero at that flip point (PFD, pump and filter
-at zero offset, TRIM 0 and +8), as the sign-sign trim would settle it.
-
-R2-5  Loss of REF with the reacting logic in the REF domain
-------------------------------------------------------------
-
-The sequencer and lock logic drive INJ, HOLD, LOCKED and LOL from the REF clock domain; the
-REF watchdog sits in the CKD domain and reaches them through synchronisers clocked by REF.
-When REF stops, nothing in the REF domain is clocked, so INJ stays high, HOLD stays off and
-LOCKED stays high, while the ring stalls for the select time-out every reference period and
-DN pumps the control voltage down.
-
-Rule for the logic (not built yet): the watchdog's CKD-domain flop forces INJ low, HOLD on,
-LOCKED low and LOL high directly, with no REF clock; the REF synchroniser only releases them
-when REF returns. The logic bench gets a case that stops REF. Listed in signoff/pending until
-the logic exists. On the transistor side, the select time-out that frees the ring when REF
-stops is checked by the div bench (timeout_ok, DR-12).
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - DR-1
+     - No port held SEL low, so with HOLD on every band stall-locked to REF and gave one SEL a
+       period; the band search could not measure the ring.
+     - high
+     - INJ into div8 (SEL low, ring free); CKD = ring/8 counted in its own domain, Gray count
+       to the REF domain.
+     - div bench with INJ low (div_ckd_ratio); logic bench, band search from model counts.
+     - met: div_ckd_ratio 8 at tt, ss, ff (run A); logic band search cases (run G)
+   * - DR-2
+     - ALIGN's release crossed into the ring untimed; a Johnson counter could power up in its
+       illegal cycle.
+     - high
+     - ALIGN forces SEL and loads the pre-injection state; release retimed by two flops on
+       PH6; self-correcting counter.
+     - align bench: ALIGN released from counter states across the REF period (align_release);
+       the whole sweep is ``make sweeps``.
+     - not met (pending): align_release 4 at tt and 6 at ss, 0 at ff (run A); the first REF after AL's release is not injected (note div8-align-release-lost-edge); the whole sweep not run
+   * - DR-3
+     - The late side of the window had no self-correction and the model no phase state; a
+       +90° start ran as a type-II loop with no zero.
+     - high
+     - REF leg armed only after REF is seen low in the window (slip: one stall, SLIP
+       toggles); the PFD pairs one REF edge with its FB edge; the model carries ring phase,
+       window, stall and realign.
+     - offset bench (REF offset over ±T/2: edges, one pulse of the right sign); pfd bench
+       slip case; model lock_time from ±90°.
+     - partly: pfd slip rows met at tt, ss, ff (run A); offset_edges 1 at tt and offset_late_pump 1110 / 1532 ps at tt / ss against 1000, no value at ff (run A, pending); model lock_time from ±90° 0.056 µs tt, 0.294 µs ss, no value at ff (runs M, pending)
+   * - DR-4
+     - A square-law VC device made Kv vary about 5x over 0.5-1.2 V; the band was chosen at
+       VMID only.
+     - high
+     - Degenerated V-to-I; hold levels 0.65/0.85/1.05 V; band chosen by containment.
+     - ring bench: Kv per band at 0.5, 0.85, 1.2 V; model uses Kv(VC) of the band.
+     - met: range_low, range_high, band_overlap at tt, ss, ff (run A); the model uses Kv(VC) of the band (runs M)
+   * - DR-5
+     - WIDE was cleared by a racing CLR and erased the next event.
+     - medium
+     - WIDE toggles on each wide comparison; no CLR.
+     - pfd bench (pfd_wide_toggle, pfd_wide_narrow).
+     - met at tt, ss, ff (run A)
+   * - DR-6
+     - The trim could not read EARLY: the REF-edge sampler saw one sign only.
+     - high
+     - Arbiter grant captured about 100 ps after both gated edges, after a metastability
+       filter, held for the period.
+     - pfd bench (pfd_early_lead, pfd_early_lag); deadzone bench EARLY at each offset.
+     - met at tt, ss, ff (run A)
+   * - DR-7
+     - The trim nulled the wrong point: REF and FB reached the multiplexer with different edge
+       rates.
+     - high
+     - Replica of the last stage before the REF leg; REFO and FBO identical taps.
+     - loop bench DJ at CLK into the PHY load (dj_injected).
+     - met: dj_injected 4.705 ps tt, 15.976 ps ss, 15.196 ps ff at 200 steps a cycle (runs L); the design's aim of 5 ps is met at tt only
+   * - DR-8
+     - With symmetric margins SEL could fall as the natural FB edge rose (runt, miscount).
+     - high
+     - SEL falls b after the natural edge, b - a >= 100 ps; the select held until FB has
+       risen.
+     - div bench (select_margin, div_b_minus_a, div_fall_after_fb); offset bench.
+     - not met (pending): select_margin 96.7 ps at ss (222.9 tt, 211.3 ff); div_b_minus_a 4.5 ps at tt and -175.9 ps at ff; div_fall_after_fb met, 218-380 ps (run A)
+   * - DR-9
+     - G·fref/2π reads 16-27 % low; an ICP table by band adds spread.
+     - medium
+     - Budget Icp·κ/C; κ measured in the band search sets ICP.
+     - model bench: exact z-domain bandwidth and peaking over 80-100 MHz (bandwidth_min,
+       bandwidth_max, peaking).
+     - not met at ff (pending): bandwidth 4.02-5.77 MHz tt, 3.72-4.48 MHz ss, peaking 0 dB (runs M); no value at ff, where 80 MHz is in no band (R2-2), and 9.87 MHz at 95 MHz over the 8 MHz limit
+   * - DR-10
+     - One Pelgrom constant for both device types; 40-sample mismatch failed on most seeds.
+     - high
+     - Main PMOS W·L >= 160 µm², NMOS >= 60 µm²; ICP on the reference side only.
+     - pump bench, 40 samples at 0.5, 0.85, 1.2 V (pump_mismatch).
+     - met: pump_mismatch 3σ -2.76 to +2.96 % over 40 samples at 0.5, 0.85, 1.2 V (run A)
+   * - DR-11
+     - Eight bands could not cover the kit's delay spread.
+     - high
+     - BAND[3:0], 16 bands, fastest code with no capacitor.
+     - ring bench (range_low, range_high, band_overlap).
+     - met: range_low 344-489 MHz, range_high 865-1579 MHz, band_overlap ≥ 69 % (run A)
+   * - DR-12
+     - REF lost while locked stalled the ring and DN pumped VC to the floor.
+     - medium
+     - SEL-hold time-out frees the ring; CKD-domain watchdog drops INJ and holds VCP.
+     - div bench (div_timeout); logic bench REF-stopped case.
+     - met: div_timeout at tt, ss, ff (run A); logic bench ref_stopped_and_restored met (run G)
+   * - DR-13
+     - The loop could not fit the CI budget (load cells, lock, trim and DJ in one run).
+     - low
+     - Reduced PHY load shown equal on the outbuf bench; presets from the calibration.
+     - outbuf bench (out_load_equiv); loop bench wall time.
+     - load equivalence met, 0.03-0.05 % (run A); loop bench wall time 2487 s tt, 2281 s ss, 2756 s ff with the lock deck at 200 steps a cycle (runs L, beside other runs)
+   * - DR-14
+     - The dead-zone bench could not resolve 1 ps.
+     - medium
+     - Breakpoints at the edges, 0.1 ps steps, reltol 1e-6, charge from the filter's
+       ground current.
+     - deadzone bench (dead_zone); pytest on a synthetic charge curve.
+     - met: dead_zone 0.589-0.771 at tt, ss, ff (run A)
+   * - R2-1
+     - A common delay moves both window ends; 325 ps of spread does not fit, about 162 ps
+       does.
+     - high
+     - Window opened and closed by one gate; SEL held until FB has risen.
+     - div bench, REF early by a - 30 ps (div_early_ref_edges, div_fall_after_fb).
+     - not met (pending): div_early_ref_edges 1 at tt, ss, ff (one extra edge, not traced); div_fall_after_fb met (run A)
+   * - R2-2
+     - Bands that overlap over 0.5-1.2 V can leave references contained in no band between
+       the hold levels.
+     - medium
+     - More reach in the slowest band at ff.
+     - ring bench (ring_hold_overlap, ring_hold_cover); model bench calibration.
+     - not met (pending): ring_hold_cover 1 at tt, ss, ff on the ring bench (run A), but the model bench at ff finds 80 MHz contained in no band at the bias's hold levels (0.68-1.105 V at ff), band 15 counting 68-96 (run M, ff; doc/notes/ring-hold-cover-ff-levels.md)
+   * - R2-3
+     - Model agreement by the largest difference passes with the gain wrong by 2x.
+     - medium
+     - G fitted from the errors after the first, model against transistors.
+     - loop bench (loop_gain_agreement).
+     - not met at ff (pending): loop_gain_agreement 19.11 % tt, 4.46 % ss, 30.96 % ff (runs L)
+   * - R2-4
+     - Presetting TRIM never exercises the transistor arbiter.
+     - high
+     - EARLY recorded at each offset; sign-sign trim acting in the transistor loop.
+     - deadzone bench (deadzone_early_sign, deadzone_early_flip); loop bench (loop_trim_flip).
+     - met: deadzone_early_sign, deadzone_early_flip (+0.5 ps) at tt, ss, ff (run A); loop_trim_flip 1 at tt, ss, ff (runs L)
+   * - R2-5
+     - With REF stopped nothing in the REF domain is clocked, so INJ and LOCKED stay high.
+     - medium
+     - Watchdog's CKD-domain flop forces INJ, HOLD, LOCKED and LOL directly.
+     - logic bench REF stopped and restored.
+     - logic bench ref_stopped_and_restored met (run G)
+   * - R3-1
+     - In the locked loop WIN, not the PFD, ended each comparison; the loop balanced 45.7 ps
+       off where no bench did.
+     - high
+     - WIN's fall reaches the reset through a stretcher, so each comparison ends by its own
+       reset.
+     - pfd bench (pfd_own_reset); deadzone bench with the counter's WIN timing; loop bench
+       UP and DN widths, net charge per period.
+     - met: pfd_own_reset 484-649 ps (run A); in the locked loop UP / DN 467.9 / 461.7 ps at tt, net charge -0.0036 fC a period (runs L)
+   * - R3-2
+     - At TRIM 0 the PFD and pump balanced 18-46 ps off the arbiter's flip; the trim had no
+       margin.
+     - high
+     - Remove the drive's own offset at the pump switches; size the trim for what is left.
+     - deadzone bench (deadzone_early_vs_zero); loop bench (loop_trim_flip,
+       loop_trim_reach_low, loop_trim_reach_high).
+     - partly: deadzone_early_vs_zero +1.2 ps tt, +5.4 ps ss, -9.2 ps ff against ±4 (run A, pending); deadzone_gate_width -14.6 ps at ss against ±10 (pending); in the loop the trim settles at +2, +1 and +10 with at least 5 codes to each end (runs L)
+   * - R3-3
+     - The multiplexer's idle leg set the ring's rate by REF's level.
+     - high
+     - Clocked-inverter legs, select devices next to the output, weak keeper.
+     - ring bench (ring_ref_shift).
+     - not met (pending): ring_ref_shift 0.130 % tt, 0.135 % ss, 0.063 % ff against 0.08 % (run A)
+   * - R3-4
+     - A late REF pumped DN for the whole delay and drove VC into a slip cycle at ss.
+     - high
+     - The comparison ends b after FB; the ring still waits for REF with no pump.
+     - pfd bench late-REF case (pfd_late_*); offset bench (offset_late_pump); div bench
+       (late_ok).
+     - partly: pfd_late_* and div_late_ref met at tt, ss, ff (run A); offset_late_pump 1110 / 1532 ps at tt / ss against 1000 (run A, pending)
+   * - R3-5
+     - REFO drove the select gates and FBO the PFD alone; REF's tap was about 30 ps late.
+     - high
+     - FBO carries a matched dummy of REFO's load.
+     - ring bench (ring_tap_diff).
+     - not met (pending): ring_tap_diff 0.49 ps tt, 2.26 ps ss, -0.80 ps ff against ±0.75 (run A)
