@@ -8,11 +8,13 @@ two edges coincide. Whatever static offset the pump leaves lands on the injected
 deterministic jitter, so the pump is the heart of the design: wide-swing cascode source and
 sink with long-channel main devices, always on, complementary triode switches that steer each
 current to the filter or to a unity-gain buffer holding the idle nodes at the control voltage,
-and a 5-bit offset-trim DAC.
+and a 5-bit offset-trim DAC that a sign-sign loop sets from the detector's EARLY arbiter.
 
-This is a first cut: all seven analog blocks are hand-written transistor schematics with
-junction areas and estimated wire loads; nothing is drawn yet, and the logic and the loop model
-are not built (see [Open items](#open-items)).
+The seven analog blocks are hand-written transistor schematics with junction areas and
+estimated wire loads; nothing is drawn yet. The logic (band search, ICP choice, lock detect,
+trim, REF watchdog, registers) is SystemVerilog in `rtl/`, and a sampled z-domain model of the
+loop in `model/` reads its parameters from the blocks at each corner. What is not met or not
+built stands in `signoff/pending` (see [Open items](#open-items)).
 
 ## Block diagram
 
@@ -26,54 +28,75 @@ are not built (see [Open items](#open-items)).
                                                 │ SEL, SELB            └─► div8 ─► SEL, SELB, WIN, CKD, SLIP
   pfd ─ UP/UPB/DN/DNB ─► cp (buffered, trim DAC, ICP) ─ VCP ─► lf (C1 | R + C2) ─ VC ─► V-to-I ─► stages
   bias ─► IREF (pump), VBR (ring), VBBUF, VHOLD (0.65/0.85/1.05 V by HLEV)
+  logic (CKD and REF domains) ◄─ EARLY, WIDE, SLIP, CKD ─► BAND, ICP, TRIM, HLEV, HOLD, INJ, ALIGN
 ```
 
 | block | file | what it is |
 |---|---|---|
-| pfd | cells/pfd.spice | tri-state PFD of kit flops, REF and FB each gated by the window, reset through a delay and held until the window closes; complementary aligned outputs; EARLY arbiter with a metastability filter and capture flop; WIDE toggle |
-| cp | cells/cp.spice | the buffered current-steering pump, ICP (3 bits) on the reference side, 5-bit signed trim, HOLD to VHOLD |
+| pfd | cells/pfd.spice | tri-state PFD of kit flops, REF and FB each gated by the window; every comparison ends by its own reset, WIN's fall reaching the reset only through a stretcher; complementary aligned outputs; EARLY from a hold pair, a NAND arbiter, a Seitz filter and a capture flop; WIDE toggle |
+| cp | cells/cp.spice | the buffered current-steering pump, geometric ICP DAC (3 bits, 12-92 µA) on the reference side, 5-bit signed trim, make-before-break switch drivers, HOLD to VHOLD |
 | lf | cells/lf.spice | C1 0.85 pF (cap_mim_m3_1), R 30 kΩ (res_high_po), C2 0.15 pF |
-| dline | cells/dline.spice | REF splitter and replica stage, injection multiplexer, four pseudo-differential starved stages (lvt), degenerated V-to-I, 4-bit capacitor band, phase taps |
+| dline | cells/dline.spice | REF splitter and replica stage, clocked-inverter injection multiplexer with a keeper, four pseudo-differential starved stages (lvt), degenerated V-to-I, 4-bit capacitor band, phase taps, FBO dummy matching REFO's load |
 | div8 | cells/div8.spice | self-correcting Johnson counter on the ring's phases, select window, REF arming (slip), select time-out, ALIGN, INJ, CKD |
 | bias | cells/bias.spice | constant-gm reference with start-up; IREF, VBR, VBBUF, hold levels |
 | outbuf | cells/outbuf.spice | differential-to-single stage and tapered chain into the PHY load |
 | top | cells/mdll.spice | joins the blocks with the estimated wires between them |
+| logic | rtl/*.sv | sequencer, binary band search with containment, ICP from the measured κ, lock and loss of lock from WIDE, sign-sign trim on EARLY, REF watchdog in the CKD domain, registers |
+| model | model/sampled.py | the ring's phase each reference period, the window rules (stall, realign, slip, align), Kv(VC) by band, the PFD's timing, the pump's charge per comparison, trim, the filter with its ripple pole |
 
 ## Results
 
-Every figure comes from the transistor schematics (junction areas and estimated wire loads; no
-layout is extracted yet) through `signoff`, which runs each bench at the three corners of the
-specification: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, slow passives), ff (1.89 V, -40 °C, fast
-passives). "Run" names the sign-off run and the commit whose cells it simulated: A is
-`signoff run signoff/gavotte.toml` at commit daf514d; B is `signoff sim ... div --corner X` at
-commit 9a31b6c (the select counter as committed); C is `signoff sim ... loop --corner X` at
-the cells of commit 9a31b6c with `benches/loop.py` as committed with this table. The model, the logic and the flow are not built: their rows are pending.
+Every circuit figure comes from the transistor schematics (junction areas and estimated wire
+loads; no layout is extracted) through `signoff`, at the specification's three corners: tt
+(1.8 V, 27 °C), ss (1.71 V, 105 °C, slow passives), ff (1.89 V, -40 °C, fast passives). Model
+figures come from the sampled model with parameters that the model bench measured on those
+schematics at that corner. The runs:
+
+- **A**: `signoff run signoff/gavotte.toml`, whole, on the cells and block benches of commit
+  3f6ef58 (41.6 minutes on 8 cores). Its model, loop and logic figures are superseded by runs
+  M, L and G, made after the fixes in doc/notes/model-*.md, loop-*.md and logic-*.md.
+- **M**: `signoff sim signoff/gavotte.toml model --corner c`, model/ as committed with this table.
+- **L**: `signoff sim signoff/gavotte.toml loop --corner c`, benches/loop.py as committed with
+  this table (lock deck at 200 steps a ring cycle and reltol 1e-3).
+- **G**: `signoff sim signoff/gavotte.toml logic`, against tests/cases/model_*.json from runs M.
+- **H**: `make dj-halfstep`: run L at tt with the lock deck at 400 steps a ring cycle.
+- **L80**: `make loop80 CORNER=c`: run L with an 80 MHz reference.
 
 | row | limit | tt | ss | ff | run | state |
 |---|---|---|---|---|---|---|
-| range_low: slowest band at 0.5 V | ≤ 640 MHz | 488.8 | 384.7 | 585.2 | A | met |
-| range_high: fastest band at 1.2 V | ≥ 800 MHz | 1198.7 | 884.7 | 1624.5 | A | met |
-| band_overlap | ≥ 10 % | 79.3 | 53.3 | 91.1 | A | met |
-| pump_mismatch, 40 samples, 3σ, 0.5/0.85/1.2 V | ±5 % | -2.15 .. +1.68 | | | A | met |
-| pump_mismatch_corners, nominal | ±5 % | -0.22 .. +0.07 | -0.30 .. +0.24 | -0.27 .. +0.06 | A | met |
-| dead_zone: least charge gain ratio | ≥ 0.5 | 0.832 | 0.815 | 0.773 | A | met |
-| divider_count | 8 | 8 | 8 | 8 | B | met |
-| select_margin | ≥ 100 ps | 212.6 | 117.0 | 234.9 | B | met |
+| range_low: slowest band at 0.5 V | ≤ 640 MHz | 416.9 | 344.0 | 489.0 | A | met |
+| range_high: fastest band at 1.2 V | ≥ 800 MHz | 1164.0 | 864.5 | 1579.2 | A | met |
+| band_overlap | ≥ 10 % | 86.1 | 69.4 | 93.3 | A | met |
+| pump_mismatch, 40 samples, 3σ, 0.5/0.85/1.2 V | ±5 % | -2.76 .. +2.96 | | | A | met |
+| pump_mismatch_corners, nominal | ±5 % | -0.13 .. +0.06 | -0.12 .. +0.17 | -0.18 .. +0.06 | A | met |
+| dead_zone: least charge gain ratio | ≥ 0.5 | 0.771 | 0.589 | 0.595 | A | met |
+| divider_count | 8 | 8 | 8 | 8 | A | met |
+| select_margin | ≥ 100 ps | 222.9 | 96.7 | 211.3 | A | not met at ss (pending) |
 | bias_start | 1 | 1 | 1 | 1 | A | met |
 | out_duty | 45-55 % | 49.5 | 50.1 | 48.9 | A | met |
 | out_edge | ≤ 150 ps | 50.5 | 59.4 | 43.4 | A | met |
-| lock_typical | 1 | 1 | | | C | met |
-| lock_corners | 1 | 1 | 0 | no value | C | not met (pending) |
-| dj_injected, after trim | ≤ 20 ps pk-pk | 102.5 | not locked | not locked | C | not met (pending) |
-| power, loop locked at 800 MHz | ≤ 12 mW | 5.52 | | | C | met |
-| bandwidth, peaking, lock time, random jitter | model rows | | | | | not built (pending) |
-| model_agreement | ≤ 20 % | | | | | not built (pending) |
-| logic_*, flow_* | | | | | | not built (pending) |
+| bandwidth_min (model, 80-100 MHz) | ≥ 2 MHz | 4.02 | 3.72 | no value | M | not met at ff (pending): 80 MHz in no band |
+| bandwidth_max (model) | ≤ 8 MHz | 5.77 | 4.48 | no value (9.87 over 85-100 MHz) | M | not met at ff (pending) |
+| peaking (model) | ≤ 1 dB | 0.00 | 0.00 | no value (0.00 over 85-100 MHz) | M | not met at ff (pending) |
+| lock_time (model, ±90°) | ≤ 3 µs | 0.056 | 0.294 | no value (0.400 over 85-100 MHz) | M | not met at ff (pending) |
+| random_jitter (model) | ≤ 8 ps rms | | | | | not built (pending) |
+| lock_typical (transistor loop) | 1 | 1 | | | L | met |
+| lock_corners | 1 | 1 | 1 | 1 | L | met |
+| dj_injected, after trim, 200 steps a cycle | ≤ 20 ps pk-pk | 4.705 (4.628 at 400 steps, run H) | 15.976 | 15.196 | L | met |
+| power, loop locked at 800 MHz | ≤ 12 mW | 5.44 | | | L | met (stretch 8 mW met) |
+| model_agreement (largest gap after a 100 ps step) | ≤ 20 % | 4.65 | 5.71 | 14.43 | L | met |
+| loop_gain_agreement (own row: fitted G, model against transistors) | ≤ 20 % | 19.11 | 4.46 | 30.96 | L | not met at ff (pending) |
+| trim code where EARLY flips in the loop (own rows: ≥ 4 codes to each end) | | +2 (18 / 13 to the ends) | +1 (17 / 14) | +10 (26 / 5) | L | met |
+| UP / DN width in lock, net charge a period | | 467.9 / 461.7 ps, -0.0036 fC | 641.6 / 639.4 ps, -0.0344 fC | 372.1 / 356.9 ps, +0.0033 fC | L | (R3-1) |
+| lock with an 80 MHz reference | | locked, DJ 9.07 ps, TRIM +3 | locked, DJ 4.99 ps, TRIM +1 | not contained: band 15 spans 671-950 MHz between the hold levels | L80 | locks at tt and ss; not at ff (R2-2, pending) |
+| logic_failures (the RTL in Icarus around the model, 12 cases) | 0 | 0 | | | G | met |
+| logic_cases | ≥ 8 | 12 | | | G | met |
+| logic_reset (unknown outputs after reset) | 0 | 0 | | | G | met |
+| flow_* | | | | | | not built (pending) |
 
-The project's own rows (design review findings and block operating points) are in
-`signoff/gavotte.toml`; those not met stand in `signoff/pending`. Loop bench wall time at tt: 783 s for the band search, the trim calibration and the closed-loop
-deck (544 s of it), with the ss and ff runs beside it.
-
+The project's own rows (design review findings and block operating points, about 60 of them)
+are in `signoff/gavotte.toml`; `signoff/pending` lists each one not met with its figure.
+`doc/design_review.rst` gives every review finding with its test and state.
 
 ## What you need
 
@@ -81,28 +104,35 @@ deck (544 s of it), with the ss and ff runs beside it.
   corner and judges each figure against the specification's locked limits. Only a last line of
   `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in
   `signoff/pending`.
-- ngspice (45), the SKY130 kit under `$PDK_ROOT`, Python 3 with pip (numpy and pytest are
-  installed by the commands below).
+- ngspice (45), Icarus Verilog (iverilog, vvp), the SKY130 kit under `$PDK_ROOT`, Python 3 with
+  pip (numpy, pytest and cocotb are installed by the commands below).
 
 ## Two commands
 
     make          # set up, then run the transistor loop at the typical corner and print its figures
-    make test     # set up, then run the measurement tests
+    make test     # set up, then run the measurement and model tests (pytest)
 
-`.ci/run` calls `make test`, then `signoff run` on every configuration in `signoff/`, and prints
-`signoff/pending`. Other verbs: `make ring` (or pump, deadzone, div, bias, outbuf, pfd) runs one
-block bench at the typical corner, `make behavioural` the behavioural loop deck (judged by no
-row), `make signoff` the whole sign-off.
+`.ci/run` installs what it uses, calls `make test`, then `signoff run` on every configuration
+in `signoff/`, and prints `signoff/pending`. Other verbs: `make ring` (or pump, pumptran,
+deadzone, div, bias, outbuf, pfd, pumpstart, offset, align, model, logic) runs one bench at
+`CORNER` (default tt); `make loop80` the transistor loop with an 80 MHz reference;
+`make dj-halfstep` the loop at tt with its lock deck at 400 steps a ring cycle; `make sweeps` the whole
+ALIGN-release and REF-offset sweeps at every corner (hours, outside CI); `make signoff` the
+whole sign-off.
 
 ## Layout of the project
 
-`cells/` one block a file and the top level; `benches/` one deck a bench and the loop's command
-bench (`loop.py`); `model/` measurements (Python, with pytest cases in `tests/`); `signoff/`
-the configuration, the locked limits' copy and the pending list; `doc/` the review table
-(`review.md`), the second review's cases (`design_review.rst`) and the design notes (`notes/`,
-one failure a file, with its cause and fix).
+`cells/` one block a file and the top level; `rtl/` the logic, one module a file; `tb/` its
+cocotb bench and Icarus reset test; `benches/` one deck a bench and the command benches
+(`loop.py`, `model.py`, `logic.py`, `offset.py`, `align.py`); `model/` the sampled loop model,
+its characterisation from the blocks and the measurements (Python, with pytest cases in
+`tests/`); `tests/cases/` the test inputs the project writes, `tests/faults/` the planted bugs;
+`signoff/` the configuration, the locked limits' copies and the pending list; `doc/` the review
+table (`design_review.rst`) and the design notes (`notes/`, one failure a file, with its cause
+and fix).
 
 ## Open items
 
-`signoff/pending` lists every row not met, with its best figure and reason, and every part of
-the specification not built yet. CI prints it.
+`signoff/pending` lists every row not met, with its best figure, its run and its reason, and
+every part of the specification not built yet (the layout, the flow, the random-jitter
+estimate, the datasheet). CI prints it.

@@ -17,3 +17,7 @@ with no breakpoint source; `make dj-halfstep` runs it at 400. The deck takes abo
 The band search and hold-level decks keep 100 steps a cycle. Every DJ figure before this fix
 (the first loop's 102.5 ps and the 4.9-16.3 ps of the loops of this issue before it) came from
 100 steps a cycle; the README's table gives those of the runs after it (runs L and H).
+
+**Result.** Run L at tt: DJ 4.705 ps with the last 80 ns at 6.250 ps a step (202 a cycle); run
+H (`make dj-halfstep`): 4.628 ps at 3.125 ps a step (402 a cycle), 0.08 ps apart. Both read
+from their lock.dat with numpy.
