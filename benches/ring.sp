@@ -17,6 +17,11 @@ VVC vcs 0 0.85
 RVC vcs vc 30k
 CVC vc 0 0.15p
 
+* Hold levels from the bias block, one copy a code
+XBH0 vdd 0 0 vdd hbr0 hbb0 vh00 vdd 0 bias
+XBH1 vdd 0 vdd vdd hbr1 hbb1 vh01 vdd 0 bias
+XBH2 vdd vdd 0 vdd hbr2 hbb2 vh10 vdd 0 bias
+
 * Band code
 VB3 b3 0 0
 VB2 b2 0 0
@@ -103,6 +108,27 @@ set num_threads=1
 let rvdd = @vdd[dc]
 let rvmid = rvdd/2
 set rvm = "$&rvmid"
+
+* Read the hold levels for the corner
+* The hold points are run at the bias block's own levels, which move with the corner, so that
+* the hold rows read what the band search sees. A 2 ps transient gives them from the operating
+* point that keeps the stalled ring's initial conditions.
+let rvl = 0
+let rvmd = 0
+let rvh = 0
+tran 1p 2p
+let const.rvl = v(vh00)[0]
+let const.rvmd = v(vh01)[0]
+let const.rvh = v(vh10)[0]
+destroy $curplot
+setplot const
+set rvls = "$&rvl"
+set rvms = "$&rvmd"
+set rvhs = "$&rvh"
+echo "hold_low_v = $&rvl"
+echo "hold_mid_v = $&rvmd"
+echo "hold_high_v = $&rvh"
+
 let rnb = 16
 * Per point (5 x band + level): periods with REF low and high, PH0's third rise
 let pth = vector(80)*0
@@ -123,7 +149,7 @@ while rib < rnb
   alter vb1 dc = $&rb1
   alter vb0 dc = $&rb0
   let riv = 0
-  foreach rvc 0.5 0.65 0.85 1.05 1.2
+  foreach rvc 0.5 $rvls $rvms $rvhs 1.2
     alter vvc dc = $rvc
     let ri = 5*rib + riv
     * Predict the period and PH0's third rise from the points before
@@ -285,7 +311,7 @@ echo "f_lo_fast_mhz = $&flof"
 echo "f_hi_slow_mhz = $&fhis"
 let rsh = vecmax(abs(fl - fh)/fm*100)
 echo "ref_shift_coarse_pct_max = $&rsh"
-* Order the bands by f at 0.85 V
+* Order the bands by f at the mid hold level
 let rord = vector(16)*0
 let rused = vector(16)*0
 let rk = 0
@@ -306,7 +332,7 @@ while rk < 16
   let rused[rbest] = 1
   let rk = rk + 1
 end
-* Overlap of adjacent pairs, over 0.5-1.2 V and over the hold levels
+* Overlap of adjacent pairs, over 0.5-1.2 V and between the hold levels
 let ovl = 1e30
 let hovl = 1e30
 let hovf = 1e30
@@ -371,9 +397,9 @@ end
 if nhsrc > 0
   echo "hold_search_pct = $&hsrc"
 else
-  echo "ring: no band has its 0.85 V point within 640-800 MHz, hold_search_pct not printed"
+  echo "ring: no band has its mid-level point within 640-800 MHz, hold_search_pct not printed"
 end
-* Hold cover of 640-800 MHz by the bands' 0.65-1.05 V ranges
+* Hold cover of 640-800 MHz by the bands' ranges between the hold levels
 let rcov = 640
 let rpass = 0
 while rpass < 16
@@ -421,7 +447,7 @@ let tdiff = 0
 let tshift = 0
 let tbad = 0
 let riv = 1
-foreach rvc 0.65 0.85 1.05
+foreach rvc $rvls $rvms $rvhs
   alter vvc dc = $rvc
   let ri = 5*rbt + riv
   let rtp = ptl[ri]
@@ -487,24 +513,24 @@ foreach rn 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let rx = fv05[$rn]
   echo "f_b{$rn}_v05_mhz = $&rx"
   let rx = fv065[$rn]
-  echo "f_b{$rn}_v065_mhz = $&rx"
+  echo "f_b{$rn}_vlow_mhz = $&rx"
   let rx = fv085[$rn]
-  echo "f_b{$rn}_v085_mhz = $&rx"
+  echo "f_b{$rn}_vmid_mhz = $&rx"
   let rx = fv105[$rn]
-  echo "f_b{$rn}_v105_mhz = $&rx"
+  echo "f_b{$rn}_vhigh_mhz = $&rx"
   let rx = fv12[$rn]
   echo "f_b{$rn}_v12_mhz = $&rx"
 end
-* Kv by differences, kappa = Kv / f at 0.5, 0.85 and 1.2 V
+* Kv by differences, kappa = Kv / f at 0.5 V, the mid hold level and 1.2 V
 let kr = 0
 let kamin = 1e30
 let kamax = 0
 foreach rn 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let kv1 = (fv065[$rn] - fv05[$rn])/0.15
-  let kv2 = (fv105[$rn] - fv065[$rn])/0.4
-  let kv3 = (fv12[$rn] - fv105[$rn])/0.15
+  let kv1 = (fv065[$rn] - fv05[$rn])/(rvl - 0.5)
+  let kv2 = (fv105[$rn] - fv065[$rn])/(rvh - rvl)
+  let kv3 = (fv12[$rn] - fv105[$rn])/(1.2 - rvh)
   echo "kv_b{$rn}_v05_mhz_per_v = $&kv1"
-  echo "kv_b{$rn}_v085_mhz_per_v = $&kv2"
+  echo "kv_b{$rn}_vmid_mhz_per_v = $&kv2"
   echo "kv_b{$rn}_v12_mhz_per_v = $&kv3"
   let ka1 = kv1/fv05[$rn]
   let ka2 = kv2/fv085[$rn]
@@ -540,8 +566,8 @@ echo "kappa_ratio_max = $&kr"
 let krh = 0
 let rj = 0
 while rj < 16
-  let ka1 = ln(fv085[rj]/fv065[rj])/0.2
-  let ka2 = ln(fv105[rj]/fv085[rj])/0.2
+  let ka1 = ln(fv085[rj]/fv065[rj])/(rvmd - rvl)
+  let ka2 = ln(fv105[rj]/fv085[rj])/(rvh - rvmd)
   let rr = ka1/ka2
   if ka2 > ka1
     let rr = ka2/ka1

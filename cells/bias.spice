@@ -10,17 +10,19 @@
 *   IREF  - NMOS mirror drain (MNI, 2 x MN1) sinking from the pump's diode-connected PMOS;
 *   VBR   - gate of the diode-connected nfet_01v8 W=4 L=1 MNR, fed 20 uA by PMOS mirror MPR;
 *   VBBUF - the same, MNB fed by MPB;
-*   VHOLD - res_high_po ladder from VDD (5 uA), taps at 0.65 / 0.85 / 1.05 V chosen by
+*   VHOLD - res_high_po ladder from VDD with a 5 uA copy of the core current into its low
+*           tap, taps at 0.65 / 0.85 / 1.05 V at tt chosen by
 *           transmission gates: HLEV = 00 -> 0.65 V, 01 -> 0.85 V, 10 -> 1.05 V, 11 -> 0.85 V.
-*           The ladder follows VDD (+/-5 %), accepted: the levels only bound the band search.
+*           The levels move with the corner in the ring's direction (low level 0.61 V at ff,
+*           0.69 V at ss) and with the core current over temperature.
 * EN low: the core's gates are clamped (NG to VSS, PG to VDD), the start-up path is cut, VBR and
 * VBBUF are pulled to VSS and the ladder's top switch opens, so every output is off and no
 * current flows.
 * Figures (bias bench, schematic): IREF 20.2 / 20.2 / 20.5 uA at tt / ss / ff, VBR = VBBUF
-* 0.785 V, VHOLD 0.648 / 0.850 / 1.052 V at tt, supply power 159 uW at tt with IREF included,
-* started = 1 at every process corner with temp -40 / 105 C and vdd 1.71 / 1.89 V (IREF from
-* 13.3 uA at ss, -40 C to 31.4 uA at ff, 105 C, 1.89 V: the constant-gm current follows mobility
-* and the resistor's temperature coefficient).
+* 0.785 V, VHOLD 0.650 / 0.849 / 1.049 V at tt (low level 0.694 V at ss, 0.611 V at ff),
+* supply power 163 uW at tt with IREF included, started = 1 at every process corner with temp
+* -40 / 105 C and vdd 1.71 / 1.89 V (IREF from 13.3 uA at ss, -40 C to 31.4 uA at ff, 105 C,
+* 1.89 V: the constant-gm current follows mobility and the resistor's temperature coefficient).
 .subckt bias EN HLEV1 HLEV0 IREF VBR VBBUF VHOLD VDD VSS
 
 * --- Enable inverter (ENB high = off). Minimum-size logic, static.
@@ -74,16 +76,24 @@ XMNB VBBUF VBBUF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd
 CWBR VBR VSS 20f
 CWBB VBBUF VSS 20f
 
-* --- Hold-level ladder, 5 uA from VDD: 360 kohm in all. MLT: top switch (off with EN low),
-* W = 2 keeps its on-resistance near 1 kohm, 0.3 % of the ladder.
+* --- Hold-level ladder
+* A 5 uA copy of the core current enters at the 0.65 V tap, and the string from VDD adds the
+* rest. The low tap then takes about two thirds of its level from the core current, so it falls
+* about 6 % at ff (res low) and rises about 7 % at ss, as the ring's speed needs. A string from
+* VDD alone rose 5 % at ff and kept the slowest band above 640 MHz at the low level there.
+* MLT: top switch, off with EN low, because the string's 2.3 uA would break bias_off.
+* W = 2 keeps its on-resistance near 1 kohm, 0.15 % of the string.
 XMLT LT ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
-* res_high_po w=0.35, about 1.02 kohm per um; one width for the whole ladder so the taps are set by
-* length ratios (RL4 shortened from 147 to 145 by the tt run of the bias bench). RL4: VDD -> 1.05 V (0.75 V, 150 kohm),
-* RL3: 1.05 -> 0.85 V (40 kohm), RL2: 0.85 -> 0.65 V (40 kohm), RL1: 0.65 V -> VSS (130 kohm).
-XRL4 LT T3 VSS sky130_fd_pr__res_high_po w=0.35 l=145
-XRL3 T3 T2 VSS sky130_fd_pr__res_high_po w=0.35 l=39
-XRL2 T2 T1 VSS sky130_fd_pr__res_high_po w=0.35 l=39
-XRL1 T1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=127
+* res_high_po w=0.35, about 1.1 kohm per um; one width for the whole string so the taps are set
+* by length ratios, lengths from scratch decks at tt. RL4: VDD -> 1.05 V (440 kohm),
+* RL3: 1.05 -> 0.85 V and RL2: 0.85 -> 0.65 V (116 kohm each), RL1: 0.65 V -> VSS (96 kohm).
+XRL4 LT T3 VSS sky130_fd_pr__res_high_po w=0.35 l=389
+XRL3 T3 T2 VSS sky130_fd_pr__res_high_po w=0.35 l=103
+XRL2 T2 T1 VSS sky130_fd_pr__res_high_po w=0.35 l=103
+XRL1 T1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=85
+* MPL: half of MP1 for 5 uA; L = 2 as MP1, and its drain sits at 0.6-0.7 V as MP1's does (NG),
+* so the copy keeps its ratio. EN low turns it off through PG.
+XMPL T1 PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * --- Tap decode: SA = NOR(HLEV1, HLEV0) (00), SC = NOR(HLEV1B, HLEV0) (10), SB = HLEV0 (01, 11).
 XMI1P H1B HLEV1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
