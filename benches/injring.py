@@ -14,6 +14,13 @@ VC_MAP_V = 0.85
 TUNE_VC_V = (0.55, 0.75, 0.95, 1.15)
 SEGMENT_S = 5.5e-9
 MAP_START_S = 10e-9
+# Read the ring 12 ns after a VC step because its rail bias settles with a time constant near
+# 1.6 ns (0.95 V, ff). A band step settles within its first period. Read 1 ns after the step,
+# the tuning set the 640 MHz setting 13 % fast at ff.
+BAND_SETTLE_S = 1e-9
+VC_SETTLE_S = 12e-9
+TUNE_TOLERANCE = 0.01
+TUNE_ROUNDS = 3
 SETTINGS = (("640", 80e6), ("800", 100e6))
 MAXSTEP_S = 20e-12
 
@@ -98,14 +105,13 @@ def band_source(code):
     return "\n".join(lines)
 
 
-def band_pwl_sources(codes, t_first, segment):
-    """BAND bits stepping through codes, one each segment from t_first, 20 ps edges."""
+def band_pwl_sources(codes, times):
+    """BAND bits stepping to codes[j] at times[j] (j >= 1), 20 ps edges."""
     lines = []
     for k in range(4):
         pts = [(0.0, VDD * ((codes[0] >> k) & 1))]
         for j in range(1, len(codes)):
-            t = t_first + j * segment
-            pts += [(t, pts[-1][1]), (t + 20e-12, VDD * ((codes[j] >> k) & 1))]
+            pts += [(times[j], pts[-1][1]), (times[j] + 20e-12, VDD * ((codes[j] >> k) & 1))]
         lines.append(f"VB{k} b{k} 0 {pwl(pts)}")
     return "\n".join(lines)
 
@@ -154,29 +160,33 @@ def read(name, probes, names):
     return measure.read_wrdata(str(WORK / f"{name}.dat"), names, single_scale=True)
 
 
-def ring_periods(tag, name, vc_levels, codes):
+def ring_periods(tag, name, segments):
     """Free-running ring period of each (VC, band) segment, INJ low, read at PH0."""
-    segments = [(v, c) for v in vc_levels for c in codes]
+    changes, reads = [], []
+    t = 0.0
+    for j, (v, c) in enumerate(segments):
+        vc_step = j == 0 or v != segments[j - 1][0]
+        settle = VC_SETTLE_S if vc_step else BAND_SETTLE_S
+        start = MAP_START_S if j == 0 else t
+        changes.append(t)
+        reads.append((start + settle, start + settle + SEGMENT_S - BAND_SETTLE_S))
+        t = reads[-1][1]
     vcs = [(0.0, segments[0][0])]
     for j, (v, _) in enumerate(segments[1:], 1):
-        t = MAP_START_S + j * SEGMENT_S
-        vcs += [(t, vcs[-1][1]), (t + 100e-12, v)]
-    band_codes = [c for _, c in segments]
-    t_stop = MAP_START_S + len(segments) * SEGMENT_S
+        vcs += [(changes[j], vcs[-1][1]), (changes[j] + 100e-12, v)]
+    t_stop = reads[-1][1]
     sources = "\n".join([
         f"VVC vc 0 {pwl(vcs)}",
-        band_pwl_sources(band_codes, MAP_START_S, SEGMENT_S),
+        band_pwl_sources([c for _, c in segments], changes),
         "VINJ inj 0 0", "VAL align 0 0", "VREF refs 0 0"])
     ngspice(tag, name, deck(f"{name} ring map", sources, t_stop, ["v(ph0)"]))
     w = measure.read_wrdata(str(WORK / f"{name}.dat"), ["ph0"], single_scale=True)
     rises = measure.crossings(w["t"], w["ph0"], VDD / 2)
     out = []
-    for j, seg in enumerate(segments):
-        t1 = MAP_START_S + j * SEGMENT_S + 1.0e-9
-        t2 = MAP_START_S + (j + 1) * SEGMENT_S
+    for seg, (t1, t2) in zip(segments, reads):
         r = rises[(rises > t1) & (rises < t2)]
         if r.size < 2:
-            raise RuntimeError(f"{name}: {r.size} PH0 rises at VC {seg[0]} V, band {seg[1]}")
+            raise RuntimeError(f"{name}: {r.size} PH0 rises at VC {seg[0]:.3f} V, band {seg[1]}")
         out.append((seg, (r[-1] - r[0]) / (r.size - 1)))
     return out
 
@@ -201,9 +211,10 @@ def sweep_mode():
 
 def tune(tag):
     """For each setting, the slowest band at or above 8 x fref at 0.85 V (the fastest band if
-    none is), then VC by linear interpolation between the two tuning levels that bracket it."""
+    none is), then VC by interpolation between the tuning levels that bracket it, checked on a
+    settled ring and corrected by the secant until within TUNE_TOLERANCE."""
     t0 = time.time()
-    table = ring_periods(tag, "map", [VC_MAP_V], list(range(16)))
+    table = ring_periods(tag, "map", [(VC_MAP_V, c) for c in range(16)])
     freq = {c: 1.0 / p for (_, c), p in table}
     log(tag, "map at 0.85 V: " + ", ".join(f"{c}:{freq[c] / 1e6:.0f}" for c in range(16)))
     choice = {}
@@ -213,21 +224,67 @@ def tune(tag):
         pick = min if above else max
         choice[label] = pick(pool, key=lambda c: freq[c])
     bands = sorted(set(choice.values()))
-    table = ring_periods(tag, "tune", list(TUNE_VC_V), bands)
+    table = ring_periods(tag, "tune", [(v, c) for v in TUNE_VC_V for c in bands])
     per = {(v, c): p for (v, c), p in table}
-    result = {}
+
+    # Coarse VC from the bracketing levels
+    vc = {}
+    slope = {}
     for label, fref in SETTINGS:
         band = choice[label]
         target = 8 * fref
         points = [(v, 1.0 / per[(v, band)]) for v in TUNE_VC_V]
+        log(tag, f"{label} MHz setting, band {band}: "
+            + ", ".join(f"{f / 1e6:.0f} MHz at {v} V" for v, f in points))
         bracket = [(a, b) for a, b in zip(points, points[1:]) if a[1] <= target <= b[1]]
         if not bracket:
             raise RuntimeError(f"{label} MHz: band {band} does not reach {target / 1e6:.0f} MHz "
                                f"between VC {TUNE_VC_V[0]} and {TUNE_VC_V[-1]} V ("
                                + ", ".join(f"{f / 1e6:.0f}" for _, f in points) + " MHz)")
         (v_lo, f_lo), (v_hi, f_hi) = bracket[0]
-        vc = v_lo + (target - f_lo) * (v_hi - v_lo) / (f_hi - f_lo)
-        result[label] = (band, vc, fref)
-        log(tag, f"{label} MHz setting: band {band}, VC {vc:.3f} V, REF {fref / 1e6:.0f} MHz")
+        slope[label] = (f_hi - f_lo) / (v_hi - v_lo)
+        vc[label] = v_lo + (target - f_lo) / slope[label]
+
+    # Check on a settled ring and correct
+    history = {label: [] for label, _ in SETTINGS}
+    pending = [label for label, _ in SETTINGS]
+    for attempt in range(1, TUNE_ROUNDS + 1):
+        segments = [(vc[label], choice[label]) for label in pending]
+        table = ring_periods(tag, f"check{attempt}", segments)
+        still = []
+        for label, (_, period) in zip(pending, table):
+            target = 8 * dict(SETTINGS)[label]
+            f = 1.0 / period
+            history[label].append((vc[label], f))
+            error = f / target - 1
+            log(tag, f"{label} MHz setting, check {attempt}: {f / 1e6:.1f} MHz at VC "
+                f"{vc[label]:.4f} V ({error * 100:+.2f} %)")
+            if abs(error) <= TUNE_TOLERANCE:
+                continue
+            if len(history[label]) > 1:
+                (v1, f1), (v2, f2) = history[label][-2:]
+                if f2 != f1 and v2 != v1:
+                    slope[label] = (f2 - f1) / (v2 - v1)
+            vc[label] += (target - f) / slope[label]
+            if not TUNE_VC_V[0] <= vc[label] <= TUNE_VC_V[-1]:
+                raise RuntimeError(f"{label} MHz: band {choice[label]} needs VC {vc[label]:.3f} V "
+                                   f"for {target / 1e6:.0f} MHz, outside {TUNE_VC_V[0]} to "
+                                   f"{TUNE_VC_V[-1]} V")
+            still.append(label)
+        pending = still
+        if not pending:
+            break
+    if pending:
+        raise RuntimeError("ring not tuned within "
+                           f"{TUNE_TOLERANCE * 100:.0f} % after {TUNE_ROUNDS} checks: "
+                           + "; ".join(f"{label} MHz at " + ", ".join(
+                               f"{v:.4f} V {f / 1e6:.1f} MHz" for v, f in history[label])
+                               for label in pending))
+
+    result = {}
+    for label, fref in SETTINGS:
+        result[label] = (choice[label], vc[label], fref)
+        log(tag, f"{label} MHz setting: band {choice[label]}, VC {vc[label]:.4f} V, "
+            f"REF {fref / 1e6:.0f} MHz")
     log(tag, f"tuning took {time.time() - t0:.0f} s")
     return result

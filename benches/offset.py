@@ -5,6 +5,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import injring as ir  # noqa: E402
 from model import measure, sweeps  # noqa: E402
@@ -76,8 +78,12 @@ def run_setting(label, band, vc, fref, offsets):
             if near.size:
                 zero.append(r[0] - near[0])
     if len(zero) < len(tests) // 2:
-        raise RuntimeError(f"{name}: natural edge found at {len(zero)} of {len(tests)} "
-                           "normal REF edges")
+        steps = np.diff(m_rise[m_rise > t_start])
+        steps = steps[steps < 1.5 * tring]
+        rate = f"{1e-6 / np.median(steps):.0f} MHz" if steps.size else "no steady rate"
+        raise RuntimeError(f"{name}: natural edge within Tring/2 of REF at {len(zero)} of "
+                           f"{len(tests)} normal REF edges; the ring ran at {rate} against "
+                           f"{8e-6 * fref:.0f} MHz (band {band}, VC {vc:.4f} V)")
     off0 = sorted(zero)[len(zero) // 2]
 
     # PFD pulses per reference period
