@@ -45,8 +45,8 @@ def main():
     (corner.work / "model_params.json").write_text(json.dumps(params, indent=1))
     log(f"C1 {p.c1_f * 1e15:.1f} fF, C2 {p.c2_f * 1e15:.1f} fF, R {p.r_ohm / 1e3:.2f} kohm, "
         f"ripple pole {1 / (2 * math.pi * p.tau_s) / 1e6:.1f} MHz; charge slope "
-        f"{p.pump_gain_up:.3f} / {p.pump_gain_dn:.3f} of Iup / Idn; EARLY flip "
-        f"{p.early_flip_s * 1e12:+.1f} ps; WIDE {p.wide_s * 1e12:.0f} ps; time-out "
+        f"{p.pump_gain_up:.3f} / {p.pump_gain_dn:.3f} of Iup / Idn to the outer copies; "
+        f"EARLY flip {p.early_flip_s * 1e12:+.1f} ps; WIDE {p.wide_s * 1e12:.0f} ps; time-out "
         f"{p.timeout_s * 1e9:.1f} ns; injection offset {p.inject_offset_s * 1e12:+.1f} ps; "
         f"ICP thresholds {p.icp_thresh}")
     characterised = time.time() - start

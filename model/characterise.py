@@ -15,7 +15,13 @@ N_MULT = 8
 HOLD_CODES = ("00", "01", "10")
 ICP_NOMINAL = 3
 TRIM_STEP = 8
-PFD_OFFSET_S = 15e-12
+# REF leads of the charge deck's copies. At ff the charge's slope is 1.2 Idn from 30 ps to 5 ps
+# of REF lag, 0.8 Idn beyond 40 ps and 0.45 Iup from 5 to 20 ps of lead (scratch scan of 18
+# copies, ff), so copies 15 ps either side of zero read 1.12 Idn for the whole DN side.
+# The model interpolates these copies, which cover a 100 ps step from lock.
+CHARGE_OFFSETS_S = tuple(x * 1e-12 for x in (-120, -80, -40, -20, -10, 0, 10, 20, 40))
+# Copies a deck: one deck of 18 copies ran 1138 s at ff against 53 s for one of 3
+CHARGE_DECK_COPIES = 3
 # REF comes this much after the ring's natural edge in the window deck, so that the ring waits
 # and the window closes as it does near lock
 LATE_PROBE_S = 120e-12
@@ -460,13 +466,37 @@ wrdata window.dat v(refo) v(fbo) v(win) v(up) v(dn)
 # REFO and FBO are matched taps in the loop.
 SAME_EDGE_S = 60e-12
 
-def pfd_charge(corner, window, iref_a, offsets_s=(-PFD_OFFSET_S, 0.0, PFD_OFFSET_S)):
+def pfd_charge(corner, window, iref_a, offsets_s=CHARGE_OFFSETS_S):
     """Charge into the filter at each REF lead, PFD and pump at ICP 3 and TRIM 0, VCP 0.85 V.
 
     REF, FB and WIN each come through 50 ohm and 100 fF, with WIN timed as window_timing found
     it: open ahead of FB by the lead, and closed after FB when a late REF found it closed
     (the comparison is cut), else after the later edge. The charge is the
-    integral of the filter's ground current; UP and DN widths are read at zero offset."""
+    integral of the filter's ground current; UP and DN widths are read at zero offset. The
+    copies run a few to a deck."""
+    offsets_s = sorted(offsets_s)
+    if 0.0 not in offsets_s:
+        raise RuntimeError("charge: the offsets hold no copy at zero")
+    groups = [offsets_s[k:k + CHARGE_DECK_COPIES]
+              for k in range(0, len(offsets_s), CHARGE_DECK_COPIES)]
+    charges, widths = [], None
+    for j, group in enumerate(groups):
+        name = "charge" if 0.0 in group else f"charge{j}"
+        found, found_widths = _charge_deck(corner, window, iref_a, group, name)
+        charges += found
+        widths = found_widths or widths
+    up_on, dn_on = widths
+
+    # The filter's ground current flows out of the pump's charge: UP makes it positive
+    log("charge: " + ", ".join(f"{o * 1e12:+.0f} ps {q * 1e15:.3f} fC"
+                               for o, q in zip(offsets_s, charges))
+        + f"; UP {up_on * 1e12:.1f} ps, DN {dn_on * 1e12:.1f} ps at zero offset")
+    return {"offsets_s": list(offsets_s), "charges_c": list(charges), "up_on_s": up_on,
+            "dn_on_s": dn_on}
+
+
+def _charge_deck(corner, window, iref_a, offsets_s, name):
+    """Charges of one deck of copies, and the UP and DN widths if it holds the zero copy."""
     vdd = corner.vdd
     lead_s = window["window_lead_s"]
     capped = window["close_after_ref_s"] < 0
@@ -504,11 +534,18 @@ Vg{k} g{k} 0 0
     # share their charge through R), so the run stops 2.2 ns after the edges (1.3 ns left the
     # pulses unfinished at ss)
     copies = len(offsets_s)
-    stop = t_fb + max(offsets_s) + 2.2e-9
-    zero = list(offsets_s).index(0.0)
+    stop = t_fb + max(abs(o) for o in offsets_s) + 2.2e-9
     meas = "\n".join(f"meas tran q{k} integ i(vg{k}) from=0.2n to={stop:.4e}"
                      for k in range(copies))
     shows = " ".join(f"$&q{k}" for k in range(copies))
+    width_lines = ""
+    if 0.0 in offsets_s:
+        zero = list(offsets_s).index(0.0)
+        width_lines = (f"meas tran upw trig v(up{zero}) val={vdd / 2:g} rise=1 targ v(up{zero}) "
+                       f"val={vdd / 2:g} fall=1\n"
+                       f"meas tran dnw trig v(dn{zero}) val={vdd / 2:g} rise=1 targ v(dn{zero}) "
+                       f"val={vdd / 2:g} fall=1\n"
+                       'echo "widths $&upw $&dnw"\n')
     deck = corner.preamble("charge per comparison") + f"""Vdd vdd 0 {vdd:g}
 Vvh vhold 0 0.85
 {''.join(chains)}
@@ -518,25 +555,20 @@ Vvh vhold 0 0.85
 .control
 run
 {meas}
-meas tran upw trig v(up{zero}) val={vdd / 2:g} rise=1 targ v(up{zero}) val={vdd / 2:g} fall=1
-meas tran dnw trig v(dn{zero}) val={vdd / 2:g} rise=1 targ v(dn{zero}) val={vdd / 2:g} fall=1
-echo "charge {shows}"
-echo "widths $&upw $&dnw"
+{width_lines}echo "charge {shows}"
 .endc
 .end
 """
-    text = corner.run("charge", deck)
+    text = corner.run(name, deck)
     charges = _echo_values(text, "charge")[0]
+    if len(charges) != copies:
+        raise RuntimeError(f"{name}: {len(charges)} charges read, {copies} expected")
+    if not width_lines:
+        return charges, None
     up_on, dn_on = _echo_values(text, "widths")[0]
-    if len(charges) != copies or not (0 < up_on < 2e-9 and 0 < dn_on < 2e-9):
-        raise RuntimeError(f"charge: charges {charges}, widths {up_on} {dn_on} s")
-
-    # The filter's ground current flows out of the pump's charge: UP makes it positive
-    log("charge: " + ", ".join(f"{o * 1e12:+.0f} ps {q * 1e15:.3f} fC"
-                               for o, q in zip(offsets_s, charges))
-        + f"; UP {up_on * 1e12:.1f} ps, DN {dn_on * 1e12:.1f} ps at zero offset")
-    return {"offsets_s": list(offsets_s), "charges_c": list(charges), "up_on_s": up_on,
-            "dn_on_s": dn_on}
+    if not (0 < up_on < 2e-9 and 0 < dn_on < 2e-9):
+        raise RuntimeError(f"{name}: UP and DN widths {up_on} {dn_on} s at zero offset")
+    return charges, (up_on, dn_on)
 
 
 def pfd_lost(corner, window):
@@ -773,13 +805,17 @@ def _process(corner):
 
 
 def _charge_figures(window, charge, pump, icp=ICP_NOMINAL):
-    """Charge slopes over the pump's DC currents at ICP 3 and VCP 0.85 V, and the late error
-    beyond which the charge no longer grows (the lost REF's charge)."""
+    """Charge slopes over the pump's DC currents at ICP 3 and VCP 0.85 V, from zero offset to
+    the farthest copy each way, and the late error beyond which the charge no longer grows
+    (the lost REF's charge). The model interpolates the copies themselves."""
     offsets, charges = charge["offsets_s"], charge["charges_c"]
+    zero = offsets.index(0.0)
+    if zero in (0, len(offsets) - 1):
+        raise RuntimeError(f"charge: no copy on one side of zero offset ({offsets})")
     mid = list(pump["pump_vc_v"]).index(0.85)
     i_up, i_dn = pump["pump_up_a"][icp][mid], pump["pump_dn_a"][icp][mid]
-    gain_up = (charges[2] - charges[1]) / (offsets[2] - offsets[1]) / i_up
-    gain_dn = (charges[1] - charges[0]) / (offsets[1] - offsets[0]) / i_dn
+    gain_up = (charges[-1] - charges[zero]) / offsets[-1] / i_up
+    gain_dn = (charges[zero] - charges[0]) / -offsets[0] / i_dn
     if not (gain_up > 0 and gain_dn > 0):
         raise RuntimeError(f"charge does not rise with REF's lead ({charges})")
     close = charge["dn_lost_s"] - charge["dn_near_s"]
@@ -787,7 +823,7 @@ def _charge_figures(window, charge, pump, icp=ICP_NOMINAL):
         raise RuntimeError(f"a lost REF's DN ({charge['dn_lost_s'] * 1e12:.0f} ps) is not "
                            f"longer than a near one ({charge['dn_near_s'] * 1e12:.0f} ps)")
     return {"pump_gain_up": gain_up, "pump_gain_dn": gain_dn,
-            "pump_q0_c": charges[1], "pump_q0_vc_v": 0.85,
+            "pump_q0_c": charges[zero], "pump_q0_vc_v": 0.85,
             "pump_charges_c": charges, "pump_offsets_s": offsets,
             "up_on_s": charge["up_on_s"], "dn_on_s": charge["dn_on_s"],
             "trim_c_per_code": pump["trim_a_per_code"] * charge["up_on_s"],

@@ -13,6 +13,7 @@ ICP_CODES = 8
 TRIM_MIN, TRIM_MAX = -16, 15
 COUNT_PERIODS = 64
 HLEV_INDEX = {0: 0, 1: 1, 2: 2, 3: 1}
+SLOPE_SPAN_S = 10e-12
 
 
 def _number(data, key, where, positive=False, nonnegative=False):
@@ -60,8 +61,8 @@ class LoopParams:
     pump_vc_v: np.ndarray          # control points of the pump table
     pump_up_a: np.ndarray          # (8, points): UP current of each ICP code
     pump_dn_a: np.ndarray          # (8, points): DN current of each ICP code
-    pump_gain_up: float            # charge slope over Iup for REF leading (dead zone included)
-    pump_gain_dn: float            # charge slope over Idn for FB leading
+    pump_gain_up: float            # charge slope over Iup, zero to the farthest REF lead
+    pump_gain_dn: float            # charge slope over Idn, zero to the farthest FB lead
     pump_q0_c: float               # charge of one comparison at zero offset, ICP 3, TRIM 0
     pump_q0_vc_v: float            # control voltage of that measurement
     up_on_s: float                 # UP width at zero offset
@@ -77,6 +78,8 @@ class LoopParams:
     r_ohm: float
     icp_thresh: list = field(default_factory=list)
     inject_offset_s: float = 0.0   # FB after an injection minus eight ring periods after REF
+    pump_offsets_s: np.ndarray = None   # REF leads of the measured charges, zero among them
+    pump_charges_c: np.ndarray = None   # charge of one comparison at each, ICP 3, TRIM 0
     extra: dict = field(default_factory=dict)
 
     # reading and writing
@@ -111,6 +114,7 @@ class LoopParams:
             numbers[key] = _number(data, key, where)
         if "inject_offset_s" in data:
             numbers["inject_offset_s"] = _number(data, "inject_offset_s", where)
+        numbers.update(_charge_table(data, where))
         known = set(cls.__dataclass_fields__) - {"extra"}
         return cls(
             corner=data["corner"], generated_by=data["generated_by"],
@@ -138,6 +142,8 @@ class LoopParams:
             if key == "extra":
                 continue
             value = getattr(self, key)
+            if value is None:
+                continue
             out[key] = value.tolist() if isinstance(value, np.ndarray) else value
         out.update(self.extra)
         return out
@@ -185,15 +191,48 @@ class LoopParams:
 
         err = min(err_s, self.window_lead_s)
         err = max(err, -self.window_close_s)
-        if err >= 0:
+        if self.pump_offsets_s is not None:
+            q_phase = self._measured_phase_charge(err) * (i_up / up3 if err >= 0 else i_dn / dn3)
+        elif err >= 0:
             q_phase = self.pump_gain_up * i_up * err
         else:
             q_phase = self.pump_gain_dn * i_dn * err
         return q_phase + q0 + q_trim
 
+    def _measured_phase_charge(self, err_s):
+        # Interpolate the measured charges, past the ends along their last segments
+        x, q = self.pump_offsets_s, self.pump_charges_c
+        q0 = float(np.interp(0.0, x, q))
+        k = int(np.clip(np.searchsorted(x, err_s) - 1, 0, x.size - 2))
+        slope = (q[k + 1] - q[k]) / (x[k + 1] - x[k])
+        return float(q[k] + slope * (err_s - x[k])) - q0
+
     def charge_slope(self, err_s, vc_v, icp):
         i_up, i_dn = self.pump_currents(icp, vc_v)
-        return self.pump_gain_up * i_up if err_s >= 0 else self.pump_gain_dn * i_dn
+        if self.pump_offsets_s is None:
+            return self.pump_gain_up * i_up if err_s >= 0 else self.pump_gain_dn * i_dn
+
+        # Average over SLOPE_SPAN_S either side. A one-sided slope at the copy at zero, where
+        # the loop locks, flips with the sign of a 0.1 ps error.
+        up3, dn3 = self.pump_currents(3, self.pump_q0_vc_v)
+
+        def scaled(err):
+            return self._measured_phase_charge(err) * (i_up / up3 if err >= 0 else i_dn / dn3)
+
+        return (scaled(err_s + SLOPE_SPAN_S) - scaled(err_s - SLOPE_SPAN_S)) / (2 * SLOPE_SPAN_S)
+
+
+def _charge_table(data, where):
+    """The measured charges against REF's lead, or nothing when the file has none."""
+    if data.get("pump_offsets_s") is None and data.get("pump_charges_c") is None:
+        return {}
+    offsets = _table(data, "pump_offsets_s", where, (len(data.get("pump_offsets_s") or []),))
+    charges = _table(data, "pump_charges_c", where, offsets.shape)
+    if offsets.size < 3 or np.any(np.diff(offsets) <= 0):
+        raise ValueError(f"{where}: 'pump_offsets_s' needs three or more rising points")
+    if not offsets[0] < 0 < offsets[-1] or 0.0 not in offsets:
+        raise ValueError(f"{where}: 'pump_offsets_s' must hold zero and a point either side")
+    return {"pump_offsets_s": offsets, "pump_charges_c": charges}
 
 
 def _band(band):
@@ -474,10 +513,12 @@ def icp_thresholds(params, rate_per_s=LOOP_RATE_PER_S):
     8 fref, so the boundary between codes i and i + 1 is where kappa times the geometric
     mean of their charge slopes meets rate_per_s C."""
     span = params.hold_v[2] - params.hold_v[0]
+    vm = float(params.hold_v[1])
     slopes = []
+    # Use both sides of zero error, where the loop sits once locked
     for icp in range(ICP_CODES):
-        i_up, i_dn = params.pump_currents(icp, params.hold_v[1])
-        slopes.append(0.5 * (params.pump_gain_up * i_up + params.pump_gain_dn * i_dn))
+        slopes.append(0.5 * (params.charge_slope(1e-15, vm, icp)
+                             + params.charge_slope(-1e-15, vm, icp)))
     out = []
     for i in range(ICP_CODES - 1):
         kappa = rate_per_s * params.c_total_f / math.sqrt(slopes[i] * slopes[i + 1])

@@ -431,3 +431,47 @@ def test_stretch_table_known_answer():
     with pytest.raises(RuntimeError):
         ch.stretch_table([1 / t for t in middle_period], 1 / low_period[15],
                          1 / low_period[0])
+
+
+def test_charge_table_interpolated():
+    print("charge table: measured copies interpolated, end segments carried on")
+    data = base_dict()
+    i3 = data["pump_up_a"][3][1]
+    offsets = [-40 * PS, -10 * PS, 0.0, 10 * PS, 20 * PS]
+    # Slopes of 0.8, 1.2, 0.5 and 0.7 of the pump current, -12 ps of it at zero
+    charges = [i3 * PS * x for x in (-48.0, -24.0, -12.0, -7.0, 0.0)]
+    data.update(pump_offsets_s=offsets, pump_charges_c=charges, pump_q0_c=charges[2])
+    p = s.LoopParams.from_dict(data)
+    for x, q in zip(offsets, charges):
+        assert p.charge(x, 0.85, 3, 0) == pytest.approx(q, abs=1e-22)
+    assert p.charge(-100 * PS, 0.85, 3, 0) == pytest.approx(
+        charges[0] - 0.8 * i3 * 60 * PS, abs=1e-22)
+    assert p.charge(50 * PS, 0.85, 3, 0) == pytest.approx(
+        charges[-1] + 0.7 * i3 * 30 * PS, abs=1e-22)
+    assert p.charge_slope(0.0, 0.85, 3) == pytest.approx(0.85 * i3)
+    assert p.charge_slope(10 * PS, 0.85, 3) == pytest.approx(0.6 * i3)
+    assert p.charge_slope(-30 * PS, 0.85, 3) == pytest.approx(0.8 * i3)
+    assert p.to_dict()["pump_offsets_s"] == pytest.approx(offsets)
+
+
+def test_charge_table_of_three_copies_is_two_slopes():
+    print("charge table: copies at -15, 0 and +15 ps give the two-slope model")
+    data = base_dict()
+    i3 = data["pump_up_a"][3][1]
+    q = [-1.0e-15 - 1.1 * i3 * 15 * PS, -1.0e-15, -1.0e-15 + 0.6 * i3 * 15 * PS]
+    data.update(pump_q0_c=q[1], pump_gain_up=0.6, pump_gain_dn=1.1)
+    slopes = s.LoopParams.from_dict(data)
+    table = s.LoopParams.from_dict(dict(data, pump_offsets_s=[-15 * PS, 0.0, 15 * PS],
+                                        pump_charges_c=q))
+    for err in (-300, -40, -15, -3, 0, 4, 15, 90):
+        for icp in (0, 3, 7):
+            assert table.charge(err * PS, 0.7, icp, 5) == pytest.approx(
+                slopes.charge(err * PS, 0.7, icp, 5), abs=1e-22)
+
+
+def test_charge_table_without_zero_fails():
+    print("charge table: offsets without a copy at zero are refused")
+    data = base_dict()
+    data.update(pump_offsets_s=[-15 * PS, 5 * PS, 15 * PS], pump_charges_c=[-1e-15, 0.0, 1e-15])
+    with pytest.raises(ValueError):
+        s.LoopParams.from_dict(data)
