@@ -61,8 +61,9 @@ In the second row WO's 6 um pull-up drives a heavier gate and loses what SELB ga
 third the SELB-rise margin becomes the smallest, because WB's weak pull-up stack then drives a
 heavier WO gate (an earlier scratch run of the cells before
 the WIN cut, also without the `.spiceinit`, read 126 and 130-131 ps). A real gain needs a
-stronger WB-to-WO stage that does not load WB, or an earlier start for SELB's fall, and
-neither has been tried.
+stronger WB-to-WO stage that does not load WB, or an earlier start for SELB's fall. The
+second is the third attempt, recorded in the design note "div8: SELB from PH0 in two gates
+(third select-margin attempt)".
 A faster SEL would raise a at every corner and push a/T further over 0.25 at tt and ff, and a
 slower band 0 at 0.85 V would cost range_high at ss. All figures in this note are from the
 schematic.
