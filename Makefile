@@ -1,7 +1,8 @@
 # gavotte-mdll: the user's verbs.
 #   make          set up, then run the transistor loop at the typical corner and print its figures
 #   make test     set up, then run the measurement tests (pytest)
-#   make signoff  every configuration in signoff/, whole (what CI runs after `make test`)
+#   make layout   draw the charge pump (build/layout/cp.gds); make plots redraws its PNG
+#   make signoff  draw the pump, then every configuration in signoff/, whole (what CI runs after `make test`)
 #   make BENCH    one bench at CORNER (default tt): ring pump pumptran deadzone div bias outbuf pfd
 #                 pumpstart offset align model logic
 #   make sweeps   the whole ALIGN-release and REF-offset sweeps at every corner (hours; outside CI)
@@ -13,7 +14,7 @@ CORNER ?= tt
 CONFIG := signoff/gavotte.toml
 BENCHES := ring pump pumptran deadzone div bias outbuf pfd pumpstart offset align model logic
 
-.PHONY: all setup test signoff loop loop80 dj-halfstep sweeps behavioural $(BENCHES) clean
+.PHONY: all setup test signoff loop loop80 dj-halfstep sweeps behavioural layout plots $(BENCHES) clean
 
 all: loop
 
@@ -45,11 +46,20 @@ sweeps: setup
 $(BENCHES): setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# The drawn charge pump, build/layout/cp.gds
+PYTHON_EXE ?= python3
+layout: setup
+	$(PYTHON_EXE) layout/cp.py
+
+# The layout plot for the datasheet, doc/plots/cp_layout.png (committed)
+plots: layout
+	$(PYTHON_EXE) layout/plot.py
+
 behavioural:
 	mkdir -p build/behavioural
 	ngspice -b benches/loop_behavioural.sp
 
-signoff: setup
+signoff: setup layout
 	@rc=0; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc

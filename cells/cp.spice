@@ -253,7 +253,7 @@ XMN12 O2 VCN N2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=17
 XMNO VBUF O2 VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=4 ad=5.22 as=5.22 pd=37.16 ps=37.16
 XMPO VBUF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=248 l=1 nf=62 ad=1.16 as=1.16 pd=9.16 ps=9.16
 * Miller compensation: Cc = 10 x 10 um MIM (about 0.22 pF) with a zero resistor Rz, res_high_po
-* 0.35 x 0.5 (1.46 kohm with its contact ends, scratch op run), which puts the zero at
+* 0.35 x 0.51 (1.46 kohm with its contact ends at l 0.5, scratch op run), which puts the zero at
 * 1/(Cc*(Rz - 1/gm(XMNO))) = 1/(0.22p*1.16k) = 620 MHz, in the left half plane near the loop's
 * crossover. Closed loop, AC from VCP to VBUF (scratch runs, this cell): -3 dB at 0.17-0.79 GHz
 * over 0.5-1.2 V at tt, ss (105 C and -40 C) and ff, no peaking above 0.01 dB. Rz of 0.35 x 1
@@ -261,7 +261,8 @@ XMPO VBUF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=248 l=1 nf=62 ad=1.16 as=1.16 p
 * all (with 16/2 NMOS pairs) left 4.5 dB at tt. Settling: 3 ns (0.3 Tref) after a 57 mV step of
 * VCP, VBUF is within 0.16 mV of VCP at tt, ss and ff (pumptran bench, buf_err_mv).
 XCC O2 CZ sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XRZ CZ VBUF VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+* l = 0.51: the shortest body that extracts cleanly at w = 0.35 (note cp-layout-rz-length)
+XRZ CZ VBUF VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
 *
 * ================= HOLD =================
 * HOLDB inverter (1/0.15, 2/0.15): drives the tail steering and the output gate.
@@ -273,12 +274,6 @@ XIHP HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 XSON VBUF HOLD VCP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 XSOP VBUF HOLDB VCP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 *
-* Estimated wire loads: the switch nodes A and B (10-15 um of met1 to the transmission gates),
-* VBUF (40 um of met2 along both sides' gates) and VCP (20 um to the filter pin).
-CWA A VSS 5f
-CWB B VSS 5f
-CWBUF VBUF VSS 10f
-CWCP VCP VSS 5f
 .ends cp
 
 * Switch gate driver
@@ -288,16 +283,16 @@ CWCP VCP VSS 5f
 XMHN ON IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMHP ON IN VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * nfet gate through two inverters
-XMAN OB ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* XMAN at 0.7 (was 0.42) turns NG on sooner. This raises the charge at zero offset most at ff,
+* where it was -0.19 fC against +0.12 fC at ss (scratch runs of one comparison).
+XMAN OB ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
 XMAP OB ON VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBN NG OB VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
 XMBP NG OB VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
-* pfet gate through one smaller inverter into twice the load. N 0.42 / P 1.1 leads the nfet
-* gate by 18-26 ps on both edges, so both devices of a switch conduct for the same time within
-* 5 ps (scratch runs of one comparison, tt and ff). P 0.9 left 5 ps at ff, P at L = 0.25 left 43 ps.
-XMCN PG ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMCP PG ON VDD VDD sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 nf=1 ad=0.32 as=0.32 pd=2.78 ps=2.78
-* estimated wire load: 3 um of met1 to each switch gate
-CWN NG VSS 0.5f
-CWP PG VSS 0.5f
+* pfet gate through one weak inverter into twice the load. N 0.42/0.3 and P 0.55 slow PG, which
+* trails NG by 3-15 ps on both edges, so the pfet and nfet of a switch conduct for the same time
+* within 5 ps (runs deadzone, ss and tt). N 0.42/0.15 with P 1.1 led NG by 18 ps as the switch
+* closed and 33 ps as it opened at ss, which left the pfet 14.6 ps short.
+XMCN PG ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMCP PG ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
 .ends cp_gate

@@ -1,0 +1,147 @@
+pumpcharge bench: the pump alone, charge per comparison at -5 to +5 ps of PFD pulse offset
+* Eleven pumps, each into its own loop filter from 0.85 V, on one time grid. Offset > 0: UP
+* rises before DN (REF leads FB), so charge goes into the filter. ICP code 3, TRIM 0, HOLD low,
+* IREF sunk by 20 uA as the bias generator does.
+* The pulses are the PFD's at each corner, from scratch runs of the PFD driving the pump at zero
+* offset (the deadzone bench's circuit): DN rises at 0.5 ns, both fall one width after the later
+* rise, each complementary pair crosses together. UP and DN come from the PFD's buf_4 through
+* its transmission gate, UPB and DNB through its inverter, so each source is a ramp of the
+* measured edge (20-80 % time / 0.6) behind that branch's resistance at 0.2 V from the rail (tt
+* operating points: inverter 455 ohm low and 830 ohm high, gate 950 ohm and 1.94 kohm, plus
+* about 300 ohm of the buf_4). The resistance into the pump's gate drivers adds a few ps to
+* each edge.
+*
+*   corner   width   UP/DN rise  fall   UPB/DNB fall  rise   (20-80 %, ps)
+*   tt       472     69          37     16            17
+*   ss       649     86          52     21            22
+*   ff       371     62          29     13            15
+*
+* Figures:
+*   q_fc_<n>     charge of the comparison at offset n ps (m5 .. m1, 0, p1 .. p5), fC
+*   icp_ua       pump current, mean of the held source and sink currents at 0.85 V, uA
+*   gain_ratio   least (Q(n+1) - Q(n)) / (1 ps x Icp) over adjacent offsets
+*   zero_ps      offset where Q crosses zero, linear between the offsets around the sign change
+*                (extended from the end step when Q keeps one sign; 99 when none is found)
+
+.options reltol=1e-6 rshunt=1e12
+VDD vdd 0 {vdd}
+VVH vhold 0 0.85
+
+* Pick the PFD's pulse by corner (ss, tt, ff)
+.param width = {vdd < 1.75 ? 649p : (vdd > 1.85 ? 371p : 472p)}
+.param gate_rise = {(vdd < 1.75 ? 86p : (vdd > 1.85 ? 62p : 69p)) / 0.6}
+.param gate_fall = {(vdd < 1.75 ? 52p : (vdd > 1.85 ? 29p : 37p)) / 0.6}
+.param inv_fall = {(vdd < 1.75 ? 21p : (vdd > 1.85 ? 13p : 16p)) / 0.6}
+.param inv_rise = {(vdd < 1.75 ? 22p : (vdd > 1.85 ? 15p : 17p)) / 0.6}
+.param r_gate = 1.7k
+.param r_inv = 650
+
+* One comparison: UP leads DN by `lead`, both end one width after the later rise
+.subckt comparison UP UPB DN DNB VDD params: lead=0
+.param t_dn = 0.5n
+.param t_up = {0.5n - lead}
+.param t_end = {max(t_up, t_dn) + width}
+VU su 0 PWL(0 0 {t_up - gate_rise/2} 0 {t_up + gate_rise/2} {vdd} {t_end - gate_fall/2} {vdd} {t_end + gate_fall/2} 0)
+RU su UP {r_gate}
+VUB sub 0 PWL(0 {vdd} {t_up - inv_fall/2} {vdd} {t_up + inv_fall/2} 0 {t_end - inv_rise/2} 0 {t_end + inv_rise/2} {vdd})
+RUB sub UPB {r_inv}
+VD sd 0 PWL(0 0 {t_dn - gate_rise/2} 0 {t_dn + gate_rise/2} {vdd} {t_end - gate_fall/2} {vdd} {t_end + gate_fall/2} 0)
+RD sd DN {r_gate}
+VDB sdb 0 PWL(0 {vdd} {t_dn - inv_fall/2} {vdd} {t_dn + inv_fall/2} 0 {t_end - inv_rise/2} 0 {t_end + inv_rise/2} {vdd})
+RDB sdb DNB {r_inv}
+.ends comparison
+
+* One pump into its filter; the filter's ground returns through VG, whose current is the charge
+.subckt chain VDD VHOLD params: lead=0
+XS up upb dn dnb VDD comparison lead={lead}
+XC up upb dn dnb vcp iref 0 0 0 0 0 0 VDD VDD 0 VHOLD VDD 0 cp
+II iref 0 20u
+XF vcp vc g lf
+VG g 0 0
+.ends chain
+
+XM5 vdd vhold chain lead=-5p
+XM4 vdd vhold chain lead=-4p
+XM3 vdd vhold chain lead=-3p
+XM2 vdd vhold chain lead=-2p
+XM1 vdd vhold chain lead=-1p
+X0 vdd vhold chain lead=0
+XP1 vdd vhold chain lead=1p
+XP2 vdd vhold chain lead=2p
+XP3 vdd vhold chain lead=3p
+XP4 vdd vhold chain lead=4p
+XP5 vdd vhold chain lead=5p
+.ic v(xm5.vcp)=0.85 v(xm5.vc)=0.85 v(xm4.vcp)=0.85 v(xm4.vc)=0.85 v(xm3.vcp)=0.85 v(xm3.vc)=0.85
+.ic v(xm2.vcp)=0.85 v(xm2.vc)=0.85 v(xm1.vcp)=0.85 v(xm1.vc)=0.85 v(x0.vcp)=0.85 v(x0.vc)=0.85
+.ic v(xp1.vcp)=0.85 v(xp1.vc)=0.85 v(xp2.vcp)=0.85 v(xp2.vc)=0.85 v(xp3.vcp)=0.85 v(xp3.vc)=0.85
+.ic v(xp4.vcp)=0.85 v(xp4.vc)=0.85 v(xp5.vcp)=0.85 v(xp5.vc)=0.85
+
+* Icp: the up switch held on, and the down switch held on, output at 0.85 V
+XCU vdd 0 0 vdd vcpu irefu 0 0 0 0 0 0 vdd vdd 0 vhold vdd 0 cp
+IIU irefu 0 20u
+VOU vcpu 0 0.85
+XCD 0 vdd vdd 0 vcpd irefd 0 0 0 0 0 0 vdd vdd 0 vhold vdd 0 cp
+IID irefd 0 20u
+VOD vcpd 0 0.85
+
+.save v(vdd) i(VOU) i(VOD) i(v.xm5.vg) i(v.xm4.vg) i(v.xm3.vg) i(v.xm2.vg) i(v.xm1.vg) i(v.x0.vg)
+.save i(v.xp1.vg) i(v.xp2.vg) i(v.xp3.vg) i(v.xp4.vg) i(v.xp5.vg) v(x0.up) v(x0.upb) v(x0.vcp)
+.tran 0.1p 2.4n 0 2p
+
+.control
+set num_threads=1
+run
+rusage all
+
+* Measure Icp from the held pumps
+meas tran iu avg i(VOU) from=2.1n to=2.4n
+meas tran id avg i(VOD) from=2.1n to=2.4n
+let icp = 0.5*(abs(iu) + abs(id))
+let icpu = icp*1e6
+echo "icp_ua = $&icpu"
+
+* Integrate each filter's charge
+let q = vector(11)
+let k = 0
+foreach source v.xm5.vg v.xm4.vg v.xm3.vg v.xm2.vg v.xm1.vg v.x0.vg v.xp1.vg v.xp2.vg v.xp3.vg v.xp4.vg v.xp5.vg
+  meas tran qq integ i($source) from=0.1n to=2.4n
+  let q[k] = qq
+  let k = k + 1
+end
+let k = 0
+foreach label m5 m4 m3 m2 m1 0 p1 p2 p3 p4 p5
+  let qf = q[k]*1e15
+  echo "q_fc_$label = $&qf"
+  let k = k + 1
+end
+
+* Find the least charge gain between adjacent offsets
+let gmin = 1e9
+let k = 0
+while k < 10
+  let dq = (q[k+1] - q[k]) / (1e-12 * icp)
+  if dq lt gmin
+    let gmin = dq
+  end
+  let k = k + 1
+end
+echo "gain_ratio = $&gmin"
+
+* Find the zero-charge offset
+let z = 99
+let k = 0
+while k < 10
+  if (q[k] le 0) and (q[k+1] gt 0)
+    let z = k - 5 + q[k] / (q[k] - q[k+1])
+  end
+  let k = k + 1
+end
+if q[0] gt 0
+  let z = -5 + q[0] / (q[0] - q[1])
+end
+if q[10] le 0
+  let z = 4 + q[9] / (q[9] - q[10])
+end
+echo "zero_ps = $&z"
+.endc
+.end
