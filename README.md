@@ -11,7 +11,9 @@ current to the filter or to a unity-gain buffer holding the idle nodes at the co
 and a 5-bit offset-trim DAC that a sign-sign loop sets from the detector's EARLY arbiter.
 
 The seven analog blocks are hand-written transistor schematics with junction areas and
-estimated wire loads; nothing is drawn yet. The logic (band search, ICP choice, lock detect,
+estimated wire loads. The pump is also drawn (`layout/cp.py`), but its extraction does not
+steer charge yet, so every loop and block bench still simulates the pump's schematic (see
+[The drawn pump](#the-drawn-pump)). The logic (band search, ICP choice, lock detect,
 trim, REF watchdog, registers) is SystemVerilog in `rtl/`, and a sampled z-domain model of the
 loop in `model/` reads its parameters from the blocks at each corner. What is not met or not
 built stands in `signoff/pending` (see [Open items](#open-items)).
@@ -97,6 +99,32 @@ schematics at that corner. The runs:
 The project's own rows (design review findings and block operating points, about 60 of them)
 are in `signoff/gavotte.toml`; `signoff/pending` lists each one not met with its figure.
 `doc/design_review.rst` gives every review finding with its test and state.
+
+## The drawn pump
+
+`make layout` draws the pump with a short klayout.db script (`layout/cp.py`) into
+`build/layout/cp.gds`, and `signoff run signoff/pump.toml` checks it: DRC in the kit's KLayout
+deck and Magic's full rules, LVS, a C-only extraction and the row pump_dead_zone on the
+extracted pump alone (bench `pumpcharge`: the PFD's pulse widths and edges at each corner
+through the source resistance of its output branches, offsets -5 to +5 ps, into the loop filter
+at 0.85 V). The main PMOS and NMOS mirrors sit in common centroid with shorted dummies inside
+guard rings, the two switches of each side mirror about their shared node next to the VCP
+column, and the MIM and res_high_po of the buffer's compensation sit beside its output stage.
+
+![pump layout](doc/plots/cp_layout.png)
+
+| figure | schematic | extracted | run |
+|---|---|---|---|
+| area | | 167.0 x 211.9 µm (35 381 µm²), 123 devices | `signoff run signoff/pump.toml` (lvs) |
+| DRC, LVS | | no violation, match | same |
+| charge gain, pumpcharge (≥ 0.5) | 0.751 / 0.805 / 0.569 (tt / ss / ff) | 0.049 (tt) | pc/sch_tt, sch_ss, sch_ff; pc/ext2_tt |
+| charge at zero offset, tt | -0.297 fC | +0.305 fC | same |
+| switch gate nets | 0.5 fF estimated | 11-17 fF | `signoff extract` |
+| driver inner nets (ON, OB) | | 64-71 fF, 28 fF between them | same |
+
+The extracted pump fails pump_dead_zone because the switch drivers' inner nets run to the
+spine and load the drivers about tenfold (doc/notes/cp-layout-driver-coupling.md). Mismatch,
+buffer settling and the loop's DJ were not run on the extracted pump for that reason.
 
 ## What you need
 
