@@ -54,6 +54,9 @@ loads; no layout is extracted) through `signoff`, at the specification's three c
 figures come from the sampled model with parameters that the model bench measured on those
 schematics at that corner. The runs:
 
+- **C**: `.ci/run` on a clean clone of commit edabccf (the pump's schematic). Its deadzone run
+  at tt was killed when the machine ran out of memory, so that figure comes from run Z,
+  `signoff sim ... deadzone --corner tt` on the same cells with XRZ still 0.5 um long.
 - **A**: `signoff run signoff/gavotte.toml`, whole, on the cells and block benches of commit
   3f6ef58 (41.6 minutes on 8 cores). Its model, loop and logic figures are superseded by runs
   M, L and G, made after the fixes in doc/notes/model-*.md, loop-*.md and logic-*.md.
@@ -71,25 +74,25 @@ schematics at that corner. The runs:
 | band_overlap | ≥ 10 % | 86.1 | 69.4 | 93.3 | A | met |
 | pump_mismatch, 40 samples, 3σ, 0.5/0.85/1.2 V | ±5 % | -2.76 .. +2.96 | | | A | met |
 | pump_mismatch_corners, nominal | ±5 % | -0.13 .. +0.06 | -0.12 .. +0.17 | -0.18 .. +0.06 | A | met |
-| dead_zone: least charge gain ratio | ≥ 0.5 | 0.771 | 0.589 | 0.595 | A | met |
+| dead_zone: least charge gain ratio | ≥ 0.5 | 0.740 (run Z) | 0.587 | 0.584 | C | met |
 | divider_count | 8 | 8 | 8 | 8 | A | met |
 | select_margin | ≥ 100 ps | 222.9 | 96.7 | 211.3 | A | not met at ss (pending) |
 | bias_start | 1 | 1 | 1 | 1 | A | met |
 | out_duty | 45-55 % | 49.5 | 50.1 | 48.9 | A | met |
 | out_edge | ≤ 150 ps | 50.5 | 59.4 | 43.4 | A | met |
-| bandwidth_min (model, 80-100 MHz) | ≥ 2 MHz | 4.02 | 3.72 | no value | M | not met at ff (pending): 80 MHz in no band |
-| bandwidth_max (model) | ≤ 8 MHz | 5.77 | 4.48 | no value (9.87 over 85-100 MHz) | M | not met at ff (pending) |
-| peaking (model) | ≤ 1 dB | 0.00 | 0.00 | no value (0.00 over 85-100 MHz) | M | not met at ff (pending) |
-| lock_time (model, ±90°) | ≤ 3 µs | 0.056 | 0.294 | no value (0.400 over 85-100 MHz) | M | not met at ff (pending) |
+| bandwidth_min (model, 80-100 MHz) | ≥ 2 MHz | 2.55 | 2.79 | 4.74 | C | met |
+| bandwidth_max (model) | ≤ 8 MHz | 6.95 | 3.31 | 6.36 | C | met |
+| peaking (model) | ≤ 1 dB | 0.00 | 0.00 | 0.00 | C | met |
+| lock_time (model, ±90°) | ≤ 3 µs | 0.056 | 1.063 | 0.400 | C | met |
 | random_jitter (model) | ≤ 8 ps rms | | | | | not built (pending) |
 | lock_typical (transistor loop) | 1 | 1 | | | L | met |
 | lock_corners | 1 | 1 | 1 | 1 | L | met |
-| dj_injected, after trim, 200 steps a cycle | ≤ 20 ps pk-pk | 4.705 (4.628 at 400 steps, run H) | 15.976 | 15.196 | L | met |
-| power, loop locked at 800 MHz | ≤ 12 mW | 5.44 | | | L | met (stretch 8 mW met) |
-| model_agreement (largest gap after a 100 ps step) | ≤ 20 % | 4.65 | 5.71 | 14.43 | L | met |
-| loop_gain_agreement (own row: fitted G, model against transistors) | ≤ 20 % | 19.11 | 4.46 | 30.96 | L | not met at ff (pending) |
-| trim code where EARLY flips in the loop (own rows: ≥ 4 codes to each end) | | +2 (18 / 13 to the ends) | +1 (17 / 14) | +10 (26 / 5) | L | met |
-| UP / DN width in lock, net charge a period | | 467.9 / 461.7 ps, -0.0036 fC | 641.6 / 639.4 ps, -0.0344 fC | 372.1 / 356.9 ps, +0.0033 fC | L | (R3-1) |
+| dj_injected, after trim, 200 steps a cycle | ≤ 20 ps pk-pk | 2.80 | 17.83 | 27.51 | C | not met at ff (pending) |
+| power, loop locked at 800 MHz | ≤ 12 mW | 5.44 | | | C | met (stretch 8 mW met) |
+| model_agreement (largest gap after a 100 ps step) | ≤ 20 % | 2.56 | 5.99 | 6.69 | C | met |
+| loop_gain_agreement (own row: fitted G, model against transistors) | ≤ 20 % | 9.56 | 5.63 | 19.91 | C | met |
+| trim code where EARLY flips in the loop (own rows: ≥ 4 codes to each end) | | +1 (16 / 15 to the ends) | +1 (18 / 13) | +6 (22 / 9) | C | met |
+| UP / DN width in lock, net charge a period | | 466.8 / 462.6 ps, -0.0030 fC | 640.8 / 640.2 ps, -0.0351 fC | 382.3 / 355.2 ps, +0.0028 fC | C | (R3-1) |
 | lock with an 80 MHz reference | | locked, DJ 9.07 ps, TRIM +3 | locked, DJ 4.99 ps, TRIM +1 | not contained: band 15 spans 671-950 MHz between the hold levels | L80 | locks at tt and ss; not at ff (R2-2, pending) |
 | logic_failures (the RTL in Icarus around the model, 12 cases) | 0 | 0 | | | G | met |
 | logic_cases | ≥ 8 | 12 | | | G | met |
@@ -115,10 +118,10 @@ column, and the MIM and res_high_po of the buffer's compensation sit beside its 
 
 | figure | schematic | extracted | run |
 |---|---|---|---|
-| area | | 167.0 x 211.9 µm (35 381 µm²), 123 devices | `signoff run signoff/pump.toml` (lvs) |
-| DRC, LVS | | no violation, match | same |
-| charge gain, pumpcharge (≥ 0.5) | 0.751 / 0.805 / 0.569 (tt / ss / ff) | 0.049 (tt) | pc/sch_tt, sch_ss, sch_ff; pc/ext2_tt |
-| charge at zero offset, tt | -0.297 fC | +0.305 fC | same |
+| area | | 167.0 x 211.9 µm (35 381 µm²), 123 devices | C (signoff/pump.toml, lvs) |
+| DRC, LVS | | no violation, match | C |
+| charge gain, pumpcharge (≥ 0.5) | 0.751 / 0.805 / 0.569 (tt / ss / ff) | 0.049 / -0.114 / 0.082 | pc/sch_tt, sch_ss, sch_ff; C |
+| charge at zero offset, tt | -0.297 fC | +0.305 fC | pc/sch_tt, pc/ext2_tt |
 | switch gate nets | 0.5 fF estimated | 11-17 fF | `signoff extract` |
 | driver inner nets (ON, OB) | | 64-71 fF, 28 fF between them | same |
 
@@ -140,8 +143,8 @@ buffer settling and the loop's DJ were not run on the extracted pump for that re
     make          # set up, then run the transistor loop at the typical corner and print its figures
     make test     # set up, then run the measurement and model tests (pytest)
 
-`.ci/run` installs what it uses, calls `make test`, then `signoff run` on every configuration
-in `signoff/`, and prints `signoff/pending`. Other verbs: `make ring` (or pump, pumptran,
+`.ci/run` installs what it uses, calls `make test`, then draws the pump and runs `signoff run` on
+every configuration in `signoff/` (about 100 minutes on 8 cores, run C), and prints `signoff/pending`. Other verbs: `make ring` (or pump, pumptran,
 deadzone, div, bias, outbuf, pfd, pumpstart, offset, align, model, logic) runs one bench at
 `CORNER` (default tt); `make loop80` the transistor loop with an 80 MHz reference;
 `make dj-halfstep` the loop at tt with its lock deck at 400 steps a ring cycle; `make sweeps` the whole
