@@ -12,7 +12,9 @@ from every check, *medium* where it costs margin or a corner, *low* where it cos
 time. The runs named in the state column are those of the README's results table, all on the
 schematic (junction areas and estimated wire loads): run A is ``signoff run
 signoff/gavotte.toml`` whole; runs M, L and G are ``signoff sim signoff/gavotte.toml model``,
-``loop`` and ``logic`` at the corner named; "model" marks a figure of the sampled loop model. CI
+``loop`` and ``logic`` at the corner named; run C is ``.ci/run`` on a clean clone of commit
+edabccf, and run Z the deadzone bench at tt on the same cells; "model" marks a figure of the
+sampled loop model. The pump's schematic carries no estimated wire loads since it was drawn. CI
 runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
 ``signoff/pending``.
 
@@ -93,7 +95,7 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
      - Budget Icp·κ/C; κ measured in the band search sets ICP.
      - model bench: exact z-domain bandwidth and peaking over 80-100 MHz (bandwidth_min,
        bandwidth_max, peaking).
-     - not met at ff (pending): bandwidth 4.02-5.77 MHz tt, 3.72-4.48 MHz ss, peaking 0 dB (runs M); no value at ff, where 80 MHz is in no band (R2-2), and 9.87 MHz at 95 MHz over the 8 MHz limit
+     - met: bandwidth 2.55-6.95 MHz tt, 2.79-3.31 MHz ss, 4.74-6.36 MHz ff, peaking 0 dB (model, run C)
    * - DR-10
      - One Pelgrom constant for both device types; 40-sample mismatch failed on most seeds.
      - high
@@ -136,9 +138,9 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
      - Bands that overlap over 0.5-1.2 V can leave references contained in no band between
        the hold levels.
      - medium
-     - More reach in the slowest band at ff.
-     - ring bench (ring_hold_overlap, ring_hold_cover); model bench calibration.
-     - not met (pending): ring_hold_cover 1 at tt, ss, ff on the ring bench (run A), but the model bench at ff finds 80 MHz contained in no band at the bias's hold levels (0.68-1.105 V at ff), band 15 counting 68-96 (run M, ff; doc/notes/ring-hold-cover-ff-levels.md)
+     - More reach in the slowest band at ff; a hold ladder partly fed from the constant-gm current, so the low level falls at ff (doc/notes/bias-hold-ladder-ff.md).
+     - ring bench at the bias's own levels (ring_hold_overlap, ring_hold_cover); model bench calibration.
+     - met: ring_hold_cover 1 and ring_hold_overlap 71.1 / 26.9 / 88.7 % at tt / ss / ff; the model bench contains 80-100 MHz at every corner (schematic, run C)
    * - R2-3
      - Model agreement by the largest difference passes with the gain wrong by 2x.
      - medium
@@ -173,20 +175,20 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
      - Remove the drive's own offset at the pump switches; size the trim for what is left.
      - deadzone bench (deadzone_early_vs_zero); loop bench (loop_trim_flip,
        loop_trim_reach_low, loop_trim_reach_high).
-     - partly: deadzone_early_vs_zero +1.2 ps tt, +5.4 ps ss, -9.2 ps ff against ±4 (run A, pending); deadzone_gate_width -14.6 ps at ss against ±10 (pending); in the loop the trim settles at +2, +1 and +10 with at least 5 codes to each end (runs L)
+     - met on the schematic: deadzone_early_vs_zero +2.8 / +1.7 / -1.5 ps and deadzone_gate_width +4.8 / +3.6 / +3.8 ps at tt / ss / ff after the switch drivers were resized (run Z at tt, run C at ss and ff; doc/notes/cp-gate-width-ss.md); in the loop the trim settles at +1, +1 and +6 with at least 9 codes to each end (run C). On the drawn pump the drivers do not switch (doc/notes/cp-layout-driver-coupling.md)
    * - R3-3
      - The multiplexer's idle leg set the ring's rate by REF's level.
      - high
      - Clocked-inverter legs, select devices next to the output, weak keeper.
      - ring bench (ring_ref_shift).
-     - not met (pending): ring_ref_shift 0.130 % tt, 0.135 % ss, 0.063 % ff against 0.08 % (run A)
+     - not met (pending): ring_ref_shift 0.130 % tt, 0.120 % ss, 0.065 % ff against 0.08 % (schematic, run C); the shift comes from REF's edges on the shared rails (doc/notes/dline-ref-shift-replica-kick.md)
    * - R3-4
      - A late REF pumped DN for the whole delay and drove VC into a slip cycle at ss.
      - high
      - The comparison ends b after FB; the ring still waits for REF with no pump.
      - pfd bench late-REF case (pfd_late_*); offset bench (offset_late_pump); div bench
        (late_ok).
-     - partly: pfd_late_* and div_late_ref met at tt, ss, ff (run A); offset_late_pump 1110 / 1532 ps at tt / ss against 1000 (run A, pending)
+     - partly: pfd_late_* and div_late_ref met at tt, ss, ff (run A); offset_late_pump 1099 / 1531 / 810 ps at tt / ss / ff against 1000 (schematic, run C, pending; doc/notes/pfd-late-dn-lone-reset.md)
    * - R3-5
      - REFO drove the select gates and FBO the PFD alone; REF's tap was about 30 ps late.
      - high
