@@ -192,20 +192,23 @@ class LoopParams:
         err = min(err_s, self.window_lead_s)
         err = max(err, -self.window_close_s)
         if self.pump_offsets_s is not None:
-            q_phase = self._measured_phase_charge(err) * (i_up / up3 if err >= 0 else i_dn / dn3)
+            q_phase = self._measured_phase_charge(err, i_up, i_dn)
         elif err >= 0:
             q_phase = self.pump_gain_up * i_up * err
         else:
             q_phase = self.pump_gain_dn * i_dn * err
         return q_phase + q0 + q_trim
 
-    def _measured_phase_charge(self, err_s):
-        # Interpolate the measured charges, past the ends along their last segments
+    def _measured_phase_charge(self, err_s, i_up, i_dn):
+        # Interpolate the measured charges, past the ends along their last segments, and
+        # scale them from ICP 3 to the currents given
+        up3, dn3 = self.pump_currents(3, self.pump_q0_vc_v)
+        scale = i_up / up3 if err_s >= 0 else i_dn / dn3
         x, q = self.pump_offsets_s, self.pump_charges_c
         q0 = float(np.interp(0.0, x, q))
         k = int(np.clip(np.searchsorted(x, err_s) - 1, 0, x.size - 2))
         slope = (q[k + 1] - q[k]) / (x[k + 1] - x[k])
-        return float(q[k] + slope * (err_s - x[k])) - q0
+        return (float(q[k] + slope * (err_s - x[k])) - q0) * scale
 
     def charge_slope(self, err_s, vc_v, icp):
         i_up, i_dn = self.pump_currents(icp, vc_v)
@@ -214,12 +217,9 @@ class LoopParams:
 
         # Average over SLOPE_SPAN_S either side. A one-sided slope at the copy at zero, where
         # the loop locks, flips with the sign of a 0.1 ps error.
-        up3, dn3 = self.pump_currents(3, self.pump_q0_vc_v)
-
-        def scaled(err):
-            return self._measured_phase_charge(err) * (i_up / up3 if err >= 0 else i_dn / dn3)
-
-        return (scaled(err_s + SLOPE_SPAN_S) - scaled(err_s - SLOPE_SPAN_S)) / (2 * SLOPE_SPAN_S)
+        upper = self._measured_phase_charge(err_s + SLOPE_SPAN_S, i_up, i_dn)
+        lower = self._measured_phase_charge(err_s - SLOPE_SPAN_S, i_up, i_dn)
+        return (upper - lower) / (2 * SLOPE_SPAN_S)
 
 
 def _charge_table(data, where):
