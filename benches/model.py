@@ -39,7 +39,15 @@ def main():
     start = time.time()
     corner = characterise.Corner.from_env()
     log(cells_seen(corner))
-    params = characterise.loop_parameters(corner)
+    # A block that fails at this corner is a design failure: it is counted and printed, and
+    # the loop figures that would rest on it are left out, so their rows fail as missing
+    try:
+        params = characterise.loop_parameters(corner)
+    except characterise.DesignFailure as err:
+        log(f"error: {err}")
+        print("failures = 1")
+        print(f"wall_s = {time.time() - start:.0f}")
+        return 0
     params["cells_seen"] = cells_seen(corner)
     p = sampled.LoopParams.from_dict(params, "characterisation")
     (corner.work / "model_params.json").write_text(json.dumps(params, indent=1))
@@ -64,22 +72,29 @@ def main():
         log(row_text(r))
     (corner.work / "model_rows.json").write_text(json.dumps(rows, indent=1, default=float))
 
-    # Fail on a block step or a reference the loop cannot take, before any figure is printed
-    if params["failures"]:
-        raise RuntimeError("; ".join(params["failures"]) + " (the loop figures above use "
-                           "the design values of " + ", ".join(params["design_values"]) + ")")
+    # Design failures: a flag not read (the loop then ran on design values, so no loop
+    # figure is printed), a reference that no band holds or that does not calibrate (the
+    # figures then cover the other references), a step the loop does not lock from (no lock
+    # time is printed)
+    for failure in params["failures"]:
+        log(f"error: {failure} (the loop above used the design values of "
+            + ", ".join(params["design_values"]) + ")")
     if failed:
-        raise RuntimeError(f"{len(failed)} of {len(characterise.REFS_HZ)} references fail "
-                           "on the model, a design failure (a reference contained in no band "
-                           "is second review case R2-2): " + "; ".join(failed))
+        log(f"error: {len(failed)} of {len(characterise.REFS_HZ)} references fail on the "
+            "model (a reference contained in no band is second review case R2-2)")
     locks = [t for r in rows for t in (r["lock_late_s"], r["lock_early_s"])]
-    if any(t is None for t in locks):
-        raise RuntimeError("the model does not lock from a quarter-period step at every "
-                           "reference")
+    unlocked = sum(t is None for t in locks)
+    if unlocked:
+        log(f"error: the model does not lock from a quarter-period step in {unlocked} cases")
+    print(f"failures = {len(params['failures']) + len(failed) + unlocked}")
+    if params["failures"] or not rows:
+        print(f"wall_s = {time.time() - start:.0f}")
+        return 0
     print(f"bw_min_mhz = {min(r['bw_hz'] for r in rows) / 1e6:.4f}")
     print(f"bw_max_mhz = {max(r['bw_hz'] for r in rows) / 1e6:.4f}")
     print(f"peaking_db = {max(r['peaking_db'] for r in rows):.4f}")
-    print(f"lock_time_us = {max(locks) * 1e6:.4f}")
+    if not unlocked:
+        print(f"lock_time_us = {max(locks) * 1e6:.4f}")
     print(f"gain_min = {min(r['gain'] for r in rows):.4f}")
     print(f"gain_max = {max(r['gain'] for r in rows):.4f}")
     print(f"early_flip_ps = {p.early_flip_s * 1e12:.2f}")

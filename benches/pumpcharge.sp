@@ -51,12 +51,17 @@ VDB sdb 0 PWL(0 {vdd} {t_dn - inv_fall/2} {vdd} {t_dn + inv_fall/2} 0 {t_end - i
 RDB sdb DNB {r_inv}
 .ends comparison
 
-* One pump into its filter; the filter's ground returns through VG, whose current is the charge
+* One pump into its filter; the filter's ground returns through VG, whose current is the charge.
+* The filter is this bench's load, written out with the loop filter's devices (cells/lf.spice),
+* so that the pump is the only cell the bench holds.
 .subckt chain VDD VHOLD params: lead=0
 XS up upb dn dnb VDD comparison lead={lead}
 XC up upb dn dnb vcp iref 0 0 0 0 0 0 VDD VDD 0 VHOLD VDD 0 cp
 II iref 0 20u
-XF vcp vc g lf
+XC1 vcp g sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+XR1 vcp vc g sky130_fd_pr__res_high_po w=0.35 l=29
+XC2 vc g sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
+CW1 vc g 4f
 VG g 0 0
 .ends chain
 

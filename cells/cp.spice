@@ -289,10 +289,10 @@ XMAN OB ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.2 as=0.2 pd=1.
 XMAP OB ON VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBN NG OB VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
 XMBP NG OB VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
-* pfet gate through one weak inverter into twice the load. N 0.42/0.3 and P 0.55 slow PG, which
-* trails NG by 3-15 ps on both edges, so the pfet and nfet of a switch conduct for the same time
-* within 5 ps (runs deadzone, ss and tt). N 0.42/0.15 with P 1.1 led NG by 18 ps as the switch
-* closed and 33 ps as it opened at ss, which left the pfet 14.6 ps short.
-XMCN PG ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMCP PG ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* pfet gate through one inverter into twice the load, sized on the drawn pump, whose PG wire
+* (6-9 fF) is heavier than NG's: N 0.42/0.15 and P 0.8 keep each switch's pfet and nfet
+* conducting for the same time within 10 ps (gate widths +2 to +10 ps, scratch run of one
+* comparison on the extraction, tt). N 0.42/0.3 with P 0.55 left the pfet 42-53 ps long there.
+XMCN PG ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMCP PG ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
 .ends cp_gate

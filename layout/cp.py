@@ -8,7 +8,7 @@ GATE_SIZES = {
     "MHN": (0.42, 0.15), "MHP": (2.0, 0.15),
     "MAN": (0.7, 0.15), "MAP": (1.0, 0.15),
     "MBN": (0.6, 0.15), "MBP": (1.3, 0.15),
-    "MCN": (0.42, 0.3), "MCP": (0.55, 0.15),
+    "MCN": (0.42, 0.15), "MCP": (0.8, 0.15),
 }
 
 LAYERS = {
@@ -28,12 +28,13 @@ GAP = 0.6           # diffusion gap between islands
 WELL_GAP = 2.6      # island gap across an n-well boundary
 TAP_REACH = 14.0    # latch-up: every diffusion within 15 um of a tie
 PITCH = 0.7         # met3 track and met4 column pitch
+LOCAL_SPAN = 16.0   # an inner net with pins no wider apart than this stays off the spine
 OUT = "build/layout/cp.gds"
 
 # Switch nodes, switch gates and the output get a free track on each side to keep their
-# coupling down. The switch nodes take the spine columns nearest the rows, each beside a rail.
+# coupling down. The output nodes take the spine columns nearest the rows, beside the rails.
 NEAR = ["A", "B", "NU1", "NU2", "ND1", "ND2", "PU1", "PU2", "PD1", "PD2", "VCP", "VBUF"]
-FIRST_COLUMNS = ["A", "VDD", "B", "VSS", "VCP", "VBUF"]
+FIRST_COLUMNS = ["VDD", "VSS", "VCP", "VBUF"]
 
 
 def snap(value):
@@ -150,6 +151,98 @@ class Row:
         self.box("met2", corner[0] - 0.14, corner[1] - 0.165, corner[0] + 0.14, corner[1] + 0.165)
         self.pins.append((net, corner[0], corner[1], "up"))
 
+    # Switch driver (cp_gate) drawn as one CMOS cell, so that its inner nets ON and OB never
+    # leave it: the four inverters H (IN to ON), A (ON to OB), C (ON to PG) and B (OB to NG)
+    # stand side by side, NMOS below and PMOS above in an n-well of their own, each gate one
+    # poly finger through both. Each drain pair is joined by a met1 column; ON and OB run on
+    # li1 in the gap between the diffusions, ON on the lower line and OB on the upper one.
+    # Only IN, NG, PG and the rails reach the channels.
+    def driver(self, name, inp, ng, pg):
+        x = self.x
+        n_top = max(GATE_SIZES["M" + d + "N"][0] for d in "HABC")
+        line = (n_top + 0.585, n_top + 1.105)   # li lines: ON, then OB
+        p_bottom = line[1] + 0.585
+        p_top = p_bottom + max(GATE_SIZES["M" + d + "P"][0] for d in "HABC")
+        drains = {}
+        for stage, gate_net, contact_line in (("H", inp, 1), ("A", "ON", 0), ("C", "ON", 0), ("B", "OB", 1)):
+            slot = max(GATE_SIZES["M" + stage + "N"][1], GATE_SIZES["M" + stage + "P"][1])
+            source_x, gate_x, drain_x = x + SD / 2, x + SD, x + SD + slot + SD / 2
+            for kind, y1, y2 in (("N", n_top - GATE_SIZES["M" + stage + "N"][0], n_top),
+                                 ("P", p_bottom, p_bottom + GATE_SIZES["M" + stage + "P"][0])):
+                length = GATE_SIZES["M" + stage + kind][1]
+                self.box("diff", x, y1, x + 2 * SD + slot, y2)
+                self.box("poly", gate_x, y1 - 0.13, gate_x + length, y2 + 0.13)
+                for cx in (source_x, drain_x):
+                    ys = centres(y2 - y1, 0.4)
+                    for cy in ys:
+                        self.square("licon", cx, y1 + cy, 0.17)
+                    self.box("li", cx - 0.085, y1 + ys[0] - 0.165, cx + 0.085, y1 + ys[-1] + 0.165)
+                    if cx == drain_x:
+                        for cy in ys:
+                            self.square("mcon", cx, y1 + cy, 0.17)
+                # Sources to the rails on li1: VSS below the NMOS, VDD above the PMOS
+                if kind == "N":
+                    self.box("li", source_x - 0.085, -0.62, source_x + 0.085, y2 - 0.1)
+                else:
+                    self.box("li", source_x - 0.085, y1 + 0.1, source_x + 0.085, p_top + 0.62)
+            # The finger joins NMOS and PMOS; its contact stands left of it over the source
+            self.box("poly", gate_x, n_top, gate_x + GATE_SIZES["M" + stage + "P"][1], p_bottom)
+            contact_x, contact_y = source_x + 0.025, line[contact_line]
+            self.box("poly", contact_x - 0.165, contact_y - 0.165, contact_x + 0.165, contact_y + 0.165)
+            self.box("poly", contact_x, contact_y - 0.165, gate_x + 0.075, contact_y + 0.165)
+            self.square("licon", contact_x, contact_y, 0.17)
+            self.box("li", contact_x - 0.165, contact_y - 0.165, contact_x + 0.165, contact_y + 0.165)
+            drains[stage] = drain_x
+            if stage == "H":
+                in_x, in_y = contact_x, contact_y
+            else:
+                # The line from its driving drain ends on this contact
+                start = drains["H"] if gate_net == "ON" else drains["A"]
+                self.box("li", start - 0.165, contact_y - 0.165, contact_x + 0.165, contact_y + 0.165)
+            # Drain column on met1, from the NMOS strip to the PMOS strip
+            top = p_top + 0.95 if stage in "BC" else p_bottom + GATE_SIZES["M" + stage + "P"][0] - 0.1
+            self.box("met1", drain_x - 0.165, n_top - GATE_SIZES["M" + stage + "N"][0], drain_x + 0.165, top + 0.165)
+            x += 2 * SD + slot + GAP
+        # Drains of H and A meet their lines through an mcon
+        for stage, k in (("H", 0), ("A", 1)):
+            self.square("mcon", drains[stage], line[k], 0.17)
+            self.box("li", drains[stage] - 0.165, line[k] - 0.165, drains[stage] + 0.165, line[k] + 0.165)
+        self.box("npc", self.x, line[0] - 0.265, x - GAP, line[1] + 0.265)
+        # Rails: VSS on li1 under the NMOS, VDD on li1 over the PMOS
+        first = self.x
+        last = x - GAP
+        # n-tap of the well beside the last PMOS, joined to the VDD rail
+        tap_x = last + 0.4
+        self.box("tap", tap_x, p_bottom, tap_x + SD, p_top)
+        ys = centres(p_top - p_bottom, 0.4)
+        for cy in ys:
+            self.square("licon", tap_x + SD / 2, p_bottom + cy, 0.17)
+        self.box("li", tap_x + SD / 2 - 0.085, p_bottom + ys[0] - 0.165, tap_x + SD / 2 + 0.085, p_top + 0.62)
+        self.box("li", first, -0.62, last, -0.29)
+        self.box("li", first, p_top + 0.29, tap_x + SD, p_top + 0.62)
+        self.box("nwell", first - 0.18 - 0.2, p_bottom - 0.38, tap_x + SD + 0.38, p_top + 0.38)
+        self.opposite.append(("box", first - 0.18, p_bottom - 0.18, last + 0.18, p_top + 0.18))
+        # Pins: IN from its contact, NG and PG from their columns' tops, VDD and VSS on the rails
+        self.pad(inp, in_x, in_y, "up", li=False)
+        self.pad(ng, drains["B"], p_top + 0.95, "up", li=False, mcon=False)
+        self.pad(pg, drains["C"], p_top + 0.95, "up", li=False, mcon=False)
+        rail_x = first + (2 * SD + GATE_SIZES["MAN"][1]) + GAP + SD / 2 + 0.025
+        self.pad("VDD", rail_x, p_top + 0.455, "up", li=False)
+        self.pad("VSS", rail_x, -0.455, "down", li=False)
+        self.fingers += 8
+        self.x = tap_x + SD + GAP + 0.6
+
+    # An mcon, met1, via1 and met2 landing at (x, y) for a pin
+    def pad(self, net, x, y, side, li=True, mcon=True):
+        if li:
+            self.box("li", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+        if mcon:
+            self.square("mcon", x, y, 0.17)
+        self.box("met1", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+        self.square("via1", x, y, 0.15)
+        self.box("met2", x - 0.14, y - 0.165, x + 0.14, y + 0.165)
+        self.pins.append((net, x, y, side))
+
     # res_high_po standing, top contact up to the channel above and bottom one down. Magic
     # takes l from the marker, which runs 0.08 into each head to the contact edge, and wants
     # 0.35 um of body between the heads, so 0.51 is the shortest legal l.
@@ -184,7 +277,7 @@ def mos(d, g, s, width, length, fingers):
 # Row assembly: ties within TAP_REACH of every diffusion, one n-well for each run of one bulk net
 def build_row(kind, items):
     row = Row(kind)
-    row.height = max(entry[3] for entry in items if entry[0] not in ("ring", "res", "tap", "gap"))
+    row.height = max(entry[3] for entry in items if entry[0] not in ("ring", "res", "tap", "gap", "driver"))
     rail = "VSS" if kind == "n" else "VDD"
     bulk = None
     start = 0.0
@@ -194,6 +287,9 @@ def build_row(kind, items):
             continue
         if item[0] == "gap":
             row.x += item[1]
+            continue
+        if item[0] == "driver":
+            row.driver(*item[1:])
             continue
         if item[0] == "ring":
             _, net, inner = item
@@ -263,24 +359,15 @@ def finish_row(row):
             row.box("nwell", start - 0.5, bottom - 0.5, end + 0.5, top + 0.5)
 
 
-def gate_driver(name, inp, ng, pg, kind):
-    on, ob = f"{name}_ON", f"{name}_OB"
-    rail = "VSS" if kind == "n" else "VDD"
-    suffix = kind.upper()
-    devices = [("MH", on, inp), ("MA", ob, on), ("MB", ng, ob), ("MC", pg, on)]
-    items = []
-    for device, drain, gate in devices:
-        width, length = GATE_SIZES[device + suffix]
-        items.append(("VDD" if kind == "p" else "x",) + mos(drain, gate, rail, width, length, 1) + (kind == "p",))
-        longest = max(GATE_SIZES[device + "N"][1], GATE_SIZES[device + "P"][1])
-        if longest > length:
-            items.append(("gap", longest - length))
-    return items
-
-
 def rows():
-    drivers = [("GU1", "UPB", "NU1", "PU1"), ("GU2", "UP", "NU2", "PU2"),
-               ("GD1", "DNB", "ND1", "PD1"), ("GD2", "DN", "ND2", "PD2")]
+    # UP and DN drivers alternate, and the B switches stand one driver pitch right of the A
+    # switches, so that each UP switch gate's wire has the length of its DN twin's
+    drivers = [("GU1", "UPB", "NU1", "PU1"), ("GD1", "DNB", "ND1", "PD1"),
+               ("GU2", "UP", "NU2", "PU2"), ("GD2", "DN", "ND2", "PD2")]
+    probe = Row("n")
+    probe.driver("G", "IN", "NG", "PG")
+    pitch = probe.x + SD + GAP + 0.6
+    switch_gap = pitch - (2 * (0.15 + SD) + SD + GAP)
 
     # NMOS mirror, per-finger islands: the positions 1-15 of XMNR (R), XMND (D) and XMNC (C)
     # each sum to 40, so the three share one centroid; shorted dummies close the row ends.
@@ -331,7 +418,7 @@ def rows():
             # Cascodes in their own wells on their sources, beside the mirror, XMPCU last
             # so that A is short to its switches
             ("PRS",) + mos("PR", "VCPB", "PRS", 10, 0.5, 4),
-            ("AS",) + mos("A", "VCPB", "AS", 10, 0.5, 4)]
+            ("AS",) + mos("AS", "VCPB", "A", 10, 0.5, 4)]
 
     # ICP DAC in two rows, so that it is no wider than the mirrors
     row4 = [("VDD",) + mos(*args) for args in (
@@ -349,18 +436,16 @@ def rows():
     # meets its driver in the one channel between these rows, on a single short track.
     row5 = [("VDD",) + mos("HOLDB", "HOLD", "VDD", 2, 0.15, 1)]
     row6 = [("x",) + mos("HOLDB", "HOLD", "VSS", 1, 0.15, 1)]
-    # Drivers and switches stand at the same x in both rows, ties included, so that
-    # each driver output and its switch gate line up across the channel between them.
+    # The drivers, each a CMOS cell of its own, stand in the NMOS row left of the switches,
+    # so that NG and PG meet the switch gates in the one channel above that row.
     for driver in drivers:
-        row5 += [("tap",)] + gate_driver(*driver, "p")
-        row6 += [("tap",)] + gate_driver(*driver, "n")
-    row5.append(("tap",))
+        row6 += [("tap",), ("gap", 0.6), ("driver",) + driver]
     row6.append(("tap",))
     row5.append(("VDD",) + mos("VBUF", "HOLDB", "VCP", 4, 0.15, 1))
     row6.append(("x",) + mos("VBUF", "HOLD", "VCP", 2, 0.15, 1))
-    row5 += [("VDD", ["VCP", "A", "VBUF"], ["PU1", "PU2"], 8, 0.15),
+    row5 += [("VDD", ["VCP", "A", "VBUF"], ["PU1", "PU2"], 8, 0.15), ("gap", switch_gap),
              ("VDD", ["VCP", "B", "VBUF"], ["PD1", "PD2"], 8, 0.15)]
-    row6 += [("x", ["VCP", "A", "VBUF"], ["NU1", "NU2"], 4, 0.15, True),
+    row6 += [("x", ["VCP", "A", "VBUF"], ["NU1", "NU2"], 4, 0.15, True), ("gap", switch_gap),
              ("x", ["VCP", "B", "VBUF"], ["ND1", "ND2"], 4, 0.15, True)]
 
     # Buffer NMOS: tail, then both input pairs mirrored about their tails, folding mirror,
@@ -392,7 +477,7 @@ def rows():
     row9 = [("VDD",) + mos("VBUF", "IREF", "VDD", 4, 1, fingers) for fingers in (8, 8, 8, 8, 8, 8, 7, 7)]
 
     # Mirrors face the switch rows, so A and B cross one row each to reach their switches
-    plan = [("n", row2), ("n", row1), ("n", row7 + row6), ("p", row8 + row5), ("p", row3),
+    plan = [("n", row2), ("n", row1), ("n", row7), ("n", row6), ("p", row5), ("p", row8), ("p", row3),
             ("p", row4), ("p", row4b), ("p", row9)]
     built = []
     for kind, items in plan:
@@ -497,15 +582,30 @@ def main():
             span = spans.setdefault((channel, net, level), [x, x])
             span[0], span[1] = min(span[0], x), max(span[1], x)
 
-    # Spine: one met4 column per net that has more than one track, O2 last for the MIM
+    # Spine: one met4 column per net that has more than one track, O2 last for the MIM.
+    # An inner net whose pins lie within LOCAL_SPAN gets its own met4 column among its pins
+    # instead (the switch nodes A and B, O1): a trip to the spine adds tens of fF.
     count = {}
-    for (channel, net, level) in spans:
+    pins_x = {}
+    for (channel, net, level), (x1, x2) in spans.items():
         count[net] = count.get(net, 0) + 1
-    spine = sorted(net for net in count if count[net] > 1 or net == "O2")
+        pins_x.setdefault(net, []).extend((x1, x2))
+    local = sorted(net for net in count if count[net] > 1 and net not in PORTS and net != "O2"
+                   and max(pins_x[net]) - min(pins_x[net]) <= LOCAL_SPAN)
+    columns = {}
+    for net in local:
+        xs = sorted(pins_x[net])
+        middle = snap(xs[len(xs) // 2])
+        for step in range(400):
+            x = snap(middle + (step // 2 + 1) * 0.05 * (1 if step % 2 else -1)) if step else middle
+            if (all(abs(x - pin) >= 0.45 for pin in xs)
+                    and all(abs(x - other) >= 2 * PITCH for other in columns.values())):
+                columns[net] = x
+                break
+    spine = sorted(net for net in count if (count[net] > 1 and net not in local) or net == "O2")
     spine.sort(key=lambda net: (net not in FIRST_COLUMNS, FIRST_COLUMNS.index(net) if net in FIRST_COLUMNS else 0,
                                 net == "O2"))
     right = max(box.right for box in (top.bbox(),)) * 0.001 + 1.5
-    columns = {}
     x = right
     for net, following in zip(spine, spine[1:] + [None]):
         columns[net] = x
@@ -515,7 +615,8 @@ def main():
     for (channel, net, level), (x1, x2) in spans.items():
         end = x2 + 0.3
         if net in columns:
-            end = columns[net] + 0.3
+            x1 = min(x1, columns[net])
+            end = max(x2, columns[net]) + 0.3 if net in local else columns[net] + 0.3
             draw("via3", columns[net] - 0.1, level - 0.1, columns[net] + 0.1, level + 0.1)
             low, high = reach.get(net, (level, level))
             reach[net] = (min(low, level), max(high, level))
@@ -554,8 +655,10 @@ def main():
     cell_layout.write(OUT)
     box = top.dbbox()
     fingers = sum(row.fingers for row in built)
-    print(f"cp: {len(built)} rows, {fingers} gate fingers, {len(spine)} nets on the spine")
+    print(f"cp: {len(built)} rows, {fingers} gate fingers, {len(spine)} nets on the spine, "
+          f"{len(local)} on columns of their own")
     longest = sorted(wire, key=wire.get, reverse=True)[:10]
+    print("cp: driver wires (um): " + ", ".join(f"{net} {wire[net]:.0f}" for net in sorted(wire) if net[:2] in ("GU", "GD") or net[:2] in ("NU", "ND", "PU", "PD")))
     print("cp: longest wires (um): " + ", ".join(f"{net} {wire[net]:.0f}" for net in longest))
     print(f"cp: {box.width():.1f} x {box.height():.1f} um, wrote {OUT}")
 

@@ -38,6 +38,10 @@ def log(message):
     print(f"characterise: {message}".replace("=", ":"), file=sys.stderr, flush=True)
 
 
+class DesignFailure(RuntimeError):
+    """A block measured as not doing its job: the simulation ran, the design failed."""
+
+
 class Corner:
     """Header, cells, supply and work folder of one signoff run."""
 
@@ -131,7 +135,7 @@ echo "lf $&ca $&gb $&cb"
     text = corner.run("filter", deck)
     c_total, g_vc, c2 = _echo_values(text, "lf")[0]
     if not (c_total > 0 and g_vc > 0 and 0 < c2 < c_total):
-        raise RuntimeError(f"filter: C1 + C2 {c_total} F, 1/R {g_vc} S, C2 {c2} F make no filter")
+        raise DesignFailure(f"filter: C1 + C2 {c_total} F, 1/R {g_vc} S, C2 {c2} F make no filter")
     return {"c1_f": c_total - c2, "c2_f": c2, "r_ohm": 1.0 / g_vc}
 
 
@@ -177,13 +181,13 @@ def _bias_scale(corner, hold_levels):
     values = _echo_values(text, "bias")[0]
     scale = values[0] / values[1]
     if not 0.5 < scale < 2:
-        raise RuntimeError(f"bias: the bias block's IREF gives {scale:.3f} of the 20 uA "
+        raise DesignFailure(f"bias: the bias block's IREF gives {scale:.3f} of the 20 uA "
                            "currents (bias not started?)")
     if not hold_levels:
         return scale, [0.65 * vdd / 1.8, 0.85 * vdd / 1.8, 1.05 * vdd / 1.8]
     hold = values[2:]
     if not all(0.3 < v < vdd for v in hold) or not hold[0] < hold[1] < hold[2]:
-        raise RuntimeError(f"bias: hold levels {hold} V are not three rising levels")
+        raise DesignFailure(f"bias: hold levels {hold} V are not three rising levels")
     return scale, hold
 
 
@@ -226,14 +230,14 @@ def pump_currents(corner, codes=PUMP_CODES, hold_levels=True):
     shape_up = np.array([current[(ICP_NOMINAL, "up", 0, vc)] for vc in PUMP_OP_VC_V])
     shape_dn = np.array([-current[(ICP_NOMINAL, "dn", 0, vc)] for vc in PUMP_OP_VC_V])
     if np.any(shape_up <= 0.5e-6) or np.any(shape_dn <= 0.5e-6):
-        raise RuntimeError("pump: an ICP 3 current is under 0.5 uA or of the wrong sign")
+        raise DesignFailure("pump: an ICP 3 current is under 0.5 uA or of the wrong sign")
     shape_up, shape_dn = shape_up / shape_up[mid], shape_dn / shape_dn[mid]
     at_mid_up = np.array([current[(c, "up", 0, 0.85)] for c in codes])
     at_mid_dn = np.array([-current[(c, "dn", 0, 0.85)] for c in codes])
     if np.any(at_mid_up <= 0.5e-6) or np.any(at_mid_dn <= 0.5e-6):
-        raise RuntimeError("pump: an UP or DN current is under 0.5 uA or of the wrong sign")
+        raise DesignFailure("pump: an UP or DN current is under 0.5 uA or of the wrong sign")
     if np.any(np.diff(at_mid_up) <= 0) or np.any(np.diff(at_mid_dn) <= 0):
-        raise RuntimeError("pump: current does not rise with the ICP code")
+        raise DesignFailure("pump: current does not rise with the ICP code")
     every = np.arange(8)
     up = np.outer(np.interp(every, codes, at_mid_up), shape_up)
     dn = np.outer(np.interp(every, codes, at_mid_dn), shape_dn)
@@ -327,7 +331,7 @@ def ring_points(corner, points, guesses_hz, name="ring", slack=0.3):
         rises = measure.crossings(w["t"], w["ph0"], vdd / 2)
         rises = rises[rises > 0.1e-9]
         if rises.size < 5:
-            raise RuntimeError(f"ring: band {band} at {vc:.3f} V made {rises.size} PH0 rises "
+            raise DesignFailure(f"ring: band {band} at {vc:.3f} V made {rises.size} PH0 rises "
                                f"in {w['t'][-1] * 1e9:.2f} ns, five expected (guess "
                                f"{guesses_hz[k] / 1e6:.0f} MHz): the ring stopped or runs "
                                f"under {(1 - slack) * guesses_hz[k] / 1e6:.0f} MHz")
@@ -396,7 +400,7 @@ wrdata window.dat v(refo) v(fbo) v(win) v(up) v(dn)
     last = refo[refo > edges[-1] - 0.5e-9]
     previous = refo[(refo > edges[-2] - 0.5e-9) & (refo < edges[-1] - 0.5e-9)]
     if last.size < 1 or previous.size < 1:
-        raise RuntimeError("window: no REFO edge in the last two periods (REF source or "
+        raise DesignFailure("window: no REFO edge in the last two periods (REF source or "
                            "splitter)")
     t_ref = float(last[0])
 
@@ -404,24 +408,24 @@ wrdata window.dat v(refo) v(fbo) v(win) v(up) v(dn)
     span = (t > edges[-1] - 0.5 * tref) & (t < t_ref + 0.5e-9)
     win_top = float(np.max(w["win"][span]))
     if win_top < half:
-        raise RuntimeError(f"window: WIN stayed low over the last period (largest "
+        raise DesignFailure(f"window: WIN stayed low over the last period (largest "
                            f"{win_top * 1e3:.0f} mV), so the PFD makes no comparison")
     pulse_top = max(float(np.max(w["up"][t > edges[-1] - 0.5 * tref])),
                     float(np.max(w["dn"][t > edges[-1] - 0.5 * tref])))
     if pulse_top < half:
-        raise RuntimeError(f"window: no UP or DN pulse in the last period (largest "
+        raise DesignFailure(f"window: no UP or DN pulse in the last period (largest "
                            f"{pulse_top * 1e3:.0f} mV), so the PFD makes no comparison")
 
     def before(edges_s, limit, what):
         sel = edges_s[(edges_s < limit) & (edges_s > limit - 0.5 * tref)]
         if sel.size < 1:
-            raise RuntimeError(f"window: no {what} in the last period")
+            raise DesignFailure(f"window: no {what} in the last period")
         return float(sel[-1])
 
     def after(edges_s, limit, what):
         sel = edges_s[(edges_s > limit) & (edges_s < limit + 0.5 * tref)]
         if sel.size < 1:
-            raise RuntimeError(f"window: no {what} in the last period")
+            raise DesignFailure(f"window: no {what} in the last period")
         return float(sel[0])
 
     t_fb = before(measure.crossings(t, w["fbo"], half), t_ref + 1e-12, "FBO edge")
@@ -437,16 +441,16 @@ wrdata window.dat v(refo) v(fbo) v(win) v(up) v(dn)
     fbo_all = measure.crossings(t, w["fbo"], half)
     cycle = fbo_all[(fbo_all > float(previous[0])) & (fbo_all <= t_fb + 1e-12)]
     if cycle.size < N_MULT:
-        raise RuntimeError(f"window: {cycle.size} FBO edges from the previous REFO edge to FB, "
+        raise DesignFailure(f"window: {cycle.size} FBO edges from the previous REFO edge to FB, "
                            f"{N_MULT} expected: the previous REF edge was not injected")
     period = (cycle[-1] - cycle[-N_MULT]) / (N_MULT - 1)
     offset = t_fb - float(previous[0]) - N_MULT * period
     if abs(offset) > 0.25 / ring_hz:
-        raise RuntimeError(f"window: FB came {(t_fb - float(previous[0])) * 1e9:.3f} ns after "
+        raise DesignFailure(f"window: FB came {(t_fb - float(previous[0])) * 1e9:.3f} ns after "
                            f"the previous REFO edge, against {N_MULT / ring_hz * 1e9:.3f} ns for "
                            "eight ring periods: the previous REF edge was not injected")
     if late < 0.3 * late_s:
-        raise RuntimeError(f"window: REF only {late * 1e12:.0f} ps after FB, the ring did not "
+        raise DesignFailure(f"window: REF only {late * 1e12:.0f} ps after FB, the ring did not "
                            "wait for it")
     figures = {"window_lead_s": t_fb - win_up, "close_after_fb_s": win_down - t_fb,
                "close_after_ref_s": win_down - t_ref, "dn_late_s": dn_down - dn_up,
@@ -454,7 +458,7 @@ wrdata window.dat v(refo) v(fbo) v(win) v(up) v(dn)
                "inject_offset_s": offset}
     log("window: " + ", ".join(f"{k} {v * 1e12:.1f} ps" for k, v in figures.items()))
     if figures["window_lead_s"] <= 0 or figures["close_after_fb_s"] <= 0:
-        raise RuntimeError(f"window: timing makes no window ({figures})")
+        raise DesignFailure(f"window: timing makes no window ({figures})")
     return figures
 
 
@@ -567,7 +571,7 @@ run
         return charges, None
     up_on, dn_on = _echo_values(text, "widths")[0]
     if not (0 < up_on < 2e-9 and 0 < dn_on < 2e-9):
-        raise RuntimeError(f"{name}: UP and DN widths {up_on} {dn_on} s at zero offset")
+        raise DesignFailure(f"{name}: UP and DN widths {up_on} {dn_on} s at zero offset")
     return charges, (up_on, dn_on)
 
 
@@ -591,7 +595,7 @@ def pfd_lost(corner, window):
     text = corner.run("lost", corner.preamble("lost REF") + "\n".join(lines + control) + "\n")
     width, up_top = _echo_values(text, "lost")[0]
     if up_top > half or not 0 < width < 5e-9:
-        raise RuntimeError(f"lost: a REF after the window gave DN {width * 1e12:.0f} ps and UP "
+        raise DesignFailure(f"lost: a REF after the window gave DN {width * 1e12:.0f} ps and UP "
                            f"up to {up_top:.2f} V")
     log(f"lost REF: DN {width * 1e12:.0f} ps")
     return width
@@ -712,9 +716,9 @@ def pfd_flags(corner, window):
         flip = flip_point(EARLY_OFFSETS_S, early)
         wide = flip_point([0.0] + list(WIDE_OFFSETS_S) + [1e-9], [0] + toggled + [1])
     except ValueError as err:
-        raise RuntimeError(f"flags: EARLY {early}, WIDE toggles {toggled}: {err}") from None
+        raise DesignFailure(f"flags: EARLY {early}, WIDE toggles {toggled}: {err}") from None
     if wide >= 1e-9 / 2 or wide <= WIDE_OFFSETS_S[0] / 2:
-        raise RuntimeError(f"flags: WIDE toggles {toggled} at {WIDE_OFFSETS_S} s put the "
+        raise DesignFailure(f"flags: WIDE toggles {toggled} at {WIDE_OFFSETS_S} s put the "
                            "threshold outside the scan")
     log(f"flags: EARLY {early} flips at {flip * 1e12:+.1f} ps; WIDE toggles {toggled}, "
         f"threshold {wide * 1e12:.0f} ps")
@@ -747,7 +751,7 @@ def select_timeout(corner):
     text = corner.run("timeout", deck)
     t_to = _echo_values(text, "timeout")[0][0] - 1.05e-9
     if not 2e-9 < t_to < 58e-9:
-        raise RuntimeError(f"timeout: the latch set {t_to * 1e9:.1f} ns after PH2 fell")
+        raise DesignFailure(f"timeout: the latch set {t_to * 1e9:.1f} ns after PH2 fell")
     log(f"timeout: {t_to * 1e9:.2f} ns from PH2's fall to TO")
     return t_to
 
@@ -774,7 +778,7 @@ def band_table(basis_hz):
     f = dict(zip(BASIS_BANDS, basis_hz))
     steps = [1 / f[1 << bit] - 1 / f[0] for bit in range(4)]
     if any(s <= 0 for s in steps):
-        raise RuntimeError(f"ring: a band bit does not slow the ring ({f})")
+        raise DesignFailure(f"ring: a band bit does not slow the ring ({f})")
     return [1 / (1 / f[0] + sum(s for bit, s in enumerate(steps) if band >> bit & 1))
             for band in BANDS]
 
@@ -785,7 +789,7 @@ def stretch_table(middle_hz, band0_hz, band15_hz):
     span = 1 / middle_hz[15] - 1 / middle_hz[0]
     factor = (1 / band15_hz - 1 / band0_hz) / span
     if not factor > 0:
-        raise RuntimeError(f"ring: band 15 is not slower than band 0 ({band0_hz / 1e6:.0f} / "
+        raise DesignFailure(f"ring: band 15 is not slower than band 0 ({band0_hz / 1e6:.0f} / "
                            f"{band15_hz / 1e6:.0f} MHz)")
     return [1 / (1 / band0_hz + factor * (1 / f - 1 / middle_hz[0])) for f in middle_hz]
 
@@ -817,10 +821,10 @@ def _charge_figures(window, charge, pump, icp=ICP_NOMINAL):
     gain_up = (charges[-1] - charges[zero]) / offsets[-1] / i_up
     gain_dn = (charges[zero] - charges[0]) / -offsets[0] / i_dn
     if not (gain_up > 0 and gain_dn > 0):
-        raise RuntimeError(f"charge does not rise with REF's lead ({charges})")
+        raise DesignFailure(f"charge does not rise with REF's lead ({charges})")
     close = charge["dn_lost_s"] - charge["dn_near_s"]
     if not close > 0:
-        raise RuntimeError(f"a lost REF's DN ({charge['dn_lost_s'] * 1e12:.0f} ps) is not "
+        raise DesignFailure(f"a lost REF's DN ({charge['dn_lost_s'] * 1e12:.0f} ps) is not "
                            f"longer than a near one ({charge['dn_near_s'] * 1e12:.0f} ps)")
     return {"pump_gain_up": gain_up, "pump_gain_dn": gain_dn,
             "pump_q0_c": charges[zero], "pump_q0_vc_v": 0.85,
@@ -879,7 +883,7 @@ def loop_parameters(corner, refs=REFS_HZ):
     table = [[low[b], middle[b], high[b]] for b in BANDS]
     for b, row in enumerate(table):
         if not row[0] < row[1] < row[2]:
-            raise RuntimeError(f"ring: band {b} does not speed up with VC ({row})")
+            raise DesignFailure(f"ring: band {b} does not speed up with VC ({row})")
     log("ring at VL/VM/VH: " + ", ".join(
         f"{b}: {row[0] / 1e6:.0f}/{row[1] / 1e6:.0f}/{row[2] / 1e6:.0f}"
         for b, row in enumerate(table)) + " MHz")
@@ -944,7 +948,7 @@ def loop_parameters_for(corner, band, icp, vc_v):
     first = guess(process, band)
     freqs = ring_points(corner, [(band, v) for v in vcs], [first] * 3, slack=0.35)
     if not freqs[0] < freqs[1] < freqs[2]:
-        raise RuntimeError(f"ring: band {band} does not speed up with VC ({freqs})")
+        raise DesignFailure(f"ring: band {band} does not speed up with VC ({freqs})")
     table = [[f * (1 + 0.058 * band) / (1 + 0.058 * b) for f in freqs] for b in BANDS]
     pfd = _pfd_figures(corner, band, vc_v, freqs[1], pump, flags=False)
     return {
