@@ -10,10 +10,9 @@ sink with long-channel main devices, always on, complementary triode switches th
 current to the filter or to a unity-gain buffer holding the idle nodes at the control voltage,
 and a 5-bit offset-trim DAC that a sign-sign loop sets from the detector's EARLY arbiter.
 
-The seven analog blocks are hand-written transistor schematics with junction areas and
-estimated wire loads. The pump is also drawn (`layout/cp.py`), but its extraction does not
-steer charge yet, so every loop and block bench still simulates the pump's schematic (see
-[The drawn pump](#the-drawn-pump)). The logic (band search, ICP choice, lock detect,
+The seven analog blocks are hand-written transistor schematics with junction areas. The pump
+is also drawn (`layout/cp.py`), and every gavotte bench and the transistor loop simulate its
+C-only extraction in place of its schematic (see [The drawn pump](#the-drawn-pump)). The logic (band search, ICP choice, lock detect,
 trim, REF watchdog, registers) is SystemVerilog in `rtl/`, and a sampled z-domain model of the
 loop in `model/` reads its parameters from the blocks at each corner. What is not met or not
 built stands in `signoff/pending` (see [Open items](#open-items)).
@@ -109,25 +108,41 @@ are in `signoff/gavotte.toml`; `signoff/pending` lists each one not met with its
 `build/layout/cp.gds`, and `signoff run signoff/pump.toml` checks it: DRC in the kit's KLayout
 deck and Magic's full rules, LVS, a C-only extraction and the row pump_dead_zone on the
 extracted pump alone (bench `pumpcharge`: the PFD's pulse widths and edges at each corner
-through the source resistance of its output branches, offsets -5 to +5 ps, into the loop filter
-at 0.85 V). The main PMOS and NMOS mirrors sit in common centroid with shorted dummies inside
-guard rings, the two switches of each side mirror about their shared node next to the VCP
-column, and the MIM and res_high_po of the buffer's compensation sit beside its output stage.
+through the source resistance of its output branches, offsets -5 to +5 ps, into the loop
+filter's devices at 0.85 V). The main PMOS and NMOS mirrors sit in common centroid with shorted
+dummies inside guard rings, the two switches of each side mirror about their shared node next
+to the VCP column, each switch driver is one CMOS cell whose inner nets stay on li1, the UP and
+DN drivers alternate so that each switch gate's wire has its twin's length, and the MIM and
+res_high_po of the buffer's compensation sit beside its output stage. `signoff/gavotte.toml`
+gives the pump its layout, so every gavotte bench and the transistor loop simulate the
+extraction.
 
 ![pump layout](doc/plots/cp_layout.png)
 
-| figure | schematic | extracted | run |
-|---|---|---|---|
-| area | | 167.0 x 211.9 µm (35 381 µm²), 123 devices | C (signoff/pump.toml, lvs) |
-| DRC, LVS | | no violation, match | C |
-| charge gain, pumpcharge (≥ 0.5) | 0.751 / 0.805 / 0.569 (tt / ss / ff) | 0.049 / -0.114 / 0.082 | pc/sch_tt, sch_ss, sch_ff; C |
-| charge at zero offset, tt | -0.297 fC | +0.305 fC | pc/sch_tt, pc/ext2_tt |
-| switch gate nets | 0.5 fF estimated | 11-17 fF | `signoff extract` |
-| driver inner nets (ON, OB) | | 64-71 fF, 28 fF between them | same |
+Runs y/*: `signoff sim signoff/pump.toml pumpcharge` or `signoff sim signoff/gavotte.toml BENCH`
+at the corner named, on commit 7f3187e's layout. Runs pc/sch_* are the pumpcharge bench with
+`--schematic` on the cells of run C, before cp_gate's PG inverter was resized.
 
-The extracted pump fails pump_dead_zone because the switch drivers' inner nets run to the
-spine and load the drivers about tenfold (doc/notes/cp-layout-driver-coupling.md). Mismatch,
-buffer settling and the loop's DJ were not run on the extracted pump for that reason.
+| figure | schematic | extracted | runs |
+|---|---|---|---|
+| area | | 153.2 x 218.4 µm (33 468 µm², cp.area_um2) | signoff/pump.toml, lvs |
+| DRC, LVS | | no violation, match | signoff/pump.toml |
+| charge gain, pumpcharge (≥ 0.5), tt / ss / ff | 0.751 / 0.805 / 0.569 | 0.866 / 0.835 / 0.822 | pc/sch_*; y/pc_* |
+| charge at zero offset, pumpcharge, tt / ss / ff | -0.30 / -0.09 / -0.80 fC | -0.54 / -0.37 / -0.64 fC | pc/sch_*; y/pc_* |
+| dead_zone with the PFD (deadzone bench), tt / ff | 0.740 / 0.584 | 0.887 / 0.872 | Z, C; y/dz_* |
+| deadzone_gate_width (±10 ps), tt / ff | +4.76 / +3.76 ps | +10.71 / +29.31 ps | Z, C; y/dz_* |
+| deadzone_early_vs_zero (±4 ps), tt / ff | +2.81 / -1.53 ps | -2.47 / -7.10 ps | Z, C; y/dz_* |
+| pump_mismatch, 40 samples, 3σ, tt | -2.76 .. +2.96 % | -2.24 .. +2.31 % | A; x/pump_tt (layout before the last driver change) |
+| switch gate nets | 0.5 fF estimated | 5.0-8.9 fF | `signoff extract` |
+| driver inner nets (ON, OB) | | 1.5-2.0 fF | same |
+| UP, UPB, DN, DNB inputs | | 1.1-1.8 fF | same |
+
+The first extraction steered no charge: the drivers' inner nets ran to the spine and carried
+64-71 fF (doc/notes/cp-layout-driver-coupling.md). With the drivers drawn as cells, the UP
+switches lagged the DN switches and the pfets conducted 40-60 ps longer than the nfets
+(doc/notes/cp-layout-gate-skew.md); the drivers now alternate and the PG inverter is N 0.42/0.15
+with P 0.8. The gate width and the charge at zero offset are still outside the project's own
+rows at ff (signoff/pending).
 
 ## What you need
 

@@ -26,7 +26,6 @@ side by side, NMOS below and PMOS above in an n-well of their own, each gate one
 through both, drain pairs joined by met1 columns, and ON and OB on two li1 lines in the gap
 between the diffusions. Only IN, NG, PG and the rails reach a channel, and the driver and
 switch rows stand apart from the buffer's rows, so NG and PG cross no 18 um row. Extracted:
-ON 2.0 fF, OB 1.5 fF, the switch gates 4.6-8.0 fF (were 11-17), UP, UPB, DN and DNB 1.1-1.8 fF
-(were 32-50). The charge gain is 0.839 / 0.825 / 0.834 at tt / ss / ff (runs pc/ext4_tt, ss,
-ff), met, and the charge at zero offset -0.80 / -0.84 / -0.88 fC, against -0.30 / -0.09 / -0.80
-fC on the schematic.
+ON and OB 1.5-2.0 fF, the switch gates 5-9 fF (were 11-17), UP, UPB, DN and DNB 1.1-1.8 fF
+(were 32-50). The charge gain became 0.839 / 0.825 / 0.834 at tt / ss / ff (runs pc/ext4_tt,
+ss, ff), met. Two faults remained and are in doc/notes/cp-layout-gate-skew.md.
