@@ -59,10 +59,15 @@ behavioural:
 	mkdir -p build/behavioural
 	ngspice -b benches/loop_behavioural.sp
 
+# Three simulations at a time: each copy of the extracted pump (338 devices) takes about 0.35 GB
+# in ngspice (a scratch deck held 1.06 GB with three copies, 18 MB with none), the deadzone deck
+# with 13 copies 6.5 GB, and eight runs at once ran the 23 GB machine out of memory (run F: the
+# deadzone runs at every corner were killed).
+SIGNOFF_JOBS ?= 3
 signoff: setup layout
 	@rc=0; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+	  echo "== signoff run $$c"; signoff run -j $(SIGNOFF_JOBS) $$c || rc=1; done; exit $$rc
 
 clean:
 	rm -rf build

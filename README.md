@@ -47,52 +47,50 @@ built stands in `signoff/pending` (see [Open items](#open-items)).
 
 ## Results
 
-Every circuit figure comes from the transistor schematics (junction areas and estimated wire
-loads; no layout is extracted) through `signoff`, at the specification's three corners: tt
-(1.8 V, 27 °C), ss (1.71 V, 105 °C, slow passives), ff (1.89 V, -40 °C, fast passives). Model
-figures come from the sampled model with parameters that the model bench measured on those
-schematics at that corner. The runs:
+Every figure comes from the transistor cells through `signoff` at the specification's three
+corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, slow passives), ff (1.89 V, -40 °C, fast
+passives). From commit 7f3187e on, the pump is its C-only extraction (layout/cp.py) and every
+other block its schematic with junction areas; model figures come from the sampled model with
+parameters that the model bench measured on those cells at that corner. The runs:
 
-- **C**: `.ci/run` on a clean clone of commit edabccf (the pump's schematic). Its deadzone run
-  at tt was killed when the machine ran out of memory, so that figure comes from run Z,
-  `signoff sim ... deadzone --corner tt` on the same cells with XRZ still 0.5 um long.
-- **A**: `signoff run signoff/gavotte.toml`, whole, on the cells and block benches of commit
-  3f6ef58 (41.6 minutes on 8 cores). Its model, loop and logic figures are superseded by runs
-  M, L and G, made after the fixes in doc/notes/model-*.md, loop-*.md and logic-*.md.
-- **M**: `signoff sim signoff/gavotte.toml model --corner c`, model/ as committed with this table.
-- **L**: `signoff sim signoff/gavotte.toml loop --corner c`, benches/loop.py as committed with
-  this table (lock deck at 200 steps a ring cycle and reltol 1e-3).
-- **G**: `signoff sim signoff/gavotte.toml logic`, against tests/cases/model_*.json from runs M.
-- **H**: `make dj-halfstep`: run L at tt with the lock deck at 400 steps a ring cycle.
-- **L80**: `make loop80 CORNER=c`: run L with an 80 MHz reference.
+- **F**: `.ci/run` on a clean clone of commit e80b35b (the extracted pump), 8 cores. Its
+  deadzone runs were killed at every corner when eight simulations at once ran the machine out
+  of memory; `make signoff` now runs three at a time. Deadzone figures come from runs y.
+- **y**: `signoff sim signoff/gavotte.toml BENCH --corner c` (and `signoff/pump.toml
+  pumpcharge`) on commit 7f3187e's cells and layout, one bench at one corner.
+- **C**: `.ci/run` on a clean clone of commit edabccf (the pump's schematic), for comparison.
+- **H**: `make dj-halfstep`, the loop at tt with its lock deck at 400 steps a ring cycle, on the
+  pump's schematic (not rerun on the extracted pump): the DJ figure held with the step halved.
+- **L80**: `make loop80 CORNER=c` with an 80 MHz reference, on the pump's schematic (not rerun).
+- **G**: `signoff sim signoff/gavotte.toml logic`, against tests/cases/model_*.json.
 
 | row | limit | tt | ss | ff | run | state |
 |---|---|---|---|---|---|---|
-| range_low: slowest band at 0.5 V | ≤ 640 MHz | 416.9 | 344.0 | 489.0 | A | met |
-| range_high: fastest band at 1.2 V | ≥ 800 MHz | 1164.0 | 864.5 | 1579.2 | A | met |
-| band_overlap | ≥ 10 % | 86.1 | 69.4 | 93.3 | A | met |
-| pump_mismatch, 40 samples, 3σ, 0.5/0.85/1.2 V | ±5 % | -2.76 .. +2.96 | | | A | met |
-| pump_mismatch_corners, nominal | ±5 % | -0.13 .. +0.06 | -0.12 .. +0.17 | -0.18 .. +0.06 | A | met |
-| dead_zone: least charge gain ratio | ≥ 0.5 | 0.740 (run Z) | 0.587 | 0.584 | C | met |
-| divider_count | 8 | 8 | 8 | 8 | A | met |
-| select_margin | ≥ 100 ps | 222.9 | 96.7 | 211.3 | A | not met at ss (pending) |
-| bias_start | 1 | 1 | 1 | 1 | A | met |
-| out_duty | 45-55 % | 49.5 | 50.1 | 48.9 | A | met |
-| out_edge | ≤ 150 ps | 50.5 | 59.4 | 43.4 | A | met |
-| bandwidth_min (model, 80-100 MHz) | ≥ 2 MHz | 2.55 | 2.79 | 4.74 | C | met |
-| bandwidth_max (model) | ≤ 8 MHz | 6.95 | 3.31 | 6.36 | C | met |
-| peaking (model) | ≤ 1 dB | 0.00 | 0.00 | 0.00 | C | met |
-| lock_time (model, ±90°) | ≤ 3 µs | 0.056 | 1.063 | 0.400 | C | met |
+| range_low: slowest band at 0.5 V | ≤ 640 MHz | 416.8 | 344.0 | 489.9 | F | met |
+| range_high: fastest band at 1.2 V | ≥ 800 MHz | 1164.0 | 864.5 | 1579.2 | F | met |
+| band_overlap | ≥ 10 % | 86.1 | 69.4 | 93.3 | F | met |
+| pump_mismatch, 40 samples, 3σ, 0.5/0.85/1.2 V | ±5 % | -2.28 .. +2.46 | | | F | met |
+| pump_mismatch_corners, nominal | ±5 % | -0.13 .. +0.06 | -0.12 .. +0.17 | -0.18 .. +0.06 | F | met |
+| dead_zone: least charge gain ratio | ≥ 0.5 | 0.887 | | 0.872 | y (ss not run; F killed) | met at tt and ff |
+| divider_count | 8 | 8 | 8 | 8 | F | met |
+| select_margin | ≥ 100 ps | 222.9 | 96.7 | 211.3 | F | not met at ss (pending) |
+| bias_start | 1 | 1 | 1 | 1 | F | met |
+| out_duty | 45-55 % | 49.5 | 50.1 | 48.9 | F | met |
+| out_edge | ≤ 150 ps | 50.5 | 59.4 | 43.4 | F | met |
+| bandwidth_min (model, 80-100 MHz) | ≥ 2 MHz | 2.64 | 2.66 | 5.03 | F | met |
+| bandwidth_max (model) | ≤ 8 MHz | 7.54 | 3.15 | 7.22 | F | met |
+| peaking (model) | ≤ 1 dB | 0.00 | 0.00 | 0.00 | F | met |
+| lock_time (model, ±90°) | ≤ 3 µs | 0.067 | 1.063 | 0.329 | F | met |
 | random_jitter (model) | ≤ 8 ps rms | | | | | not built (pending) |
-| lock_typical (transistor loop) | 1 | 1 | | | L | met |
-| lock_corners | 1 | 1 | 1 | 1 | L | met |
-| dj_injected, after trim, 200 steps a cycle | ≤ 20 ps pk-pk | 2.80 | 17.83 | 27.51 | C | not met at ff (pending) |
-| power, loop locked at 800 MHz | ≤ 12 mW | 5.44 | | | C | met (stretch 8 mW met) |
-| model_agreement (largest gap after a 100 ps step) | ≤ 20 % | 2.56 | 5.99 | 6.69 | C | met |
-| loop_gain_agreement (own row: fitted G, model against transistors) | ≤ 20 % | 9.56 | 5.63 | 19.91 | C | met |
-| trim code where EARLY flips in the loop (own rows: ≥ 4 codes to each end) | | +1 (16 / 15 to the ends) | +1 (18 / 13) | +6 (22 / 9) | C | met |
-| UP / DN width in lock, net charge a period | | 466.8 / 462.6 ps, -0.0030 fC | 640.8 / 640.2 ps, -0.0351 fC | 382.3 / 355.2 ps, +0.0028 fC | C | (R3-1) |
-| lock with an 80 MHz reference | | locked, DJ 9.07 ps, TRIM +3 | locked, DJ 4.99 ps, TRIM +1 | not contained: band 15 spans 671-950 MHz between the hold levels | L80 | locks at tt and ss; not at ff (R2-2, pending) |
+| lock_typical (transistor loop) | 1 | 1 | | | F | met |
+| lock_corners | 1 | 1 | 1 | 1 | F | met |
+| dj_injected, after trim, 200 steps a cycle | ≤ 20 ps pk-pk | 3.85 | 15.20 | 9.25 | F | met |
+| power, loop locked at 800 MHz | ≤ 12 mW | 5.47 | | | F | met (stretch 8 mW met) |
+| model_agreement (largest gap after a 100 ps step) | ≤ 20 % | 3.74 | 5.72 | 6.96 | F | met |
+| loop_gain_agreement (own row: fitted G, model against transistors) | ≤ 20 % | 16.51 | 3.06 | 22.98 | F | not met at ff (pending) |
+| trim code where EARLY flips in the loop (own rows: ≥ 4 codes to each end) | | +3 (19 / 12 to the ends) | +1 (17 / 14) | +14 (30 / 1) | F | not met at ff (pending) |
+| UP / DN width in lock, net charge a period | | 465.3 / 460.9 ps, -0.0054 fC | 639.9 / 637.9 ps, -0.0343 fC | 365.6 / 357.2 ps, +0.0012 fC | F | (R3-1) |
+| lock with an 80 MHz reference | | locked, DJ 9.07 ps, TRIM +3 | locked, DJ 4.99 ps, TRIM +1 | not contained: band 15 spans 671-950 MHz between the hold levels | L80 | schematic pump; locks at tt and ss; not at ff (R2-2, pending) |
 | logic_failures (the RTL in Icarus around the model, 12 cases) | 0 | 0 | | | G | met |
 | logic_cases | ≥ 8 | 12 | | | G | met |
 | logic_reset (unknown outputs after reset) | 0 | 0 | | | G | met |
@@ -159,7 +157,7 @@ rows at ff (signoff/pending).
     make test     # set up, then run the measurement and model tests (pytest)
 
 `.ci/run` installs what it uses, calls `make test`, then draws the pump and runs `signoff run` on
-every configuration in `signoff/` (about 100 minutes on 8 cores, run C), and prints `signoff/pending`. Other verbs: `make ring` (or pump, pumptran,
+every configuration in `signoff/` three simulations at a time (run F took 100 minutes with eight at a time and ran out of memory; three at a time is slower, not timed yet), and prints `signoff/pending`. Other verbs: `make ring` (or pump, pumptran,
 deadzone, div, bias, outbuf, pfd, pumpstart, offset, align, model, logic) runs one bench at
 `CORNER` (default tt); `make loop80` the transistor loop with an 80 MHz reference;
 `make dj-halfstep` the loop at tt with its lock deck at 400 steps a ring cycle; `make sweeps` the whole

@@ -25,3 +25,13 @@ before the change gave -0.30 / -0.09 / -0.80) and a charge gain of 0.866 / 0.835
 scratch runs, taking every wire capacitance off A and B moved the charge by +0.10 fC and
 taking all wiring off by +0.2 fC, so most of what is left is in the drawn devices' junctions,
 not traced further; the trim takes it out.
+
+**Still open.** On the extracted pump the loop at ff flips its trim at +14 of +15 (run
+y/loop_ff: loop_trim_reach_high 1 against 4) and deadzone_early_vs_zero is -7.10 ps at ff
+(run y/dz_ff), against +6 and -1.53 ps on the schematic (run C). Scratch runs of one comparison
+at ff on the extraction (pc/dbg4), each with one group's junctions set to zero: the switches'
+moved the charge at zero offset by -0.002 fC, the drivers' by -0.09 fC, the cascodes' and
+mirrors' on A, B, AS and BS by -0.008 fC, the buffer output's by +0.064 fC. None of them
+accounts for the shift, and the pumpcharge deck's charge at zero offset at ff (-0.64 fC) is
+smaller than the schematic's (-0.80 fC), so the shift comes with the PFD driving the pump (the
+deadzone and loop benches), not with the pump alone. Not traced further in this attempt.
