@@ -59,11 +59,12 @@ behavioural:
 	mkdir -p build/behavioural
 	ngspice -b benches/loop_behavioural.sp
 
-# Three simulations at a time: each copy of the extracted pump (338 devices) takes about 0.35 GB
-# in ngspice (a scratch deck held 1.06 GB with three copies, 18 MB with none), the deadzone deck
-# with 13 copies 6.5 GB, and eight runs at once ran the 23 GB machine out of memory (run F: the
-# deadzone runs at every corner were killed).
-SIGNOFF_JOBS ?= 3
+# Simulations at a time: each copy of the extracted pump (335 devices) takes about 0.27 GB in
+# ngspice (a scratch deck: 18 MB with none, 0.29 GB with one, 0.83 GB with three), the deadzone
+# deck with 13 copies 6.5 GB, and eight runs at once ran the 23 GB machine out of memory (run F:
+# the deadzone runs at every corner were killed). Five with 8 GB of swap or more (.ci/run makes
+# a swap file where it may), else three.
+SIGNOFF_JOBS ?= $(shell awk '/^SwapTotal/ {print ($$2 >= 8000000) ? 5 : 3}' /proc/meminfo)
 signoff: setup layout
 	@rc=0; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \

@@ -11,6 +11,10 @@ GATE_SIZES = {
     "MCN": (0.42, 0.15), "MCP": (0.8, 0.15),
 }
 
+# Buffer compensation (cells/cp.spice, XCC and XRZ): MIM side and res_high_po body length, um
+MIM_SIDE = 12.0
+RZ_LENGTH = 0.8
+
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
@@ -459,7 +463,7 @@ def rows():
             ("x", ["N1", "VSS", "N2"], ["O1", "O1"], 8, 0.5),
             ("x", ["N2", "O2"], ["VCN"], 8, 0.5),
             ("x",) + mos("VBUF", "O2", "VSS", 18, 0.5, 4),
-            ("res", "CZ", "VBUF")]
+            ("res", "CZ", "VBUF", 0.35, RZ_LENGTH)]
 
     # Buffer PMOS: each input pair interleaved ABBAAB in the well of its own tail
     row8 = [("VDD",) + mos("TPS", "IREF", "VDD", 4, 1, 7),
@@ -630,13 +634,17 @@ def main():
 
     # MIM (XCC): bottom plate on CZ, top plate strapped to the O2 column on met4
     mim_x = spine_end + 2.2
-    mim_y = cz_level - 5.14
-    draw("met3", mim_x, mim_y, mim_x + 10.28, mim_y + 10.28)
-    draw("capm", mim_x + 0.14, mim_y + 0.14, mim_x + 10.14, mim_y + 10.14)
-    draw("met4", mim_x + 0.14, mim_y + 0.14, mim_x + 10.14, mim_y + 10.14)
-    for i in range(12):
-        for j in range(12):
-            x, y = mim_x + 0.64 + 0.8 * i, mim_y + 0.64 + 0.8 * j
+    mim_y = cz_level - (MIM_SIDE + 0.28) / 2
+    side = MIM_SIDE
+    draw("met3", mim_x, mim_y, mim_x + side + 0.28, mim_y + side + 0.28)
+    draw("capm", mim_x + 0.14, mim_y + 0.14, mim_x + side + 0.14, mim_y + side + 0.14)
+    draw("met4", mim_x + 0.14, mim_y + 0.14, mim_x + side + 0.14, mim_y + side + 0.14)
+    # via3 on a 0.8 um grid, centred on the plate, at least 0.4 um inside its edge
+    count = int((side - 1.0) / 0.8) + 1
+    first = 0.14 + (side - 0.8 * (count - 1)) / 2
+    for i in range(count):
+        for j in range(count):
+            x, y = mim_x + first + 0.8 * i, mim_y + first + 0.8 * j
             draw("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     strap = cz_level + 2.0
     draw("met4", columns["O2"] - 0.2, strap - 0.3, mim_x + 0.5, strap + 0.3)

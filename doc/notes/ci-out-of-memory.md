@@ -11,7 +11,17 @@ holds 13 pumps (6.5 GB, runs y/dz_tt and y/dz_ff), the pfd bench's 3.3 GB and th
 deck 6 GB, and `signoff run` started eight runs at once on a 23 GB machine, so the three
 deadzone corners together with any other deck exceeded it.
 
-**Fix.** `make signoff` (which `.ci/run` calls) runs `signoff run -j 3`, at most three
-simulations at a time (SIGNOFF_JOBS). CI is then slower than run F's 100 minutes; it was not
-timed in this session. Cutting the deadzone deck to one copy run eleven times was set aside:
-the eleven offsets share one time grid on purpose (DR-14).
+**Fix.** `make signoff` (which `.ci/run` calls) runs `signoff run -j N` with N from the machine's
+swap (SIGNOFF_JOBS): three simulations at a time with none, five with 8 GB or more. `.ci/run`
+gives a machine with no swap a 16 GB swap file for its run, where the machine allows it (it did
+here), and removes it at the end. With three at a time CI would take about four hours (the benches'
+CPU time, about eleven hours in all, over three cores), longer than a session can wait; with five
+the three corners of the deadzone deck (19.5 GB) fit beside two smaller runs, and the swap file
+takes any overlap beyond.
+
+Cutting the deadzone deck to one chain run eleven times was tried and set aside: it holds about
+1 GB (a scratch run at tt), but the eleven offsets share one time grid on purpose (DR-14), which
+separate runs would not. The per-copy figure is the kit's: each transistor instance carries its
+own copy of the model's bins (the models are subcircuits whose cards depend on the instance's size),
+about 0.8 MB a device, and the extraction lists each finger as a device (335 against the
+schematic's 99).
