@@ -252,17 +252,17 @@ XMN12 O2 VCN N2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=17
 * with IREF's 20 uA), 1.0 mW, above the architecture's 0.8 mW target, mostly this stage.
 XMNO VBUF O2 VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=4 ad=5.22 as=5.22 pd=37.16 ps=37.16
 XMPO VBUF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=248 l=1 nf=62 ad=1.16 as=1.16 pd=9.16 ps=9.16
-* Miller compensation: Cc = 12 x 12 um MIM (about 0.31 pF) with a zero resistor Rz, res_high_po
-* 0.35 x 0.8 (about 2.0 kohm with its contact ends), the zero in the left half plane near the
-* loop's crossover. Sized on the drawn pump, whose wiring loads the fold nodes N1/N2 (52 fF
-* each), P1/P2 (63 fF), O2 (59 fF) and VBUF (138 fF): there the first cut (10 x 10 um, l 0.51)
-* peaked 4.1 dB at tt and 5.8 dB at ff (AC from VCP to VBUF at 0.85 V) and rang at 250 MHz after
-* a pump step, 3.5 / 2.6 / 6.9 mV off 3 ns later (run F). Scratch sweeps of Cc (11-14 um) and Rz
-* (l 0.51-2) on the extraction (doc/notes/cp-layout-buffer-ringing.md): a larger Rz helps ff and
-* slows ss, a larger Cc the same; 12 um and l 0.8 peak 0.66 dB at ff only, -3 dB at 94-458 MHz
-* over 0.5-1.2 V and the three corners, and leave 1.2 / 2.4 / 0.1 mV at tt / ss / ff.
+* Miller compensation: Cc = 12 x 12 um MIM (about 0.31 pF) and a zero resistor Rz, res_high_po
+* 0.35 x 0.8 (about 1.75 kohm with its contact ends: 1.46 at l 0.51, 1.96 at l 1), the zero in
+* the left half plane near the loop's crossover. Sized on the drawn pump, whose wiring loads N1/N2
+* (52 fF each), P1/P2 (63 fF), O2 (59 fF) and VBUF (138 fF): there the first cut (10 x 10 um,
+* l 0.51) peaked 4.1 dB at tt and 5.8 dB at ff (AC, VCP to VBUF at 0.85 V) and rang at 250 MHz
+* after a pump step, 3.5 / 2.6 / 6.9 mV off 3 ns later (run F). Sweeps of Cc (11-14 um) and Rz
+* (l 0.51-2) on the extraction (runs s11/buf, note cp-layout-buffer-ringing): a larger Rz or Cc
+* helps ff and slows ss. 12 um and l 0.8 peak 0.66 dB at ff only, -3 dB at 94-458 MHz over
+* 0.5-1.2 V and the three corners, and leave 1.2 / 2.5 / 0.02 mV at tt / ss / ff.
 XCC O2 CZ sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* l = 0.51 is the shortest body that extracts cleanly at w = 0.35 (note cp-layout-rz-length)
+* l 0.51 is the shortest body that extracts cleanly at w = 0.35 (note cp-layout-rz-length)
 XRZ CZ VBUF VSS sky130_fd_pr__res_high_po w=0.35 l=0.8
 *
 * ================= HOLD =================

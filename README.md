@@ -53,9 +53,15 @@ passives). From commit 7f3187e on, the pump is its C-only extraction (layout/cp.
 other block its schematic with junction areas; model figures come from the sampled model with
 parameters that the model bench measured on those cells at that corner. The runs:
 
-- **F**: `.ci/run` on a clean clone of commit e80b35b (the extracted pump), 8 cores. Its
-  deadzone runs were killed at every corner when eight simulations at once ran the machine out
-  of memory; `make signoff` now runs three at a time. Deadzone figures come from runs y.
+- **R**: `.ci/run` on a clean clone of commit fdb81f7 (the extracted pump with its buffer's
+  compensation retuned), 8 cores, five simulations at a time with a swap file; gavotte's spec
+  check took 7880 s. It ended SIGNOFF FAIL for one item alone: the pending row
+  loop_gain_agreement had nothing left failing under it (met at every corner), and was removed
+  after the run; no other item failed outside `signoff/pending`. Its `signoff/pump.toml` run
+  had passed DRC, LVS and extraction when the machine was shut down, in the pumpcharge bench.
+- **F**: `.ci/run` on a clean clone of commit e80b35b (the extracted pump before that retune).
+  Its deadzone runs were killed at every corner when eight simulations at once ran the machine
+  out of memory (doc/notes/ci-out-of-memory.md).
 - **y**: `signoff sim signoff/gavotte.toml BENCH --corner c` (and `signoff/pump.toml
   pumpcharge`) on commit 7f3187e's cells and layout, one bench at one corner.
 - **C**: `.ci/run` on a clean clone of commit edabccf (the pump's schematic), for comparison.
@@ -66,30 +72,30 @@ parameters that the model bench measured on those cells at that corner. The runs
 
 | row | limit | tt | ss | ff | run | state |
 |---|---|---|---|---|---|---|
-| range_low: slowest band at 0.5 V | ≤ 640 MHz | 416.8 | 344.0 | 489.9 | F | met |
-| range_high: fastest band at 1.2 V | ≥ 800 MHz | 1164.0 | 864.5 | 1579.2 | F | met |
-| band_overlap | ≥ 10 % | 86.1 | 69.4 | 93.3 | F | met |
-| pump_mismatch, 40 samples, 3σ, 0.5/0.85/1.2 V | ±5 % | -2.28 .. +2.46 | | | F | met |
-| pump_mismatch_corners, nominal | ±5 % | -0.13 .. +0.06 | -0.12 .. +0.17 | -0.18 .. +0.06 | F | met |
-| dead_zone: least charge gain ratio | ≥ 0.5 | 0.887 | | 0.872 | y (ss not run; F killed) | met at tt and ff |
-| divider_count | 8 | 8 | 8 | 8 | F | met |
-| select_margin | ≥ 100 ps | 222.9 | 96.7 | 211.3 | F | not met at ss (pending) |
-| bias_start | 1 | 1 | 1 | 1 | F | met |
-| out_duty | 45-55 % | 49.5 | 50.1 | 48.9 | F | met |
-| out_edge | ≤ 150 ps | 50.5 | 59.4 | 43.4 | F | met |
-| bandwidth_min (model, 80-100 MHz) | ≥ 2 MHz | 2.64 | 2.66 | 5.03 | F | met |
-| bandwidth_max (model) | ≤ 8 MHz | 7.54 | 3.15 | 7.22 | F | met |
-| peaking (model) | ≤ 1 dB | 0.00 | 0.00 | 0.00 | F | met |
-| lock_time (model, ±90°) | ≤ 3 µs | 0.067 | 1.063 | 0.329 | F | met |
+| range_low: slowest band at 0.5 V | ≤ 640 MHz | 416.8 | 344.0 | 489.9 | R | met |
+| range_high: fastest band at 1.2 V | ≥ 800 MHz | 1164.0 | 864.5 | 1579.2 | R | met |
+| band_overlap | ≥ 10 % | 86.1 | 69.4 | 93.3 | R | met |
+| pump_mismatch, 40 samples, 3σ, 0.5/0.85/1.2 V | ±5 % | -2.48 .. +2.61 | | | R | met |
+| pump_mismatch_corners, nominal | ±5 % | -0.18 .. +0.17 over the three corners and 0.5/0.85/1.2 V | | | R | met |
+| dead_zone: least charge gain ratio | ≥ 0.5 | 0.877 | 0.601 | 0.858 | R | met |
+| divider_count | 8 | 8 | 8 | 8 | R | met |
+| select_margin | ≥ 100 ps | 222.9 | 96.7 | 211.3 | R | not met at ss (pending) |
+| bias_start | 1 | 1 | 1 | 1 | R | met |
+| out_duty | 45-55 % | 49.5 | 50.1 | 48.9 | R | met |
+| out_edge | ≤ 150 ps | 50.5 | 59.4 | 43.4 | R | met |
+| bandwidth_min (model, 80-100 MHz) | ≥ 2 MHz | 2.69 | 2.67 | 4.87 | R | met |
+| bandwidth_max (model) | ≤ 8 MHz | 7.41 | 3.16 | 6.98 | R | met |
+| peaking (model) | ≤ 1 dB | 0.00 | 0.00 | 0.00 | R | met |
+| lock_time (model, ±90°) | ≤ 3 µs | 0.067 | 1.063 | 0.341 | R | met |
 | random_jitter (model) | ≤ 8 ps rms | | | | | not built (pending) |
-| lock_typical (transistor loop) | 1 | 1 | | | F | met |
-| lock_corners | 1 | 1 | 1 | 1 | F | met |
-| dj_injected, after trim, 200 steps a cycle | ≤ 20 ps pk-pk | 3.85 | 15.20 | 9.25 | F | met |
-| power, loop locked at 800 MHz | ≤ 12 mW | 5.47 | | | F | met (stretch 8 mW met) |
-| model_agreement (largest gap after a 100 ps step) | ≤ 20 % | 3.74 | 5.72 | 6.96 | F | met |
-| loop_gain_agreement (own row: fitted G, model against transistors) | ≤ 20 % | 16.51 | 3.06 | 22.98 | F | not met at ff (pending) |
-| trim code where EARLY flips in the loop (own rows: ≥ 4 codes to each end) | | +3 (19 / 12 to the ends) | +1 (17 / 14) | +14 (30 / 1) | F | not met at ff (pending) |
-| UP / DN width in lock, net charge a period | | 465.3 / 460.9 ps, -0.0054 fC | 639.9 / 637.9 ps, -0.0343 fC | 365.6 / 357.2 ps, +0.0012 fC | F | (R3-1) |
+| lock_typical (transistor loop) | 1 | 1 | | | R | met |
+| lock_corners | 1 | 1 | 1 | 1 | R | met |
+| dj_injected, after trim, 200 steps a cycle | ≤ 20 ps pk-pk | 3.78 | 15.27 | 7.97 | R | met |
+| power, loop locked at 800 MHz | ≤ 12 mW | 5.47 | | | R | met (stretch 8 mW met) |
+| model_agreement (largest gap after a 100 ps step) | ≤ 20 % | 3.59 | 5.73 | 5.87 | R | met |
+| loop_gain_agreement (own row: fitted G, model against transistors) | ≤ 20 % | 15.55 | 3.17 | 18.39 | R | met |
+| trim code where EARLY flips in the loop (own rows: ≥ 4 codes to each end) | | +3 (19 / 12 to the ends) | +1 (17 / 14) | +15 (31 / 0) | R | not met at ff (pending) |
+| UP / DN width in lock, net charge a period | | 465.3 / 461.0 ps, -0.0054 fC | 639.8 / 637.9 ps, -0.0343 fC | 364.7 / 357.5 ps, +0.0011 fC | R | (R3-1) |
 | lock with an 80 MHz reference | | locked, DJ 9.07 ps, TRIM +3 | locked, DJ 4.99 ps, TRIM +1 | not contained: band 15 spans 671-950 MHz between the hold levels | L80 | schematic pump; locks at tt and ss; not at ff (R2-2, pending) |
 | logic_failures (the RTL in Icarus around the model, 12 cases) | 0 | 0 | | | G | met |
 | logic_cases | ≥ 8 | 12 | | | G | met |
@@ -119,18 +125,21 @@ extraction.
 
 Runs y/*: `signoff sim signoff/pump.toml pumpcharge` or `signoff sim signoff/gavotte.toml BENCH`
 at the corner named, on commit 7f3187e's layout. Runs pc/sch_* are the pumpcharge bench with
-`--schematic` on the cells of run C, before cp_gate's PG inverter was resized.
+`--schematic` on the cells of run C, before cp_gate's PG inverter was resized. Run R is CI on
+commit fdb81f7 (the buffer's compensation retuned on the extraction).
 
 | figure | schematic | extracted | runs |
 |---|---|---|---|
-| area | | 153.2 x 218.4 µm (33 468 µm², cp.area_um2) | signoff/pump.toml, lvs |
+| area | | 155.2 x 218.4 µm (33 905 µm², cp.area_um2) | signoff/pump.toml, lvs, on fdb81f7's layout |
 | DRC, LVS | | no violation, match | signoff/pump.toml |
 | charge gain, pumpcharge (≥ 0.5), tt / ss / ff | 0.751 / 0.805 / 0.569 | 0.866 / 0.835 / 0.822 | pc/sch_*; y/pc_* |
 | charge at zero offset, pumpcharge, tt / ss / ff | -0.30 / -0.09 / -0.80 fC | -0.54 / -0.37 / -0.64 fC | pc/sch_*; y/pc_* |
-| dead_zone with the PFD (deadzone bench), tt / ff | 0.740 / 0.584 | 0.887 / 0.872 | Z, C; y/dz_* |
-| deadzone_gate_width (±10 ps), tt / ff | +4.76 / +3.76 ps | +10.71 / +29.31 ps | Z, C; y/dz_* |
-| deadzone_early_vs_zero (±4 ps), tt / ff | +2.81 / -1.53 ps | -2.47 / -7.10 ps | Z, C; y/dz_* |
-| pump_mismatch, 40 samples, 3σ, tt | -2.76 .. +2.96 % | -2.24 .. +2.31 % | A; x/pump_tt (layout before the last driver change) |
+| dead_zone with the PFD (deadzone bench), tt / ss / ff | 0.740 / not recorded / 0.584 | 0.877 / 0.601 / 0.858 | Z, C; R |
+| deadzone_gate_width (±10 ps), tt / ss / ff | +4.76 / +3.57 / +3.76 ps | +10.71 / -23.40 / +29.31 ps | Z, C; R |
+| deadzone_early_vs_zero (±4 ps), tt / ss / ff | +2.81 / not recorded / -1.53 ps | -2.32 / -0.42 / -7.85 ps | Z, C; R |
+| pump_mismatch, 40 samples, 3σ, tt | -2.76 .. +2.96 % | -2.48 .. +2.61 % | A; R |
+| buffer settling, VBUF - VCP 3 ns after a step (±1 mV), tt / ss / ff | -0.15 / -0.16 / -0.16 mV | -1.16 / -2.50 / +0.02 mV | doc/notes/cp-buffer-peaking.md's pumptran runs; R |
+| dj_injected in the locked loop (≤ 20 ps), tt / ss / ff | 2.80 / 17.83 / 27.51 ps | 3.78 / 15.27 / 7.97 ps | C; R |
 | switch gate nets | 0.5 fF estimated | 5.0-8.9 fF | `signoff extract` |
 | driver inner nets (ON, OB) | | 1.5-2.0 fF | same |
 | UP, UPB, DN, DNB inputs | | 1.1-1.8 fF | same |
@@ -140,7 +149,13 @@ The first extraction steered no charge: the drivers' inner nets ran to the spine
 switches lagged the DN switches and the pfets conducted 40-60 ps longer than the nfets
 (doc/notes/cp-layout-gate-skew.md); the drivers now alternate and the PG inverter is N 0.42/0.15
 with P 0.8. The gate width and the charge at zero offset are still outside the project's own
-rows at ff (signoff/pending).
+rows at ff (signoff/pending). Balanced driver inverters hold the gate width within ±10 ps at all
+three corners in scratch runs, but they raise the DN charge at zero offset, because the UP switch
+conducts through its pfet and the DN switch through its nfet: the two rows ask for opposite skews
+of one driver (doc/notes/cp-layout-gate-balance.md), so the driver is unchanged. The drawn wiring
+on the buffer's inner nodes made it ring at 250 MHz; its compensation is retuned on the extraction
+to a 12 x 12 µm MIM and an Rz of l 0.8 (doc/notes/cp-layout-buffer-ringing.md), which leaves
+buffer settling outside ±1 mV at tt and ss.
 
 ## What you need
 
@@ -157,7 +172,7 @@ rows at ff (signoff/pending).
     make test     # set up, then run the measurement and model tests (pytest)
 
 `.ci/run` installs what it uses, calls `make test`, then draws the pump and runs `signoff run` on
-every configuration in `signoff/` three simulations at a time (run F took 100 minutes with eight at a time and ran out of memory; three at a time is slower, not timed yet), and prints `signoff/pending`. Other verbs: `make ring` (or pump, pumptran,
+every configuration in `signoff/` five simulations at a time, on a swap file that `.ci/run` makes where the machine allows it (three at a time without one; run R took over 190 minutes on 8 cores, against the 30 the specification aims at: pending key ci-time), and prints `signoff/pending`. Other verbs: `make ring` (or pump, pumptran,
 deadzone, div, bias, outbuf, pfd, pumpstart, offset, align, model, logic) runs one bench at
 `CORNER` (default tt); `make loop80` the transistor loop with an 80 MHz reference;
 `make dj-halfstep` the loop at tt with its lock deck at 400 steps a ring cycle; `make sweeps` the whole
