@@ -53,12 +53,16 @@ passives). From commit 7f3187e on, the pump is its C-only extraction (layout/cp.
 other block its schematic with junction areas; model figures come from the sampled model with
 parameters that the model bench measured on those cells at that corner. The runs:
 
+- **T**: `.ci/run` on a clean clone of commit 321b6b6 (the cells and layout of fdb81f7), 8 cores,
+  five simulations at a time on its swap file, 158 minutes in all. gavotte ended SIGNOFF OPEN
+  (spec 6401 s, every failing row on `signoff/pending`; faults 2660 s, all three caught) and
+  pump SIGNOFF PASS (DRC, LVS, extraction, pump_dead_zone 0.855 / 0.832 / 0.803 at tt / ss /
+  ff, the layout fault caught). The figures compared with run R's (each row's extremes, and every
+  corner of the deadzone, loop, pumptran and model benches) are the same.
 - **R**: `.ci/run` on a clean clone of commit fdb81f7 (the extracted pump with its buffer's
-  compensation retuned), 8 cores, five simulations at a time with a swap file; gavotte's spec
-  check took 7880 s. It ended SIGNOFF FAIL for one item alone: the pending row
+  compensation retuned). Its gavotte run ended SIGNOFF FAIL for one item alone: the pending row
   loop_gain_agreement had nothing left failing under it (met at every corner), and was removed
-  after the run; no other item failed outside `signoff/pending`. Its `signoff/pump.toml` run
-  had passed DRC, LVS and extraction when the machine was shut down, in the pumpcharge bench.
+  after the run. The machine was shut down during its `signoff/pump.toml` run.
 - **F**: `.ci/run` on a clean clone of commit e80b35b (the extracted pump before that retune).
   Its deadzone runs were killed at every corner when eight simulations at once ran the machine
   out of memory (doc/notes/ci-out-of-memory.md).
@@ -68,6 +72,10 @@ parameters that the model bench measured on those cells at that corner. The runs
 - **H**: `make dj-halfstep`, the loop at tt with its lock deck at 400 steps a ring cycle, on the
   pump's schematic (not rerun on the extracted pump): the DJ figure held with the step halved.
 - **L80**: `make loop80 CORNER=c` with an 80 MHz reference, on the pump's schematic (not rerun).
+- **s12/drawn**: `signoff sim signoff/gavotte.toml BENCH --corner c` on a copy of the cells and
+  layout with low-threshold switches and the balanced driver (doc/notes/cp-layout-gate-balance.md),
+  which no commit holds yet; **s12/buf** the same with the buffer's output stage at 1.5 times
+  (doc/notes/cp-layout-buffer-ringing.md).
 - **G**: `signoff sim signoff/gavotte.toml logic`, against tests/cases/model_*.json.
 
 | row | limit | tt | ss | ff | run | state |
@@ -132,8 +140,8 @@ commit fdb81f7 (the buffer's compensation retuned on the extraction).
 |---|---|---|---|
 | area | | 155.2 x 218.4 µm (33 905 µm², cp.area_um2) | signoff/pump.toml, lvs, on fdb81f7's layout |
 | DRC, LVS | | no violation, match | signoff/pump.toml |
-| charge gain, pumpcharge (≥ 0.5), tt / ss / ff | 0.751 / 0.805 / 0.569 | 0.866 / 0.835 / 0.822 | pc/sch_*; y/pc_* |
-| charge at zero offset, pumpcharge, tt / ss / ff | -0.30 / -0.09 / -0.80 fC | -0.54 / -0.37 / -0.64 fC | pc/sch_*; y/pc_* |
+| charge gain, pumpcharge (≥ 0.5), tt / ss / ff | 0.751 / 0.805 / 0.569 | 0.855 / 0.832 / 0.803 | pc/sch_*; T |
+| charge at zero offset, pumpcharge, tt / ss / ff | -0.30 / -0.09 / -0.80 fC | -0.54 / -0.36 / -0.64 fC | pc/sch_*; T |
 | dead_zone with the PFD (deadzone bench), tt / ss / ff | 0.740 / not recorded / 0.584 | 0.877 / 0.601 / 0.858 | Z, C; R |
 | deadzone_gate_width (±10 ps), tt / ss / ff | +4.76 / +3.57 / +3.76 ps | +10.71 / -23.40 / +29.31 ps | Z, C; R |
 | deadzone_early_vs_zero (±4 ps), tt / ss / ff | +2.81 / not recorded / -1.53 ps | -2.32 / -0.42 / -7.85 ps | Z, C; R |
@@ -152,7 +160,10 @@ with P 0.8. The gate width and the charge at zero offset are still outside the p
 rows at ff (signoff/pending). Balanced driver inverters hold the gate width within ±10 ps at all
 three corners in scratch runs, but they raise the DN charge at zero offset, because the UP switch
 conducts through its pfet and the DN switch through its nfet: the two rows ask for opposite skews
-of one driver (doc/notes/cp-layout-gate-balance.md), so the driver is unchanged. The drawn wiring
+of one driver (doc/notes/cp-layout-gate-balance.md), so the driver is unchanged. Low-threshold
+switches (pfet 4.5/0.35) with the balanced driver meet both rows at all three corners in a drawn
+and extracted copy, but the loop on it at ff locks with 28 ps of phase error and 29.8 ps of DJ
+(runs s12/drawn), so they are not taken. The drawn wiring
 on the buffer's inner nodes made it ring at 250 MHz; its compensation is retuned on the extraction
 to a 12 x 12 µm MIM and an Rz of l 0.8 (doc/notes/cp-layout-buffer-ringing.md), which leaves
 buffer settling outside ±1 mV at tt and ss.
@@ -172,7 +183,7 @@ buffer settling outside ±1 mV at tt and ss.
     make test     # set up, then run the measurement and model tests (pytest)
 
 `.ci/run` installs what it uses, calls `make test`, then draws the pump and runs `signoff run` on
-every configuration in `signoff/` five simulations at a time, on a swap file that `.ci/run` makes where the machine allows it (three at a time without one; run R took over 190 minutes on 8 cores, against the 30 the specification aims at: pending key ci-time), and prints `signoff/pending`. Other verbs: `make ring` (or pump, pumptran,
+every configuration in `signoff/` five simulations at a time, on a swap file that `.ci/run` makes where the machine allows it (three at a time without one; run T took 158 minutes on 8 cores, against the 30 the specification aims at: pending key ci-time), and prints `signoff/pending`. Other verbs: `make ring` (or pump, pumptran,
 deadzone, div, bias, outbuf, pfd, pumpstart, offset, align, model, logic) runs one bench at
 `CORNER` (default tt); `make loop80` the transistor loop with an 80 MHz reference;
 `make dj-halfstep` the loop at tt with its lock deck at 400 steps a ring cycle; `make sweeps` the whole

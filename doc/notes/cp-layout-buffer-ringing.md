@@ -51,6 +51,27 @@ of +15, run y/loop_ff) out of its range. Not kept: cells/cp.spice and layout/cp.
 attempt 1. The stronger stage is the way to settle the buffer once the DN charge at zero offset has
 room at ff.
 
+**Attempt 3: the stronger output stage on the low-threshold switches (runs s12/buf, in scratch,
+not in the cells).** Attempt 2's output stage and compensation (XMNO 6 fingers of 18/0.5, XMPO 62
+of 6/1, MIM 11.75 um, Rz l 0.51) were drawn on attempt 3 of doc/notes/cp-layout-gate-balance.md
+(LVT switches and the balanced driver). The stage moved the charge at zero offset 4 to 5.5 ps of
+Icp towards DN, so the four LVT pfet switches were widened from 4.5 to 5.3 um (about 0.15 fC a
+micron; widening one side only gave the same as widening both). DRC zero, LVS match, area
+155.0 x 218.2 um (33 819 um²). On that extraction:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| pumptran buf_err (±1 mV) | -0.250 | -0.414 | -0.839 |
+| deadzone gain_ratio (≥ 0.5) | 0.857 | 0.569 | 0.859 |
+| deadzone early_vs_zero (±4 ps) | -0.09 | +3.88 | -3.82 |
+| deadzone gate_width (±10 ps) | +2.49 | +3.80 | +2.77 |
+| deadzone make_before_break (≥ 10 ps) | 58.4 | 85.9 | 41.2 |
+
+Every row run is met, but ss and ff stay about 5 ps apart in early_vs_zero at any pfet width, so
+each is within 0.2 ps of its limit (5.35 um gave +4.28 ps at ss). The pump bench, the loop and the
+hold rows were not run on it, and the same switches without this stage raised the loop's DJ at ff
+to 29.8 ps (doc/notes/cp-layout-gate-balance.md), so it is not taken.
+
 **What is left.** At ss the error with attempt 1 is the tail of the load step (the buffer suddenly
 sinks the DN current alone while UP goes to VCP: -36 mV during the pulse) ringing down at about
 350 MHz, -2.6 mV at 234 ns and under 0.4 mV from 235.5 ns. Attempt 2 settles it; it waits for the
