@@ -175,7 +175,7 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
      - Remove the drive's own offset at the pump switches; size the trim for what is left.
      - deadzone bench (deadzone_early_vs_zero); loop bench (loop_trim_flip,
        loop_trim_reach_low, loop_trim_reach_high).
-     - met on the schematic: deadzone_early_vs_zero +2.8 / +1.7 / -1.5 ps and deadzone_gate_width +4.8 / +3.6 / +3.8 ps at tt / ss / ff after the switch drivers were resized (run Z at tt, run C at ss and ff; doc/notes/cp-gate-width-ss.md); in the loop the trim settles at +1, +1 and +6 with at least 9 codes to each end (run C). On the drawn pump the drivers do not switch (doc/notes/cp-layout-driver-coupling.md)
+     - met on the schematic: deadzone_early_vs_zero +2.8 / +1.7 / -1.5 ps and deadzone_gate_width +4.8 / +3.6 / +3.8 ps at tt / ss / ff after the switch drivers were resized (run Z at tt, run C at ss and ff; doc/notes/cp-gate-width-ss.md); in the loop the trim settles at +1, +1 and +6 with at least 9 codes to each end (run C). not met on the extracted pump (pending): deadzone_early_vs_zero -2.3 / -0.4 / -7.9 ps, deadzone_gate_width +10.7 / -23.4 / +29.3 ps, trim at +15 with 0 codes above at ff (run T); three attempts in doc/notes/cp-layout-gate-skew.md and cp-layout-gate-balance.md, the third (low-threshold switches, scratch runs s12/drawn) meets the deadzone rows but raises the loop's DJ at ff to 29.8 ps
    * - R3-3
      - The multiplexer's idle leg set the ring's rate by REF's level.
      - high

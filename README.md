@@ -72,8 +72,8 @@ parameters that the model bench measured on those cells at that corner. The runs
 - **H**: `make dj-halfstep`, the loop at tt with its lock deck at 400 steps a ring cycle, on the
   pump's schematic (not rerun on the extracted pump): the DJ figure held with the step halved.
 - **L80**: `make loop80 CORNER=c` with an 80 MHz reference, on the pump's schematic (not rerun).
-- **s12/drawn**: `signoff sim signoff/gavotte.toml BENCH --corner c` on a copy of the cells and
-  layout with low-threshold switches and the balanced driver (doc/notes/cp-layout-gate-balance.md),
+- **s12/drawn**: `signoff sim signoff/gavotte.toml BENCH --corner c` on the extraction of a copy of
+  the layout with low-threshold switches and the balanced driver (doc/notes/cp-layout-gate-balance.md),
   which no commit holds yet; **s12/buf** the same with the buffer's output stage at 1.5 times
   (doc/notes/cp-layout-buffer-ringing.md).
 - **G**: `signoff sim signoff/gavotte.toml logic`, against tests/cases/model_*.json.
