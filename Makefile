@@ -7,7 +7,7 @@
 #                 pumpstart offset align model logic
 #   make sweeps   the whole ALIGN-release and REF-offset sweeps at every corner (hours; outside CI)
 #   make loop80   the transistor loop with an 80 MHz reference at CORNER (outside CI)
-#   make dj-halfstep   the loop at tt with its lock deck at 400 steps a ring cycle (outside CI)
+#   make dj-halfstep   the loop at tt with its DJ run at 400 steps a ring cycle (outside CI)
 #   make behavioural   the behavioural loop deck (judged by no row)
 PYTHON ?= python3
 CORNER ?= tt
@@ -62,9 +62,10 @@ behavioural:
 # Simulations at a time: each copy of the extracted pump (335 devices) takes about 0.27 GB in
 # ngspice (a scratch deck: 18 MB with none, 0.29 GB with one, 0.83 GB with three), the deadzone
 # deck with 13 copies 6.5 GB, and eight runs at once ran the 23 GB machine out of memory (run F:
-# the deadzone runs at every corner were killed). Five with 8 GB of swap or more (.ci/run makes
-# a swap file where it may), else three.
-SIGNOFF_JOBS ?= $(shell awk '/^SwapTotal/ {print ($$2 >= 8000000) ? 5 : 3}' /proc/meminfo)
+# the deadzone runs at every corner were killed). Seven with 8 GB of swap or more (.ci/run makes
+# a swap file where it may); the loop and model benches run two or three decks side by side
+# at times, so one core of eight is left for them. Else three.
+SIGNOFF_JOBS ?= $(shell awk '/^SwapTotal/ {print ($$2 >= 8000000) ? 7 : 3}' /proc/meminfo)
 signoff: setup layout
 	@rc=0; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \

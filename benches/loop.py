@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Closed loop on transistors at one corner (command bench `loop`).
 
-Band search and lock voltage on the whole MDLL (100 steps a ring cycle), the trim preset on PFD,
+Band search and lock voltage on the whole MDLL (50 steps a ring cycle), the trim preset on PFD,
 pump and filter, then the lock deck of the whole transistor MDLL at 200 steps a ring cycle and
 reltol 1e-3: acquisition, the sign-sign trim check, a phase step, its response compared with
 the model, and DJ and power over the last periods.
@@ -11,7 +11,9 @@ import math
 import os
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -39,7 +41,11 @@ LOCK_WINDOW_S = 50e-12   # lock window at the PFD (about the WIDE threshold)
 ACQUIRE = 40
 TRIM_PERIODS = 8         # periods at each trim code in the sign-sign check
 TRIM_STEPS = 2           # at most this many codes tried after the preset
-STEP_AT = ACQUIRE + TRIM_STEPS * TRIM_PERIODS   # reference period of the phase step
+# The last trim read comes half a period after edge ACQUIRE + TRIM_STEPS * TRIM_PERIODS (56);
+# the phase step comes one edge later, so that no read sees it. Until 2026-12-23 the step came
+# at edge 56 and the last read, half a period later, read the step's EARLY = 0 at every corner
+# (doc/notes/loop-trim-read-step.md).
+STEP_AT = ACQUIRE + TRIM_STEPS * TRIM_PERIODS + 1   # reference period of the phase step
 STEP_S = 100e-12         # phase step inside the window (REF late)
 N_COMPARE = 40           # periods compared with the model from the step on
 DJ_PERIODS = 8           # the last periods of the run, for DJ and power
@@ -47,10 +53,13 @@ T_CYCLE_S = 1.0 / F_TARGET_HZ
 # The lock deck's largest step is a ring cycle / DJ_STEPS over the whole run; `make dj-halfstep`
 # halves it once (400 steps a cycle) to show that DJ is resolved. A PULSE of zero width, meant
 # to hold breakpoints over the DJ span only, set none (ngspice takes a zero PW as TSTOP), so the
-# DJ span had run at the deck's 100 steps a cycle (doc/notes/loop-dj-step.md).
+# DJ span had run at the deck's 100 steps a cycle (doc/notes/loop-dj-step.md). Running the deck
+# in parts, the first at 100 steps a cycle and the DJ span restarted from its saved state, was
+# tried and set aside: restarted in the loop, the ring lost a cycle at the next reference edge
+# (doc/notes/loop-staged-lock.md).
 DJ_STEPS = int(os.environ.get("LOOP_DJ_STEPS", "200"))
 MAXSTEP_S = T_CYCLE_S / DJ_STEPS
-# The band search and hold-level decks keep 100 steps a cycle: they read ring rates only.
+# The band search and hold-level decks read ring rates only (50 steps a cycle).
 SEARCH_MAXSTEP_S = T_CYCLE_S / 100
 REF_T0_S = 15e-9        # first reference edge of the loop run
 # The operating point is found with the ring stalled (both multiplexer selects forced low for it,
@@ -104,6 +113,14 @@ optran 1 1 1 50p 60n 0
 """
 
 
+def write_spiceinit():
+    """WORK/.spiceinit, written whole under another name and moved into place, so that an
+    ngspice starting beside another run never reads it half written."""
+    tmp = WORK / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    tmp.write_text(SPICEINIT)
+    os.replace(tmp, WORK / ".spiceinit")
+
+
 def ngspice(name, deck):
     """Write DECK to WORK/name.sp, run ngspice in batch, return the log; raise on failure.
 
@@ -112,7 +129,7 @@ def ngspice(name, deck):
     source stepping both fail to find the whole MDLL's operating point (seen at ff, run loop),
     ngspice's transient operating point runs 60 ns in 50 ps steps with the sources at their
     t = 0 values (bias started, ring running) instead of its default 10 us in 100 ns steps."""
-    (WORK / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit()
     sp = WORK / f"{name}.sp"
     out = WORK / f"{name}.log"
     sp.write_text(deck)
@@ -127,6 +144,14 @@ def ngspice(name, deck):
         raise RuntimeError(f"{name}: ngspice failed ({res.returncode}): "
                            + "; ".join(bad[:3]) + f" (see {out})")
     return text
+
+
+def side_by_side(*calls):
+    """Run the (function, args...) calls in threads (each runs its own ngspice) and return
+    their results in order; the first error is raised once all have ended."""
+    with ThreadPoolExecutor(len(calls)) as pool:
+        futures = [pool.submit(c[0], *c[1:]) for c in calls]
+    return [f.result() for f in futures]
 
 
 def bits(code, width):
@@ -218,10 +243,9 @@ def band_search():
 
 def lock_voltage(band):
     """Frequencies at the three hold levels, the interpolated lock voltage and Kv there."""
-    pts = []
-    for hlev, _ in sorted(HOLD_LEVELS.items(), key=lambda kv: kv[1]):
-        f, v = free_run_freq(band, hlev, f"hold_b{band}_{hlev}")
-        pts.append((v, f))
+    levels = [h for h, _ in sorted(HOLD_LEVELS.items(), key=lambda kv: kv[1])]
+    pts = [(v, f) for f, v in side_by_side(
+        *[(free_run_freq, band, h, f"hold_b{band}_{h}") for h in levels])]
     (v0, f0), (v1, f1), (v2, f2) = pts
     d = round(COUNT_PERIODS * (f2 - f0) / (N_MULT * FREF_HZ))
     icp = sum(1 for t in ICP_THRESH if d < t)
@@ -400,10 +424,16 @@ def trim_control(preset, slope):
     return "\n".join(branch(0, preset, None) + ["resume"])
 
 
+LOCK_VECTORS = ("v(xmdll.refo) v(xmdll.fbo) v(clkl) v(vc) v(xmdll.vcp) v(xmdll.up) v(xmdll.dn) "
+                "v(early) i(vdd_analog)")
+
+
 def lock_run(band, icp, vc_lock, trim, slope):
     """The lock deck: the logic's start order, the sign-sign trim check, then a phase step
     inside the window and 40 periods of response, DJ from the last 8, all at DJ_STEPS steps a
-    ring cycle. Returns the wrdata path and the trim check's log lines."""
+    ring cycle. Returns the wrdata path and the trim check's log lines. Only the vectors it
+    writes are kept (the trim reads take EARLY's last point): with every node kept the deck
+    held 4.5 GB."""
     n_periods = STEP_AT + N_COMPARE + 1
     t_stop = REF_T0_S + n_periods * TREF_S
     # saved from before the first trim read, which reads the saved EARLY
@@ -418,13 +448,13 @@ def lock_run(band, icp, vc_lock, trim, slope):
 {STALL_IC} {hold_ic(hlev)}
 .options klu method=trap reltol=1e-3
 .tran 10p {t_stop:g} {t_save:g} {MAXSTEP_S:g}
+.save {LOCK_VECTORS}
 .control
 set num_threads=1
 set wr_singlescale
 set numdgt=15
 {trim_control(trim, slope)}
-wrdata lock.dat v(xmdll.refo) v(xmdll.fbo) v(clkl) v(vc) v(xmdll.vcp) v(xmdll.up) v(xmdll.dn)
-+ v(early) i(vdd_analog)
+wrdata lock.dat {LOCK_VECTORS}
 .endc
 .end
 """

@@ -4,7 +4,9 @@ import math
 import os
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -72,7 +74,11 @@ class Corner:
 
     def run(self, name, deck):
         """Run one deck in batch and return its log; any error line fails it."""
-        (self.work / ".spiceinit").write_text(SPICEINIT)
+        # written whole under another name and moved into place: decks run side by side
+        # (side_by_side), and an ngspice starting must never read it half written
+        tmp = self.work / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        tmp.write_text(SPICEINIT)
+        os.replace(tmp, self.work / ".spiceinit")
         (self.work / f"{name}.sp").write_text(deck)
         out = self.work / f"{name}.log"
         start = time.time()
@@ -88,6 +94,15 @@ class Corner:
             raise RuntimeError(f"{name}: ngspice failed ({result.returncode}): "
                                + "; ".join(bad[:3]) + f" (see {out})")
         return text
+
+
+def side_by_side(*calls):
+    """Run the (function, args...) calls in threads (each runs its own ngspice deck) and
+    return their results in order; the first error is raised once all have ended. Decks that
+    need nothing of each other run so, which shortens the bench, not its work."""
+    with ThreadPoolExecutor(len(calls)) as pool:
+        futures = [pool.submit(c[0], *c[1:]) for c in calls]
+    return [f.result() for f in futures]
 
 
 def _bits(code, width):
@@ -484,9 +499,10 @@ def pfd_charge(corner, window, iref_a, offsets_s=CHARGE_OFFSETS_S):
     groups = [offsets_s[k:k + CHARGE_DECK_COPIES]
               for k in range(0, len(offsets_s), CHARGE_DECK_COPIES)]
     charges, widths = [], None
-    for j, group in enumerate(groups):
-        name = "charge" if 0.0 in group else f"charge{j}"
-        found, found_widths = _charge_deck(corner, window, iref_a, group, name)
+    decks = side_by_side(*[(_charge_deck, corner, window, iref_a, group,
+                            "charge" if 0.0 in group else f"charge{j}")
+                           for j, group in enumerate(groups)])
+    for found, found_widths in decks:
         charges += found
         widths = found_widths or widths
     up_on, dn_on = widths
@@ -836,24 +852,38 @@ def _charge_figures(window, charge, pump, icp=ICP_NOMINAL):
 
 def _pfd_figures(corner, band, vc_v, ring_hz, pump, flags=True):
     window = window_timing(corner, band, vc_v, ring_hz)
+    if flags:
+        return _pfd_flag_figures(corner, band, vc_v, window, pump)
+    # A small step needs neither the flags nor the lost REF's clip
     charge = pfd_charge(corner, window, IREF_A * pump["iref_scale"])
-    if not flags:
-        # A small step needs neither the flags nor the lost REF's clip
-        charge["dn_lost_s"] = window["close_after_fb_s"] + charge["dn_on_s"]
-        charge["dn_near_s"] = charge["dn_on_s"]
-        return {**_charge_figures(window, charge, pump),
-                "window_probe": {"band": band, "vc_v": vc_v, **window},
-                "inject_offset_s": window["inject_offset_s"], "early_flip_s": 0.0,
-                "wide_s": 50e-12}
+    charge["dn_lost_s"] = window["close_after_fb_s"] + charge["dn_on_s"]
+    charge["dn_near_s"] = charge["dn_on_s"]
+    return {**_charge_figures(window, charge, pump),
+            "window_probe": {"band": band, "vc_v": vc_v, **window},
+            "inject_offset_s": window["inject_offset_s"], "early_flip_s": 0.0,
+            "wide_s": 50e-12}
+
+
+def _pfd_flag_figures(corner, band, vc_v, window, pump):
+    """_pfd_figures with the flags and the lost REF's DN: the charge, flag and lost decks
+    need only the window, so they run side by side."""
     # A flag that cannot be read is a design failure; the bench fails on it after the loop
     # figures have been logged, and the file names the design values used instead
     failures = []
-    try:
-        flags = pfd_flags(corner, window)
-    except RuntimeError as err:
-        failures.append(str(err))
+
+    def flags_or_failure():
+        try:
+            return pfd_flags(corner, window)
+        except RuntimeError as err:
+            failures.append(str(err))
+            return None
+
+    charge, flags, lost = side_by_side(
+        (pfd_charge, corner, window, IREF_A * pump["iref_scale"]), (flags_or_failure,),
+        (pfd_lost, corner, window))
+    charge["dn_lost_s"] = lost
+    if flags is None:
         flags = {"early_flip_s": 0.0, "wide_s": 50e-12, "dn_near_s": charge["dn_on_s"]}
-    charge["dn_lost_s"] = pfd_lost(corner, window)
     charge["dn_near_s"] = flags["dn_near_s"]
     return {**_charge_figures(window, charge, pump), "dn_lost_s": charge["dn_lost_s"],
             "failures": failures,
