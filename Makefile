@@ -7,7 +7,7 @@
 #                 pumpstart offset align model logic
 #   make sweeps   the whole ALIGN-release and REF-offset sweeps at every corner (hours; outside CI)
 #   make loop80   the transistor loop with an 80 MHz reference at CORNER (outside CI)
-#   make dj-halfstep   the loop at tt with its DJ run at 400 steps a ring cycle (outside CI)
+#   make dj-halfstep   the loop at tt with its lock deck at 400 steps a ring cycle (outside CI)
 #   make behavioural   the behavioural loop deck (judged by no row)
 PYTHON ?= python3
 CORNER ?= tt

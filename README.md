@@ -53,6 +53,12 @@ passives). From commit 7f3187e on, the pump is its C-only extraction (layout/cp.
 other block its schematic with junction areas; model figures come from the sampled model with
 parameters that the model bench measured on those cells at that corner. The runs:
 
+- **V**: `.ci/run` on a clean clone of commit 63d8aec (the cells and layout of fdb81f7; the loop's
+  phase step after the trim check's last read), 8 cores, seven simulations at a time on its swap
+  file, 138 minutes in all. gavotte ended SIGNOFF OPEN (spec 6316 s, every failing row on
+  `signoff/pending`; faults 1595 s, all three caught). The loop's figures equal run T's but for
+  the trim check (no flip at any corner, doc/notes/loop-trim-read-step.md) and the model
+  comparison, which starts one period later.
 - **T**: `.ci/run` on a clean clone of commit 321b6b6 (the cells and layout of fdb81f7), 8 cores,
   five simulations at a time on its swap file, 158 minutes in all. gavotte ended SIGNOFF OPEN
   (spec 6401 s, every failing row on `signoff/pending`; faults 2660 s, all three caught) and
@@ -96,14 +102,14 @@ parameters that the model bench measured on those cells at that corner. The runs
 | peaking (model) | ≤ 1 dB | 0.00 | 0.00 | 0.00 | R | met |
 | lock_time (model, ±90°) | ≤ 3 µs | 0.067 | 1.063 | 0.341 | R | met |
 | random_jitter (model) | ≤ 8 ps rms | | | | | not built (pending) |
-| lock_typical (transistor loop) | 1 | 1 | | | R | met |
-| lock_corners | 1 | 1 | 1 | 1 | R | met |
-| dj_injected, after trim, 200 steps a cycle | ≤ 20 ps pk-pk | 3.78 | 15.27 | 7.97 | R | met |
-| power, loop locked at 800 MHz | ≤ 12 mW | 5.47 | | | R | met (stretch 8 mW met) |
-| model_agreement (largest gap after a 100 ps step) | ≤ 20 % | 3.59 | 5.73 | 5.87 | R | met |
-| loop_gain_agreement (own row: fitted G, model against transistors) | ≤ 20 % | 15.55 | 3.17 | 18.39 | R | met |
-| trim code where EARLY flips in the loop (own rows: ≥ 4 codes to each end) | | +3 (19 / 12 to the ends) | +1 (17 / 14) | +15 (31 / 0) | R | not met at ff (pending) |
-| UP / DN width in lock, net charge a period | | 465.3 / 461.0 ps, -0.0054 fC | 639.8 / 637.9 ps, -0.0343 fC | 364.7 / 357.5 ps, +0.0011 fC | R | (R3-1) |
+| lock_typical (transistor loop) | 1 | 1 | | | V | met |
+| lock_corners | 1 | 1 | 1 | 1 | V | met |
+| dj_injected, after trim, 200 steps a cycle | ≤ 20 ps pk-pk | 3.78 | 15.27 | 7.97 | V | met |
+| power, loop locked at 800 MHz | ≤ 12 mW | 5.47 | | | V | met (stretch 8 mW met) |
+| model_agreement (largest gap after a 100 ps step) | ≤ 20 % | 3.55 | 5.73 | 5.81 | V | met |
+| loop_gain_agreement (own row: fitted G, model against transistors) | ≤ 20 % | 15.31 | 3.28 | 18.18 | V | met |
+| trim check: EARLY at the preset and two codes after it; last code (own rows: a flip, ≥ 4 codes to each end) | | 1, 1, 1; +3 (19 / 12 to the ends) | 1, 1, 1; +1 (17 / 14) | 1, 1, 1; +15 (31 / 0) | V | no flip at any corner, and 0 codes above at ff (pending; runs R and T read a flip that was the phase step's: doc/notes/loop-trim-read-step.md) |
+| UP / DN width in lock, net charge a period | | 465.3 / 461.0 ps, -0.0054 fC | 639.8 / 637.9 ps, -0.0338 fC | 364.7 / 357.5 ps, +0.0011 fC | V | (R3-1) |
 | lock with an 80 MHz reference | | locked, DJ 9.07 ps, TRIM +3 | locked, DJ 4.99 ps, TRIM +1 | not contained: band 15 spans 671-950 MHz between the hold levels | L80 | schematic pump; locks at tt and ss; not at ff (R2-2, pending) |
 | logic_failures (the RTL in Icarus around the model, 12 cases) | 0 | 0 | | | G | met |
 | logic_cases | ≥ 8 | 12 | | | G | met |
@@ -147,7 +153,7 @@ commit fdb81f7 (the buffer's compensation retuned on the extraction).
 | deadzone_early_vs_zero (±4 ps), tt / ss / ff | +2.81 / not recorded / -1.53 ps | -2.32 / -0.42 / -7.85 ps | Z, C; R |
 | pump_mismatch, 40 samples, 3σ, tt | -2.76 .. +2.96 % | -2.48 .. +2.61 % | A; R |
 | buffer settling, VBUF - VCP 3 ns after a step (±1 mV), tt / ss / ff | -0.15 / -0.16 / -0.16 mV | -1.16 / -2.50 / +0.02 mV | doc/notes/cp-buffer-peaking.md's pumptran runs; R |
-| dj_injected in the locked loop (≤ 20 ps), tt / ss / ff | 2.80 / 17.83 / 27.51 ps | 3.78 / 15.27 / 7.97 ps | C; R |
+| dj_injected in the locked loop (≤ 20 ps), tt / ss / ff | 2.80 / 17.83 / 27.51 ps | 3.78 / 15.27 / 7.97 ps | C; R, V |
 | switch gate nets | 0.5 fF estimated | 5.0-8.9 fF | `signoff extract` |
 | driver inner nets (ON, OB) | | 1.5-2.0 fF | same |
 | UP, UPB, DN, DNB inputs | | 1.1-1.8 fF | same |
@@ -183,7 +189,7 @@ buffer settling outside ±1 mV at tt and ss.
     make test     # set up, then run the measurement and model tests (pytest)
 
 `.ci/run` installs what it uses, calls `make test`, then draws the pump and runs `signoff run` on
-every configuration in `signoff/` five simulations at a time, on a swap file that `.ci/run` makes where the machine allows it (three at a time without one; run T took 158 minutes on 8 cores, against the 30 the specification aims at: pending key ci-time), and prints `signoff/pending`. Other verbs: `make ring` (or pump, pumptran,
+every configuration in `signoff/` seven simulations at a time, on a swap file that `.ci/run` makes where the machine allows it (three at a time without one; run V took 138 minutes on 8 cores and run T, five at a time, 158, against the 30 the specification aims at: pending key ci-time), and prints `signoff/pending`. Other verbs: `make ring` (or pump, pumptran,
 deadzone, div, bias, outbuf, pfd, pumpstart, offset, align, model, logic) runs one bench at
 `CORNER` (default tt); `make loop80` the transistor loop with an 80 MHz reference;
 `make dj-halfstep` the loop at tt with its lock deck at 400 steps a ring cycle; `make sweeps` the whole

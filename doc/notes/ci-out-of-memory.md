@@ -25,3 +25,7 @@ separate runs would not. The per-copy figure is the kit's: each transistor insta
 own copy of the model's bins (the models are subcircuits whose cards depend on the instance's size),
 about 0.8 MB a device, and the extraction lists each finger as a device (335 against the
 schematic's 99).
+
+**Later.** From commit 63d8aec the Makefile runs seven at a time with the swap file (run V:
+the three deadzone corners, a ring and three div runs held 23.2 GB together; the swap in use
+read 0.8 and 1.5 GB where it was sampled, and no run was killed).
