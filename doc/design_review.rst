@@ -146,13 +146,13 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
      - medium
      - G fitted from the errors after the first, model against transistors.
      - loop bench (loop_gain_agreement).
-     - not met at ff (pending): loop_gain_agreement 19.11 % tt, 4.46 % ss, 30.96 % ff (runs L)
+     - met on the extracted pump: loop_gain_agreement 15.31 % tt, 3.28 % ss, 18.18 % ff (run V; 30.96 % at ff on the schematic in runs L)
    * - R2-4
      - Presetting TRIM never exercises the transistor arbiter.
      - high
      - EARLY recorded at each offset; sign-sign trim acting in the transistor loop.
      - deadzone bench (deadzone_early_sign, deadzone_early_flip); loop bench (loop_trim_flip).
-     - met: deadzone_early_sign, deadzone_early_flip (+0.5 ps) at tt, ss, ff (run A); loop_trim_flip 1 at tt, ss, ff (runs L)
+     - met: deadzone_early_sign, deadzone_early_flip (+0.5 ps) at tt, ss, ff (run A, schematic). not met (pending): loop_trim_flip 0 at tt, ss, ff on the extracted pump (run V): EARLY stays 1 at the preset and two codes after it; the 1 of runs L, R and T was read after the phase step (doc/notes/loop-trim-read-step.md)
    * - R2-5
      - With REF stopped nothing in the REF domain is clocked, so INJ and LOCKED stay high.
      - medium

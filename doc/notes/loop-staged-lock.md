@@ -3,7 +3,7 @@
 **Seen.** CI did not finish within its two hours: `.ci/run` took 158 minutes (run T), and the
 loop bench 54-60 minutes a corner of it, 2702 s of that (ff) in one ngspice run of the lock
 deck: 97 reference periods of the whole MDLL at 200 steps a ring cycle (6.25 ps). In a scratch
-copy of that deck (tt, its first 115 ns, nothing else running) the largest step bound at every
+copy of that deck (run T's tt lock deck, extracted pump; its first 115 ns, nothing else running) the largest step bound at every
 point: 18 556 points in 244 s at 6.25 ps, 9 429 in 153 s at 12.5 ps, 5 609 in 99 s at 25 ps
 (where the truncation error began to reject steps: 537).
 
