@@ -63,8 +63,9 @@ behavioural:
 # ngspice (a scratch deck: 18 MB with none, 0.29 GB with one, 0.83 GB with three), the deadzone
 # deck with 13 copies 6.5 GB, and eight runs at once ran the 23 GB machine out of memory (run F:
 # the deadzone runs at every corner were killed). Seven with 8 GB of swap or more (.ci/run makes
-# a swap file where it may); the loop and model benches run two or three decks side by side
-# at times, so one core of eight is left for them. Else three.
+# a swap file where it may); the loop bench runs up to three decks side by side at times and
+# the model bench up to five (the charge decks within the flag and lost-REF decks' spell), so
+# one core of eight is left for them. Else three.
 SIGNOFF_JOBS ?= $(shell awk '/^SwapTotal/ {print ($$2 >= 8000000) ? 7 : 3}' /proc/meminfo)
 signoff: setup layout
 	@rc=0; for c in signoff/*.toml; do \

@@ -11,16 +11,14 @@ import math
 import os
 import subprocess
 import sys
-import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
-from model import measure, loopmeasure  # noqa: E402
+from model import characterise, measure, loopmeasure  # noqa: E402
 
 # The dj_injected row's reference is 100 MHz; `make loop80` runs the bench at 80 MHz.
 FREF_HZ = float(os.environ.get("LOOP_FREF_HZ", "100e6"))
@@ -113,14 +111,6 @@ optran 1 1 1 50p 60n 0
 """
 
 
-def write_spiceinit():
-    """WORK/.spiceinit, written whole under another name and moved into place, so that an
-    ngspice starting beside another run never reads it half written."""
-    tmp = WORK / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
-    tmp.write_text(SPICEINIT)
-    os.replace(tmp, WORK / ".spiceinit")
-
-
 def ngspice(name, deck):
     """Write DECK to WORK/name.sp, run ngspice in batch, return the log; raise on failure.
 
@@ -129,7 +119,7 @@ def ngspice(name, deck):
     source stepping both fail to find the whole MDLL's operating point (seen at ff, run loop),
     ngspice's transient operating point runs 60 ns in 50 ps steps with the sources at their
     t = 0 values (bias started, ring running) instead of its default 10 us in 100 ns steps."""
-    write_spiceinit()
+    characterise.write_whole(WORK / ".spiceinit", SPICEINIT)
     sp = WORK / f"{name}.sp"
     out = WORK / f"{name}.log"
     sp.write_text(deck)
@@ -144,14 +134,6 @@ def ngspice(name, deck):
         raise RuntimeError(f"{name}: ngspice failed ({res.returncode}): "
                            + "; ".join(bad[:3]) + f" (see {out})")
     return text
-
-
-def side_by_side(*calls):
-    """Run the (function, args...) calls in threads (each runs its own ngspice) and return
-    their results in order; the first error is raised once all have ended."""
-    with ThreadPoolExecutor(len(calls)) as pool:
-        futures = [pool.submit(c[0], *c[1:]) for c in calls]
-    return [f.result() for f in futures]
 
 
 def bits(code, width):
@@ -244,7 +226,7 @@ def band_search():
 def lock_voltage(band):
     """Frequencies at the three hold levels, the interpolated lock voltage and Kv there."""
     levels = [h for h, _ in sorted(HOLD_LEVELS.items(), key=lambda kv: kv[1])]
-    pts = [(v, f) for f, v in side_by_side(
+    pts = [(v, f) for f, v in characterise.side_by_side(
         *[(free_run_freq, band, h, f"hold_b{band}_{h}") for h in levels])]
     (v0, f0), (v1, f1), (v2, f2) = pts
     d = round(COUNT_PERIODS * (f2 - f0) / (N_MULT * FREF_HZ))
@@ -471,7 +453,7 @@ def model_comparison(band, icp, trim, vc_v, response_s):
     errors), so a loop still settling from its acquisition before the step (seen at ss) does
     not shift one against the other. Returns (model_error_pct, g_transistor, g_model); an entry
     is None, with the reason logged, when it cannot be made, and its rows go unmeasured."""
-    from model import characterise, sampled
+    from model import sampled
     tran = np.asarray(response_s, dtype=float)
     tran = tran - np.mean(tran[-5:])
     try:

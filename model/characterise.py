@@ -74,11 +74,7 @@ class Corner:
 
     def run(self, name, deck):
         """Run one deck in batch and return its log; any error line fails it."""
-        # written whole under another name and moved into place: decks run side by side
-        # (side_by_side), and an ngspice starting must never read it half written
-        tmp = self.work / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
-        tmp.write_text(SPICEINIT)
-        os.replace(tmp, self.work / ".spiceinit")
+        write_whole(self.work / ".spiceinit", SPICEINIT)
         (self.work / f"{name}.sp").write_text(deck)
         out = self.work / f"{name}.log"
         start = time.time()
@@ -94,6 +90,15 @@ class Corner:
             raise RuntimeError(f"{name}: ngspice failed ({result.returncode}): "
                                + "; ".join(bad[:3]) + f" (see {out})")
         return text
+
+
+def write_whole(path, text):
+    """Write text to path under another name and move it into place: decks run side by side
+    (side_by_side), and an ngspice starting must never read its .spiceinit half written."""
+    path = Path(path)
+    tmp = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+    tmp.write_text(text)
+    os.replace(tmp, path)
 
 
 def side_by_side(*calls):
