@@ -1,5 +1,5 @@
 # gavotte-mdll: the user's verbs.
-#   make          set up, then run the transistor loop at the typical corner and print its figures
+#   make          set up, then run the loop bench at the typical corner and print its figures
 #   make test     set up, then run the measurement tests (pytest)
 #   make layout   draw the charge pump (build/layout/cp.gds); make plots redraws its PNG
 #   make signoff  draw the pump, then every configuration in signoff/, whole (what CI runs after `make test`)
@@ -7,7 +7,7 @@
 #                 pumpstart offset align model logic
 #   make sweeps   the whole ALIGN-release and REF-offset sweeps at every corner (hours; outside CI)
 #   make loop80   the transistor loop with an 80 MHz reference at CORNER (outside CI)
-#   make dj-halfstep   the loop at tt with its lock deck at 400 steps a ring cycle (outside CI)
+#   make dj-halfstep   the loop at tt with its transistor runs at 400 steps a ring cycle (outside CI)
 #   make behavioural   the behavioural loop deck (judged by no row)
 PYTHON ?= python3
 CORNER ?= tt
@@ -62,11 +62,14 @@ behavioural:
 # Simulations at a time: each copy of the extracted pump (335 devices) takes about 0.27 GB in
 # ngspice (a scratch deck: 18 MB with none, 0.29 GB with one, 0.83 GB with three), the deadzone
 # deck with 13 copies 6.5 GB, and eight runs at once ran the 23 GB machine out of memory (run F:
-# the deadzone runs at every corner were killed). Seven with 8 GB of swap or more (.ci/run makes
-# a swap file where it may); the loop bench runs up to three decks side by side at times and
-# the model bench up to five (the charge decks within the flag and lost-REF decks' spell), so
-# one core of eight is left for them. Else three.
-SIGNOFF_JOBS ?= $(shell awk '/^SwapTotal/ {print ($$2 >= 8000000) ? 7 : 3}' /proc/meminfo)
+# the deadzone runs at every corner were killed). Nine with 24 GB of swap or more (.ci/run makes
+# a 32 GB swap file where it may). Run V, with the three deadzone corners, a ring and three div
+# runs at once (23.2 GB), finished with 0.8-1.5 GB swapped where it was sampled; the model
+# bench's pump deck now runs in halves (3 GB). Nine, not seven, because `signoff run` gives each of
+# gavotte's three faults a third of the slots, three, so that the model bench's three
+# corners under the pump fault run at once instead of in two rounds (doc/notes/ci-time.md).
+# Seven with 8 GB of swap, else three.
+SIGNOFF_JOBS ?= $(shell awk '/^SwapTotal/ {print ($$2 >= 24000000) ? 9 : ($$2 >= 8000000) ? 7 : 3}' /proc/meminfo)
 signoff: setup layout
 	@rc=0; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \

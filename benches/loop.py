@@ -1,10 +1,16 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors at one corner (command bench `loop`).
+"""Closed loop at one corner (command bench `loop`), in the specification's two-run form.
 
-Band search and lock voltage on the whole MDLL (50 steps a ring cycle), the trim preset on PFD,
-pump and filter, then the lock deck of the whole transistor MDLL at 200 steps a ring cycle and
-reltol 1e-3: acquisition, the sign-sign trim check, a phase step, its response compared with
-the model, and DJ and power over the last periods.
+On the whole transistor MDLL: the band search and the ring's rates at the hold levels (50 steps a
+ring cycle), then two short decks with VC held near the lock voltage that find where the natural
+edge meets REF. On PFD, pump and filter: the trim preset. Then the two runs that stand for one
+long closed-loop run (which took 53-57 minutes a corner):
+- the settling run: PFD, pump, filter and bias as transistors, the ring and select counter
+  behavioural (benches/ringdiv_settle.spice) and fitted to the decks above; it starts from the
+  logic's preset codes and hold level, acquires, runs the sign-sign trim check and holds lock;
+- twelve reference cycles on the transistors alone, started in lock (the lock voltage and the
+  settling run's trim code), at 200 steps a ring cycle: one held, for the count, DJ and power,
+  and one with a phase step, for the sign of the correction and the comparison with the model.
 """
 
 import math
@@ -32,29 +38,44 @@ ICP_THRESH = (47, 35, 26, 19, 14, 11, 8)
 COUNT_PERIODS = 64
 HOLD_LEVELS = {"00": 0.65, "01": 0.85, "10": 1.05}
 LOCK_WINDOW_S = 50e-12   # lock window at the PFD (about the WIDE threshold)
-# Reference periods from the start to the trim check (HOLD ends at 2.2). At 16 the ss loop was
-# still acquiring through the trim check and the step (errors 126 ps falling to 41 ps over
-# periods 20-31, run loop, ss), so EARLY read acquisition, not the trim, and the model
-# comparison started from an unsettled error; at 40 it has settled to a few ps.
+# Settling run: reference periods from the start to the trim check (HOLD ends at 2.2). At 16
+# the ss loop was still acquiring through the trim check (errors 126 ps falling to 41 ps over
+# periods 20-31, run loop, ss), so EARLY read acquisition, not the trim; at 40 it has settled.
 ACQUIRE = 40
 TRIM_PERIODS = 8         # periods at each trim code in the sign-sign check
 TRIM_STEPS = 2           # at most this many codes tried after the preset
 # The last trim read comes half a period after edge ACQUIRE + TRIM_STEPS * TRIM_PERIODS (56);
-# the phase step comes one edge later, so that no read sees it. Until 2026-12-23 the step came
-# at edge 56 and the last read, half a period later, read the step's EARLY = 0 at every corner
-# (doc/notes/loop-trim-read-step.md).
-STEP_AT = ACQUIRE + TRIM_STEPS * TRIM_PERIODS + 1   # reference period of the phase step
+# the settling run then holds lock for LOCK_PERIODS more, over which lock is judged.
+SETTLE_PERIODS = ACQUIRE + TRIM_STEPS * TRIM_PERIODS + 1 + loopmeasure.LOCK_PERIODS
+# The settling run restarts the behavioural ring this long after each REF edge (more than the
+# window's opening at any corner, so that a leading REF leaves FB's natural edge in place).
+RESTART_DELAY_S = 350e-12
+SETTLE_MAXSTEP_S = 50e-12
+# The transistor runs, started in lock: the logic's start, then twelve reference cycles. The
+# start takes four periods: the select time-out's capacitor, charged at the operating point,
+# stalls the ring through ALIGN, and the counter then realigns once at the next window (runs
+# n1/loop_tt: a 2.5 ns stall before compared edge 3); compared edges from 4 on are the ring's
+# own. DJ and power come from the last DJ_PERIODS periods of the held run; the stepped run
+# moves REF late by STEP_S from compared edge STEP_EDGE on.
+START_EDGES = 4
+# HOLD does not stop the pump: the start's stalled comparison at compared edge 3 is a DN pulse
+# of 1.1-1.5 ns that pulls VC 7 mV down at tt and 26 mV at ss while HOLD holds VCP, and VC
+# comes back to the hold level with a time constant near 10 ns. Released half a period before
+# edge 4, the ss run began 61 ps off and slipped out of its window (run n2/loop_ss); before
+# edge 6, it was still 10 ps off through the DJ span, which read 22.0 ps (run h/t3_ss). HOLD is
+# released half a period before edge HOLD_EDGES, 45 ns (four of those time constants) after the
+# stalled comparison.
+HOLD_EDGES = 8
+TRAN_PERIODS = HOLD_EDGES + 12
+STEP_EDGE = HOLD_EDGES + 2
 STEP_S = 100e-12         # phase step inside the window (REF late)
-N_COMPARE = 40           # periods compared with the model from the step on
-DJ_PERIODS = 8           # the last periods of the run, for DJ and power
 T_CYCLE_S = 1.0 / F_TARGET_HZ
-# The lock deck's largest step is a ring cycle / DJ_STEPS over the whole run; `make dj-halfstep`
-# halves it once (400 steps a cycle) to show that DJ is resolved. A PULSE of zero width, meant
-# to hold breakpoints over the DJ span only, set none (ngspice takes a zero PW as TSTOP), so the
-# DJ span had run at the deck's 100 steps a cycle (doc/notes/loop-dj-step.md). Running the deck
-# in parts, the first at 100 steps a cycle and the DJ span restarted from its saved state, was
-# tried and set aside: restarted in the loop, the ring lost a cycle at the next reference edge
-# (doc/notes/loop-staged-lock.md).
+# The transistor runs' largest step is a ring cycle / DJ_STEPS; `make dj-halfstep` halves it
+# once (400 steps a cycle) to show that DJ is resolved. A PULSE of zero width, meant to hold
+# breakpoints over the DJ span only, set none (ngspice takes a zero PW as TSTOP), so the DJ
+# span had run at the deck's 100 steps a cycle (doc/notes/loop-dj-step.md). The earlier single
+# lock deck (acquisition, trim check, step and DJ in one transistor run of 98 periods) and its
+# restart from a saved state are in doc/notes/loop-staged-lock.md and loop-two-runs.md.
 DJ_STEPS = int(os.environ.get("LOOP_DJ_STEPS", "200"))
 MAXSTEP_S = T_CYCLE_S / DJ_STEPS
 # The band search and hold-level decks read ring rates only (50 steps a cycle).
@@ -242,7 +263,7 @@ def lock_voltage(band):
     lo, hi = ((v0, f0), (v1, f1)) if F_TARGET_HZ <= f1 else ((v1, f1), (v2, f2))
     vc = lo[0] + (F_TARGET_HZ - lo[1]) * (hi[0] - lo[0]) / (hi[1] - lo[1])
     kv = (hi[1] - lo[1]) / (hi[0] - lo[0])
-    return vc, kv, icp
+    return vc, kv, icp, pts
 
 
 def trim_preset(vc_v, icp):
@@ -408,67 +429,213 @@ def trim_control(preset, slope):
 
 LOCK_VECTORS = ("v(xmdll.refo) v(xmdll.fbo) v(clkl) v(vc) v(xmdll.vcp) v(xmdll.up) v(xmdll.dn) "
                 "v(early) i(vdd_analog)")
+# The ring's rate still creeps for some periods after the start (the natural edge's error at a
+# held VC rose by about 20 ps a period at compared edges 4 and 5 at tt, runs h/fit_tt), so the
+# decks read it one edge later, at compared edges 5 and 6.
+FIT_PERIODS = START_EDGES + 3      # reference periods of each lock-voltage deck
+FIT_EDGES = (START_EDGES + 1, START_EDGES + 2)   # compared edges averaged there
+# First three VCs 30 mV apart about the hold levels' estimate (at ss the natural edge met REF
+# 32 mV under it, outside a 15 mV span: runs h/fit_ss), then two 5 mV either side of that root.
+FIT_WIDE_V = 0.030
+FIT_NARROW_V = 0.005
 
 
-def lock_run(band, icp, vc_lock, trim, slope):
-    """The lock deck: the logic's start order, the sign-sign trim check, then a phase step
-    inside the window and 40 periods of response, DJ from the last 8, all at DJ_STEPS steps a
-    ring cycle. Returns the wrdata path and the trim check's log lines. Only the vectors it
-    writes are kept (the trim reads take EARLY's last point): with every node kept the deck
-    held 4.5 GB."""
-    n_periods = STEP_AT + N_COMPARE + 1
-    t_stop = REF_T0_S + n_periods * TREF_S
-    # saved from before the first trim read, which reads the saved EARLY
-    t_save = REF_T0_S + (ACQUIRE - 1) * TREF_S
-    hlev = min(HOLD_LEVELS, key=lambda h: abs(HOLD_LEVELS[h] - vc_lock))
-    align, inj, hold = start_sources()
-    log(f"lock deck: VC preset {HOLD_LEVELS[hlev]} V (hold level {hlev}), lock voltage "
-        f"{vc_lock:.3f} V, TRIM {trim}")
-    deck = preamble("lock deck") + top(ref_pwl(n_periods, STEP_AT, STEP_S), align) \
-        + controls(band, icp, trim, hold, hlev, inj) + f"""
-
-{STALL_IC} {hold_ic(hlev)}
+def natural_edge_error(band, icp, vc_v, name):
+    """Mean phase error at the PFD (FBO's natural edge less REFO's) of the whole transistor
+    MDLL with VC held at vc_v by a source, injecting, with HOLD high (whatever the pump does
+    then, the ring sees only the source): the ring restarts at each REF edge, so the error is 8 ring cycles at vc_v less the reference period,
+    with the REF leg's share of the injected cycle and the ring's real rate in lock."""
+    align, inj, _ = start_sources()
+    t_stop = REF_T0_S + FIT_PERIODS * TREF_S + 2e-9
+    deck = preamble(f"natural edge at VC {vc_v:.4f} V") + top(
+        ref_pwl(FIT_PERIODS + 1, FIT_PERIODS + 9, 0.0), align) + controls(band, icp, 0, 1, "01", inj) + f"""
+Vforce vc 0 {vc_v:.5f}
+{STALL_IC}
 .options klu method=trap reltol=1e-3
-.tran 10p {t_stop:g} {t_save:g} {MAXSTEP_S:g}
+.tran 10p {t_stop:g} 0 {T_CYCLE_S / 100:g}
+.save v(xmdll.refo) v(xmdll.fbo)
+.control
+set wr_singlescale
+set numdgt=15
+run
+wrdata {name}.dat v(xmdll.refo) v(xmdll.fbo)
+.endc
+.end
+"""
+    ngspice(name, deck)
+    w = measure.read_wrdata(str(WORK / f"{name}.dat"), ("ref", "fbo"), single_scale=True)
+    ref = measure.crossings(w["t"], w["ref"], VDD / 2)
+    fbo = measure.crossings(w["t"], w["fbo"], VDD / 2)
+    err = measure.lock_state(ref, fbo, LOCK_WINDOW_S, last_n=1).phase_err_s
+    if err.size <= max(FIT_EDGES):
+        raise RuntimeError(f"{name}: {err.size} compared edges, {max(FIT_EDGES) + 1} needed")
+    return float(np.mean(err[list(FIT_EDGES)]))
+
+
+def lock_voltage_fit(band, icp, vcs, tag):
+    """The VC where the natural edge meets REF on the transistors, from decks held at vcs (side
+    by side): the root of the line (two VCs) or parabola (three) through their errors nearest
+    the middle VC; and the slope of the error there (s/V)."""
+    errs = characterise.side_by_side(*[(natural_edge_error, band, icp, v, f"fit_{tag}{k}")
+                                       for k, v in enumerate(vcs)])
+    log("natural edge: " + ", ".join(f"{e * 1e12:.1f} ps at {v:.4f} V" for v, e in zip(vcs, errs)))
+    if not all(b < a for a, b in zip(errs, errs[1:])):
+        raise RuntimeError(f"natural edge not earlier at each higher VC: {errs} s at {vcs} V")
+    poly = np.polynomial.Polynomial.fit(vcs, errs, len(vcs) - 1).convert()
+    roots = [r.real for r in poly.roots() if abs(r.imag) < 1e-12]
+    mid = vcs[len(vcs) // 2]
+    if not roots:
+        raise RuntimeError(f"natural edge: no VC meets REF ({errs} s at {vcs} V)")
+    root = min(roots, key=lambda r: abs(r - mid))
+    return float(root), float(poly.deriv()(root))
+
+
+def settle_sources(n_periods):
+    """RST and TK of the behavioural ring: RST high for 20 ps from RESTART_DELAY_S after each
+    REF crossing, TK the time of the last crossing (ns)."""
+    rst, tk = [(0.0, 0.0)], [(0.0, 0.0)]
+    for k in range(n_periods + 2):
+        tr = REF_T0_S + k * TREF_S
+        t1 = tr + RESTART_DELAY_S
+        rst += [(t1, 0.0), (t1 + 2e-12, 1.0), (t1 + 22e-12, 1.0), (t1 + 24e-12, 0.0)]
+        tk += [(t1 - 10e-12, tk[-1][1]), (t1 - 8e-12, tr * 1e9)]
+    body = lambda pts: " ".join(f"{t:.6e} {v:.9g}" for t, v in pts)  # noqa: E731
+    return f"Vrst rst 0 PWL({body(rst)})\nVtk tk 0 PWL({body(tk)})"
+
+
+def settle_run(band, icp, pts, vc_star, trim, slope):
+    """The settling run: the logic's start (HOLD at the hold level to 2.2 reference periods),
+    acquisition, the sign-sign trim check and LOCK_PERIODS held, with PFD, pump, filter and
+    bias as transistors and the ring and select counter behavioural, their rate scaled so that
+    the natural edge meets REF at the transistor lock voltage vc_star."""
+    (v0, f0), (v1, f1), (v2, f2) = pts
+    f_at = np.interp(vc_star, [v0, v1, v2], [f0, f1, f2])
+    scale = F_TARGET_HZ / f_at
+    hlev = min(HOLD_LEVELS, key=lambda h: abs(HOLD_LEVELS[h] - vc_star))
+    _, _, hold = start_sources()
+    n = SETTLE_PERIODS
+    t_stop = REF_T0_S + n * TREF_S + 2e-9
+    win_a = WINDOW_PS[CORNER][0] * 1e-12
+    log(f"settling run: VC preset {HOLD_LEVELS[hlev]} V (hold level {hlev}), ring rate scaled by "
+        f"{scale:.4f} to meet REF at {vc_star:.4f} V, TRIM {trim}")
+    deck = (f"* settling run\n.include {HEADER}\n.include {NETLIST}\n"
+            f".include {ROOT / 'benches' / 'ringdiv_settle.spice'}\n") + supplies() + f"""
+{ref_pwl(n, 0, 0.0)}
+Rref refsrc ref 50
+Cref ref 0 100f
+{settle_sources(n)}
+Xrd ref vc rst tk refo fbo win vdd 0 ringdiv_settle v0={v0:.5f} f0={f0 * scale:.6e}
++ v1={v1:.5f} f1={f1 * scale:.6e} v2={v2:.5f} f2={f2 * scale:.6e} aw={win_a:.4e}
+Xbias en hlev1 hlev0 iref vbr vbbuf vhold vdd 0 bias
+Xcp up upb dn dnb vcp iref trim4 trim3 trim2 trim1 trim0 icp2 icp1 icp0 hold vhold vdd 0 cp
+Xlf vcp vc 0 lf
+Xpfd refo fbo win up upb dn dnb early wide vdd 0 pfd
+* wire loads as in cells/mdll.spice
+CWup up 0 6f
+CWupb upb 0 6f
+CWdn dn 0 6f
+CWdnb dnb 0 6f
+CWvcp vcp 0 3f
+CWvc vc 0 10f
+CWiref iref 0 15f
+CWvbr vbr 0 15f
+CWvbbuf vbbuf 0 5f
+CWvhold vhold 0 15f
+CWrefo refo 0 8f
+CWfbo fbo 0 8f
+CWwin win 0 8f
+CE early 0 2f
+CWD wide 0 2f
+{controls(band, icp, trim, hold, hlev, 1)}
+.ic {hold_ic(hlev).replace("xmdll.", "")} v(xrd.phi)=0
+.options klu method=trap reltol=1e-3
+.tran 10p {t_stop:g} 0 {SETTLE_MAXSTEP_S:g}
+.save v(refo) v(fbo) v(vc) v(early)
+.control
+set wr_singlescale
+set numdgt=15
+{trim_control(trim, slope)}
+wrdata settle.dat v(refo) v(fbo) v(vc) v(early)
+.endc
+.end
+"""
+    text = ngspice("settle", deck)
+    reads = [ln.split() for ln in text.splitlines() if ln.startswith(("trimread", "trimcode"))]
+    return WORK / "settle.dat", reads
+
+
+def tran_run(name, band, icp, vc_start, trim, step):
+    """The logic's start and twelve reference cycles of the whole transistor MDLL, started in lock: VCP, VC and the hold
+    level at vc_start, TRIM at the settling run's code, ALIGN and INJ in the logic's order, and
+    HOLD released half a period before compared edge HOLD_EDGES, once the ring has realigned
+    and VC has come back from the start's stalled comparison (released at once, the start pumped
+    VC from 0.829 V to 0.703 V and the loop slipped every other period: run h/tran_tt); REF late by STEP_S from compared edge STEP_EDGE on when
+    step. The hold level is the bench's preset: a source on the bias block's ladder tap, which
+    the pump's buffer follows only while HOLD is high. DJ_STEPS steps a ring cycle. Returns the
+    wrdata path."""
+    align, inj, _ = start_sources()
+    t_hold = REF_T0_S + (HOLD_EDGES - 0.5) * TREF_S
+    hold = f"PWL(0 {VDD:g} {t_hold:g} {VDD:g} {t_hold + 100e-12:g} 0)"
+    n = TRAN_PERIODS
+    # the last edge's output cycles reach the PHY load up to about 1 ns after it
+    t_stop = REF_T0_S + n * TREF_S + 4e-9
+    deck = preamble(f"transistor run, started in lock{', phase step' if step else ''}") + top(
+        ref_pwl(n + 1, STEP_EDGE if step else n + 9, STEP_S if step else 0.0), align) \
+        + controls(band, icp, trim, hold, "01", inj) + f"""
+Vpreset xmdll.vhold 0 {vc_start:.5f}
+
+{STALL_IC} v(xmdll.vcp)={vc_start:.5f} v(vc)={vc_start:.5f}
+.options klu method=trap reltol=1e-3
+.tran 10p {t_stop:g} 0 {MAXSTEP_S:g}
 .save {LOCK_VECTORS}
 .control
 set num_threads=1
 set wr_singlescale
 set numdgt=15
-{trim_control(trim, slope)}
-wrdata lock.dat {LOCK_VECTORS}
+run
+wrdata {name}.dat {LOCK_VECTORS}
 .endc
 .end
 """
-    text = ngspice("lock", deck)
-    reads = [ln.split() for ln in text.splitlines() if ln.startswith(("trimread", "trimcode"))]
-    return WORK / "lock.dat", reads
+    ngspice(name, deck)
+    return WORK / f"{name}.dat"
 
 
-def model_comparison(band, icp, trim, vc_v, response_s):
+def model_parameters(band, icp, vc_v):
+    """The model's parameters at this band, ICP and VC, from the blocks at this corner, or the
+    error that stopped them. They run beside the transistor runs, in a folder of their own:
+    their decks write their own .spiceinit, which the transistor runs must not read."""
+    try:
+        corner = characterise.Corner(HEADER, NETLIST, VDD, WORK / "model", CORNER)
+        return characterise.loop_parameters_for(corner, band, icp, vc_v)
+    except (RuntimeError, ValueError, OSError, KeyError, AttributeError) as err:
+        return err
+
+
+def model_comparison(found, band, icp, trim, vc_v, response_s):
     """The sampled model's response to the same step from the same locked state, and the loop
     gain fitted from the errors after the first in both (second review case R2-3).
 
-    Both responses are taken about their own settled value (the mean of their last five
-    errors), so a loop still settling from its acquisition before the step (seen at ss) does
-    not shift one against the other. Returns (model_error_pct, g_transistor, g_model); an entry
-    is None, with the reason logged, when it cannot be made, and its rows go unmeasured."""
+    The transistor response is the stepped run's error less the held run's, edge by edge; the
+    model's is its stepped run less its held run from the same state, over as many periods.
+    found is model_parameters' result. Returns (model_error_pct, g_transistor, g_model); an
+    entry is None, with the reason logged, when it cannot be made, and its rows go unmeasured."""
     from model import sampled
     tran = np.asarray(response_s, dtype=float)
-    tran = tran - np.mean(tran[-5:])
     try:
-        corner = characterise.Corner.from_env()
-        params = sampled.LoopParams.from_dict(
-            characterise.loop_parameters_for(corner, band, icp, vc_v))
-        model = np.asarray(sampled.step_response(params, band, icp, trim, vc_v, FREF_HZ,
-                                                 STEP_S, periods=N_COMPARE), dtype=float)
-        deviation = model - np.mean(model[-5:])
+        if isinstance(found, Exception):
+            raise found
+        params = sampled.LoopParams.from_dict(found)
+        stepped, held = (np.asarray(sampled.step_response(params, band, icp, trim, vc_v, FREF_HZ,
+                                                          step, periods=tran.size), dtype=float)
+                         for step in (STEP_S, 0.0))
+        deviation = stepped - held
         error = measure.step_response_error(deviation, tran, STEP_S)
     except (RuntimeError, ValueError, OSError, KeyError, AttributeError) as err:
         log(f"model comparison not made: {err}")
         return None, None, None
-    log("step response (ps), transistors: " + " ".join(f"{x * 1e12:.1f}" for x in tran[:8]))
-    log("step response (ps), model: " + " ".join(f"{x * 1e12:.1f}" for x in deviation[:8]))
+    log("step response (ps), transistors: " + " ".join(f"{x * 1e12:.1f}" for x in tran))
+    log("step response (ps), model: " + " ".join(f"{x * 1e12:.1f}" for x in deviation))
     try:
         g_tran = sampled.fit_gain(tran, STEP_S, settled_s=0.0)
         g_model = sampled.fit_gain(deviation, STEP_S, settled_s=0.0)
@@ -481,15 +648,22 @@ def model_comparison(band, icp, trim, vc_v, response_s):
 def main():
     t0 = time.time()
     band = band_search()
-    vc_lock, kv, icp = lock_voltage(band)
-    preset, slope = trim_preset(vc_lock, icp)
-    c1, c2 = filter_caps()
-    data, reads = lock_run(band, icp, vc_lock, preset, slope)
-    run = loopmeasure.measure_lock_deck(str(data), FREF_HZ, LOCK_WINDOW_S, VDD,
-                                        REF_T0_S + STEP_AT * TREF_S, N_COMPARE, c1, c2,
-                                        single_scale=True)
+    vc_lock, kv, icp, pts = lock_voltage(band)
+    wide = [vc_lock - FIT_WIDE_V, vc_lock, vc_lock + FIT_WIDE_V]
+    (preset, slope), (c1, c2), (vc_wide, _) = characterise.side_by_side(
+        (trim_preset, vc_lock, icp), (filter_caps,), (lock_voltage_fit, band, icp, wide, "w"))
+    log(f"lock voltage {vc_wide:.4f} V on the transistors ({vc_lock:.4f} V between the hold "
+        f"levels)")
 
-    # trim check: the last code tried, and whether EARLY changed sign on the way
+    # Run 1: the settling run (behavioural ring and select counter), beside the narrow fit.
+    narrow = [vc_wide - FIT_NARROW_V, vc_wide + FIT_NARROW_V]
+    (data, reads), (vc_star, e_slope) = characterise.side_by_side(
+        (settle_run, band, icp, pts, vc_wide, preset, slope),
+        (lock_voltage_fit, band, icp, narrow, "n"))
+    log(f"lock voltage {vc_star:.4f} V on the transistors, natural edge "
+        f"{e_slope * 1e9:.2f} ps/mV")
+    settle = loopmeasure.measure_settle_run(str(data), FREF_HZ, LOCK_WINDOW_S, VDD,
+                                            single_scale=True)
     codes = [preset] + [int(r[1]) for r in reads if r[0] == "trimcode"]
     early = [int(float(r[2])) for r in reads if r[0] == "trimread"]
     if len(early) != len(codes):
@@ -497,10 +671,34 @@ def main():
     flipped = int(any(a != b for a, b in zip(early, early[1:])))
     final = codes[-1]
     log(f"trim check: codes {codes}, EARLY {early}")
-    log("DJ periods (ps): " + " ".join(f"{p * 1e12:.1f}" for p in run.dj_periods_s))
+    log("settling run, errors (ps) at the last edges: "
+        + " ".join(f"{e * 1e12:.1f}" for e in settle.error_s[-loopmeasure.LOCK_PERIODS:]))
 
-    print(f"locked = {run['locked']:d}")
-    print(f"dj_pp_ps = {run['dj_pp_ps']:.3f}")
+    # Run 2: twelve reference cycles on the transistors, started in lock, held and stepped: VC
+    # where the natural edge lags REF by the settling run's error (the pump's offset at the
+    # trim code it settled on).
+    vc_start = vc_star + settle["phase_err_ps"] * 1e-12 / e_slope
+    held, stepped, found = characterise.side_by_side(
+        (tran_run, "tran_held", band, icp, vc_start, final, False),
+        (tran_run, "tran_step", band, icp, vc_start, final, True),
+        (model_parameters, band, icp, vc_start))
+    run = loopmeasure.measure_locked_runs(str(held), str(stepped), FREF_HZ, LOCK_WINDOW_S, VDD,
+                                          STEP_EDGE, STEP_S, c1, c2, single_scale=True)
+    log("transistor run, errors (ps): " + " ".join(f"{e * 1e12:.1f}" for e in run.error_s))
+    log("DJ periods (ps): " + " ".join(f"{p * 1e12:.1f}" for p in run.dj_periods_s))
+    locked = int(settle["locked"] and run["count_ok"] and run["held_in_window"]
+                 and run["correction_ok"])
+
+    print(f"locked = {locked:d}")
+    print(f"settle_locked = {settle['locked']:d}")
+    print(f"settle_phase_err_ps = {settle['phase_err_ps']:.3f}")
+    print(f"settle_vc_pp_mv = {settle['vc_pp_mv']:.3f}")
+    print(f"settle_vc_v = {settle['vc_v']:.4f}")
+    print(f"count_ok = {run['count_ok']:d}")
+    print(f"held_in_window = {run['held_in_window']:d}")
+    print(f"correction_ok = {run['correction_ok']:d}")
+    if run["count_ok"]:
+        print(f"dj_pp_ps = {run['dj_pp_ps']:.3f}")
     print(f"power_mw = {run['power_mw']:.4f}")
     print(f"phase_err_lock_ps = {run['phase_err_lock_ps']:.3f}")
     print(f"up_width_ps = {run['up_width_ps']:.1f}")
@@ -510,6 +708,9 @@ def main():
     print(f"vc_v = {run['vc_v']:.4f}")
     print(f"band = {band}")
     print(f"vc_lock_v = {vc_lock:.4f}")
+    print(f"vc_fit_wide_v = {vc_wide:.4f}")
+    print(f"vc_fit_v = {vc_star:.4f}")
+    print(f"vc_start_v = {vc_start:.4f}")
     print(f"kv_mhz_per_v = {kv / 1e6:.1f}")
     print(f"icp_code = {icp}")
     print(f"trim_preset = {preset}")
@@ -517,7 +718,8 @@ def main():
     print(f"trim_flip = {flipped}")
     print(f"trim_to_low = {final + 16}")
     print(f"trim_to_high = {15 - final}")
-    error, g_tran, g_model = model_comparison(band, icp, final, run["vc_v"], run.response_s)
+    error, g_tran, g_model = model_comparison(found, band, icp, final, run["vc_v"],
+                                              run.response_s)
     if error is not None:
         print(f"model_error_pct = {error:.2f}")
     if g_tran is not None:

@@ -146,13 +146,13 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
      - medium
      - G fitted from the errors after the first, model against transistors.
      - loop bench (loop_gain_agreement).
-     - met on the extracted pump: loop_gain_agreement 15.31 % tt, 3.28 % ss, 18.18 % ff (run V; 30.96 % at ff on the schematic in runs L)
+     - met on the extracted pump: loop_gain_agreement 17.39 % tt, 1.86 % ss, 19.02 % ff in the two-run loop bench, the transistor MDLL started in lock (runs t4); 15.31 / 3.28 / 18.18 % with the single lock deck (run V); 30.96 % at ff on the schematic in runs L
    * - R2-4
      - Presetting TRIM never exercises the transistor arbiter.
      - high
      - EARLY recorded at each offset; sign-sign trim acting in the transistor loop.
      - deadzone bench (deadzone_early_sign, deadzone_early_flip); loop bench (loop_trim_flip).
-     - met: deadzone_early_sign, deadzone_early_flip (+0.5 ps) at tt, ss, ff (run A, schematic). not met (pending): loop_trim_flip 0 at tt, ss, ff on the extracted pump (run V): EARLY stays 1 at the preset and two codes after it; the 1 of runs L, R and T was read after the phase step (doc/notes/loop-trim-read-step.md)
+     - met: deadzone_early_sign, deadzone_early_flip (+0.5 ps) at tt, ss, ff (run A, schematic). not met (pending): loop_trim_flip 0 at tt, ss, ff on the extracted pump (run V, and the two-run loop bench's settling run, runs t4): EARLY stays 1 at the preset and two codes after it; the 1 of runs L, R and T was read after the phase step (doc/notes/loop-trim-read-step.md)
    * - R2-5
      - With REF stopped nothing in the REF domain is clocked, so INJ and LOCKED stay high.
      - medium
@@ -167,7 +167,7 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
        reset.
      - pfd bench (pfd_own_reset); deadzone bench with the counter's WIN timing; loop bench
        UP and DN widths, net charge per period.
-     - met: pfd_own_reset 484-649 ps (run A); in the locked loop UP / DN 467.9 / 461.7 ps at tt, net charge -0.0036 fC a period (runs L)
+     - met: pfd_own_reset 484-649 ps (run A); in the locked loop UP / DN 467.9 / 461.7 ps at tt, net charge -0.0036 fC a period (runs L, schematic pump); 463.4 / 462.7 ps and -0.12 fC on the extracted pump in the held transistor run, VC still moving toward lock (run t4/loop_tt)
    * - R3-2
      - At TRIM 0 the PFD and pump balanced 18-46 ps off the arbiter's flip; the trim had no
        margin.
@@ -175,7 +175,7 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
      - Remove the drive's own offset at the pump switches; size the trim for what is left.
      - deadzone bench (deadzone_early_vs_zero); loop bench (loop_trim_flip,
        loop_trim_reach_low, loop_trim_reach_high).
-     - met on the schematic: deadzone_early_vs_zero +2.8 / +1.7 / -1.5 ps and deadzone_gate_width +4.8 / +3.6 / +3.8 ps at tt / ss / ff after the switch drivers were resized (run Z at tt, run C at ss and ff; doc/notes/cp-gate-width-ss.md); in the loop the trim settles at +1, +1 and +6 with at least 9 codes to each end (run C). not met on the extracted pump (pending): deadzone_early_vs_zero -2.3 / -0.4 / -7.9 ps, deadzone_gate_width +10.7 / -23.4 / +29.3 ps, trim at +15 with 0 codes above at ff (run T); three attempts in doc/notes/cp-layout-gate-skew.md and cp-layout-gate-balance.md, the third (low-threshold switches, scratch runs s12/drawn) meets the deadzone rows but raises the loop's DJ at ff to 29.8 ps
+     - met on the schematic: deadzone_early_vs_zero +2.8 / +1.7 / -1.5 ps and deadzone_gate_width +4.8 / +3.6 / +3.8 ps at tt / ss / ff after the switch drivers were resized (run Z at tt, run C at ss and ff; doc/notes/cp-gate-width-ss.md); in the loop the trim settles at +1, +1 and +6 with at least 9 codes to each end (run C). not met on the extracted pump (pending): deadzone_early_vs_zero -2.3 / -0.4 / -7.9 ps, deadzone_gate_width +10.7 / -23.4 / +29.3 ps, trim at +15 with 0 codes above at ff (runs T, V and t4); three attempts in doc/notes/cp-layout-gate-skew.md and cp-layout-gate-balance.md, the third (low-threshold switches, scratch runs s12/drawn) meets the deadzone rows but raises the loop's DJ at ff to 29.8 ps
    * - R3-3
      - The multiplexer's idle leg set the ring's rate by REF's level.
      - high

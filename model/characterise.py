@@ -231,17 +231,23 @@ def pump_currents(corner, codes=PUMP_CODES, hold_levels=True):
     cases += [(ICP_NOMINAL, side, 0, vc) for vc in PUMP_OP_VC_V if vc != 0.85
               for side in ("up", "dn")]
     cases += [(ICP_NOMINAL, "up", TRIM_STEP, 0.85), (ICP_NOMINAL, "up", -TRIM_STEP, 0.85)]
-    lines = [f"Vdd vdd 0 {vdd:g}", "Vvh vhold 0 0.85"]
-    lines += [f"Vs{j} vs{j} 0 {vc:g}" for j, vc in enumerate(PUMP_OP_VC_V)]
-    for k, (icp, side, trim, vc) in enumerate(cases):
-        lines.append(f"Ib{k} ir{k} 0 {IREF_A:g}")
-        lines += _pump_line(k, icp, side, trim, vdd, f"ir{k}",
-                            f"vs{PUMP_OP_VC_V.index(vc)}")
-    shows = " ".join(f"$&i(va{k})" for k in range(len(cases)))
-    control = [".control", "op", f'echo "pump {shows}"', ".endc", ".end"]
-    text = corner.run("pump", corner.preamble("pump currents") +
-                      "\n".join(lines + control) + "\n")
-    row = _echo_values(text, "pump")[0]
+    # In halves, one after the other: the whole deck held 6 GB (about 0.27 GB a pump, each
+    # finger of the extraction a device with its own model copy), and three corners of it beside
+    # the deadzone decks overfilled the machine (doc/notes/ci-out-of-memory.md).
+    row = []
+    half = (len(cases) + 1) // 2
+    for part, chunk in enumerate((cases[:half], cases[half:])):
+        lines = [f"Vdd vdd 0 {vdd:g}", "Vvh vhold 0 0.85"]
+        lines += [f"Vs{j} vs{j} 0 {vc:g}" for j, vc in enumerate(PUMP_OP_VC_V)]
+        for k, (icp, side, trim, vc) in enumerate(chunk):
+            lines.append(f"Ib{k} ir{k} 0 {IREF_A:g}")
+            lines += _pump_line(k, icp, side, trim, vdd, f"ir{k}",
+                                f"vs{PUMP_OP_VC_V.index(vc)}")
+        shows = " ".join(f"$&i(va{k})" for k in range(len(chunk)))
+        control = [".control", "op", f'echo "pump {shows}"', ".endc", ".end"]
+        text = corner.run(f"pump{part}", corner.preamble(f"pump currents, part {part + 1} of 2")
+                          + "\n".join(lines + control) + "\n")
+        row += _echo_values(text, "pump")[0]
     if len(row) != len(cases):
         raise RuntimeError(f"pump: {len(row)} currents read, {len(cases)} expected")
     current = {case: value * scale for case, value in zip(cases, row)}

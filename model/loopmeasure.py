@@ -146,89 +146,117 @@ if __name__ == "__main__":
 # --- the lock deck: lock, step response, pulse widths, EARLY ---------------------------------
 
 LOCK_COLUMNS = ("ref", "fbo", "clk", "vc", "vcp", "up", "dn", "early", "i_vdd")
+SETTLE_COLUMNS = ("ref", "fbo", "vc", "early")
 
 
 class LockRun(dict):
-    """Figures of the lock deck; a dict with the arrays kept as attributes."""
+    """Figures of a loop run; a dict with the arrays kept as attributes."""
 
 
-def measure_lock_deck(path, fref_hz, window_s, vdd_v, t_step_s, n_compare, c1_f, c2_f,
-                      vc_tol_v=VC_TOL_V, single_scale=None):
-    """Lock, the phase-step response, UP/DN widths, net charge and EARLY of the lock deck.
-
-    The step is the first reference edge at or after t_step_s. The response is the phase error
-    (FB minus REF, s) at that edge and the n_compare - 1 after it, less the mean error of the 8
-    edges before it. Lock is judged on the last LOCK_PERIODS edges of the response, as in
-    measure_loop. Over the same span: mean UP and DN pulse widths, net charge per period into
-    the filter (c1_f * dVCP + c2_f * dVC from the span's first edge to its last, per period), and
-    the share of periods whose EARLY, sampled half a reference period after each edge, is 1.
-    DJ (as in measure_loop) over the last DJ_PERIODS periods of the response and power over its
-    last POWER_PERIODS.
-    """
+def measure_settle_run(path, fref_hz, window_s, vdd_v, vc_tol_v=VC_TOL_V, single_scale=None):
+    """Lock of the settling run (behavioural ring and select counter, transistor PFD, pump,
+    filter and bias): the phase error at the PFD each reference edge (FBO's natural edge less
+    REFO's), locked = 1 when each of the last LOCK_PERIODS errors is inside window_s and VC's
+    peak to peak over those periods is within vc_tol_v, and the mean VC and error there."""
     fref_hz = measure._scalar(fref_hz, "fref_hz", positive=True)
-    tref_s = 1.0 / fref_hz
-    w = measure.read_wrdata(path, LOCK_COLUMNS, single_scale=single_scale)
+    w = measure.read_wrdata(path, SETTLE_COLUMNS, single_scale=single_scale)
     t = w["t"]
     level = vdd_v / 2
     ref = measure.crossings(t, w["ref"], level)
     fbo = measure.crossings(t, w["fbo"], level)
-    state = measure.lock_state(ref, fbo, window_s, last_n=1)
+    state = measure.lock_state(ref, fbo, window_s, last_n=LOCK_PERIODS)
     edges, err = state.t_ref_s, state.phase_err_s
-    k0 = int(np.searchsorted(edges, t_step_s - tref_s / 4))
-    if k0 < 8:
-        raise ValueError(f"{path}: {k0} compared edges before the step, 8 needed")
-    if k0 + n_compare > edges.size:
-        raise ValueError(f"{path}: {edges.size - k0} compared edges from the step on, "
-                         f"{n_compare} needed")
-    base = float(np.mean(err[k0 - 8:k0]))
-    response = err[k0:k0 + n_compare] - base
-    span = edges[k0 + n_compare - LOCK_PERIODS:k0 + n_compare]
-    locked_err = err[k0 + n_compare - LOCK_PERIODS:k0 + n_compare]
-    vc_settle = measure.settled(t[t <= span[-1]], w["vc"][t <= span[-1]], span[0], vc_tol_v)
-    locked = int(np.all(np.abs(locked_err) <= window_s) and vc_settle.settled == 1)
+    span = edges[-LOCK_PERIODS:]
+    vc_settle = measure.settled(t, w["vc"], span[0], vc_tol_v)
+    run = LockRun(
+        locked=int(state.locked == 1 and vc_settle.settled == 1),
+        phase_err_ps=float(np.mean(err[-LOCK_PERIODS:])) * 1e12,
+        vc_pp_mv=vc_settle.vc_pp_v * 1e3,
+        vc_v=measure.mean_value(t, w["vc"], span[0], span[-1]),
+    )
+    for name, value in run.items():
+        if not math.isfinite(value):
+            raise ValueError(f"{path}: {name} is not finite ({value})")
+    run.error_s = err
+    run.edges_s = edges
+    return run
 
+
+def _errors(w, level, window_s):
+    ref = measure.crossings(w["t"], w["ref"], level)
+    fbo = measure.crossings(w["t"], w["fbo"], level)
+    state = measure.lock_state(ref, fbo, window_s, last_n=1)
+    return state.t_ref_s, state.phase_err_s
+
+
+def measure_locked_runs(path_held, path_step, fref_hz, window_s, vdd_v, step_edge, step_s,
+                        c1_f, c2_f, single_scale=None):
+    """The two short transistor runs, started in lock: one held, one with REF moved at the
+    reference edge step_edge (counted from the first compared edge).
+
+    From the held run, over its last DJ_PERIODS periods: the count of output cycles in each
+    reference period (count_ok = 1 when every one holds DJ_POSITIONS), DJ (as measure_loop), the
+    mean error, UP and DN widths, net charge per period into the filter (c1_f dVCP + c2_f dVC),
+    the share of periods whose EARLY, half a period after the edge, is 1, and power over the
+    last POWER_PERIODS. held_in_window = 1 when each of those errors is inside window_s.
+    The response is the stepped run's error less the held run's at the same edge, from the step
+    on, so that what both runs share (what is left of their start) drops out. REF moved late by
+    step_s > 0 meets a natural edge step_s early (the first error, -step_s), injects, and so
+    resets the ring's phase; what the pump did with that comparison shows in the next: FB
+    comes late by part of the step (the pump slowed the ring). correction_ok = 1 when the first
+    error is the step (within 20 %) and the second has the step's sign and is smaller than it."""
+    fref_hz = measure._scalar(fref_hz, "fref_hz", positive=True)
+    tref_s = 1.0 / fref_hz
+    level = vdd_v / 2
+    w = measure.read_wrdata(path_held, LOCK_COLUMNS, single_scale=single_scale)
+    t = w["t"]
+    edges, err = _errors(w, level, window_s)
+    if edges.size < DJ_PERIODS + 2:
+        raise ValueError(f"{path_held}: {edges.size} compared edges, {DJ_PERIODS + 2} needed")
+    span = edges[-(DJ_PERIODS + 1):]
+    span_err = err[-(DJ_PERIODS + 1):]
+    clk = measure.crossings(t, w["clk"], level)
+    delay_s = measure.mid_gap_delay_s(clk, span, tref_s / DJ_POSITIONS)
+    if span[-1] + delay_s > clk[-1]:
+        raise ValueError(f"{path_held}: the clock record ends before the DJ span does")
+    first = np.searchsorted(clk, span + delay_s, side="left")
+    count_ok = int(np.all(np.diff(first) == DJ_POSITIONS))
+    dj = measure.dj_pattern(clk, span, n=DJ_POSITIONS, delay_s=delay_s) if count_ok else None
     up = measure.pulse_widths(t, w["up"], level, span[0], span[-1])
     dn = measure.pulse_widths(t, w["dn"], level, span[0], span[-1])
     if up.size == 0 or dn.size == 0:
-        raise ValueError(f"{path}: no whole UP or DN pulse in the lock span")
+        raise ValueError(f"{path_held}: no whole UP or DN pulse in the DJ span")
     dvcp = np.interp(span[-1], t, w["vcp"]) - np.interp(span[0], t, w["vcp"])
     dvc = np.interp(span[-1], t, w["vc"]) - np.interp(span[0], t, w["vc"])
     q_net = (c1_f * dvcp + c2_f * dvc) / (span.size - 1)
-    early = np.interp(span + tref_s / 2, t, w["early"]) > level
-
-    clk = measure.crossings(t, w["clk"], level)
-    ref_dj = span[-(DJ_PERIODS + 1):]
-    delay_s = measure.mid_gap_delay_s(clk, ref_dj, tref_s / DJ_POSITIONS)
-    if ref_dj[-1] + delay_s > clk[-1]:
-        raise ValueError(f"{path}: the clock record ends before the DJ span does")
-    dj = measure.dj_pattern(clk, ref_dj, n=DJ_POSITIONS, delay_s=delay_s)
+    early = np.interp(span[:-1] + tref_s / 2, t, w["early"]) > level
     p_w = measure.mean_power_w(t, -w["i_vdd"], vdd_v, span[-(POWER_PERIODS + 1)], span[-1],
                                tref_s=tref_s)
 
+    ws = measure.read_wrdata(path_step, LOCK_COLUMNS, single_scale=single_scale)
+    edges_s, err_s = _errors(ws, level, window_s)
+    n = min(err.size, err_s.size)
+    if step_edge < 1 or n - step_edge < 4:
+        raise ValueError(f"{path_step}: {n} compared edges, the step at {step_edge} leaves "
+                         f"under four to respond")
+    response = err_s[step_edge:n] - err[step_edge:n]
+    step_s = measure._scalar(step_s, "step_s")
+    seen, corrected = response[0] / step_s, response[1] / step_s
     run = LockRun(
-        locked=locked,
-        dj_pp_ps=dj.dj_pp_s * 1e12,
+        count_ok=count_ok,
+        held_in_window=int(np.all(np.abs(span_err) <= window_s)),
+        correction_ok=int(-1.2 < seen < -0.8 and 0 < corrected < 1),
+        dj_pp_ps=dj.dj_pp_s * 1e12 if dj else float("nan"),
         power_mw=p_w * 1e3,
-        phase_err_lock_ps=float(np.mean(locked_err)) * 1e12,
+        phase_err_lock_ps=float(np.mean(span_err)) * 1e12,
         up_width_ps=float(np.mean(up)) * 1e12,
         dn_width_ps=float(np.mean(dn)) * 1e12,
         net_charge_fc=float(q_net) * 1e15,
         early_share=float(np.mean(early)),
         vc_v=measure.mean_value(t, w["vc"], span[0], span[-1]),
     )
-    for name, value in run.items():
-        if not math.isfinite(value):
-            raise ValueError(f"{path}: {name} is not finite ({value})")
     run.response_s = response
-    run.dj_periods_s = dj.period_s
-    run.t_step_edge_s = float(edges[k0])
+    run.dj_periods_s = dj.period_s if dj else np.array([])
     run.error_s = err
-    run.edges_s = edges
-    run.t = t
-    run.early_wave = w["early"]
+    run.error_step_s = err_s
     return run
-
-
-def early_at(run, t_s, level):
-    """EARLY (0 or 1) of a lock-deck record at time t_s."""
-    return int(np.interp(t_s, run.t, run.early_wave) > level)

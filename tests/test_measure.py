@@ -6,6 +6,7 @@ missing, empty or garbled input and must raise. Input files are in tests/cases/ 
 tests/cases/make_cases.py, whose docstring gives their known answers).
 """
 
+import math
 import os
 import re
 import subprocess
@@ -719,17 +720,21 @@ def test_pulse_widths_garbled():
         m.pulse_widths(None, [0, 1], 0.5, 0, 1)
 
 
-# --- lock deck ------------------------------------------------------------------------------
+# --- the loop's two runs ---------------------------------------------------------------------
 
-def write_lock_deck(path, step_err_s, up_w, dn_w, early_level, inject_ps=20.0, n_ref=62):
-    """A synthetic lock-deck record: REF at 100 MHz, FB off REF by err[k], eight clock edges a
-    period with the injected one inject_ps short, UP and DN pulses after each REF edge, flat VC,
-    a supply current of 1 mA."""
+def write_lock_deck(path, step_s, up_w, dn_w, early_level, inject_ps=20.0, n_ref=12, k0=2,
+                    drop_clock=None, gain=0.2):
+    """A synthetic record of a short transistor run: REF at 100 MHz, FB off REF by err[k]: REF
+    moved late by step_s at edge k0 meets FB step_s early, then FB follows it late by
+    step_s * gain * (1 - gain)^(k - k0 - 1); eight clock edges a period with the injected one
+    inject_ps short (the edge of period drop_clock, if given, left out), UP and DN pulses after
+    each REF edge, flat VC, a supply current of 1 mA."""
     tref, edge = 10 * NS, 20 * PS
     err = np.zeros(n_ref)
-    k0 = 30
-    for k in range(k0, n_ref):
-        err[k] = step_err_s * 0.8 ** (k - k0)
+    if step_s:
+        err[k0] = -step_s
+        for k in range(k0 + 1, n_ref):
+            err[k] = step_s * gain * (1 - gain) ** (k - k0 - 1)
     pts = {n: [(0.0, 0.0)] for n in ("ref", "fbo", "clk", "up", "dn")}
     for k in range(n_ref):
         r = 5 * NS + k * tref
@@ -739,6 +744,8 @@ def write_lock_deck(path, step_err_s, up_w, dn_w, early_level, inject_ps=20.0, n
         t0 = r + 0.3 * NS
         cycle = (tref + inject_ps * PS) / 8
         for i in range(8):
+            if k == drop_clock and i == 3:
+                continue
             c = t0 + i * cycle - (inject_ps * PS if i == 7 else 0.0)
             pts["clk"] += [(c, 0.0), (c + edge, 1.8), (c + cycle / 2, 1.8), (c + cycle / 2 + edge, 0.0)]
     t = np.arange(0, 5 * NS + n_ref * tref, 5 * PS)
@@ -746,16 +753,24 @@ def write_lock_deck(path, step_err_s, up_w, dn_w, early_level, inject_ps=20.0, n
         + [np.full_like(t, 0.8), np.full_like(t, 0.8)] \
         + [pwl(pts[n], t) for n in ("up", "dn")] + [np.full_like(t, early_level), np.full_like(t, -1e-3)]
     np.savetxt(path, np.column_stack(cols), fmt="%.15e")
-    return 5 * NS + k0 * tref
 
 
-def test_lock_deck_known_figures(tmp_path):
-    path = tmp_path / "lock.dat"
-    t_step = write_lock_deck(path, -100 * PS, 250 * PS, 200 * PS, 1.8)
-    run = loopmeasure.measure_lock_deck(str(path), 100e6, 50 * PS, 1.8, t_step, 30,
-                                        850e-15, 150e-15, single_scale=True)
-    assert run["locked"] == 1
-    np.testing.assert_allclose(run.response_s[:3], [-100 * PS, -80 * PS, -64 * PS], atol=0.2 * PS)
+def locked_runs(tmp_path, step_s, up_w=250 * PS, dn_w=200 * PS, early_level=1.8, gain=0.2,
+                **held):
+    write_lock_deck(tmp_path / "held.dat", 0.0, up_w, dn_w, early_level, **held)
+    write_lock_deck(tmp_path / "step.dat", step_s, up_w, dn_w, early_level, gain=gain)
+    return loopmeasure.measure_locked_runs(str(tmp_path / "held.dat"), str(tmp_path / "step.dat"),
+                                           100e6, 50 * PS, 1.8, 2, step_s, 850e-15, 150e-15,
+                                           single_scale=True)
+
+
+def test_locked_runs_known_figures(tmp_path):
+    run = locked_runs(tmp_path, 100 * PS)
+    assert run["count_ok"] == 1
+    assert run["held_in_window"] == 1
+    assert run["correction_ok"] == 1
+    np.testing.assert_allclose(run.response_s[:3], [-100 * PS, 20 * PS, 16 * PS], atol=0.2 * PS)
+    assert run.response_s.size >= 9
     assert run["up_width_ps"] == pytest.approx(250, abs=1)
     assert run["dn_width_ps"] == pytest.approx(200, abs=1)
     assert run["early_share"] == 1.0
@@ -764,27 +779,78 @@ def test_lock_deck_known_figures(tmp_path):
     assert run["dj_pp_ps"] == pytest.approx(20, abs=0.5)
 
 
-def test_lock_deck_swapped_pulses_and_early(tmp_path):
-    path = tmp_path / "lock.dat"
-    t_step = write_lock_deck(path, 100 * PS, 200 * PS, 250 * PS, 0.0)
-    run = loopmeasure.measure_lock_deck(str(path), 100e6, 50 * PS, 1.8, t_step, 30,
-                                        850e-15, 150e-15, single_scale=True)
+def test_locked_runs_swapped_pulses_and_early(tmp_path):
+    run = locked_runs(tmp_path, -100 * PS, up_w=200 * PS, dn_w=250 * PS, early_level=0.0)
     assert run.response_s[0] == pytest.approx(100 * PS, abs=0.2 * PS)
+    assert run["correction_ok"] == 1
     assert run["up_width_ps"] < run["dn_width_ps"]
     assert run["early_share"] == 0.0
 
 
-def test_lock_deck_not_locked_when_step_too_late(tmp_path):
-    path = tmp_path / "lock.dat"
-    t_step = write_lock_deck(path, -2 * NS, 250 * PS, 200 * PS, 1.8)
+def test_locked_runs_missing_clock_edge(tmp_path):
+    run = locked_runs(tmp_path, 100 * PS, drop_clock=6)
+    assert run["count_ok"] == 0
+    assert math.isnan(run["dj_pp_ps"])
+
+
+def test_locked_runs_wrong_sign(tmp_path):
+    # after the step FB comes early again: the pump sped the ring up
+    assert locked_runs(tmp_path, 100 * PS, gain=-0.2)["correction_ok"] == 0
+    # the step not seen at its edge
+    write_lock_deck(tmp_path / "held.dat", 0.0, 250 * PS, 200 * PS, 1.8)
+    run = loopmeasure.measure_locked_runs(str(tmp_path / "held.dat"), str(tmp_path / "held.dat"),
+                                          100e6, 50 * PS, 1.8, 2, 100 * PS, 850e-15, 150e-15,
+                                          single_scale=True)
+    assert run["correction_ok"] == 0
+
+
+def test_locked_runs_too_short(tmp_path):
     with pytest.raises(ValueError):
-        loopmeasure.measure_lock_deck(str(path), 100e6, 50 * PS, 1.8, t_step, 40,
-                                      850e-15, 150e-15, single_scale=True)
+        locked_runs(tmp_path, 100 * PS, n_ref=6)
 
 
-def test_lock_deck_garbled(tmp_path):
+def test_locked_runs_garbled(tmp_path):
     path = tmp_path / "lock.dat"
     path.write_text("0 1 2\n1 2 x\n")
     with pytest.raises(ValueError):
-        loopmeasure.measure_lock_deck(str(path), 100e6, 50 * PS, 1.8, 1e-9, 30,
-                                      850e-15, 150e-15, single_scale=True)
+        loopmeasure.measure_locked_runs(str(path), str(path), 100e6, 50 * PS, 1.8, 2, 100 * PS,
+                                        850e-15, 150e-15, single_scale=True)
+
+
+def write_settle(path, errs_s, vc):
+    """A synthetic settling-run record: REF at 100 MHz, FB off by errs_s[k], VC by vc[k]."""
+    tref, edge = 10 * NS, 20 * PS
+    pts = {n: [(0.0, 0.0)] for n in ("ref", "fbo")}
+    for k, e in enumerate(errs_s):
+        r = 5 * NS + k * tref
+        for name, t0 in (("ref", r), ("fbo", r + e)):
+            pts[name] += [(t0, 0.0), (t0 + edge, 1.8), (t0 + tref / 2, 1.8), (t0 + tref / 2 + edge, 0.0)]
+    t = np.arange(0, 5 * NS + len(errs_s) * tref, 5 * PS)
+    vcw = np.interp(t, 5 * NS + np.arange(len(vc)) * tref, vc)
+    np.savetxt(path, np.column_stack([t, pwl(pts["ref"], t), pwl(pts["fbo"], t), vcw,
+                                      np.zeros_like(t)]), fmt="%.15e")
+
+
+def test_settle_run_locked(tmp_path):
+    errs = [300 * PS * 0.8 ** k for k in range(40)]
+    vc = [0.80 + 0.05 * 0.8 ** k for k in range(40)]
+    write_settle(tmp_path / "s.dat", errs, vc)
+    run = loopmeasure.measure_settle_run(str(tmp_path / "s.dat"), 100e6, 50 * PS, 1.8,
+                                         single_scale=True)
+    assert run["locked"] == 1
+    assert run["phase_err_ps"] == pytest.approx(np.mean(errs[-16:]) * 1e12, abs=0.5)
+    assert run["vc_v"] == pytest.approx(0.80, abs=1e-3)
+
+
+def test_settle_run_not_settled(tmp_path):
+    errs = [300 * PS * 0.9 ** k for k in range(30)]
+    write_settle(tmp_path / "s.dat", errs, [0.8] * 30)
+    run = loopmeasure.measure_settle_run(str(tmp_path / "s.dat"), 100e6, 50 * PS, 1.8,
+                                         single_scale=True)
+    assert run["locked"] == 0
+    errs = [0.0] * 30
+    write_settle(tmp_path / "s.dat", errs, [0.8 + 0.002 * k for k in range(30)])
+    run = loopmeasure.measure_settle_run(str(tmp_path / "s.dat"), 100e6, 50 * PS, 1.8,
+                                         single_scale=True)
+    assert run["locked"] == 0
+

@@ -11,7 +11,7 @@ current to the filter or to a unity-gain buffer holding the idle nodes at the co
 and a 5-bit offset-trim DAC that a sign-sign loop sets from the detector's EARLY arbiter.
 
 The seven analog blocks are hand-written transistor schematics with junction areas. The pump
-is also drawn (`layout/cp.py`), and every gavotte bench and the transistor loop simulate its
+is also drawn (`layout/cp.py`), and every gavotte bench and the loop bench's runs simulate its
 C-only extraction in place of its schematic (see [The drawn pump](#the-drawn-pump)). The logic (band search, ICP choice, lock detect,
 trim, REF watchdog, registers) is SystemVerilog in `rtl/`, and a sampled z-domain model of the
 loop in `model/` reads its parameters from the blocks at each corner. What is not met or not
@@ -53,6 +53,9 @@ passives). From commit 7f3187e on, the pump is its C-only extraction (layout/cp.
 other block its schematic with junction areas; model figures come from the sampled model with
 parameters that the model bench measured on those cells at that corner. The runs:
 
+- **t4**: `signoff sim signoff/gavotte.toml loop --corner c` on the loop bench in the
+  specification's two-run form (doc/notes/loop-two-runs.md), the three corners at once on 8
+  cores, on the cells and layout of fdb81f7.
 - **V**: `.ci/run` on a clean clone of commit 63d8aec (the cells and layout of fdb81f7; the loop's
   phase step after the trim check's last read), 8 cores, seven simulations at a time on its swap
   file, 138 minutes in all. gavotte ended SIGNOFF OPEN (spec 6316 s, every failing row on
@@ -102,14 +105,14 @@ parameters that the model bench measured on those cells at that corner. The runs
 | peaking (model) | ≤ 1 dB | 0.00 | 0.00 | 0.00 | R | met |
 | lock_time (model, ±90°) | ≤ 3 µs | 0.067 | 1.063 | 0.341 | R | met |
 | random_jitter (model) | ≤ 8 ps rms | | | | | not built (pending) |
-| lock_typical (transistor loop) | 1 | 1 | | | V | met |
-| lock_corners | 1 | 1 | 1 | 1 | V | met |
-| dj_injected, after trim, 200 steps a cycle | ≤ 20 ps pk-pk | 3.78 | 15.27 | 7.97 | V | met |
-| power, loop locked at 800 MHz | ≤ 12 mW | 5.47 | | | V | met (stretch 8 mW met) |
-| model_agreement (largest gap after a 100 ps step) | ≤ 20 % | 3.55 | 5.73 | 5.81 | V | met |
-| loop_gain_agreement (own row: fitted G, model against transistors) | ≤ 20 % | 15.31 | 3.28 | 18.18 | V | met |
-| trim check: EARLY at the preset and two codes after it; last code (own rows: a flip, ≥ 4 codes to each end) | | 1, 1, 1; +3 (19 / 12 to the ends) | 1, 1, 1; +1 (17 / 14) | 1, 1, 1; +15 (31 / 0) | V | no flip at any corner, and 0 codes above at ff (pending; runs R and T read a flip that was the phase step's: doc/notes/loop-trim-read-step.md) |
-| UP / DN width in lock, net charge a period | | 465.3 / 461.0 ps, -0.0054 fC | 639.8 / 637.9 ps, -0.0338 fC | 364.7 / 357.5 ps, +0.0011 fC | V | (R3-1) |
+| lock_typical (loop bench: settling run, then the transistor MDLL started in lock) | 1 | 1 | | | t4 | met |
+| lock_corners | 1 | 1 | 1 | 1 | t4 | met |
+| dj_injected, after trim, 200 steps a cycle | ≤ 20 ps pk-pk | 2.83 | 19.38 | 5.22 | t4 | met (ss within 1 ps of the limit) |
+| power, loop locked at 800 MHz | ≤ 12 mW | 5.48 | | | t4 | met (stretch 8 mW met) |
+| model_agreement (largest gap after a 100 ps step) | ≤ 20 % | 3.81 | 4.72 | 6.01 | t4 | met |
+| loop_gain_agreement (own row: fitted G, model against transistors) | ≤ 20 % | 17.39 | 1.86 | 19.02 | t4 | met |
+| trim check: EARLY at the preset and two codes after it; last code (own rows: a flip, ≥ 4 codes to each end) | | 1, 1, 1; +3 (19 / 12 to the ends) | 1, 1, 1; +1 (17 / 14) | 1, 1, 1; +15 (31 / 0) | V, t4 | no flip at any corner, and 0 codes above at ff (pending; runs R and T read a flip that was the phase step's: doc/notes/loop-trim-read-step.md) |
+| UP / DN width in lock, net charge a period | | 463.4 / 462.7 ps, -0.1204 fC | 638.0 / 639.8 ps, -0.3472 fC | 360.3 / 360.0 ps, -0.1131 fC | t4 | (R3-1; the held transistor run's last 8 periods, 4-11 periods after HOLD is released, while VC still moves toward lock) |
 | lock with an 80 MHz reference | | locked, DJ 9.07 ps, TRIM +3 | locked, DJ 4.99 ps, TRIM +1 | not contained: band 15 spans 671-950 MHz between the hold levels | L80 | schematic pump; locks at tt and ss; not at ff (R2-2, pending) |
 | logic_failures (the RTL in Icarus around the model, 12 cases) | 0 | 0 | | | G | met |
 | logic_cases | ≥ 8 | 12 | | | G | met |
@@ -185,14 +188,14 @@ buffer settling outside ±1 mV at tt and ss.
 
 ## Two commands
 
-    make          # set up, then run the transistor loop at the typical corner and print its figures
+    make          # set up, then run the loop bench at the typical corner and print its figures
     make test     # set up, then run the measurement and model tests (pytest)
 
 `.ci/run` installs what it uses, calls `make test`, then draws the pump and runs `signoff run` on
-every configuration in `signoff/` seven simulations at a time, on a swap file that `.ci/run` makes where the machine allows it (three at a time without one; run V took 138 minutes on 8 cores and run T, five at a time, 158, against the 30 the specification aims at: pending key ci-time), and prints `signoff/pending`. Other verbs: `make ring` (or pump, pumptran,
+every configuration in `signoff/` nine simulations at a time, on a 32 GB swap file that `.ci/run` makes where the machine allows it (three at a time without one; run V, seven at a time with the earlier single-run loop bench, took 138 minutes on 8 cores, against the 30 the specification aims at: pending key ci-time), and prints `signoff/pending`. Other verbs: `make ring` (or pump, pumptran,
 deadzone, div, bias, outbuf, pfd, pumpstart, offset, align, model, logic) runs one bench at
-`CORNER` (default tt); `make loop80` the transistor loop with an 80 MHz reference;
-`make dj-halfstep` the loop at tt with its lock deck at 400 steps a ring cycle; `make sweeps` the whole
+`CORNER` (default tt); `make loop80` the loop bench with an 80 MHz reference;
+`make dj-halfstep` the loop bench at tt with its transistor runs at 400 steps a ring cycle; `make sweeps` the whole
 ALIGN-release and REF-offset sweeps at every corner (hours, outside CI); `make signoff` the
 whole sign-off.
 
