@@ -56,7 +56,9 @@ deadzone bench: PFD into the pump into the loop filter, charge per comparison at
 *                   switch that closes crossing half-supply to that of the switch that opens;
 *                   positive: one switch of each side is always on
 
-.options reltol=1e-6 rshunt=1e12
+* KLU, not ngspice's default Sparse 1.3: the same solution in about 0.6 of the time on decks of
+* several extracted pumps (the pfd bench, runs k/pfd_tt and W/pfd_tt)
+.options klu reltol=1e-6 rshunt=1e12
 VDD vdd 0 {vdd}
 VVH vhold 0 0.85
 * Pick the window's timing by corner (ss, tt, ff)

@@ -130,6 +130,8 @@ XLS slip 0 0 vdd vdd slipl sky130_fd_sc_hd__buf_1
 COP outp 0 5f
 CON outn 0 5f
 
+* KLU, not ngspice's default Sparse 1.3 (as the pfd and deadzone benches)
+.options klu
 .control
 set num_threads=1
 let t0 = 30e-9

@@ -177,7 +177,10 @@ CLWF wideF 0 2f
 + v(upL) v(dnL) v(earlyL) v(xL.refg) v(xL.rstb) v(upD) v(dnD) v(winD) v(winT) v(xT.wsd) v(xT.rd2)
 + v(xT.rstb) v(xT.uq) v(xT.dq) v(earlyF) v(fbF)
 * Steps of at most 20 ps between edges; the sources' corners put breakpoints at every edge and
-* the truncation-error control takes small steps through each transition.
+* the truncation-error control takes small steps through each transition. KLU, not ngspice's
+* default Sparse 1.3: the same figures to seven digits in about 0.6 of the time (runs k/pfd_tt
+* and W/pfd_tt, six extracted pumps as loads).
+.options klu
 .tran 1p 45n 0 20p
 
 .control

@@ -28,6 +28,9 @@ CHARGE_DECK_COPIES = 3
 # and the window closes as it does near lock
 LATE_PROBE_S = 120e-12
 
+# Every transient deck here names the KLU solver (.options klu): ngspice 45 otherwise takes
+# Sparse 1.3, and on these decks of several extracted pumps KLU ran the pfd bench's deck in
+# about 0.6 of the time with its figures equal to seven digits (runs k/pfd_tt and W/pfd_tt).
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -348,7 +351,7 @@ def ring_points(corner, points, guesses_hz, name="ring", slack=0.3):
     band0, vc0 = points[0]
     deck = corner.preamble("ring frequency points") + _ring_core(
         vdd, band0, vc0, "Vref refs 0 0", "0") + \
-        ".ic v(selb)=0\n.options reltol=1e-3 method=trap\n" + "\n".join(control) + "\n"
+        ".ic v(selb)=0\n.options klu reltol=1e-3 method=trap\n" + "\n".join(control) + "\n"
     corner.run(name, deck)
     result = []
     for k, (band, vc) in enumerate(points):
@@ -408,7 +411,7 @@ CLdnb dnb 0 16f
 CLea early 0 2f
 CLwi wide 0 2f
 .ic v(selb)=0 v(sel)=0 v(xdiv.tn)=0 v(xdiv.to)=0 v(xdiv.nto)={vdd:g}
-.options reltol=1e-3 method=trap
+.options klu reltol=1e-3 method=trap
 .tran {1 / ring_hz / 50:.4g} {stop:.4e} {edges[-2] - 1e-9:.4e} {1 / ring_hz / 50:.4g}
 .control
 set wr_singlescale
@@ -581,7 +584,7 @@ Vg{k} g{k} 0 0
 Vvh vhold 0 0.85
 {''.join(chains)}
 .ic {' '.join(f'v(vcp{k})=0.85 v(vc{k})=0.85' for k in range(copies))}
-.options reltol=1e-4 rshunt=1e12 method=trap
+.options klu reltol=1e-4 rshunt=1e12 method=trap
 .tran 0.1p {stop:.4e} 0 2p
 .control
 run
@@ -615,7 +618,7 @@ def pfd_lost(corner, window):
     lines += _pfd_copy(0, vdd, t_fb, -(window["close_after_fb_s"] + 1e-9),
                        window["window_lead_s"], t_close)
     half = vdd / 2
-    control = [".options reltol=1e-3 method=trap", f".tran 0.5p {t_close + 3e-9:.4e} 0 2p",
+    control = [".options klu reltol=1e-3 method=trap", f".tran 0.5p {t_close + 3e-9:.4e} 0 2p",
                ".control", "run",
                f"meas tran dnw trig v(dn0) val={half:g} rise=1 targ v(dn0) val={half:g} fall=1",
                "meas tran upmax max v(up0)", 'echo "lost $&dnw $&upmax"', ".endc", ".end"]
@@ -721,7 +724,7 @@ def pfd_flags(corner, window):
                  f"val={half:g} fall=2")
     first = " ".join(f"$&ea{k}a $&wi{k}a" for k in range(len(offsets)))
     last = " ".join(f"$&ea{k}b $&wi{k}b" for k in range(len(offsets)))
-    control = [".options reltol=1e-3 method=trap", f".tran 0.5p {stop:.4e} 0 2p", ".control",
+    control = [".options klu reltol=1e-3 method=trap", f".tran 0.5p {stop:.4e} 0 2p", ".control",
                "run", *reads, f'echo "before {first}"', f'echo "after {last}"',
                'echo "near $&dnw"', ".endc",
                ".end"]
@@ -771,7 +774,7 @@ def select_timeout(corner):
               "div8", "Csel sel 0 5f", "Cselb selb 0 5f", "Cwin win 0 12f", "Cckd ckd 0 2f",
               "Cslip slip 0 2f"]
     control = [f".ic v(xdiv.tn)=0 v(xdiv.to)=0 v(xdiv.nto)={vdd:g}",
-               ".options reltol=1e-3 method=trap", ".tran 20p 60n 0 100p", ".control", "run",
+               ".options klu reltol=1e-3 method=trap", ".tran 20p 60n 0 100p", ".control", "run",
                f"meas tran tto when v(xdiv.to)={vdd / 2:g} rise=1", 'echo "timeout $&tto"',
                ".endc", ".end"]
     deck = corner.preamble("select time-out") + "\n".join(lines + control) + "\n"
