@@ -23,7 +23,8 @@ pumpcharge bench: the pump alone, charge per comparison at -5 to +5 ps of PFD pu
 *   zero_ps      offset where Q crosses zero, linear between the offsets around the sign change
 *                (extended from the end step when Q keeps one sign; 99 when none is found)
 
-.options reltol=1e-6 rshunt=1e12
+* KLU, not ngspice's default Sparse 1.3, as the deadzone bench (doc/notes/ci-time.md)
+.options klu reltol=1e-6 rshunt=1e12
 VDD vdd 0 {vdd}
 VVH vhold 0 0.85
 

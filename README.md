@@ -56,6 +56,18 @@ parameters that the model bench measured on those cells at that corner. The runs
 - **t4**: `signoff sim signoff/gavotte.toml loop --corner c` on the loop bench in the
   specification's two-run form (doc/notes/loop-two-runs.md), the three corners at once on 8
   cores, on the cells and layout of fdb81f7.
+- **X**: `.ci/run` on a clean clone of commit d274f9e (the two-run loop bench, KLU in the pfd,
+  deadzone, div and model decks; the cells and layout of fdb81f7), 8 cores, nine simulations at
+  a time on its swap file. Its loop figures at tt and ss equal run t4's; its spec check was
+  still running at 93 minutes (the loop's ff corner, handed out at 38 minutes), so the run goes
+  past CI's two hours (doc/notes/ci-time.md).
+- **W**: `.ci/run` on a clean clone of commit b86ac01 (the two-run loop bench, before KLU), nine at
+  a time: gavotte's spec check ended OPEN in 6007 s (70 of 90 items passed, every failing row
+  on `signoff/pending`); stopped in its faults at 125 minutes, over CI's two hours.
+- **k**: `signoff sim signoff/gavotte.toml BENCH --corner tt` in a scratch copy with KLU in the
+  pfd, deadzone and model decks, for doc/notes/ci-time.md.
+- **hs/ss**: run t4/loop_ss's held transistor deck at 400 steps a ring cycle, run alone with
+  ngspice and measured with `model/loopmeasure.py` (DJ with the step halved).
 - **V**: `.ci/run` on a clean clone of commit 63d8aec (the cells and layout of fdb81f7; the loop's
   phase step after the trim check's last read), 8 cores, seven simulations at a time on its swap
   file, 138 minutes in all. gavotte ended SIGNOFF OPEN (spec 6316 s, every failing row on
@@ -107,7 +119,7 @@ parameters that the model bench measured on those cells at that corner. The runs
 | random_jitter (model) | ≤ 8 ps rms | | | | | not built (pending) |
 | lock_typical (loop bench: settling run, then the transistor MDLL started in lock) | 1 | 1 | | | t4 | met |
 | lock_corners | 1 | 1 | 1 | 1 | t4 | met |
-| dj_injected, after trim, 200 steps a cycle | ≤ 20 ps pk-pk | 2.83 | 19.38 | 5.22 | t4 | met (ss within 1 ps of the limit) |
+| dj_injected, after trim, 200 steps a cycle | ≤ 20 ps pk-pk | 2.83 | 19.38 | 5.22 | t4 | met (ss within 1 ps of the limit; 19.60 ps with the step halved, run hs/ss) |
 | power, loop locked at 800 MHz | ≤ 12 mW | 5.48 | | | t4 | met (stretch 8 mW met) |
 | model_agreement (largest gap after a 100 ps step) | ≤ 20 % | 3.81 | 4.72 | 6.01 | t4 | met |
 | loop_gain_agreement (own row: fitted G, model against transistors) | ≤ 20 % | 17.39 | 1.86 | 19.02 | t4 | met |
@@ -192,7 +204,7 @@ buffer settling outside ±1 mV at tt and ss.
     make test     # set up, then run the measurement and model tests (pytest)
 
 `.ci/run` installs what it uses, calls `make test`, then draws the pump and runs `signoff run` on
-every configuration in `signoff/` nine simulations at a time, on a 32 GB swap file that `.ci/run` makes where the machine allows it (three at a time without one; run V, seven at a time with the earlier single-run loop bench, took 138 minutes on 8 cores, against the 30 the specification aims at: pending key ci-time), and prints `signoff/pending`. Other verbs: `make ring` (or pump, pumptran,
+every configuration in `signoff/` ten simulations at a time, on a 32 GB swap file that `.ci/run` makes where the machine allows it (three at a time without one). Run V, seven at a time with the earlier single-run loop bench, took 138 minutes on 8 cores; runs W and X, with the two-run loop bench and nine at a time, ran past two hours; ten at a time has not been run in CI yet; the specification aims at 30 minutes (pending key ci-time, doc/notes/ci-time.md), and prints `signoff/pending`. Other verbs: `make ring` (or pump, pumptran,
 deadzone, div, bias, outbuf, pfd, pumpstart, offset, align, model, logic) runs one bench at
 `CORNER` (default tt); `make loop80` the loop bench with an 80 MHz reference;
 `make dj-halfstep` the loop bench at tt with its transistor runs at 400 steps a ring cycle; `make sweeps` the whole

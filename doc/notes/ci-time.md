@@ -31,4 +31,39 @@ order; /tmp scratch script, not kept) put the check's end at 87 minutes with sev
 loop at 25 minutes a corner, 66 with nine, and 119 with seven and the old loop, against 105
 measured in run V: it runs about 12 % long.
 
-**Result.** (from the CI run below)
+**Result, run W** (`.ci/run` on a clean clone of b86ac01, nine simulations at a time on the
+swap file, 8 cores): gavotte's spec check took 6007 s (100 minutes; 70 of 90 items passed,
+every failing row on `signoff/pending`), against 6316 s in run V. Its faults were still
+running when the run was stopped at 125 minutes, so it would have ended near 130 minutes with
+pump.toml. The nine slots did not shorten the check as the queue model said, because the
+check's runs kept the 8 cores busy from the first minutes to the last (load 9-15): its end is
+set by the work, not by the queue. The loop bench's corners, started 38-41 minutes in, took
+29-56 minutes beside the others, and the pfd bench (six extracted pumps as the PFDs' loads,
+16-17 CPU-minutes a corner) ended last in the spec check and again in the faults.
+
+**Fix 2.** ngspice 45 takes the Sparse 1.3 solver unless a deck names KLU. The ring, loop and
+injection decks named it; the pfd, deadzone and div decks and the model's characterisation decks
+did not. With `.options klu` (one bench at tt each, beside other runs, in a scratch copy):
+
+| deck | Sparse 1.3 | KLU | figures |
+|---|---|---|---|
+| pfd, tt | over 16.6 CPU-minutes (run W) | about 9 CPU-minutes, 946 s (run k/pfd_tt) | equal to seven digits |
+| deadzone, tt | 2004 s beside run W's other runs | 1188 s beside run W's faults and the other k runs (run k/deadzone_tt) | charges within 0.3 %; the same rows met and missed (gate width 10.713 ps) |
+| model, tt | 989 s (run W) | 969 s (run k/model_tt) | within 0.05 % (bandwidth 2.6944-7.4153 MHz) |
+
+The model bench gains little: its longest deck (EARLY and WIDE flags, PFD copies alone at 2 ps
+steps) is not bound by its matrix.
+
+**Result, run X** (`.ci/run` on a clean clone of d274f9e, nine at a time; for its first 40
+minutes one more ngspice run, run hs/ss, took a core): the deadzone runs took 14-17 minutes
+against 30-37 in run W, but the div runs were no shorter (about 47-60 minutes) and the spec
+check again ended with the loop bench's third corner, ff, handed out 38 minutes in and still in
+its transistor runs at 80 minutes. Its loop figures at tt and ss
+equal run t4's (DJ 2.83 and 19.38 ps, model agreement 3.81 and 4.70 %, gain agreement 17.39
+and 1.86 %). The spec check was still running at 93 minutes, so with its faults (about 18
+minutes) and pump.toml (about 6) the run goes past two hours again.
+
+**Fix 3, not yet run in CI.** Ten simulations at a time instead of nine (Makefile), so that
+the loop's ff corner starts with the other two, about 26 minutes in instead of 38, and the
+pump-charge deck of pump.toml with KLU. By the runs above, the check should end about 12
+minutes sooner; no `.ci/run` at ten has been made yet, and the pending key ci-time stays.

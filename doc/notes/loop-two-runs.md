@@ -79,6 +79,9 @@ extracted pump, the three corners at once on 8 cores.
 The trim codes and EARLY reads are those of the single lock deck (run V), so loop_trim_flip
 stays unmet and loop_trim_reach_high stays at 0 at ff. DJ at ss (15.27 ps in run V) is within
 2 ps of its limit: over the DJ span the held run's error still moves from -4.5 ps to +0.3 ps toward
-the settling run's +4 ps, and the injected cycle (1237 ps) and the last (1257 ps) set it. The
+the settling run's +4 ps, and the injected cycle (1237 ps) and the last (1257 ps) set it.
+With the step halved (run hs/ss: run t4/loop_ss's held deck at 400 steps a ring cycle, run
+alone with ngspice and measured by loopmeasure.measure_locked_runs) DJ at ss is 19.60 ps, each
+of the eight output periods within 0.2 ps of the 200-step run's, so 200 steps resolve it. The
 gain agreement at tt and ff is within 3 % of its limit (15.31 % and 18.18 % in run V, where the
 model started one period later).
