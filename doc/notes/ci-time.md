@@ -60,8 +60,9 @@ against 30-37 in run W, but the div runs were no shorter (about 47-60 minutes) a
 check again ended with the loop bench's third corner, ff, handed out 38 minutes in and still in
 its transistor runs at 80 minutes. Its loop figures at tt and ss
 equal run t4's (DJ 2.83 and 19.38 ps, model agreement 3.81 and 4.70 %, gain agreement 17.39
-and 1.86 %). The spec check was still running at 93 minutes, so with its faults (about 18
-minutes) and pump.toml (about 6) the run goes past two hours again.
+and 1.86 %). The spec check ended OPEN in 6190 s (103 minutes), with the same 70 of 90 items
+passed and the same rows failing as run W, all of them pending. With its faults (about 18
+minutes) and pump.toml (about 6), the run goes past two hours again.
 
 **Fix 3, not yet run in CI.** Ten simulations at a time instead of nine (Makefile), so that
 the loop's ff corner starts with the other two, about 26 minutes in instead of 38, and the
