@@ -60,8 +60,8 @@ parameters that the model bench measured on those cells at that corner. The runs
   deadzone, div and model decks; the cells and layout of fdb81f7), 8 cores, nine simulations at
   a time on its swap file. Its loop figures at tt and ss equal run t4's; its spec check ended
   OPEN in 6190 s (the same 70 of 90 items as run W; the loop's ff corner, handed out at 38
-  minutes, ended it); faults 662 s, all three caught; gavotte SIGNOFF OPEN; pump.toml still
-  running at 119 minutes, just past CI's two hours (doc/notes/ci-time.md).
+  minutes, ended it); faults 662 s, all three caught; gavotte SIGNOFF OPEN; pump SIGNOFF PASS;
+  7266 s in all, 66 s past CI's two hours (doc/notes/ci-time.md).
 - **W**: `.ci/run` on a clean clone of commit b86ac01 (the two-run loop bench, before KLU), nine at
   a time: gavotte's spec check ended OPEN in 6007 s (70 of 90 items passed, every failing row
   on `signoff/pending`); stopped in its faults at 125 minutes, over CI's two hours.

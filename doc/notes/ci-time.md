@@ -62,8 +62,8 @@ its transistor runs at 80 minutes. Its loop figures at tt and ss
 equal run t4's (DJ 2.83 and 19.38 ps, model agreement 3.81 and 4.70 %, gain agreement 17.39
 and 1.86 %). The spec check ended OPEN in 6190 s (103 minutes), with the same 70 of 90 items
 passed and the same rows failing as run W, all of them pending. Its faults took 662 s, all three caught (KLU shortened the
-pfd and model benches they run), and gavotte ended SIGNOFF OPEN; pump.toml was still running
-at 119 minutes, so run X ended just past two hours.
+pfd and model benches they run), and gavotte ended SIGNOFF OPEN; pump SIGNOFF PASS; `.ci/run` exited 0 after
+7266 s, 66 s past CI's two hours.
 
 **Fix 3, not yet run in CI.** Ten simulations at a time instead of nine (Makefile), so that
 the loop's ff corner starts with the other two, about 26 minutes in instead of 38, and the
