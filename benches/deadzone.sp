@@ -56,8 +56,8 @@ deadzone bench: PFD into the pump into the loop filter, charge per comparison at
 *                   switch that closes crossing half-supply to that of the switch that opens;
 *                   positive: one switch of each side is always on
 
-* KLU, not ngspice's default Sparse 1.3: the same solution in about 0.6 of the time on decks of
-* several extracted pumps (the pfd bench, runs k/pfd_tt and W/pfd_tt)
+* KLU, not ngspice's default Sparse 1.3: 1188 s at tt against 2004 s, charges within 0.3 % and
+* the same rows met and missed (runs k/deadzone_tt and W/deadzone_tt, both beside other runs)
 .options klu reltol=1e-6 rshunt=1e12
 VDD vdd 0 {vdd}
 VVH vhold 0 0.85

@@ -130,7 +130,8 @@ XLS slip 0 0 vdd vdd slipl sky130_fd_sc_hd__buf_1
 COP outp 0 5f
 CON outn 0 5f
 
-* KLU, not ngspice's default Sparse 1.3 (as the pfd and deadzone benches)
+* KLU, not ngspice's default Sparse 1.3, as the pfd and deadzone benches; here it gained no time
+* (run X: 47-60 minutes a corner beside other runs, against 33-63 in run W)
 .options klu
 .control
 set num_threads=1

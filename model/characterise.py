@@ -28,9 +28,9 @@ CHARGE_DECK_COPIES = 3
 # and the window closes as it does near lock
 LATE_PROBE_S = 120e-12
 
-# Every transient deck here names the KLU solver (.options klu): ngspice 45 otherwise takes
-# Sparse 1.3, and on these decks of several extracted pumps KLU ran the pfd bench's deck in
-# about 0.6 of the time with its figures equal to seven digits (runs k/pfd_tt and W/pfd_tt).
+# Every transient deck here names the KLU solver (.options klu), as the pfd and deadzone
+# benches do; ngspice 45 otherwise takes Sparse 1.3. Here it gained little: the model bench at
+# tt took 969 s against 989 s, its figures within 0.05 % (runs k/model_tt and W/model_tt).
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
