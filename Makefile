@@ -59,24 +59,9 @@ behavioural:
 	mkdir -p build/behavioural
 	ngspice -b benches/loop_behavioural.sp
 
-# Simulations at a time: each copy of the extracted pump (335 devices) takes about 0.27 GB in
-# ngspice (a scratch deck: 18 MB with none, 0.29 GB with one, 0.83 GB with three), the deadzone
-# deck with 13 copies 6.5 GB, and eight runs at once ran the 23 GB machine out of memory (run F:
-# the deadzone runs at every corner were killed). Ten with 24 GB of swap or more (.ci/run makes
-# a 32 GB swap file where it may). Run V, with the three deadzone corners, a ring and three div
-# runs at once (23.2 GB), finished with 0.8-1.5 GB swapped where it was sampled; the model
-# bench's pump deck now runs in halves (3 GB). Nine or more, not seven, because `signoff run` gives each of
-# gavotte's three faults a third of the slots, three, so that the model bench's three
-# corners under the pump fault run at once instead of in two rounds (doc/notes/ci-time.md).
-# Ten, not nine: at nine the loop bench's third corner, handed out after the model bench's
-# corners, waited for a slot until 38 minutes in, and at 60 minutes a corner beside the other
-# runs it ended the spec check at 100 minutes (runs W and X); the tenth slot starts it with the
-# other two. Before that the tenth slot runs the model bench's first corner beside the three
-# deadzone runs, which end by 27 minutes with KLU (run X): about 36 GB at the peak, the swap
-# file's share under 14 GB (17 GB was seen swapped in run W). Not yet run in CI at ten
-# (doc/notes/ci-time.md).
-# Seven with 8 GB of swap, else three.
-SIGNOFF_JOBS ?= $(shell awk '/^SwapTotal/ {print ($$2 >= 24000000) ? 10 : ($$2 >= 8000000) ? 7 : 3}' /proc/meminfo)
+# One simulation a core, with no swap: each bench keeps its runs under about 2.5 GB (the
+# extracted pump costs about 0.3 GB a copy in ngspice), so eight at once stay under 20 GB.
+SIGNOFF_JOBS ?= 8
 signoff: setup layout
 	@rc=0; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed three times by reading: the first plan (DR-1 to DR-14), the plan as
 fixed after it (R2-1 to R2-5), and the first transistor loop as landed, with its netlists,
-benches, notes and pending list (R3-1 to R3-5). Each finding came with a failing case worked
+benches, notes and pending list (R3-1 to R3-5). A fourth reading took the calibrated loop with
+its logic, model, corners and drawn pump (R4-1 to R4-5). Each finding came with a failing case worked
 step by step; the plan was mended for each, and no requirement was eased. The table gives
 each finding's severity, the fix, the test or run that covers it and that test's state.
 
@@ -195,3 +196,64 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
      - FBO carries a matched dummy of REFO's load.
      - ring bench (ring_tap_diff).
      - not met (pending): ring_tap_diff 0.49 ps tt, 2.26 ps ss, -0.80 ps ff against ±0.75 (run A)
+   * - R4-1
+     - The DJ figure is read before the loop settles: the held transistor run's error still
+       drifts through the DJ span (tt -1.0 to +2.9 ps, ss -6.1 to +0.3 ps, ff -9.0 to +5.6 ps),
+       and held 44 periods longer DJ moves to 3.56 / 15.68 / 8.08 ps. Settled at ss the injected
+       cycle is 1237.5 ps against 1250.8-1253.2 ps for the natural ones, an offset past the
+       compared taps that no trim code reaches.
+     - high against the 5 ps aim; the 20 ps row holds settled
+     - Take the compared edges where the ring sees them, or make the multiplexer's REF and FB
+       paths equal; read DJ only on a settled run.
+     - loop bench: the held transistor run from its own balance until the error drifts under
+       0.5 ps over the DJ span (a printed figure with a row), DJ at the calibrated code at every
+       corner, the injected cycle against the natural ones.
+     - open (issue "A loop that calibrates itself at every corner")
+   * - R4-2
+     - The chip cannot calibrate at ff: the sequencer clears TRIM to 0 and EARLY still reads 1 at
+       +13 to +15 with 15.8 ps left, so the logic ends in CAL_FAIL; one code is 0.91 ps at ff,
+       and the drawn pump's DN excess (-0.64 fC at zero offset) and its 3σ mismatch do not fit.
+     - high
+     - Remove the DN excess at its source (the UP switch turns on later in its gate's swing than
+       the DN switch); size the trim for 1.3 x (residual + 3σ), for example 6 bits at the same
+       LSB, with the logic widened.
+     - the trim from code 0 as the logic runs it, to its reversals or CAL_FAIL, at tt, ss, ff,
+       the crossings, 80 and 100 MHz and pump samples at mean ± 3σ; reach counted from the flip.
+     - open (issues "The pump and the bias over temperature" and "A loop that calibrates itself
+       at every corner")
+   * - R4-3
+     - The trim code and EARLY reads come from the behavioural settling run, whose REFO and FBO
+       edges and WIN's fall are not the transistor circuit's; it balances at 5.6 / 4.3 / 15.8 ps,
+       the held transistor runs at about 3.8 / 2-4 / 6-12 ps.
+     - high
+     - Read EARLY and take the trim code on the transistor MDLL (the held deck side by side at
+       the code and its neighbours); fit the behavioural edges and WIN's fall to the transistor
+       benches.
+     - loop_trim_flip read on the transistors; a row holding the settling run's balance to the
+       transistor run's within 2 ps.
+     - open (issue "A loop that calibrates itself at every corner")
+   * - R4-4
+     - The corners hide the bias current's drift: IREF is 13.3 µA at ss, -40 °C and 31.4 µA at ff,
+       105 °C, 1.71 V. At ss, -40 °C the UP switch path adds almost no charge (dead_zone 0.405,
+       gate width 51.7 ps) and the model locks at none of 80-100 MHz; at ff, 105 °C, 1.71 V the
+       hold levels rise to 0.787 / 0.947 / 1.107 V, ring_hold_cover is 0 and 80 and 85 MHz are
+       contained in no band.
+     - high
+     - A bias whose pump and ring currents and hold levels hold over temperature, or track what
+       they must; pump switches that conduct at ss, -40 °C, 1.71 V over 0.5-1.2 V; an ICP range
+       with room at both ends; the crossings as rows.
+     - model, loop, deadzone and ring benches at ss, -40 °C and at ff, 105 °C, 1.71 V with the
+       bias block's own IREF; lock, bandwidth, containment and dead-zone gain judged at both.
+     - open (issue "The pump and the bias over temperature")
+   * - R4-5
+     - The logic bench runs on a model of the undrawn pump (tests/cases/model_ff.json: q0
+       -0.401 fC, flip at 0), so its trim lands near +14.8 and passes; the model comparisons use
+       stepped-less-held responses, so the balance and trim code drop out, and the model's trim
+       sits 4-5 codes from the loop's.
+     - medium
+     - Model cases regenerated from the model bench on the current cells, a logic bench that
+       fails on stale ones, and a row comparing the model's settled code and balance with the
+       transistor loop's.
+     - the logic bench at ff on the new files; a model-versus-loop row for the trim code (±1) and
+       the balance (±2 ps).
+     - open (issue "A loop that calibrates itself at every corner")
