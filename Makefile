@@ -9,12 +9,13 @@
 #   make loop80   the transistor loop with an 80 MHz reference at CORNER (outside CI)
 #   make dj-halfstep   the loop at tt with its transistor runs at 400 steps a ring cycle (outside CI)
 #   make behavioural   the behavioural loop deck (judged by no row)
+#   make flow     the logic through the stock OpenROAD flow into build/flow, with its figures
 PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/gavotte.toml
 BENCHES := ring pump pumptran deadzone div bias outbuf pfd pumpstart offset align model logic
 
-.PHONY: all setup test signoff loop loop80 dj-halfstep sweeps behavioural layout plots $(BENCHES) clean
+.PHONY: all setup test signoff loop loop80 dj-halfstep sweeps behavioural layout plots flow $(BENCHES) clean
 
 all: loop
 
@@ -58,6 +59,11 @@ plots: layout
 behavioural:
 	mkdir -p build/behavioural
 	ngspice -b benches/loop_behavioural.sp
+
+# Work folder build/flow; FLOW_CORES sets OpenROAD's threads (default 1)
+flow:
+	@for t in make yosys openroad; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+	$(PYTHON) flow/run.py
 
 # Simulations at a time: each copy of the extracted pump (335 devices) takes about 0.27 GB in
 # ngspice (a scratch deck: 18 MB with none, 0.29 GB with one, 0.83 GB with three), the deadzone

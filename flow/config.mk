@@ -1,0 +1,33 @@
+# mdll_logic on sky130hd
+export DESIGN_NAME     = mdll_logic
+export DESIGN_NICKNAME = mdll_logic
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(MDLL_ROOT)/rtl/mdll_pkg.sv \
+                       $(filter-out %/mdll_pkg.sv,$(sort $(wildcard $(MDLL_ROOT)/rtl/*.sv)))
+export SDC_FILE      = $(MDLL_ROOT)/flow/mdll_logic.sdc
+
+# The stock reader stops at the package import in module headers
+export SYNTH_HDL_FRONTEND = slang
+
+# Repair against both corners. Slow is the kit's slowest library near the supply's low
+# end at 100 C (1.60 V, below the 1.71 V minimum); fast is its fastest (1.95 V, -40 C).
+SKY130_HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT    = 100
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
+
+# The kit's full-adder cells take over 1 ns each at the slow corner, and the lock
+# detector's window count chains six of them: let ABC build the adders from gates
+export ADDER_MAP_FILE :=
+
+# ABC maps at the typical corner, which is about 2.5 times faster than the slow one:
+# aim it at a third of the REF period
+export ABC_CLOCK_PERIOD_IN_PS = 3000

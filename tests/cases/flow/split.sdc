@@ -1,0 +1,5 @@
+create_clock -name clk_ref -period 10.0000 [get_ports {clk_ref_i}]
+set_timing_derate -cell_delay -early 0.9500
+set_timing_derate -cell_delay -late 1.0500
+set_timing_derate -net_delay -early 0.9700
+set_timing_derate -net_delay -late 1.0600
