@@ -28,6 +28,3 @@ export PLACE_DENSITY    = 0.60
 # detector's window count chains six of them: let ABC build the adders from gates
 export ADDER_MAP_FILE :=
 
-# ABC maps at the typical corner, which is about 2.5 times faster than the slow one:
-# aim it at a third of the REF period
-export ABC_CLOCK_PERIOD_IN_PS = 3000
