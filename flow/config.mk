@@ -28,3 +28,9 @@ export PLACE_DENSITY    = 0.60
 # detector's window count chains six of them: let ABC build the adders from gates
 export ADDER_MAP_FILE :=
 
+
+# Port budgets count from the built tree: source the SDC again after clock tree
+# synthesis, then repair. The flow unsets SDC_FILE by then.
+export FLOW_SDC               = $(SDC_FILE)
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(MDLL_ROOT)/flow/post_cts.tcl

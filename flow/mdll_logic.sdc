@@ -25,16 +25,21 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports {clk_ref_i clk_ckd_i}]
 set_load 0.02 [all_outputs]
 
+# Port budgets count from the mean clock arrival at the registers once the tree is built
+source /opt/signoff/sdc.tcl
+set ref_outside [at_mean_arrival clk_ref]
+set ckd_outside [at_mean_arrival clk_ckd]
+
 # Inputs: the register bus and reset come from REF-domain logic, and the loop flags from
 # the PFD and divider, which switch within a REF period of its edge
-set_input_delay -clock clk_ref -max [expr {0.3 * $ref_period}] $data_inputs
-set_input_delay -clock clk_ref -min 0.0 $data_inputs
+set_input_delay {*}$ref_outside -max [expr {0.3 * $ref_period}] $data_inputs
+set_input_delay {*}$ref_outside -min 0.0 $data_inputs
 
 # Outputs: analog controls and status, read in the REF domain
-set_output_delay -clock clk_ref -max [expr {0.3 * $ref_period}] [all_outputs]
-set_output_delay -clock clk_ref -min 0.0 [all_outputs]
+set_output_delay {*}$ref_outside -max [expr {0.3 * $ref_period}] [all_outputs]
+set_output_delay {*}$ref_outside -min 0.0 [all_outputs]
 
 # The CKD watchdog forces these outputs directly while REF is missing
 set ckd_outputs [get_ports {align_o inj_o hold_o locked_o lol_o}]
-set_output_delay -clock clk_ckd -max [expr {0.3 * $ckd_period}] -add_delay $ckd_outputs
-set_output_delay -clock clk_ckd -min 0.0 -add_delay $ckd_outputs
+set_output_delay {*}$ckd_outside -max [expr {0.3 * $ckd_period}] -add_delay $ckd_outputs
+set_output_delay {*}$ckd_outside -min 0.0 -add_delay $ckd_outputs
