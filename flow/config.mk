@@ -10,8 +10,8 @@ export SDC_FILE      = $(MDLL_ROOT)/flow/mdll_logic.sdc
 # The stock reader stops at the package import in module headers
 export SYNTH_HDL_FRONTEND = slang
 
-# Repair against both corners. Slow is the kit's slowest library near the supply's low
-# end at 100 C (1.60 V, below the 1.71 V minimum); fast is its fastest (1.95 V, -40 C).
+# Repair against both corners. Slow is the kit's ss library at 100 C and 1.60 V, the
+# nearest below the 1.71 V minimum supply. Fast is its fastest, ff at -40 C and 1.95 V.
 SKY130_HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
@@ -27,7 +27,6 @@ export PLACE_DENSITY    = 0.60
 # The kit's full-adder cells take over 1 ns each at the slow corner, and the lock
 # detector's window count chains six of them: let ABC build the adders from gates
 export ADDER_MAP_FILE :=
-
 
 # Port budgets count from the built tree: source the SDC again after clock tree
 # synthesis, then repair. The flow unsets SDC_FILE by then.

@@ -8,3 +8,8 @@ The loop model's parameter files `model_tt.json`, `model_ss.json`, `model_ff.jso
 `model_outside.json` are written by `make_model_cases.py` from model bench runs; each file's
 `generated_by` names the run and the cells it saw. The logic's cocotb bench closes its loops
 around the model with them, so they are test inputs, not results.
+
+The flow bench's cases in `flow/` are written by hand in the form of the flow's own files: a
+corner's timing report from `flow/corner_timing.tcl`, the SDC that OpenSTA writes, and the
+route and final metrics of ORFS. Each test in `tests/test_flow_report.py` states its known
+answer; the garbled and partial copies must fail.
