@@ -26,7 +26,7 @@ CORNERS = {
 # One thread: the bench takes one of signoff's slots
 CORES = os.environ.get("FLOW_CORES", "1")
 
-# Whole flow, then each corner's timing; limits by count are the flow's own
+# Time-outs of the whole flow and of each corner's timing: reaching one fails the bench
 FLOW_TIMEOUT_S = 3600
 TIMING_TIMEOUT_S = 600
 
