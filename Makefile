@@ -4,7 +4,7 @@
 #   make layout   draw the charge pump (build/layout/cp.gds); make plots redraws its PNG
 #   make signoff  draw the pump, then every configuration in signoff/, whole (what CI runs after `make test`)
 #   make BENCH    one bench at CORNER (default tt): ring pump pumptran deadzone div bias outbuf pfd
-#                 pumpstart offset align model logic
+#                 pfdearly pumpstart offset align model logic
 #   make sweeps   the whole ALIGN-release and REF-offset sweeps at every corner (hours; outside CI)
 #   make loop80   the transistor loop with an 80 MHz reference at CORNER (outside CI)
 #   make dj-halfstep   the loop at tt with its transistor runs at 400 steps a ring cycle (outside CI)
@@ -12,7 +12,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/gavotte.toml
-BENCHES := ring pump pumptran deadzone div bias outbuf pfd pumpstart offset align model logic
+BENCHES := ring pump pumptran deadzone div bias outbuf pfd pfdearly pumpstart offset align model logic
 
 .PHONY: all setup test signoff loop loop80 dj-halfstep sweeps behavioural layout plots $(BENCHES) clean
 
