@@ -6,7 +6,9 @@ pfd bench: WIDE toggles, pulse widths, reset delay, a slipped window, a late REF
 * The detector, its hold flops and DONE are all cleared while the stretched window is low, and
 * every slot starts at least 5 ns after the last window closed, so each case starts from the same
 * idle state as from power-up. EARLY's and WIDE's flops carry their level over; the figures read
-* only EARLY captures made within the case and count WIDE's edges.
+* only EARLY captures made within the case and count WIDE's edges. Each case run alone from
+* power-up (the other cases' sources at 0 V, scratch runs at tt) gave the same figures within
+* 1.4 ps and the same counts.
 * REFO, FBO and WIN each come from a source with 100 ps edges through 50 ohm and 100 fF, standing
 * for the delay line's tap buffers (REFO, FBO) and the select counter (WIN). The four cases'
 * sources are in series, each at 0 V outside its own slot (PWL td = the slot's start).

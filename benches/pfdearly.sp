@@ -11,7 +11,8 @@ pfdearly bench: EARLY at +/-2 ps, with a fixed window and with the counter's win
 * does. At ff this is the earliest close the counter makes.
 * The detector, its hold flops and DONE are all cleared while the stretched window is low, so
 * each case starts from the same idle state as from power-up. EARLY's capture flop is the only
-* state carried over (hence the preset).
+* state carried over (hence the preset). With cases E and F as two copies side by side, every
+* read was the same and early_close_capture_ps 0.5 ps shorter at tt (run h/pfdearly0_tt).
 * REFO, FBO and WIN each come from a source with 100 ps edges through 50 ohm and 100 fF, standing
 * for the delay line's tap buffers (REFO, FBO) and the select counter (WIN). Sources in series
 * add each case's waveform to the other's idle 0 V.
