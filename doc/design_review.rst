@@ -74,7 +74,7 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
      - high
      - Arbiter grant captured about 100 ps after both gated edges, after a metastability
        filter, held for the period.
-     - pfd bench (pfd_early_lead, pfd_early_lag); deadzone bench EARLY at each offset.
+     - pfdearly bench (pfd_early_lead, pfd_early_lag); deadzone bench EARLY at each offset.
      - met at tt, ss, ff (run A)
    * - DR-7
      - The trim nulled the wrong point: REF and FB reached the multiplexer with different edge
