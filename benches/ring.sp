@@ -17,10 +17,10 @@ VVC vcs 0 0.85
 RVC vcs vc 30k
 CVC vc 0 0.15p
 
-* Hold levels from the bias block, one copy a code
-XBH0 vdd 0 0 vdd hbr0 hbb0 vh00 vdd 0 bias
-XBH1 vdd 0 vdd vdd hbr1 hbb1 vh01 vdd 0 bias
-XBH2 vdd vdd 0 vdd hbr2 hbb2 vh10 vdd 0 bias
+* Hold levels from one copy of the bias block, its code set from the control block
+XBH vdd hl1 hl0 vdd hbr hbb vhold vdd 0 bias
+VHL1 hl1 0 0
+VHL0 hl0 0 0
 
 * Band code
 VB3 b3 0 0
@@ -65,27 +65,12 @@ CWWIN win 0 8f
 CWOUTP outp 0 4f
 CWOUTN outn 0 4f
 
-* Output buffer into 500 um of met3 and 16 clkbuf_16
+* Output buffer into 500 um of met3 and 16 clkbuf_16, as the reduced load
+* phyload stands for the 16 kit cells (a third of this deck's devices) within the outbuf bench's
+* out_load_equiv limit on the delay at the load; the ring sees the load only through the buffer.
+.include cells/phyload.spice
 XOB outp outn ob vdd 0 outbuf
-CPI1 ob 0 50f
-RPI ob ld 60
-CPI2 ld 0 50f
-XK0 ld 0 0 vdd vdd k0 sky130_fd_sc_hd__clkbuf_16
-XK1 ld 0 0 vdd vdd k1 sky130_fd_sc_hd__clkbuf_16
-XK2 ld 0 0 vdd vdd k2 sky130_fd_sc_hd__clkbuf_16
-XK3 ld 0 0 vdd vdd k3 sky130_fd_sc_hd__clkbuf_16
-XK4 ld 0 0 vdd vdd k4 sky130_fd_sc_hd__clkbuf_16
-XK5 ld 0 0 vdd vdd k5 sky130_fd_sc_hd__clkbuf_16
-XK6 ld 0 0 vdd vdd k6 sky130_fd_sc_hd__clkbuf_16
-XK7 ld 0 0 vdd vdd k7 sky130_fd_sc_hd__clkbuf_16
-XK8 ld 0 0 vdd vdd k8 sky130_fd_sc_hd__clkbuf_16
-XK9 ld 0 0 vdd vdd k9 sky130_fd_sc_hd__clkbuf_16
-XK10 ld 0 0 vdd vdd k10 sky130_fd_sc_hd__clkbuf_16
-XK11 ld 0 0 vdd vdd k11 sky130_fd_sc_hd__clkbuf_16
-XK12 ld 0 0 vdd vdd k12 sky130_fd_sc_hd__clkbuf_16
-XK13 ld 0 0 vdd vdd k13 sky130_fd_sc_hd__clkbuf_16
-XK14 ld 0 0 vdd vdd k14 sky130_fd_sc_hd__clkbuf_16
-XK15 ld 0 0 vdd vdd k15 sky130_fd_sc_hd__clkbuf_16
+XPL ob ld vdd 0 phyload
 
 * Start each point from the stalled ring
 * The free-running ring's operating point is its metastable mid-rail point, so SELB is held
@@ -94,10 +79,12 @@ XK15 ld 0 0 vdd vdd k15 sky130_fd_sc_hd__clkbuf_16
 * 0.1 % long from the start-up drift, so the tap runs time REF low, high, low.
 .ic v(selb)=0 v(sel)=0
 
-* Pin the stalled ring's low nodes for the operating point
-* Without them the operating point at ff needs true gmin stepping at every point, about a
-* minute each.
+* Pin the stalled ring's nodes for the operating point
+* Without the low pins the operating point at ff needs true gmin stepping at every point, about
+* a minute each. The high pins spare the dynamic gmin stepping that each point still needed.
 .ic v(xdut.m)=0 v(xdut.d1p)=0 v(xdut.d2p)=0 v(xdut.d3p)=0 v(xdut.d4p)=0 v(xdut.rp)=0
+.ic v(xdut.mn)={vdd} v(xdut.d1n)={vdd} v(xdut.d2n)={vdd} v(xdut.d3n)={vdd} v(xdut.d4n)={vdd}
+.ic v(xdut.rn)={vdd}
 * Loosen reltol for run time
 * At 1e-3 the rate read 0.3 % under its value at 1e-4 (scratch decks, tt, earlier multiplexer).
 .options klu method=trap reltol=1e-3 noinit rshunt=1e12
@@ -111,15 +98,25 @@ set rvm = "$&rvmid"
 
 * Read the hold levels for the corner
 * The hold points are run at the bias block's own levels, which move with the corner, so that
-* the hold rows read what the band search sees. A 2 ps transient gives them from the operating
+* the hold rows read what the band search sees. A 2 ps transient gives each from the operating
 * point that keeps the stalled ring's initial conditions.
 let rvl = 0
 let rvmd = 0
 let rvh = 0
+save vhold
 tran 1p 2p
-let const.rvl = v(vh00)[0]
-let const.rvmd = v(vh01)[0]
-let const.rvh = v(vh10)[0]
+let const.rvl = v(vhold)[0]
+destroy $curplot
+setplot const
+alter vhl0 dc = $&rvdd
+tran 1p 2p
+let const.rvmd = v(vhold)[0]
+destroy $curplot
+setplot const
+alter vhl0 dc = 0
+alter vhl1 dc = $&rvdd
+tran 1p 2p
+let const.rvh = v(vhold)[0]
 destroy $curplot
 setplot const
 set rvls = "$&rvl"
@@ -129,6 +126,11 @@ echo "hold_low_v = $&rvl"
 echo "hold_mid_v = $&rvmd"
 echo "hold_high_v = $&rvh"
 
+* Bypass idle devices for the band points only
+* Most of the counter and PFD devices are idle between edges, so bypass cuts about 30 % of the
+* run; it moved one point's periods by 0.06-0.09 % at tt (scratch decks), a tenth of the REF
+* edge's own spread between points. The tap runs below resolve a picosecond and run without it.
+option bypass=1
 let rnb = 16
 * Per point (5 x band + level): periods with REF low and high, PH0's third rise
 let pth = vector(80)*0
@@ -421,6 +423,7 @@ end
 echo "hold_cover = $&hcov"
 
 * Tap runs, band nearest 800 MHz, each hold level
+option bypass=0
 * Steps of T/500 resolve a picosecond. REF stays high for one period, so the drift of the
 * REF-low periods on both sides cancels in the REF level shift.
 let rbt = 0
