@@ -127,9 +127,10 @@ echo "hold_mid_v = $&rvmd"
 echo "hold_high_v = $&rvh"
 
 * Bypass idle devices for the band points only
-* Most of the counter and PFD devices are idle between edges, so bypass cuts about 30 % of the
-* run; it moved one point's periods by 0.06-0.09 % at tt (scratch decks), a tenth of the REF
-* edge's own spread between points. The tap runs below resolve a picosecond and run without it.
+* Most of the counter and PFD devices are idle between edges, so bypass cuts about 20 % of the
+* bench. At tt it shortened the periods by 0.05 % on average over the 80 points (runs h/ring1_tt
+* and h/ring2_tt), against 0.2 % on average between a point's REF-high and REF-low periods. The
+* tap runs below resolve a picosecond and run without it.
 option bypass=1
 let rnb = 16
 * Per point (5 x band + level): periods with REF low and high, PH0's third rise
