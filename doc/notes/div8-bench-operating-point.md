@@ -1,0 +1,46 @@
+# div8: the div bench from an operating point
+
+**Seen.** The div bench took 1945 CPU-seconds and 3.2 GB at tt (run before/div_tt, schematic),
+about a sixth of the sign-off's time. Every transient started from a supply ramp, the ring
+began about 7 ns later and its period settled over 20-30 ns, so each of the ten transients spent
+about 30 ns before REF. Every node was saved. div_early_ref_edges read 1 at every corner. At ss
+the extra edge was traced to the multiplexer output rising to 0.84 V during the ramp (design
+note "div8: SELB from PH0 in two gates"), not to the scenario.
+
+**Change.** Every transient now starts from an operating point with the supply on. The ring is
+held at one edge by `.ic` and released at t = 0, and it runs at its settled period from its
+second cycle (tt, band 0 at 1.05 V: 928 ps, then 881-883 ps). The counter starts in a set state,
+0000 in the map and ALIGN runs and 0011 with INJ high in the injected runs, so the first window
+opens in the ring's first cycle and REF's first edge is injected. The bench saves only the
+nodes it reads, runs at reltol 1e-3, maps the bands in 4.5 ns segments and runs the 0.65 V map
+only when a target needs it. The ALIGN runs take a time step of a fiftieth of the ring period,
+because they read counts and an exit in ns.
+
+**Operating point traps.**
+
+| trap | seen | fix |
+|---|---|---|
+| PH6 is high with the ring held, so ALIGN's flops keep their master latch, not the slave | scratch run dbga, ss: AL rose at 0.8 ns, loaded 0001 and set W, and the first CKD period held 6 ring cycles (ckd_ratio 6) | `.ic` on the master latches of both ALIGN flops (dbg2a, ss: CKD every 8 cycles from 4.47 ns) |
+| one calibration pass overshoots | scratch run dbg2b, ss, 800 MHz: REF led FB by 72 ps at the third edge, and after the correction REF lagged by 25-31 ps in every measured window | a second calibration pass at the corrected period (run div3_ss: -72.1 ps, then 24.7 ps) |
+
+The ring's 8 cycles after an injection depend on REF's lead at that injection, so a single
+correction does not land on FB. The loop closes this by its later updates, and the bench now does
+it in a second pass (at 640 and 800 MHz; the 880 MHz run reads only counts and a).
+
+For the same reason the window of REF's second edge, which follows the restart after the short
+wait for REF's first edge, meets REF about 40 ps earlier than the later windows (dbg2b, ss: REF
+minus FB -13.1 ps at edge 1 against 24.7 and 31.5 ps at edges 2 and 3). It set select_margin at
+70.9 ps in run div3_ss. It is counted but no longer measured, and the margins come from the
+windows of edges 2 and 3, each after an injection that met FB.
+
+| trap | seen | fix |
+|---|---|---|
+| ALIGN runs cut to 3.5 REF periods | run div3_ff: AL fell two REF periods after ALIGN (its flops clock on PH6 of the aligned ring), the exit came 0.70 periods later and the next window fell after the run's end (div_align_timeout 0) | the runs end in the fifth REF period again, as before |
+
+**reltol.** The same deck at tt with reltol 1e-4 (run t1r4_tt) and 1e-3 (run t1_tt) gave the same
+verdict on every row. The figures differed by 0.8 ps (select_margin), 2.8 ps (div_b_minus_a),
+1.3 ps (div_fall_after_fb), 0.0008 (div_window_quarter) and 7.3 ps (div_late_win_close, 625 ps
+limit), at 1016 against 563 CPU-seconds.
+
+All figures in this note are from the schematic. The scratch runs are copies of the div bench
+cut to one transient.
