@@ -44,3 +44,24 @@ limit), at 1016 against 563 CPU-seconds.
 
 All figures in this note are from the schematic. The scratch runs are copies of the div bench
 cut to one transient.
+
+**Result.** Runs div5_tt, div5_ss and div5_ff (schematic, the present cells) against the
+untouched bench at tt (run before/div_tt):
+
+| row | before, tt | tt | ss | ff |
+|---|---|---|---|---|
+| divider_count, div_ckd_ratio | 8, 8 | 8, 8 | 8, 8 | 8, 8 |
+| select_margin | 222.9 ps | 224.0 ps | 102.4 ps | 294.2 ps |
+| div_early_ref_edges | 1 | 0 | 0 | 0 |
+| div_window_quarter | 0.254 | 0.254 | 0.192 | 0.306 |
+| div_b_minus_a | 4.6 ps | 6.3 ps | 207.3 ps | -172.2 ps |
+| div_fall_after_fb | 234.3 ps | 238.6 ps | 367.1 ps | 220.6 ps |
+| div_late_win_close | 378.8 ps | 385.0 ps | 545.9 ps | 268.6 ps |
+| div_timeout (gap) | 1 (21.45 ns) | 1 (21.46 ns) | 1 (28.21 ns) | 1 (16.07 ns) |
+| div_slip, div_late_ref, div_align_timeout | 1 | 1 | 1 | 1 |
+| div_align_exit | 0.068 | 0.069 | 0.088 | 0.697 |
+| CPU-minutes | 32.4 | 6.7 | 7.2 | 10.5 |
+
+With the scenario started from its operating point, the multiplexer output makes no runt and no
+unpaired crossing at any corner, and every window counts 8. select_margin at ss is 5.7 ps over
+its limit, and it moves by tens of ps with REF's offset from FB, so it rests on the calibration.
