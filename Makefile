@@ -4,7 +4,7 @@
 #   make layout   draw the charge pump (build/layout/cp.gds); make plots redraws its PNG
 #   make signoff  draw the pump, then every configuration in signoff/, whole (what CI runs after `make test`)
 #   make BENCH    one bench at CORNER (default tt): ring pump pumptran deadzone div bias outbuf pfd
-#                 pumpstart offset align model logic
+#                 pumpstart inject model logic
 #   make sweeps   the whole ALIGN-release and REF-offset sweeps at every corner (hours; outside CI)
 #   make loop80   the transistor loop with an 80 MHz reference at CORNER (outside CI)
 #   make dj-halfstep   the loop at tt with its transistor runs at 400 steps a ring cycle (outside CI)
@@ -12,7 +12,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/gavotte.toml
-BENCHES := ring pump pumptran deadzone div bias outbuf pfd pumpstart offset align model logic
+BENCHES := ring pump pumptran deadzone div bias outbuf pfd pumpstart inject model logic
 
 .PHONY: all setup test signoff loop loop80 dj-halfstep sweeps behavioural layout plots $(BENCHES) clean
 
@@ -36,11 +36,12 @@ loop80: setup
 dj-halfstep: setup
 	LOOP_DJ_STEPS=400 signoff sim $(CONFIG) loop --corner tt --out build/dj-halfstep
 
-# The whole sweeps run in slices that each fit the bench's time-out.
+# The whole sweeps run in slices that each fit the bench's time-out: 34 scenario decks a corner
+# (the offset sweep at two settings, ALIGN releases from 16 states at two), two to a slice.
+SWEEP_SLICES := 17
 sweeps: setup
 	@for c in tt ss ff; do \
-	  for k in 1 2; do GAVOTTE_SWEEP=full:$$k/2 signoff sim $(CONFIG) offset --corner $$c -j 1 --out build/sweeps/offset_$${c}_$$k || exit 1; done; \
-	  for k in $$(seq 1 32); do GAVOTTE_SWEEP=full:$$k/32 signoff sim $(CONFIG) align --corner $$c -j 1 --out build/sweeps/align_$${c}_$$k || exit 1; done; \
+	  for k in $$(seq 1 $(SWEEP_SLICES)); do GAVOTTE_SWEEP=full:$$k/$(SWEEP_SLICES) signoff sim $(CONFIG) inject --corner $$c -j 1 --out build/sweeps/inject_$${c}_$$k || exit 1; done; \
 	done
 
 $(BENCHES): setup

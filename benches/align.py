@@ -1,8 +1,6 @@
-#!/usr/bin/env python3
-"""align bench: ALIGN release from every counter state"""
+"""ALIGN release from set counter states, run by the inject bench"""
 
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -128,37 +126,3 @@ def run(label, band, vc, fref, state, phases):
         ir.log(TAG, f"{label} MHz, state {state}, release at {phase:.3f} Tref: AL after "
                f"{lag * 1e9:.2f} ns, {'; '.join(why) if why else 'ok'}")
     return results
-
-
-def main():
-    t0 = time.time()
-    full, part, parts = ir.sweep_mode()
-    ir.log(TAG, f"corner {ir.CORNER}, {'full' if full else 'reduced'} sweep, part {part} of {parts}")
-    jobs = [(label, state) for label, _ in ir.SETTINGS
-            for state in (FULL_STATES if full else REDUCED_STATES[label])][part - 1::parts]
-    if not jobs:
-        raise SystemExit(f"part {part} of {parts} holds no job")
-    settings = ir.tune(TAG)
-    phases = FULL_PHASES if full else REDUCED_PHASES
-    failures = 0
-    releases = 0
-    lag_max = 0.0
-    for label, state in jobs:
-        band, vc, fref = settings[label]
-        for _, lag, why in run(label, band, vc, fref, state, phases):
-            releases += 1
-            failures += 1 if why else 0
-            if lag == lag:
-                lag_max = max(lag_max, lag)
-    print(f"releases = {releases}")
-    print(f"failures = {failures}")
-    print(f"release_ns_max = {lag_max * 1e9:.2f}")
-    print(f"wall_s = {time.time() - t0:.0f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError) as err:
-        print(f"align: {err}", file=sys.stderr)
-        sys.exit(1)

@@ -12,6 +12,10 @@ from model import measure  # noqa: E402
 
 VC_MAP_V = 0.85
 TUNE_VC_V = (0.55, 0.75, 0.95, 1.15)
+# First tuning levels: the map's own 0.85 V point brackets 8 fref from above for every band
+# but the fastest, so one level below it usually does; the rest of TUNE_VC_V only if not.
+FIRST_LEVELS_BELOW = (0.75,)
+FIRST_LEVELS_ABOVE = (0.95, 1.15)
 SEGMENT_S = 5.5e-9
 MAP_START_S = 10e-9
 # Read the ring 12 ns after a VC step because its rail bias settles with a time constant near
@@ -54,7 +58,10 @@ optran 1 1 1 50p 60n 0
 
 def ngspice(tag, name, deck):
     """Run DECK as WORK/name.sp in batch and return its log; raise on any failure."""
-    (WORK / ".spiceinit").write_text(SPICEINIT)
+    # Write .spiceinit only when it differs: two scenario decks may start side by side
+    init = WORK / ".spiceinit"
+    if not init.exists() or init.read_text() != SPICEINIT:
+        init.write_text(SPICEINIT)
     sp = WORK / f"{name}.sp"
     out = WORK / f"{name}.log"
     sp.write_text(deck)
@@ -145,6 +152,9 @@ CON outn 0 5f
 {ics}
 * loose reltol as in the loop bench: edges are read on a 20 ps grid
 .options klu method=trap reltol=1e-3
+* Keep only the probes: with every node kept a 300 ns deck grows by about 0.45 GB. The card
+* form, not a save command in .control, which ran 50 ns of the offset deck 1.5 times slower.
+.save {" ".join(probes)}
 .control
 set wr_singlescale
 set numdgt=15
@@ -209,6 +219,15 @@ def sweep_mode():
     return True, k, n
 
 
+def _bracket(points, target):
+    """The two neighbouring (VC, frequency) points whose frequencies enclose target, or None."""
+    known = sorted(points.items())
+    for a, b in zip(known, known[1:]):
+        if a[1] <= target <= b[1]:
+            return a, b
+    return None
+
+
 def tune(tag):
     """For each setting, the slowest band at or above 8 x fref at 0.85 V (the fastest band if
     none is), then VC by interpolation between the tuning levels that bracket it, checked on a
@@ -223,9 +242,26 @@ def tune(tag):
         pool = above if above else list(range(16))
         pick = min if above else max
         choice[label] = pick(pool, key=lambda c: freq[c])
-    bands = sorted(set(choice.values()))
-    table = ring_periods(tag, "tune", [(v, c) for v in TUNE_VC_V for c in bands])
-    per = {(v, c): p for (v, c), p in table}
+    # Ring at the first levels on each side of the map's point, the other levels if needed
+    points = {c: {VC_MAP_V: freq[c]} for c in set(choice.values())}
+    levels = {}
+    for label, fref in SETTINGS:
+        band = choice[label]
+        below = freq[band] >= 8 * fref
+        levels.setdefault(band, set()).update(FIRST_LEVELS_BELOW if below else FIRST_LEVELS_ABOVE)
+    for round_name in ("tune", "tune2"):
+        segments = [(v, c) for v in TUNE_VC_V for c in sorted(levels) if v in levels[c]]
+        if not segments:
+            break
+        for (v, c), p in ring_periods(tag, round_name, segments):
+            points[c][v] = 1.0 / p
+        levels = {}
+        for label, fref in SETTINGS:
+            band = choice[label]
+            if _bracket(points[band], 8 * fref) is None:
+                rest = set(TUNE_VC_V) - set(points[band])
+                if rest:
+                    levels.setdefault(band, set()).update(rest)
 
     # Coarse VC from the bracketing levels
     vc = {}
@@ -233,15 +269,15 @@ def tune(tag):
     for label, fref in SETTINGS:
         band = choice[label]
         target = 8 * fref
-        points = [(v, 1.0 / per[(v, band)]) for v in TUNE_VC_V]
+        known = sorted(points[band].items())
         log(tag, f"{label} MHz setting, band {band}: "
-            + ", ".join(f"{f / 1e6:.0f} MHz at {v} V" for v, f in points))
-        bracket = [(a, b) for a, b in zip(points, points[1:]) if a[1] <= target <= b[1]]
-        if not bracket:
+            + ", ".join(f"{f / 1e6:.0f} MHz at {v} V" for v, f in known))
+        bracket = _bracket(points[band], target)
+        if bracket is None:
             raise RuntimeError(f"{label} MHz: band {band} does not reach {target / 1e6:.0f} MHz "
                                f"between VC {TUNE_VC_V[0]} and {TUNE_VC_V[-1]} V ("
-                               + ", ".join(f"{f / 1e6:.0f}" for _, f in points) + " MHz)")
-        (v_lo, f_lo), (v_hi, f_hi) = bracket[0]
+                               + ", ".join(f"{f / 1e6:.0f}" for _, f in known) + " MHz)")
+        (v_lo, f_lo), (v_hi, f_hi) = bracket
         slope[label] = (f_hi - f_lo) / (v_hi - v_lo)
         vc[label] = v_lo + (target - f_lo) / slope[label]
 

@@ -1,8 +1,6 @@
-#!/usr/bin/env python3
-"""offset bench: REF offset swept over +-T/2"""
+"""REF offset sweep over +-T/2, run by the inject bench"""
 
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -115,42 +113,3 @@ def run_setting(label, band, vc, fref, offsets):
            f"runts {runt}, time-outs {timeouts}")
     return {"bad_windows": bad_windows, "runts": runt, "timeouts": timeouts, "extra": extra,
             "wrong": wrong, "late_dn": late_dn, "off0": off0}
-
-
-def main():
-    t0 = time.time()
-    full, part, parts = ir.sweep_mode()
-    offsets = FULL if full else REDUCED
-    labels = [label for label, _ in ir.SETTINGS][part - 1::parts]
-    if not labels:
-        raise SystemExit(f"part {part} of {parts} holds no setting")
-    ir.log(TAG, f"corner {ir.CORNER}, {'full' if full else 'reduced'} sweep, "
-           f"settings {', '.join(labels)} MHz")
-    settings = ir.tune(TAG)
-    total = {"edges": 0, "extra": 0, "wrong": 0, "late_dn": 0.0, "timeouts": 0}
-    per = {}
-    for label in labels:
-        band, vc, fref = settings[label]
-        r = run_setting(label, band, vc, fref, offsets)
-        per[label] = r
-        total["edges"] += r["bad_windows"] + r["runts"]
-        total["extra"] += r["extra"]
-        total["wrong"] += r["wrong"]
-        total["timeouts"] += r["timeouts"]
-        total["late_dn"] = max(total["late_dn"], r["late_dn"])
-    print(f"extra_edges = {total['edges']}")
-    print(f"extra_pulses = {total['extra']}")
-    print(f"wrong_sign = {total['wrong']}")
-    print(f"late_dn_max_ps = {total['late_dn'] * 1e12:.1f}")
-    print(f"timeouts = {total['timeouts']}")
-    for label in labels:
-        print(f"zero_offset_{label}_ps = {per[label]['off0'] * 1e12:.1f}")
-    print(f"wall_s = {time.time() - t0:.0f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError) as err:
-        print(f"offset: {err}", file=sys.stderr)
-        sys.exit(1)
