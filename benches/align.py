@@ -118,7 +118,7 @@ def run(label, band, vc, fref, state, phases):
     probes = ["v(xdl.m)", "v(sel)", "v(xdv.al)", "v(xdv.to)"]
     ir.log(TAG, f"{label} MHz, state {state}: {len(phases)} releases, {t_stop * 1e9:.0f} ns")
     ir.ngspice(TAG, name, ir.deck(f"{name} align", sources, t_stop, probes,
-                                  ics=state_ic(state)))
+                                  ics=state_ic(state), maxstep=ir.scenario_step(fref)))
     w = measure.read_wrdata(str(ir.WORK / f"{name}.dat"), ["m", "sel", "al", "to"],
                             single_scale=True)
     results = judge(w, cycles, tref, rises)

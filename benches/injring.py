@@ -27,6 +27,11 @@ TUNE_TOLERANCE = 0.01
 TUNE_ROUNDS = 3
 SETTINGS = (("640", 80e6), ("800", 100e6))
 MAXSTEP_S = 20e-12
+# The ALIGN decks step at a fiftieth of the ring cycle (31 ps at 640 MHz, 25 ps at 800 MHz), as
+# for any frequency read: their cycle counts, SEL rises and AL lags matched the 20 ps run at tt.
+# The offset decks keep 20 ps because at Tring/50 their late DN widths moved by up to 22 ps
+# against a 1000 ps limit.
+SCENARIO_STEPS = 50
 
 
 def env(name):
@@ -123,7 +128,11 @@ def band_pwl_sources(codes, times):
     return "\n".join(lines)
 
 
-def deck(title, sources, t_stop, probes, ics="", extra_control=""):
+def scenario_step(fref):
+    return 1.0 / (8 * fref) / SCENARIO_STEPS
+
+
+def deck(title, sources, t_stop, probes, ics="", extra_control="", maxstep=MAXSTEP_S):
     """The ring, multiplexer, select counter and PFD on their real loads, as in the div bench."""
     return f"""* {title}
 .include {HEADER}
@@ -150,7 +159,7 @@ XLS slip 0 0 vdd vdd slipl sky130_fd_sc_hd__buf_1
 COP outp 0 5f
 CON outn 0 5f
 {ics}
-* loose reltol as in the loop bench: edges are read on a 20 ps grid
+* loose reltol as in the loop bench: edges are read on a 20-31 ps grid (maxstep)
 .options klu method=trap reltol=1e-3
 * Keep only the probes: with every node kept a 300 ns deck grows by about 0.45 GB. The card
 * form, not a save command in .control, which ran 50 ns of the offset deck 1.5 times slower.
@@ -158,7 +167,7 @@ CON outn 0 5f
 .control
 set wr_singlescale
 set numdgt=15
-tran 10p {t_stop:.6e} 0 {MAXSTEP_S:g} uic
+tran 10p {t_stop:.6e} 0 {maxstep:g} uic
 wrdata {title.split()[0]}.dat {" ".join(probes)}
 {extra_control}
 .endc
