@@ -233,22 +233,32 @@ wrdata {name}.dat v(xmdll.ph0) v(vc)
 
 
 def band_search():
-    """SAR search of BAND at 0.85 V: the slowest band whose ring is at or above the target."""
-    band = 0
-    for bit in (3, 2, 1, 0):
-        trial = band | (1 << bit)
-        f, _ = free_run_freq(trial, "01", f"search_b{trial}")
-        log(f"band {trial}: {f / 1e6:.1f} MHz at 0.85 V")
-        if f >= F_TARGET_HZ:
-            band = trial
-    return band
+    """SAR search of BAND at 0.85 V: the slowest band whose ring is at or above the target, and
+    the rates measured on the way, keyed by (band, hold level). The SAR's next two decisions'
+    decks run side by side (loopmeasure.sar_band), where four in sequence took twice as long."""
+    measured = {}
+
+    def rates_of(trials):
+        found = characterise.side_by_side(
+            *[(free_run_freq, trial, "01", f"search_b{trial}") for trial in trials])
+        for trial, result in zip(trials, found):
+            measured[(trial, "01")] = result
+            log(f"band {trial}: {result[0] / 1e6:.1f} MHz at 0.85 V")
+        return [f for f, _ in found]
+
+    band, _ = loopmeasure.sar_band(rates_of, F_TARGET_HZ)
+    return band, measured
 
 
-def lock_voltage(band):
-    """Frequencies at the three hold levels, the interpolated lock voltage and Kv there."""
+def lock_voltage(band, measured):
+    """Frequencies at the three hold levels, the interpolated lock voltage and Kv there. A
+    level the band search has run already (the same deck) is taken from measured."""
     levels = [h for h, _ in sorted(HOLD_LEVELS.items(), key=lambda kv: kv[1])]
-    pts = [(v, f) for f, v in characterise.side_by_side(
-        *[(free_run_freq, band, h, f"hold_b{band}_{h}") for h in levels])]
+    todo = [h for h in levels if (band, h) not in measured]
+    found = characterise.side_by_side(
+        *[(free_run_freq, band, h, f"hold_b{band}_{h}") for h in todo])
+    measured = {**measured, **{(band, h): r for h, r in zip(todo, found)}}
+    pts = [(v, f) for f, v in (measured[(band, h)] for h in levels)]
     (v0, f0), (v1, f1), (v2, f2) = pts
     d = round(COUNT_PERIODS * (f2 - f0) / (N_MULT * FREF_HZ))
     icp = sum(1 for t in ICP_THRESH if d < t)
@@ -432,27 +442,35 @@ LOCK_VECTORS = ("v(xmdll.refo) v(xmdll.fbo) v(clkl) v(vc) v(xmdll.vcp) v(xmdll.u
 # The ring's rate still creeps for some periods after the start (the natural edge's error at a
 # held VC rose by about 20 ps a period at compared edges 4 and 5 at tt, runs h/fit_tt), so the
 # decks read it one edge later, at compared edges 5 and 6.
-FIT_PERIODS = START_EDGES + 3      # reference periods of each lock-voltage deck
+FIT_PERIODS = START_EDGES + 3      # reference periods of each lock-voltage deck's REF source
 FIT_EDGES = (START_EDGES + 1, START_EDGES + 2)   # compared edges averaged there
 # First three VCs 30 mV apart about the hold levels' estimate (at ss the natural edge met REF
 # 32 mV under it, outside a 15 mV span: runs h/fit_ss), then two 5 mV either side of that root.
 FIT_WIDE_V = 0.030
 FIT_NARROW_V = 0.005
+# Each deck ends 2 ns after the REF edge of the last compared edge read (the first REF edge is
+# compared edge 0), where it ran one more unread period. The wide fit runs at 50 steps a ring
+# cycle, the narrow one at 100: the wide root only centres the narrow decks, and a line through
+# errors 5 mV either side of a centre a few tenths of a mV away has the same root to well under
+# a tenth of a mV (the curvature term goes with the centre's offset squared).
+FIT_STOP_EDGE = max(FIT_EDGES)
+FIT_WIDE_STEPS = 50
+FIT_NARROW_STEPS = 100
 
 
-def natural_edge_error(band, icp, vc_v, name):
+def natural_edge_error(band, icp, vc_v, name, steps):
     """Mean phase error at the PFD (FBO's natural edge less REFO's) of the whole transistor
     MDLL with VC held at vc_v by a source, injecting, with HOLD high (whatever the pump does
     then, the ring sees only the source): the ring restarts at each REF edge, so the error is 8 ring cycles at vc_v less the reference period,
     with the REF leg's share of the injected cycle and the ring's real rate in lock."""
     align, inj, _ = start_sources()
-    t_stop = REF_T0_S + FIT_PERIODS * TREF_S + 2e-9
+    t_stop = REF_T0_S + FIT_STOP_EDGE * TREF_S + 2e-9
     deck = preamble(f"natural edge at VC {vc_v:.4f} V") + top(
         ref_pwl(FIT_PERIODS + 1, FIT_PERIODS + 9, 0.0), align) + controls(band, icp, 0, 1, "01", inj) + f"""
 Vforce vc 0 {vc_v:.5f}
 {STALL_IC}
 .options klu method=trap reltol=1e-3
-.tran 10p {t_stop:g} 0 {T_CYCLE_S / 100:g}
+.tran 10p {t_stop:g} 0 {T_CYCLE_S / steps:g}
 .save v(xmdll.refo) v(xmdll.fbo)
 .control
 set wr_singlescale
@@ -466,18 +484,35 @@ wrdata {name}.dat v(xmdll.refo) v(xmdll.fbo)
     w = measure.read_wrdata(str(WORK / f"{name}.dat"), ("ref", "fbo"), single_scale=True)
     ref = measure.crossings(w["t"], w["ref"], VDD / 2)
     fbo = measure.crossings(w["t"], w["fbo"], VDD / 2)
-    err = measure.lock_state(ref, fbo, LOCK_WINDOW_S, last_n=1).phase_err_s
+    state = measure.lock_state(ref, fbo, LOCK_WINDOW_S, last_n=1)
+    err = state.phase_err_s
     if err.size <= max(FIT_EDGES):
         raise RuntimeError(f"{name}: {err.size} compared edges, {max(FIT_EDGES) + 1} needed")
+    # the deck's end assumes that the first REF edge was compared
+    t_read = REF_T0_S + FIT_STOP_EDGE * TREF_S
+    if abs(state.t_ref_s[FIT_STOP_EDGE] - t_read) > TREF_S / 4:
+        raise RuntimeError(f"{name}: compared edge {FIT_STOP_EDGE} at "
+                           f"{state.t_ref_s[FIT_STOP_EDGE] * 1e9:.2f} ns, not at the REF edge "
+                           f"of {t_read * 1e9:.2f} ns")
     return float(np.mean(err[list(FIT_EDGES)]))
 
 
-def lock_voltage_fit(band, icp, vcs, tag):
+def in_sequence(*calls):
+    """Run the (function, args...) calls one after another and return their results."""
+    return [call[0](*call[1:]) for call in calls]
+
+
+def lock_voltage_fit(band, icp, vcs, tag, steps, then=()):
     """The VC where the natural edge meets REF on the transistors, from decks held at vcs (side
     by side): the root of the line (two VCs) or parabola (three) through their errors nearest
-    the middle VC; and the slope of the error there (s/V)."""
-    errs = characterise.side_by_side(*[(natural_edge_error, band, icp, v, f"fit_{tag}{k}")
-                                       for k, v in enumerate(vcs)])
+    the middle VC; the slope of the error there (s/V); and the results of the calls in then.
+
+    The calls in then run after the last deck in its thread, so that the stage never holds more
+    ngspice runs than it has VCs."""
+    decks = [(natural_edge_error, band, icp, v, f"fit_{tag}{k}", steps)
+             for k, v in enumerate(vcs)]
+    found = characterise.side_by_side(*decks[:-1], (in_sequence, decks[-1], *then))
+    errs = found[:-1] + found[-1][:1]
     log("natural edge: " + ", ".join(f"{e * 1e12:.1f} ps at {v:.4f} V" for v, e in zip(vcs, errs)))
     if not all(b < a for a, b in zip(errs, errs[1:])):
         raise RuntimeError(f"natural edge not earlier at each higher VC: {errs} s at {vcs} V")
@@ -487,7 +522,7 @@ def lock_voltage_fit(band, icp, vcs, tag):
     if not roots:
         raise RuntimeError(f"natural edge: no VC meets REF ({errs} s at {vcs} V)")
     root = min(roots, key=lambda r: abs(r - mid))
-    return float(root), float(poly.deriv()(root))
+    return float(root), float(poly.deriv()(root)), found[-1][1:]
 
 
 def settle_sources(n_periods):
@@ -647,19 +682,19 @@ def model_comparison(found, band, icp, trim, vc_v, response_s):
 
 def main():
     t0 = time.time()
-    band = band_search()
-    vc_lock, kv, icp, pts = lock_voltage(band)
+    band, measured = band_search()
+    vc_lock, kv, icp, pts = lock_voltage(band, measured)
     wide = [vc_lock - FIT_WIDE_V, vc_lock, vc_lock + FIT_WIDE_V]
-    (preset, slope), (c1, c2), (vc_wide, _) = characterise.side_by_side(
-        (trim_preset, vc_lock, icp), (filter_caps,), (lock_voltage_fit, band, icp, wide, "w"))
+    vc_wide, _, ((preset, slope), (c1, c2)) = lock_voltage_fit(
+        band, icp, wide, "w", FIT_WIDE_STEPS, then=[(trim_preset, vc_lock, icp), (filter_caps,)])
     log(f"lock voltage {vc_wide:.4f} V on the transistors ({vc_lock:.4f} V between the hold "
         f"levels)")
 
     # Run 1: the settling run (behavioural ring and select counter), beside the narrow fit.
     narrow = [vc_wide - FIT_NARROW_V, vc_wide + FIT_NARROW_V]
-    (data, reads), (vc_star, e_slope) = characterise.side_by_side(
+    (data, reads), (vc_star, e_slope, _) = characterise.side_by_side(
         (settle_run, band, icp, pts, vc_wide, preset, slope),
-        (lock_voltage_fit, band, icp, narrow, "n"))
+        (lock_voltage_fit, band, icp, narrow, "n", FIT_NARROW_STEPS))
     log(f"lock voltage {vc_star:.4f} V on the transistors, natural edge "
         f"{e_slope * 1e9:.2f} ps/mV")
     settle = loopmeasure.measure_settle_run(str(data), FREF_HZ, LOCK_WINDOW_S, VDD,

@@ -22,8 +22,6 @@ TRIM_STEP = 8
 # copies, ff), so copies 15 ps either side of zero read 1.12 Idn for the whole DN side.
 # The model interpolates these copies, which cover a 100 ps step from lock.
 CHARGE_OFFSETS_S = tuple(x * 1e-12 for x in (-120, -80, -40, -20, -10, 0, 10, 20, 40))
-# Copies a deck: one deck of 18 copies ran 1138 s at ff against 53 s for one of 3
-CHARGE_DECK_COPIES = 3
 # REF comes this much after the ring's natural edge in the window deck, so that the ring waits
 # and the window closes as it does near lock
 LATE_PROBE_S = 120e-12
@@ -217,13 +215,12 @@ def _bias_scale(corner, hold_levels):
 def pump_currents(corner, codes=PUMP_CODES, hold_levels=True):
     """Hold levels, and the UP and DN currents of each ICP code over the control range.
 
-    One operating point of pumps alone, each with UP or DN steered to its own VCP source:
-    every code given at 0.85 V, and ICP 3 also at 0.5 and 1.2 V, whose ratios carry the
-    others over the control range (the ICP DAC scales the reference side alone). The pumps
-    run on 20 uA IREF sources, scaled to the corner's IREF by a separate deck of the bias
-    blocks. Each further operating point of this deck costs about 30 s, and a bias block in
-    it several times that. Codes left out of `codes` are interpolated from their
-    neighbours."""
+    Operating points of one pump alone, with UP or DN steered to a VCP source: every code
+    given at 0.85 V, and ICP 3 also at 0.5 and 1.2 V, whose ratios carry the others over the
+    control range (the ICP DAC scales the reference side alone). The pump runs on a 20 uA
+    IREF source, scaled to the corner's IREF by a separate deck of the bias blocks, because a
+    bias block in an operating point costs several times a pump. Codes left out of `codes`
+    are interpolated from their neighbours."""
     vdd = corner.vdd
     codes = sorted(set(codes) | {ICP_NOMINAL})
     scale, hold = _bias_scale(corner, hold_levels)
@@ -234,23 +231,31 @@ def pump_currents(corner, codes=PUMP_CODES, hold_levels=True):
     cases += [(ICP_NOMINAL, side, 0, vc) for vc in PUMP_OP_VC_V if vc != 0.85
               for side in ("up", "dn")]
     cases += [(ICP_NOMINAL, "up", TRIM_STEP, 0.85), (ICP_NOMINAL, "up", -TRIM_STEP, 0.85)]
-    # In halves, one after the other: the whole deck held 6 GB (about 0.27 GB a pump, each
-    # finger of the extraction a device with its own model copy), and three corners of it beside
-    # the deadzone decks overfilled the machine (doc/notes/ci-out-of-memory.md).
-    row = []
-    half = (len(cases) + 1) // 2
-    for part, chunk in enumerate((cases[:half], cases[half:])):
-        lines = [f"Vdd vdd 0 {vdd:g}", "Vvh vhold 0 0.85"]
-        lines += [f"Vs{j} vs{j} 0 {vc:g}" for j, vc in enumerate(PUMP_OP_VC_V)]
-        for k, (icp, side, trim, vc) in enumerate(chunk):
-            lines.append(f"Ib{k} ir{k} 0 {IREF_A:g}")
-            lines += _pump_line(k, icp, side, trim, vdd, f"ir{k}",
-                                f"vs{PUMP_OP_VC_V.index(vc)}")
-        shows = " ".join(f"$&i(va{k})" for k in range(len(chunk)))
-        control = [".control", "op", f'echo "pump {shows}"', ".endc", ".end"]
-        text = corner.run(f"pump{part}", corner.preamble(f"pump currents, part {part + 1} of 2")
-                          + "\n".join(lines + control) + "\n")
-        row += _echo_values(text, "pump")[0]
+    # One pump, its pins on sources, the cases in sequence. The 22 pumps of one operating point
+    # held 6 GB (about 0.27 GB an extracted pump) and took 138 s in halves at tt; this deck gave
+    # the same currents to six digits in 18 s and 0.5 GB (scratch runs, tt).
+    lines = [f"Vdd vdd 0 {vdd:g}", "Vvh vhold 0 0.85", f"Ib ir 0 {IREF_A:g}",
+             "Xp u ub d db o ir t4 t3 t2 t1 t0 c2 c1 c0 0 vhold vdd 0 cp",
+             "Vu u 0 0", f"Vub ub 0 {vdd:g}", "Vd d 0 0", f"Vdb db 0 {vdd:g}",
+             "Va o vs 0", "Vs vs 0 0.85"]
+    lines += [f"Vt{k} t{k} 0 0" for k in range(5)] + [f"Vc{k} c{k} 0 0" for k in range(3)]
+    control = [".control"]
+    for icp, side, trim, vc in cases:
+        up = vdd if side == "up" else 0.0
+        dn = vdd if side == "dn" else 0.0
+        control += [f"alter vu dc = {up:g}", f"alter vub dc = {vdd - up:g}",
+                    f"alter vd dc = {dn:g}", f"alter vdb dc = {vdd - dn:g}",
+                    f"alter vs dc = {vc:g}"]
+        control += [f"alter vt{k} dc = {vdd * b:g}"
+                    for k, b in zip((4, 3, 2, 1, 0), _bits(trim & 31, 5))]
+        control += [f"alter vc{k} dc = {vdd * b:g}"
+                    for k, b in zip((2, 1, 0), _bits(icp, 3))]
+        # a failed op must leave no current behind to be read as this case's
+        control += ["destroy all", "op", 'echo "pump $&i(va)"']
+    control += [".endc", ".end"]
+    text = corner.run("pump", corner.preamble("pump currents, one case at a time")
+                      + "\n".join(lines + control) + "\n")
+    row = [values[0] for values in _echo_values(text, "pump")]
     if len(row) != len(cases):
         raise RuntimeError(f"pump: {len(row)} currents read, {len(cases)} expected")
     current = {case: value * scale for case, value in zip(cases, row)}
@@ -505,20 +510,11 @@ def pfd_charge(corner, window, iref_a, offsets_s=CHARGE_OFFSETS_S):
     REF, FB and WIN each come through 50 ohm and 100 fF, with WIN timed as window_timing found
     it: open ahead of FB by the lead, and closed after FB when a late REF found it closed
     (the comparison is cut), else after the later edge. The charge is the
-    integral of the filter's ground current; UP and DN widths are read at zero offset. The
-    copies run a few to a deck."""
+    integral of the filter's ground current; UP and DN widths are read at zero offset."""
     offsets_s = sorted(offsets_s)
     if 0.0 not in offsets_s:
         raise RuntimeError("charge: the offsets hold no copy at zero")
-    groups = [offsets_s[k:k + CHARGE_DECK_COPIES]
-              for k in range(0, len(offsets_s), CHARGE_DECK_COPIES)]
-    charges, widths = [], None
-    decks = side_by_side(*[(_charge_deck, corner, window, iref_a, group,
-                            "charge" if 0.0 in group else f"charge{j}")
-                           for j, group in enumerate(groups)])
-    for found, found_widths in decks:
-        charges += found
-        widths = found_widths or widths
+    charges, widths = _charge_deck(corner, window, iref_a, offsets_s)
     up_on, dn_on = widths
 
     # The filter's ground current flows out of the pump's charge: UP makes it positive
@@ -529,79 +525,76 @@ def pfd_charge(corner, window, iref_a, offsets_s=CHARGE_OFFSETS_S):
             "dn_on_s": dn_on}
 
 
-def _charge_deck(corner, window, iref_a, offsets_s, name):
-    """Charges of one deck of copies, and the UP and DN widths if it holds the zero copy."""
+def _charge_deck(corner, window, iref_a, offsets_s):
+    """Charges at each offset, and the UP and DN widths at zero offset, from one copy of PFD,
+    pump and filter run once for each offset.
+
+    Three copies a deck, three decks side by side, held about 1.8 GB each (0.6 GB an extracted
+    pump and its PFD); the copy here is moved from offset to offset by alterparam and reset."""
     vdd = corner.vdd
     lead_s = window["window_lead_s"]
     capped = window["close_after_ref_s"] < 0
     t_fb = 0.8e-9
-    chains = []
+    edge = SAME_EDGE_S / 1.2
+    icp_nodes = " ".join("vdd" if b else "0" for b in _bits(ICP_NOMINAL, 3))
+    circuit = f"""Vdd vdd 0 {vdd:g}
+Vvh vhold 0 0.85
+.param charge_tref={t_fb:.5e} charge_tclose={t_fb:.5e}
+Vr rs 0 PWL(0 0 {{charge_tref - {edge:.5e}}} 0 {{charge_tref + {edge:.5e}}} {vdd:g} {{charge_tref + {3e-9 - edge:.5e}}} {vdd:g} {{charge_tref + {3e-9 + edge:.5e}}} 0)
+Rr rs r 50
+Cr r 0 100f
+Vf fs 0 PWL(0 0 {t_fb - 50e-12:.5e} 0 {t_fb + 50e-12:.5e} {vdd:g})
+Rf fs f 50
+Cf f 0 100f
+Vw ws 0 PWL(0 0 {t_fb - lead_s - 50e-12:.5e} 0 {t_fb - lead_s + 50e-12:.5e} {vdd:g} {{charge_tclose - 50e-12}} {vdd:g} {{charge_tclose + 50e-12}} 0)
+Rw ws w 50
+Cw w 0 100f
+Xq r f w up upb dn dnb ea wi vdd 0 pfd
+Cea ea 0 2f
+Cwi wi 0 2f
+CLu up 0 6f
+CLub upb 0 6f
+CLd dn 0 6f
+CLdb dnb 0 6f
+Xc up upb dn dnb vcp ir 0 0 0 0 0 {icp_nodes} 0 vhold vdd 0 cp
+Ii ir 0 {iref_a:.6g}
+Xf vcp vc g lf
+Vg g 0 0
+.ic v(vcp)=0.85 v(vc)=0.85
+.options klu reltol=1e-4 rshunt=1e12 method=trap
+"""
+    control = [".control"]
     for k, offset in enumerate(offsets_s):
         t_ref = t_fb - offset
         if capped:
             t_close = t_fb + window["close_after_fb_s"]
         else:
             t_close = max(t_fb, t_ref) + window["close_after_ref_s"]
-        icp_nodes = " ".join("vdd" if b else "0" for b in _bits(ICP_NOMINAL, 3))
-        chains.append(f"""{_pwl_clock(f"Vr{k}", f"rs{k}", vdd, [t_ref], 3e-9, SAME_EDGE_S)}
-Rr{k} rs{k} r{k} 50
-Cr{k} r{k} 0 100f
-Vf{k} fs{k} 0 PWL(0 0 {t_fb - 50e-12:.5e} 0 {t_fb + 50e-12:.5e} {vdd:g})
-Rf{k} fs{k} f{k} 50
-Cf{k} f{k} 0 100f
-Vw{k} ws{k} 0 PWL(0 0 {t_fb - lead_s - 50e-12:.5e} 0 {t_fb - lead_s + 50e-12:.5e} {vdd:g} {t_close - 50e-12:.5e} {vdd:g} {t_close + 50e-12:.5e} 0)
-Rw{k} ws{k} w{k} 50
-Cw{k} w{k} 0 100f
-Xq{k} r{k} f{k} w{k} up{k} upb{k} dn{k} dnb{k} ea{k} wi{k} vdd 0 pfd
-Cea{k} ea{k} 0 2f
-Cwi{k} wi{k} 0 2f
-CLu{k} up{k} 0 6f
-CLub{k} upb{k} 0 6f
-CLd{k} dn{k} 0 6f
-CLdb{k} dnb{k} 0 6f
-Xc{k} up{k} upb{k} dn{k} dnb{k} vcp{k} ir{k} 0 0 0 0 0 {icp_nodes} 0 vhold vdd 0 cp
-Ii{k} ir{k} 0 {iref_a:.6g}
-Xf{k} vcp{k} vc{k} g{k} lf
-Vg{k} g{k} 0 0
-""")
-    # The filter's ground current nets to zero once the pulses have ended (C1 and C2 only
-    # share their charge through R), so the run stops 2.2 ns after the edges (1.3 ns left the
-    # pulses unfinished at ss)
-    copies = len(offsets_s)
-    stop = t_fb + max(abs(o) for o in offsets_s) + 2.2e-9
-    meas = "\n".join(f"meas tran q{k} integ i(vg{k}) from=0.2n to={stop:.4e}"
-                     for k in range(copies))
-    shows = " ".join(f"$&q{k}" for k in range(copies))
-    width_lines = ""
-    if 0.0 in offsets_s:
-        zero = list(offsets_s).index(0.0)
-        width_lines = (f"meas tran upw trig v(up{zero}) val={vdd / 2:g} rise=1 targ v(up{zero}) "
-                       f"val={vdd / 2:g} fall=1\n"
-                       f"meas tran dnw trig v(dn{zero}) val={vdd / 2:g} rise=1 targ v(dn{zero}) "
-                       f"val={vdd / 2:g} fall=1\n"
-                       'echo "widths $&upw $&dnw"\n')
-    deck = corner.preamble("charge per comparison") + f"""Vdd vdd 0 {vdd:g}
-Vvh vhold 0 0.85
-{''.join(chains)}
-.ic {' '.join(f'v(vcp{k})=0.85 v(vc{k})=0.85' for k in range(copies))}
-.options klu reltol=1e-4 rshunt=1e12 method=trap
-.tran 0.1p {stop:.4e} 0 2p
-.control
-run
-{meas}
-{width_lines}echo "charge {shows}"
-.endc
-.end
-"""
-    text = corner.run(name, deck)
-    charges = _echo_values(text, "charge")[0]
-    if len(charges) != copies:
-        raise RuntimeError(f"{name}: {len(charges)} charges read, {copies} expected")
-    if not width_lines:
-        return charges, None
+        # The filter's ground current nets to zero once the pulses have ended (C1 and C2 only
+        # share their charge through R), so each run stops 2.2 ns after the edges (1.3 ns left
+        # the pulses unfinished at ss)
+        stop = t_fb + abs(offset) + 2.2e-9
+        control += [f"alterparam charge_tref = {t_ref:.5e}", f"alterparam charge_tclose = {t_close:.5e}",
+                    "reset", f"tran 0.1p {stop:.4e} 0 2p",
+                    f"meas tran q{k} integ i(vg) from=0.2n to={stop:.4e}",
+                    f'echo "charge {k} $&q{k}"']
+        if offset == 0.0:
+            control += [f"meas tran upw trig v(up) val={vdd / 2:g} rise=1 targ v(up) "
+                        f"val={vdd / 2:g} fall=1",
+                        f"meas tran dnw trig v(dn) val={vdd / 2:g} rise=1 targ v(dn) "
+                        f"val={vdd / 2:g} fall=1",
+                        'echo "widths $&upw $&dnw"']
+        control.append("destroy all")
+    control += [".endc", ".end"]
+    text = corner.run("charge", corner.preamble("charge per comparison, one copy")
+                      + circuit + "\n".join(control) + "\n")
+    rows = _echo_values(text, "charge")
+    if [int(r[0]) for r in rows] != list(range(len(offsets_s))) or any(len(r) != 2 for r in rows):
+        raise RuntimeError(f"charge: {len(rows)} charges read, {len(offsets_s)} expected")
+    charges = [r[1] for r in rows]
     up_on, dn_on = _echo_values(text, "widths")[0]
     if not (0 < up_on < 2e-9 and 0 < dn_on < 2e-9):
-        raise DesignFailure(f"{name}: UP and DN widths {up_on} {dn_on} s at zero offset")
+        raise DesignFailure(f"charge: UP and DN widths {up_on} {dn_on} s at zero offset")
     return charges, (up_on, dn_on)
 
 

@@ -260,3 +260,28 @@ def measure_locked_runs(path_held, path_step, fref_hz, window_s, vdd_v, step_edg
     run.error_s = err
     run.error_step_s = err_s
     return run
+
+
+# --- the band search ---------------------------------------------------------------------------
+
+def sar_band(rates_of, target_hz):
+    """The logic's SAR search of the 4-bit BAND: the slowest band whose ring reaches target_hz,
+    and every rate read, keyed by band.
+
+    rates_of(bands) returns the ring's rates (Hz) at those bands, in order. Each call asks for
+    every band that the SAR's next two decisions can need (bands 4, 8 and 12 decide bits 3 and
+    2, then the three bands above those bits decide bits 1 and 0), so that the caller can run
+    them side by side; the decisions are the SAR's own, bit by bit."""
+    target_hz = measure._scalar(target_hz, "target_hz", positive=True)
+    rates = {}
+    band = 0
+    for high, low in ((3, 2), (1, 0)):
+        trials = (band | 1 << low, band | 1 << high, band | 1 << high | 1 << low)
+        found = measure._vector(rates_of(trials), "band rates", len(trials))
+        if found.size != len(trials):
+            raise ValueError(f"band rates: {found.size} rates for bands {trials}")
+        rates.update(zip(trials, (float(f) for f in found)))
+        for bit in (high, low):
+            if rates[band | 1 << bit] >= target_hz:
+                band |= 1 << bit
+    return band, rates

@@ -854,3 +854,45 @@ def test_settle_run_not_settled(tmp_path):
                                          single_scale=True)
     assert run["locked"] == 0
 
+
+
+# --- band search ---------------------------------------------------------------------------
+
+def plain_sar(table, target):
+    band = 0
+    for bit in (3, 2, 1, 0):
+        if table[band | 1 << bit] >= target:
+            band |= 1 << bit
+    return band
+
+
+def test_sar_band_known_answer():
+    # 1.2 GHz at band 0, 40 MHz slower a band: band 10 is the slowest at or above 800 MHz
+    table = [1.2e9 - 40e6 * b for b in range(16)]
+    asked = []
+
+    def rates_of(bands):
+        asked.append(bands)
+        return [table[b] for b in bands]
+
+    band, rates = loopmeasure.sar_band(rates_of, 800e6)
+    assert band == 10
+    assert asked == [(4, 8, 12), (9, 10, 11)]
+    assert rates[10] == table[10]
+
+
+@pytest.mark.parametrize("seed", range(5))
+def test_sar_band_matches_bitwise_sar(seed):
+    # unequal rates in every order, monotone or not
+    table = list(np.random.default_rng(seed).uniform(0.6e9, 1.0e9, 16))
+    band, _ = loopmeasure.sar_band(lambda bands: [table[b] for b in bands], 800e6)
+    assert band == plain_sar(table, 800e6)
+
+
+def test_sar_band_bad_rates_fail():
+    with pytest.raises(ValueError):
+        loopmeasure.sar_band(lambda bands: [1e9, 1e9], 800e6)
+    with pytest.raises(ValueError):
+        loopmeasure.sar_band(lambda bands: [1e9, float("nan"), 1e9], 800e6)
+    with pytest.raises(ValueError):
+        loopmeasure.sar_band(lambda bands: None, 800e6)
