@@ -449,13 +449,11 @@ FIT_EDGES = (START_EDGES + 1, START_EDGES + 2)   # compared edges averaged there
 FIT_WIDE_V = 0.030
 FIT_NARROW_V = 0.005
 # Each deck ends 2 ns after the REF edge of the last compared edge read (the first REF edge is
-# compared edge 0), where it ran one more unread period. The wide fit runs at 50 steps a ring
-# cycle, the narrow one at 100: the wide root only centres the narrow decks, and a line through
-# errors 5 mV either side of a centre a few tenths of a mV away has the same root to well under
-# a tenth of a mV (the curvature term goes with the centre's offset squared).
+# compared edge 0), where it ran one more unread period. Both fits keep 100 steps a ring cycle:
+# at 50 the wide fit's errors at ss moved by about 27 ps and its root by 7.7 mV (0.7673 V against
+# 0.7596 V), which put the narrow decks' root outside their span (run h/loop_ss_wide50).
 FIT_STOP_EDGE = max(FIT_EDGES)
-FIT_WIDE_STEPS = 50
-FIT_NARROW_STEPS = 100
+FIT_STEPS = 100
 
 
 def natural_edge_error(band, icp, vc_v, name, steps):
@@ -686,7 +684,7 @@ def main():
     vc_lock, kv, icp, pts = lock_voltage(band, measured)
     wide = [vc_lock - FIT_WIDE_V, vc_lock, vc_lock + FIT_WIDE_V]
     vc_wide, _, ((preset, slope), (c1, c2)) = lock_voltage_fit(
-        band, icp, wide, "w", FIT_WIDE_STEPS, then=[(trim_preset, vc_lock, icp), (filter_caps,)])
+        band, icp, wide, "w", FIT_STEPS, then=[(trim_preset, vc_lock, icp), (filter_caps,)])
     log(f"lock voltage {vc_wide:.4f} V on the transistors ({vc_lock:.4f} V between the hold "
         f"levels)")
 
@@ -694,7 +692,7 @@ def main():
     narrow = [vc_wide - FIT_NARROW_V, vc_wide + FIT_NARROW_V]
     (data, reads), (vc_star, e_slope, _) = characterise.side_by_side(
         (settle_run, band, icp, pts, vc_wide, preset, slope),
-        (lock_voltage_fit, band, icp, narrow, "n", FIT_NARROW_STEPS))
+        (lock_voltage_fit, band, icp, narrow, "n", FIT_STEPS))
     log(f"lock voltage {vc_star:.4f} V on the transistors, natural edge "
         f"{e_slope * 1e9:.2f} ps/mV")
     settle = loopmeasure.measure_settle_run(str(data), FREF_HZ, LOCK_WINDOW_S, VDD,

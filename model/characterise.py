@@ -529,8 +529,10 @@ def _charge_deck(corner, window, iref_a, offsets_s):
     """Charges at each offset, and the UP and DN widths at zero offset, from one copy of PFD,
     pump and filter run once for each offset.
 
-    Three copies a deck, three decks side by side, held about 1.8 GB each (0.6 GB an extracted
-    pump and its PFD); the copy here is moved from offset to offset by alterparam and reset."""
+    The copy is moved from offset to offset by alterparam and reset. Three copies a deck, three
+    decks side by side, had held about 1.8 GB each; at tt this deck gave the same charges within
+    0.002 fC and the same widths in 113 s and 0.8 GB, against 401 s for the three decks in
+    sequence (scratch run with the window of run h/loop_tt)."""
     vdd = corner.vdd
     lead_s = window["window_lead_s"]
     capped = window["close_after_ref_s"] < 0
