@@ -719,7 +719,11 @@ def pfd_flags(corner, window):
                  f"val={half:g} fall=2")
     first = " ".join(f"$&ea{k}a $&wi{k}a" for k in range(len(offsets)))
     last = " ".join(f"$&ea{k}b $&wi{k}b" for k in range(len(offsets)))
-    control = [".options klu reltol=1e-3 method=trap", f".tran 0.5p {stop:.4e} 0 2p", ".control",
+    # Keep only the nodes read: with every node of the eight copies kept at each time point the
+    # deck held 2.5 GB (run h/model_ss)
+    saved = " ".join(f"v(ea{k}) v(wi{k})" for k in range(len(offsets))) + f" v(dn{near})"
+    control = [".options klu reltol=1e-3 method=trap", f".save {saved}",
+               f".tran 0.5p {stop:.4e} 0 2p", ".control",
                "run", *reads, f'echo "before {first}"', f'echo "after {last}"',
                'echo "near $&dnw"', ".endc",
                ".end"]
