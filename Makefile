@@ -66,9 +66,9 @@ flow:
 	@for t in make yosys openroad; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	$(PYTHON) flow/run.py
 
-# One simulation a core, with no swap: each bench keeps its runs under about 2.5 GB (the
-# extracted pump costs about 0.3 GB a copy in ngspice), so eight at once stay under 20 GB.
-SIGNOFF_JOBS ?= 8
+# One simulation a core where 24 GB of swap or more take the deadzone deck's three corners
+# (6.5-7.4 GB each, with 13 extracted pumps of about 0.3-0.5 GB), else three at a time.
+SIGNOFF_JOBS ?= $(shell awk '/^SwapTotal/ {print ($$2 >= 24000000) ? 8 : 3}' /proc/meminfo)
 signoff: setup layout
 	@rc=0; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
