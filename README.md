@@ -51,70 +51,38 @@ Every figure comes from the transistor cells through `signoff` at the specificat
 corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, slow passives), ff (1.89 V, -40 °C, fast
 passives). From commit 7f3187e on, the pump is its C-only extraction (layout/cp.py) and every
 other block its schematic with junction areas; model figures come from the sampled model with
-parameters that the model bench measured on those cells at that corner. The runs:
+parameters that the model bench measured on those cells at that corner. The runs (the history
+of CI runs is in doc/notes/ci-time.md):
 
-- **t4**: `signoff sim signoff/gavotte.toml loop --corner c` on the loop bench in the
-  specification's two-run form (doc/notes/loop-two-runs.md), the three corners at once on 8
-  cores, on the cells and layout of fdb81f7.
-- **X**: `.ci/run` on a clean clone of commit d274f9e (the two-run loop bench, KLU in the pfd,
-  deadzone, div and model decks; the cells and layout of fdb81f7), 8 cores, nine simulations at
-  a time on its swap file. Its loop figures at tt and ss equal run t4's; its spec check ended
-  OPEN in 6190 s (the same 70 of 90 items as run W; the loop's ff corner, handed out at 38
-  minutes, ended it); faults 662 s, all three caught; gavotte SIGNOFF OPEN; pump SIGNOFF PASS;
-  7266 s in all, 66 s past CI's two hours (doc/notes/ci-time.md).
-- **W**: `.ci/run` on a clean clone of commit b86ac01 (the two-run loop bench, before KLU), nine at
-  a time: gavotte's spec check ended OPEN in 6007 s (70 of 90 items passed, every failing row
-  on `signoff/pending`); stopped in its faults at 125 minutes, over CI's two hours.
-- **k**: `signoff sim signoff/gavotte.toml BENCH --corner tt` in a scratch copy with KLU in the
-  pfd, deadzone and model decks, for doc/notes/ci-time.md.
-- **hs/ss**: run t4/loop_ss's held transistor deck at 400 steps a ring cycle, run alone with
-  ngspice and measured with `model/loopmeasure.py` (DJ with the step halved).
-- **V**: `.ci/run` on a clean clone of commit 63d8aec (the cells and layout of fdb81f7; the loop's
-  phase step after the trim check's last read), 8 cores, seven simulations at a time on its swap
-  file, 138 minutes in all. gavotte ended SIGNOFF OPEN (spec 6316 s, every failing row on
-  `signoff/pending`; faults 1595 s, all three caught). The loop's figures equal run T's but for
-  the trim check (no flip at any corner, doc/notes/loop-trim-read-step.md) and the model
-  comparison, which starts one period later.
-- **T**: `.ci/run` on a clean clone of commit 321b6b6 (the cells and layout of fdb81f7), 8 cores,
-  five simulations at a time on its swap file, 158 minutes in all. gavotte ended SIGNOFF OPEN
-  (spec 6401 s, every failing row on `signoff/pending`; faults 2660 s, all three caught) and
-  pump SIGNOFF PASS (DRC, LVS, extraction, pump_dead_zone 0.855 / 0.832 / 0.803 at tt / ss /
-  ff, the layout fault caught). The figures compared with run R's (each row's extremes, and every
-  corner of the deadzone, loop, pumptran and model benches) are the same.
-- **R**: `.ci/run` on a clean clone of commit fdb81f7 (the extracted pump with its buffer's
-  compensation retuned). Its gavotte run ended SIGNOFF FAIL for one item alone: the pending row
-  loop_gain_agreement had nothing left failing under it (met at every corner), and was removed
-  after the run. The machine was shut down during its `signoff/pump.toml` run.
-- **F**: `.ci/run` on a clean clone of commit e80b35b (the extracted pump before that retune).
-  Its deadzone runs were killed at every corner when eight simulations at once ran the machine
-  out of memory (doc/notes/ci-out-of-memory.md).
-- **y**: `signoff sim signoff/gavotte.toml BENCH --corner c` (and `signoff/pump.toml
-  pumpcharge`) on commit 7f3187e's cells and layout, one bench at one corner.
-- **C**: `.ci/run` on a clean clone of commit edabccf (the pump's schematic), for comparison.
-- **H**: `make dj-halfstep`, the loop at tt with its lock deck at 400 steps a ring cycle, on the
-  pump's schematic (not rerun on the extracted pump): the DJ figure held with the step halved.
+- **R**: `.ci/run` on a clean clone of commit fdb81f7 (the extracted pump, the cells that every
+  later run has).
+- **V**: `.ci/run` on a clean clone of commit 63d8aec (the same cells; the loop's trim check).
+- **t4**: `signoff sim signoff/gavotte.toml loop --corner c` on the two-run loop bench
+  (doc/notes/loop-two-runs.md). **hs/ss**: run t4/loop_ss's held deck at 400 steps a ring cycle.
+- **h/\***: `signoff sim signoff/gavotte.toml BENCH --corner c -j 1` on the shortened benches of
+  this state (doc/notes/ci-time.md), on the same cells: h/div5, h/ring2, h/inject_final,
+  h/pfd1 and h/pfdearly1, h/model, h/loop_tt and h/loop_ss, h/flow_sim2.
 - **L80**: `make loop80 CORNER=c` with an 80 MHz reference, on the pump's schematic (not rerun).
-- **s12/drawn**: `signoff sim signoff/gavotte.toml BENCH --corner c` on the extraction of a copy of
-  the layout with low-threshold switches and the balanced driver (doc/notes/cp-layout-gate-balance.md),
-  which no commit holds yet; **s12/buf** the same with the buffer's output stage at 1.5 times
-  (doc/notes/cp-layout-buffer-ringing.md).
 - **G**: `signoff sim signoff/gavotte.toml logic`, against tests/cases/model_*.json.
+
+The drawn pump's own table below names its runs too (y, pc, T, Z, C, A, s11 and s12), each
+described in the note it cites.
 
 | row | limit | tt | ss | ff | run | state |
 |---|---|---|---|---|---|---|
-| range_low: slowest band at 0.5 V | ≤ 640 MHz | 416.8 | 344.0 | 489.9 | R | met |
-| range_high: fastest band at 1.2 V | ≥ 800 MHz | 1164.0 | 864.5 | 1579.2 | R | met |
-| band_overlap | ≥ 10 % | 86.1 | 69.4 | 93.3 | R | met |
+| range_low: slowest band at 0.5 V | ≤ 640 MHz | 417.4 | 344.5 | 490.7 | h/ring2 | met |
+| range_high: fastest band at 1.2 V | ≥ 800 MHz | 1164.1 | 864.5 | 1579.3 | h/ring2 | met |
+| band_overlap | ≥ 10 % | 85.9 | 69.4 | 93.2 | h/ring2 | met |
 | pump_mismatch, 40 samples, 3σ, 0.5/0.85/1.2 V | ±5 % | -2.48 .. +2.61 | | | R | met |
 | pump_mismatch_corners, nominal | ±5 % | -0.18 .. +0.17 over the three corners and 0.5/0.85/1.2 V | | | R | met |
 | dead_zone: least charge gain ratio | ≥ 0.5 | 0.877 | 0.601 | 0.858 | R | met |
 | divider_count | 8 | 8 | 8 | 8 | R | met |
-| select_margin | ≥ 100 ps | 222.9 | 96.7 | 211.3 | R | not met at ss (pending) |
+| select_margin | ≥ 100 ps | 224.0 | 102.4 | 294.2 | h/div5 | met (ss close to its limit; the bench now reads the windows after an injection that met FB, doc/notes/div8-bench-operating-point.md) |
 | bias_start | 1 | 1 | 1 | 1 | R | met |
 | out_duty | 45-55 % | 49.5 | 50.1 | 48.9 | R | met |
 | out_edge | ≤ 150 ps | 50.5 | 59.4 | 43.4 | R | met |
-| bandwidth_min (model, 80-100 MHz) | ≥ 2 MHz | 2.69 | 2.67 | 4.87 | R | met |
-| bandwidth_max (model) | ≤ 8 MHz | 7.41 | 3.16 | 6.98 | R | met |
+| bandwidth_min (model, 80-100 MHz) | ≥ 2 MHz | 2.70 | 2.66 | 4.90 | h/model | met |
+| bandwidth_max (model) | ≤ 8 MHz | 7.42 | 3.15 | 7.02 | h/model | met |
 | peaking (model) | ≤ 1 dB | 0.00 | 0.00 | 0.00 | R | met |
 | lock_time (model, ±90°) | ≤ 3 µs | 0.067 | 1.063 | 0.341 | R | met |
 | random_jitter (model) | ≤ 8 ps rms | | | | | not built (pending) |
@@ -130,7 +98,10 @@ parameters that the model bench measured on those cells at that corner. The runs
 | logic_failures (the RTL in Icarus around the model, 12 cases) | 0 | 0 | | | G | met |
 | logic_cases | ≥ 8 | 12 | | | G | met |
 | logic_reset (unknown outputs after reset) | 0 | 0 | | | G | met |
-| flow_* | | | | | | not built (pending) |
+| flow_violations (the logic through the stock OpenROAD flow) | 0 | 0 | | | h/flow_sim2 | met |
+| flow_setup_slow / flow_hold_slow | ≥ 0 ns | 0.132 / 0.352 | | | h/flow_sim2 | met |
+| flow_setup_fast / flow_hold_fast | ≥ 0 ns | 2.300 / 0.140 | | | h/flow_sim2 | met |
+| flow_derate | ≥ 5 % | 5 | | | h/flow_sim2 | met (1618 cells, 15 612 µm², doc/notes/flow.md) |
 
 The project's own rows (design review findings and block operating points, about 60 of them)
 are in `signoff/gavotte.toml`; `signoff/pending` lists each one not met with its figure.
@@ -205,18 +176,21 @@ buffer settling outside ±1 mV at tt and ss.
     make test     # set up, then run the measurement and model tests (pytest)
 
 `.ci/run` installs what it uses, calls `make test`, then draws the pump and runs `signoff run` on
-every configuration in `signoff/` ten simulations at a time, on a 32 GB swap file that `.ci/run` makes where the machine allows it (three at a time without one). Run V, seven at a time with the earlier single-run loop bench, took 138 minutes on 8 cores; runs W and X, with the two-run loop bench and nine at a time, ran past two hours; ten at a time has not been run in CI yet; the specification aims at 30 minutes (pending key ci-time, doc/notes/ci-time.md), and prints `signoff/pending`. Other verbs: `make ring` (or pump, pumptran,
-deadzone, div, bias, outbuf, pfd, pumpstart, offset, align, model, logic) runs one bench at
-`CORNER` (default tt); `make loop80` the loop bench with an 80 MHz reference;
-`make dj-halfstep` the loop bench at tt with its transistor runs at 400 steps a ring cycle; `make sweeps` the whole
-ALIGN-release and REF-offset sweeps at every corner (hours, outside CI); `make signoff` the
-whole sign-off.
+every configuration in `signoff/` eight simulations at a time and prints `signoff/pending`. It
+still makes a 32 GB swap file where the machine has none, because the deadzone deck holds 13
+extracted pumps (6.5-7.4 GB a corner); the CI time and memory of this state are in
+doc/notes/ci-time.md (pending key ci-time). Other verbs: `make ring` (or pump, pumptran, deadzone,
+div, bias, outbuf, pfd, pfdearly, pumpstart, inject, model, logic) runs one bench at `CORNER`
+(default tt); `make flow` the logic through the stock OpenROAD flow; `make loop80` the loop bench
+with an 80 MHz reference; `make dj-halfstep` the loop bench at tt with its transistor runs at 400
+steps a ring cycle; `make sweeps` the whole ALIGN-release and REF-offset sweeps at every corner
+(hours, outside CI); `make signoff` the whole sign-off.
 
 ## Layout of the project
 
 `cells/` one block a file and the top level; `rtl/` the logic, one module a file; `tb/` its
 cocotb bench and Icarus reset test; `benches/` one deck a bench and the command benches
-(`loop.py`, `model.py`, `logic.py`, `offset.py`, `align.py`); `model/` the sampled loop model,
+(`loop.py`, `model.py`, `logic.py`, `inject.py` with its scenarios `offset.py` and `align.py`); `flow/` the logic's OpenROAD flow script; `model/` the sampled loop model,
 its characterisation from the blocks and the measurements (Python, with pytest cases in
 `tests/`); `tests/cases/` the test inputs the project writes, `tests/faults/` the planted bugs;
 `signoff/` the configuration, the locked limits' copies and the pending list; `doc/` the review

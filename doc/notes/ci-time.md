@@ -1,71 +1,84 @@
-# CI: over its two hours
+# CI time and memory
 
-**Seen.** `.ci/run` took 158 minutes in run T and 138 in run V (8 cores), against the two hours
-CI allows and the 30 minutes the specification aims at. In run V gavotte's spec check took
-6316 s, its three faults 1595 s and pump.toml about 6 minutes. The loop bench's three corners
-ended last: they started 32 minutes in and ran 63-72 minutes each.
+**Seen.** `.ci/run` on a clean clone of the landed main took 4845 s on 8 cores with a 32 GB swap
+file and ten simulations at a time; earlier runs took 138-158 minutes (History, below). The
+sign-off cost about 650-700 CPU-minutes, the deadzone, model and loop benches each held 6.5-8.9
+GB a corner, and the three deadzone corners alone filled the 23 GB machine.
 
-**Cause.** Three things, read off run V's timings and the order in which `signoff run` hands out
-its runs (the rows' order, the specification's first):
-- The loop bench's single transistor run of 98 reference periods (about 195 of the check's
-  core-minutes; doc/notes/loop-two-runs.md).
-- The queue: the pump bench's 129 short runs (40 mismatch samples at three output voltages, and
-  the corners) come second, so the deadzone and div runs, the longest after the loop, start only
-  once they have been handed out. One bench at tt each, beside five to ten other runs on this
-  machine (runs prof/*, `signoff sim ... BENCH --corner tt`): ring 21.4 minutes, deadzone 26.1,
-  div 33.4, offset 14.7, align 16.9; one pump run 17 s alone (14 s of it in its 20 operating
-  points, each with gmin stepping).
-- The faults: `signoff run` gives each of gavotte's three faults a third of its slots, two of
-  seven, so the pump fault's model bench ran its three corners in two rounds.
+**Cause.** Read off the benches and runs before/* (`signoff sim signoff/gavotte.toml BENCH
+--corner c -j 1` on the untouched tree, commit bcc7807, niced beside the work below):
+- each kit transistor costs about 1 MB in ngspice, because the kit's device definitions copy
+  their size bins for every instance, so an extracted pump costs 0.3-0.5 GB and a PFD 0.37 GB,
+  and decks that hold many copies on one time grid (deadzone 13, pfd 6, the model's pump and
+  charge decks) held GBs and took every copy's time steps;
+- the div bench started every transient from a supply ramp and settled the ring for about 30 ns
+  before each of its ten scenarios;
+- the ring bench carried the 16 clkbuf_16 load cells, three bias copies and a gmin-stepped
+  operating point at each of its 80 points;
+- offset and align each tuned the same ring;
+- the pfd fault reran all six PFD copies to judge one copy's row;
+- the loop bench started up to five ngspice at once and its band search ran four decks in a row.
 
-**Fix.**
-- The loop bench in the specification's two-run form (doc/notes/loop-two-runs.md).
-- Nine simulations at a time on a 32 GB swap file (Makefile, .ci/run): three slots for each
-  fault, so each fault's corners run at once, and more of the check's runs at once. The model
-  bench's pump deck runs in two halves one after the other (3 GB each, not 6 GB), so that its
-  three corners beside the deadzone runs do not fill memory and swap together.
-- The loop bench's model parameters run beside its transistor runs, in a folder of their own.
+**Fix.** One helper a bench, each in its own worktree (the bench's own note names its runs):
 
-A queue model of the check with the times above (runs on a slot each, handed out in the rows'
-order; /tmp scratch script, not kept) put the check's end at 87 minutes with seven slots and the
-loop at 25 minutes a corner, 66 with nine, and 119 with seven and the old loop, against 105
-measured in run V: it runs about 12 % long.
+| bench | change | note |
+|---|---|---|
+| div | starts from an operating point with the ring held at one edge and the counter in a set state, reltol 1e-3 as the loop bench, saves only what it reads, the REF calibration in two passes | div8-bench-operating-point.md |
+| ring | the reduced PHY load (cells/phyload.spice, held equal by out_load_equiv), one bias copy, the stalled ring's high nodes pinned for the operating point, bypass on the 80 band points only | (bench comments) |
+| offset, align | one bench, `inject`, tunes the ring once and runs both scenarios, two decks at a time; the tuning reads fewer levels | div8-sel-runt-early-ref-ss.md |
+| pfd | two benches, pfd and pfdearly, each running its cases in turn on one PFD and pump; the EARLY fault runs pfdearly alone | (bench comments) |
+| model, loop | the pump deck on one copy (alter and op), the charge deck on one copy moved from offset to offset, the flags deck saves only what it reads; the loop's band search in two rounds of three decks, the fits cut at their last read edge, at most three ngspice at once | loop-model-bench-cost.md |
+| flow | new: the logic through the stock OpenROAD flow, about 7 CPU-minutes | flow.md |
 
-**Result, run W** (`.ci/run` on a clean clone of b86ac01, nine simulations at a time on the
-swap file, 8 cores): gavotte's spec check took 6007 s (100 minutes; 70 of 90 items passed,
-every failing row on `signoff/pending`), against 6316 s in run V. Its faults were still
-running when the run was stopped at 125 minutes, so it would have ended near 130 minutes with
-pump.toml. The nine slots did not shorten the check as the queue model said, because the
-check's runs kept the 8 cores busy from the first minutes to the last (load 9-15): its end is
-set by the work, not by the queue. The loop bench's corners, started 38-41 minutes in, took
-29-56 minutes beside the others, and the pfd bench (six extracted pumps as the PFDs' loads,
-16-17 CPU-minutes a corner) ended last in the spec check and again in the faults.
+**Result, a corner** (CPU-minutes, wall minutes, peak MB; one bench at one corner with
+`/work/measure.sh`-style sampling beside other runs, so wall times include load. Peaks of the
+before runs at tt count the signoff process's threads, about 0.9 GB too much; ss and ff do not).
 
-**Fix 2.** ngspice 45 takes the Sparse 1.3 solver unless a deck names KLU. The ring, loop and
-injection decks named it; the pfd, deadzone and div decks and the model's characterisation decks
-did not. With `.options klu` (one bench at tt each, beside other runs, in a scratch copy):
+| bench | before tt | before ss | before ff | after tt | after ss | after ff | runs after |
+|---|---|---|---|---|---|---|---|
+| ring | 19.8 / 27.0 / 2153 | 10.1 / 9.9 / 1306 | 26.5 / 26.1 / 1306 | 8.1 / 8.0 / 850 | 6.9 / 7.1 / 850 | 12.1 / 12.1 / 850 | h/ring2_* |
+| div | 32.4 / 43.8 / 3155 | 14.7 / 14.5 / 1916 | 24.1 / 23.8 / 2783 | 6.7 / 6.6 / 1620 | 7.2 / 8.3 / 1621 | 10.5 / 11.6 / 1623 | h/div5_* |
+| offset + align | 23.1 / 16.6 / 2109 | 13.3 / 7.0 / 1260 | 20.3 / 10.5 / 1262 | 12.7 / 8.9 / 1510 | 13.2 / 9.2 / 1509 | 14.3 / 8.9 / 1505 | h/inject_final_* |
+| pfd (+ pfdearly after) | 8.4 / 8.4 / 4240 | 5.0 / 5.0 / 3324 | 6.1 / 6.0 / 3324 | 2.8 / 2.9 / 2 x 740 | 3.0 / 4.1 / 2 x 740 | 3.1 / 3.2 / 2 x 740 | h/pfd1_*, h/pfdearly1_* |
+| model | 10.2 / 11.8 / 8853 | 7.4 / 4.8 / 7773 | 12.1 / 7.9 / 7779 | 5.6 / 4.2 / 3180 | 5.8 / 4.3 / 3183 | 5.9 / 4.5 / 2996 | h/model_* |
+| loop | 56.0 / 33.3 / 8442 | 37.7 / 15.4 / 7267 | not run | 70 / 35.2 / 4876 | 54 / 26.6 / 4272 | not run | h/loop_tt, h/loop_ss |
+| deadzone (unchanged) | 12.5 / 19.6 / 7429 | 6.9 / 6.8 / 6514 | 7.9 / 7.8 / 6514 | same | same | same | before/deadzone_* |
+| pump (unchanged) | 39.2 / 58.7 / 1426 | 24.3 / 24.0 / 400 | not run | same | same | same | before/pump_* |
+| bias, outbuf, pumptran, pumpstart (unchanged) | 4.6 together | 2.7 | 1.8 and more | same | same | same | before/* |
+| flow (new, no corners) | | | | 7.3 / 7.6 / 1325 | | | h/flow_sim2 |
 
-| deck | Sparse 1.3 | KLU | figures |
-|---|---|---|---|
-| pfd, tt | over 16.6 CPU-minutes (run W) | about 9 CPU-minutes, 946 s (run k/pfd_tt) | equal to seven digits |
-| deadzone, tt | 2004 s beside run W's other runs | 1188 s beside run W's faults and the other k runs (run k/deadzone_tt) | charges within 0.3 %; the same rows met and missed (gate width 10.713 ps) |
-| model, tt | 989 s (run W) | 969 s (run k/model_tt) | within 0.05 % (bandwidth 2.6944-7.4153 MHz) |
+The loop's after runs ran beside more load than its before runs (its transistor runs took 1158 s
+in h/loop_tt against 691 s in before/loop_tt), so its CPU-minutes do not compare; its stages
+before the transistor runs went from 1307 s to 693-966 s, and its peak from about 7.5 to 4.3-4.9
+GB. The loop at ff was not run on the new code inside the session.
 
-The model bench gains little: its longest deck (EARLY and WIDE flags, PFD copies alone at 2 ps
-steps) is not bound by its matrix.
+**Still open** (pending key ci-time). The deadzone deck (13 extracted pumps, 6.5-7.4 GB a corner)
+and the pump bench (129 operating-point runs, 39 CPU-minutes at tt, 24 at ss) were not changed in
+this session, the loop's two transistor runs at 200 steps a cycle are untouched, and the loop and
+model benches still hold 3-5 GB a corner. `.ci/run` therefore keeps its 32 GB swap file and runs
+eight simulations at a time. The total after these changes is about 400-450 CPU-minutes, so the
+60-minute target on 8 cores is at best reached with perfect packing; it was not shown.
 
-**Result, run X** (`.ci/run` on a clean clone of d274f9e, nine at a time; for its first 40
-minutes one more ngspice run, run hs/ss, took a core): the deadzone runs took 14-17 minutes
-against 30-37 in run W, but the div runs were no shorter (about 47-60 minutes) and the spec
-check again ended with the loop bench's third corner, ff, handed out 38 minutes in and still in
-its transistor runs at 80 minutes. Its loop figures at tt and ss
-equal run t4's (DJ 2.83 and 19.38 ps, model agreement 3.81 and 4.70 %, gain agreement 17.39
-and 1.86 %). The spec check ended OPEN in 6190 s (103 minutes), with the same 70 of 90 items
-passed and the same rows failing as run W, all of them pending. Its faults took 662 s, all three caught (KLU shortened the
-pfd and model benches they run), and gavotte ended SIGNOFF OPEN; pump SIGNOFF PASS; `.ci/run` exited 0 after
-7266 s, 66 s past CI's two hours.
+**A run of `.ci/run` on this state** was started on a clean clone of the final commit with an
+empty HOME; it had not finished when the session ended, so its time is not recorded here.
 
-**Fix 3, not yet run in CI.** Ten simulations at a time instead of nine (Makefile), so that
-the loop's ff corner starts with the other two, about 26 minutes in instead of 38, and the
-pump-charge deck of pump.toml with KLU. By the runs above, the check should end about 10
-minutes sooner (and run X lost about 5 minutes to run hs/ss); no `.ci/run` at ten has been made yet, and the pending key ci-time stays.
+## History
+
+- Run V: `.ci/run` on a clean clone of commit 63d8aec, seven simulations at a time on the swap
+  file, 138 minutes (spec check 6316 s, faults 1595 s).
+- Run T: `.ci/run` on commit 321b6b6, five at a time, 158 minutes (spec 6401 s, faults 2660 s).
+- Run W: `.ci/run` on commit b86ac01 (the two-run loop bench), nine at a time: spec check 6007 s,
+  stopped in its faults at 125 minutes.
+- Run X: `.ci/run` on commit d274f9e (KLU in the pfd, deadzone, div and model decks), nine at a
+  time: spec check 6190 s, faults 662 s, 7266 s in all.
+- Run R: `.ci/run` on commit fdb81f7; the machine was shut down during its pump.toml run.
+- Run F: `.ci/run` on commit e80b35b; the deadzone runs were killed at every corner when eight
+  simulations at once ran the machine out of memory (ci-out-of-memory.md).
+- Run C: `.ci/run` on commit edabccf (the pump's schematic), 99 minutes 55 s.
+- The landed main (bcc7807) on a clean clone with an empty HOME: 4845 s (spec 4154 s, faults
+  497 s, pump.toml about 3 minutes), ten at a time on the swap file.
+
+The earlier analysis, kept for its figures: ngspice 45 takes Sparse 1.3 unless a deck names KLU;
+with KLU the pfd deck ran in about 0.6 of the time with its figures equal to seven digits, the
+deadzone deck in 1188 s against 2004 s with charges within 0.3 %, and the model bench gained
+little (runs k/*).
