@@ -27,6 +27,7 @@ GB a corner, and the three deadzone corners alone filled the 23 GB machine.
 | ring | the reduced PHY load (cells/phyload.spice, held equal by out_load_equiv), one bias copy, the stalled ring's high nodes pinned for the operating point, bypass on the 80 band points only | (bench comments) |
 | offset, align | one bench, `inject`, tunes the ring once and runs both scenarios, two decks at a time; the tuning reads fewer levels | div8-sel-runt-early-ref-ss.md |
 | pfd | two benches, pfd and pfdearly, each running its cases in turn on one PFD and pump; the EARLY fault runs pfdearly alone | (bench comments) |
+| pump | a mismatch sample (the kit's MC_MM_SWITCH at 1) runs only the UP-alone and DN-alone operating points and prints mismatch_pct alone; nominal runs print every figure as before; every compared figure identical as printed | (bench comments, tests/test_pump_deck.py) |
 | model, loop | the pump deck on one copy (alter and op), the charge deck on one copy moved from offset to offset, the flags deck saves only what it reads; the loop's band search in two rounds of three decks, the fits cut at their last read edge, at most three ngspice at once | loop-model-bench-cost.md |
 | flow | new: the logic through the stock OpenROAD flow, about 7 CPU-minutes | flow.md |
 
@@ -43,7 +44,7 @@ before runs at tt count the signoff process's threads, about 0.9 GB too much; ss
 | model | 10.2 / 11.8 / 8853 | 7.4 / 4.8 / 7773 | 12.1 / 7.9 / 7779 | 5.6 / 4.2 / 3180 | 5.8 / 4.3 / 3183 | 5.9 / 4.5 / 2996 | h/model_* |
 | loop | 56.0 / 33.3 / 8442 | 37.7 / 15.4 / 7267 | not run | 70 / 35.2 / 4876 | 54 / 26.6 / 4272 | not run | h/loop_tt, h/loop_ss |
 | deadzone (unchanged) | 12.5 / 19.6 / 7429 | 6.9 / 6.8 / 6514 | 7.9 / 7.8 / 6514 | same | same | same | before/deadzone_* |
-| pump (unchanged) | 39.2 / 58.7 / 1426 | 24.3 / 24.0 / 400 | not run | same | same | same | before/pump_* |
+| pump | 39.2 / 58.7 / 1426 | 24.3 / 24.0 / 400 | not run | 5.2 / 5.4 / 1426 | 4.7 / 5.0 / 1426 | 5.3 / 5.5 / 400 | h/pump_* |
 | bias, outbuf, pumptran, pumpstart (unchanged) | 4.6 together | 2.7 | 1.8 and more | same | same | same | before/* |
 | flow (new, no corners) | | | | 7.3 / 7.6 / 1325 | | | h/flow_sim2 |
 
@@ -53,8 +54,10 @@ before the transistor runs went from 1307 s to 693-966 s, and its peak from abou
 GB. The loop at ff was not run on the new code inside the session.
 
 **Still open** (pending key ci-time). The deadzone deck (13 extracted pumps, 6.5-7.4 GB a corner)
-and the pump bench (129 operating-point runs, 39 CPU-minutes at tt, 24 at ss) were not changed in
-this session, the loop's two transistor runs at 200 steps a cycle are untouched, and the loop and
+was not changed: one PFD and pump stepped through the offsets (alterparam and reset) took 361
+CPU-s and 0.8 GB at tt with every row's verdict kept, but each offset on its own time grid
+scattered the charges by 0.4-1.8 % at the default tolerances, and chgtol=1e-16 that smooths them
+would cost about 16 CPU-minutes a corner (scratch runs, not kept). The loop's two transistor runs at 200 steps a cycle are untouched, and the loop and
 model benches still hold 3-5 GB a corner. `.ci/run` therefore keeps its 32 GB swap file and runs
 eight simulations at a time. The total after these changes is about 400-450 CPU-minutes, so the
 60-minute target on 8 cores is at best reached with perfect packing; it was not shown.
