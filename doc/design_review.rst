@@ -43,7 +43,7 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
      - high
      - ALIGN forces SEL and loads the pre-injection state; release retimed by two flops on
        PH6; self-correcting counter.
-     - align bench: ALIGN released from counter states across the REF period (align_release);
+     - inject bench, ALIGN scenario: ALIGN released from counter states across the REF period (align_release);
        the whole sweep is ``make sweeps``.
      - not met (pending): align_release 4 at tt and 6 at ss, 0 at ff (run A); the first REF after AL's release is not injected (note div8-align-release-lost-edge); the whole sweep not run
    * - DR-3
@@ -53,7 +53,7 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
      - REF leg armed only after REF is seen low in the window (slip: one stall, SLIP
        toggles); the PFD pairs one REF edge with its FB edge; the model carries ring phase,
        window, stall and realign.
-     - offset bench (REF offset over ±T/2: edges, one pulse of the right sign); pfd bench
+     - inject bench, offset scenario (REF offset over ±T/2: edges, one pulse of the right sign); pfd bench
        slip case; model lock_time from ±90°.
      - partly: pfd slip rows met at tt, ss, ff (run A); offset_edges 1 at tt and offset_late_pump 1110 / 1532 ps at tt / ss against 1000, no value at ff (run A, pending); model lock_time from ±90° 0.056 µs tt, 0.294 µs ss, no value at ff (runs M, pending)
    * - DR-4
@@ -88,7 +88,7 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
      - high
      - SEL falls b after the natural edge, b - a >= 100 ps; the select held until FB has
        risen.
-     - div bench (select_margin, div_b_minus_a, div_fall_after_fb); offset bench.
+     - div bench (select_margin, div_b_minus_a, div_fall_after_fb); inject bench (offset scenario).
      - not met (pending): select_margin 96.7 ps at ss (222.9 tt, 211.3 ff); div_b_minus_a 4.5 ps at tt and -175.9 ps at ff; div_fall_after_fb met, 218-380 ps (run A)
    * - DR-9
      - G·fref/2π reads 16-27 % low; an ICP table by band adds spread.
@@ -118,7 +118,7 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
    * - DR-13
      - The loop could not fit the CI budget (load cells, lock, trim and DJ in one run).
      - low
-     - Reduced PHY load shown equal on the outbuf bench; presets from the calibration.
+     - Reduced PHY load shown equal on the outbuf bench, used by the loop deck and the ring bench; presets from the calibration.
      - outbuf bench (out_load_equiv); loop bench wall time.
      - load equivalence met, 0.03-0.05 % (run A); loop bench wall time 2487 s tt, 2281 s ss, 2756 s ff with the lock deck at 200 steps a cycle (runs L, beside other runs)
    * - DR-14
@@ -187,7 +187,7 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
      - A late REF pumped DN for the whole delay and drove VC into a slip cycle at ss.
      - high
      - The comparison ends b after FB; the ring still waits for REF with no pump.
-     - pfd bench late-REF case (pfd_late_*); offset bench (offset_late_pump); div bench
+     - pfd bench late-REF case (pfd_late_*); inject bench (offset_late_pump); div bench
        (late_ok).
      - partly: pfd_late_* and div_late_ref met at tt, ss, ff (run A); offset_late_pump 1099 / 1531 / 810 ps at tt / ss / ff against 1000 (schematic, run C, pending; doc/notes/pfd-late-dn-lone-reset.md)
    * - R3-5
