@@ -178,7 +178,8 @@ buffer settling outside ±1 mV at tt and ss.
 `.ci/run` installs what it uses, calls `make test`, then draws the pump and runs `signoff run` on
 every configuration in `signoff/` eight simulations at a time and prints `signoff/pending`. It
 still makes a 32 GB swap file where the machine has none, because the deadzone deck holds 13
-extracted pumps (6.5-7.4 GB a corner); the CI time and memory of this state are in
+extracted pumps (6.5-7.4 GB a corner). Run Y of this state peaked at 25.1 GB of RAM and swap
+together and was not timed to its end; its progress and the cost of each bench are in
 doc/notes/ci-time.md (pending key ci-time). Other verbs: `make ring` (or pump, pumptran, deadzone,
 div, bias, outbuf, pfd, pfdearly, pumpstart, inject, model, logic) runs one bench at `CORNER`
 (default tt); `make flow` the logic through the stock OpenROAD flow; `make loop80` the loop bench

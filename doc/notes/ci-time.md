@@ -62,8 +62,17 @@ model benches still hold 3-5 GB a corner. `.ci/run` therefore keeps its 32 GB sw
 eight simulations at a time. The total after these changes is about 400-450 CPU-minutes, so the
 60-minute target on 8 cores is at best reached with perfect packing; it was not shown.
 
-**A run of `.ci/run` on this state** was started on a clean clone of the final commit with an
-empty HOME; it had not finished when the session ended, so its time is not recorded here.
+**Run Y** (`.ci/run` on a clean clone of commit d825428, HOME unset, 8 cores, started
+14:47 UTC; the session ended before it did, so its end is not recorded). The pump was extracted
+in its first minute. The ring, deadzone, pump (129 runs, the cut sample runs), bias, outbuf,
+flow and logic benches were done, and div at tt and ss, by 20 minutes in. The loop bench's three
+corners started 16-20 minutes in and were still in their fits and settling runs at 32 minutes,
+before their two transistor runs. At about 12 minutes, with the three deadzone corners running
+together, the machine's used memory peaked at 25 145 MB (RAM and swap together, from .ci/run's
+own sampler); 1.3 GB of it was in the swap file. The figures read from its finished runs' logs
+equal the h/* runs above (range_low 417.4 / 344.5 / 490.7 MHz, dead_zone 0.884 / 0.601 / 0.859,
+select_margin 224.0 / 102.4 ps at tt / ss). By these times the whole run should end near 75-90
+minutes, inside CI's two hours and outside its 60-minute target.
 
 ## History
 
