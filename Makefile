@@ -66,9 +66,10 @@ flow:
 	@for t in make yosys openroad; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	$(PYTHON) flow/run.py
 
-# One simulation a core where 24 GB of swap or more take the deadzone deck's three corners
-# (6.5-7.4 GB each, with 13 extracted pumps of about 0.3-0.5 GB), else three at a time.
-SIGNOFF_JOBS ?= $(shell awk '/^SwapTotal/ {print ($$2 >= 24000000) ? 8 : 3}' /proc/meminfo)
+# One simulation a core, at most eight, and one for each 2.5 GB of available memory: the largest
+# runs hold about 1 GB of ngspice a deck and up to three decks (loop, model), so eight runs
+# stay under 20 GB together (doc/notes/ci-time.md).
+SIGNOFF_JOBS ?= $(shell awk '/^MemAvailable/ {j = int($$2 / 2500000); print (j > 8) ? 8 : ((j < 1) ? 1 : j)}' /proc/meminfo)
 signoff: setup layout
 	@rc=0; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
