@@ -1,7 +1,11 @@
 pumpcharge bench: the pump alone, charge per comparison at -5 to +5 ps of PFD pulse offset
-* Eleven pumps, each into its own loop filter from 0.85 V, on one time grid. Offset > 0: UP
-* rises before DN (REF leads FB), so charge goes into the filter. ICP code 3, TRIM 0, HOLD low,
-* IREF sunk by 20 uA as the bias generator does.
+* One pump into its loop filter from 0.85 V, run once for each offset (alterparam and reset move
+* UP's edge; each run has its own operating point under the same step limit and tolerances).
+* Offset > 0: UP rises before DN (REF leads FB), so charge goes into the filter. ICP code 3,
+* TRIM 0, HOLD low, IREF sunk by 20 uA as the bias generator does. One more pump, its output
+* held at 0.85 V, gives Icp: its UP switch is held on in the first run, its DN switch in the
+* second. The deck once held eleven chains and two held pumps on one time grid (3.6 GB); a kit
+* transistor costs about 1 MB in ngspice, so it now holds two pumps.
 * The pulses are the PFD's at each corner, from scratch runs of the PFD driving the pump at zero
 * offset (the deadzone bench's circuit): DN rises at 0.5 ns, both fall one width after the later
 * rise, each complementary pair crosses together. UP and DN come from the PFD's buf_4 through
@@ -18,7 +22,8 @@ pumpcharge bench: the pump alone, charge per comparison at -5 to +5 ps of PFD pu
 *
 * Figures:
 *   q_fc_<n>     charge of the comparison at offset n ps (m5 .. m1, 0, p1 .. p5), fC
-*   icp_ua       pump current, mean of the held source and sink currents at 0.85 V, uA
+*   icp_ua       pump current, mean of the held pump's source current (first run) and sink
+*                current (second run) at 0.85 V, uA
 *   gain_ratio   least (Q(n+1) - Q(n)) / (1 ps x Icp) over adjacent offsets
 *   zero_ps      offset where Q crosses zero, linear between the offsets around the sign change
 *                (extended from the end step when Q keeps one sign; 99 when none is found)
@@ -66,52 +71,57 @@ CW1 vc g 4f
 VG g 0 0
 .ends chain
 
-XM5 vdd vhold chain lead=-5p
-XM4 vdd vhold chain lead=-4p
-XM3 vdd vhold chain lead=-3p
-XM2 vdd vhold chain lead=-2p
-XM1 vdd vhold chain lead=-1p
-X0 vdd vhold chain lead=0
-XP1 vdd vhold chain lead=1p
-XP2 vdd vhold chain lead=2p
-XP3 vdd vhold chain lead=3p
-XP4 vdd vhold chain lead=4p
-XP5 vdd vhold chain lead=5p
-.ic v(xm5.vcp)=0.85 v(xm5.vc)=0.85 v(xm4.vcp)=0.85 v(xm4.vc)=0.85 v(xm3.vcp)=0.85 v(xm3.vc)=0.85
-.ic v(xm2.vcp)=0.85 v(xm2.vc)=0.85 v(xm1.vcp)=0.85 v(xm1.vc)=0.85 v(x0.vcp)=0.85 v(x0.vc)=0.85
-.ic v(xp1.vcp)=0.85 v(xp1.vc)=0.85 v(xp2.vcp)=0.85 v(xp2.vc)=0.85 v(xp3.vcp)=0.85 v(xp3.vc)=0.85
-.ic v(xp4.vcp)=0.85 v(xp4.vc)=0.85 v(xp5.vcp)=0.85 v(xp5.vc)=0.85
+* The chain, its offset set by alterparam
+.param ref_lead=0
+XCH vdd vhold chain lead={ref_lead}
+.ic v(xch.vcp)=0.85 v(xch.vc)=0.85
 
-* Icp: the up switch held on, and the down switch held on, output at 0.85 V
-XCU vdd 0 0 vdd vcpu irefu 0 0 0 0 0 0 vdd vdd 0 vhold vdd 0 cp
-IIU irefu 0 20u
-VOU vcpu 0 0.85
-XCD 0 vdd vdd 0 vcpd irefd 0 0 0 0 0 0 vdd vdd 0 vhold vdd 0 cp
-IID irefd 0 20u
-VOD vcpd 0 0.85
+* Icp: one pump, output at 0.85 V, its up switch held on in the first run and its down switch
+* in every later one
+.param held_up=1
+VHU hu 0 {held_up * vdd}
+VHUB hub 0 {(1 - held_up) * vdd}
+VHD hd 0 {(1 - held_up) * vdd}
+VHDB hdb 0 {held_up * vdd}
+XCH2 hu hub hd hdb vcph irefh 0 0 0 0 0 0 vdd vdd 0 vhold vdd 0 cp
+IIH irefh 0 20u
+VOH vcph 0 0.85
 
-.save v(vdd) i(VOU) i(VOD) i(v.xm5.vg) i(v.xm4.vg) i(v.xm3.vg) i(v.xm2.vg) i(v.xm1.vg) i(v.x0.vg)
-.save i(v.xp1.vg) i(v.xp2.vg) i(v.xp3.vg) i(v.xp4.vg) i(v.xp5.vg) v(x0.up) v(x0.upb) v(x0.vcp)
+.save v(vdd) i(VOH) i(v.xch.vg) v(xch.up) v(xch.upb) v(xch.vcp)
 .tran 0.1p 2.4n 0 2p
 
 .control
 set num_threads=1
-run
+
+* Step the chain through the offsets, one run each; Icp from the held pump's first two runs
+set runs = ( )
+foreach ps -5 -4 -3 -2 -1 0 1 2 3 4 5
+  alterparam ref_lead = {$ps}p
+  reset
+  run
+  meas tran qq integ i(v.xch.vg) from=0.1n to=2.4n
+  set runs = ( $runs $curplot )
+  if $ps = -5
+    meas tran iu avg i(VOH) from=2.1n to=2.4n
+    set uprun = $curplot
+    alterparam held_up = 0
+  end
+  if $ps = -4
+    meas tran id avg i(VOH) from=2.1n to=2.4n
+    set downrun = $curplot
+  end
+end
 rusage all
 
-* Measure Icp from the held pumps
-meas tran iu avg i(VOU) from=2.1n to=2.4n
-meas tran id avg i(VOD) from=2.1n to=2.4n
-let icp = 0.5*(abs(iu) + abs(id))
+let icp = 0.5*(abs({$uprun}.iu) + abs({$downrun}.id))
 let icpu = icp*1e6
 echo "icp_ua = $&icpu"
 
-* Integrate each filter's charge
+* Each run's charge
 let q = vector(11)
 let k = 0
-foreach source v.xm5.vg v.xm4.vg v.xm3.vg v.xm2.vg v.xm1.vg v.x0.vg v.xp1.vg v.xp2.vg v.xp3.vg v.xp4.vg v.xp5.vg
-  meas tran qq integ i($source) from=0.1n to=2.4n
-  let q[k] = qq
+foreach run $runs
+  let q[k] = {$run}.qq
   let k = k + 1
 end
 let k = 0
