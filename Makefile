@@ -70,10 +70,20 @@ flow:
 # runs hold about 1 GB of ngspice a deck and up to three decks (loop, model), so eight runs
 # stay under 20 GB together (doc/notes/ci-time.md).
 SIGNOFF_JOBS ?= $(shell awk '/^MemAvailable/ {j = int($$2 / 2500000); print (j > 8) ? 8 : ((j < 1) ? 1 : j)}' /proc/meminfo)
+# The pump's own configuration (its extraction, LVS, charge bench and layout fault, about ten
+# CPU-minutes) runs beside the MDLL's on SIDE_JOBS more, its output printed once both have ended.
+SIDE_JOBS ?= 2
+SIGNOFF_MAIN := signoff/gavotte.toml
+SIGNOFF_SIDE := $(filter-out $(SIGNOFF_MAIN) %.limits.toml,$(wildcard signoff/*.toml))
 signoff: setup layout
-	@rc=0; for c in signoff/*.toml; do \
-	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run -j $(SIGNOFF_JOBS) $$c || rc=1; done; exit $$rc
+	@mkdir -p build; rc=0; pids=""; \
+	for c in $(SIGNOFF_SIDE); do \
+	  signoff run -j $(SIDE_JOBS) $$c > build/$$(basename $$c .toml).signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	echo "== signoff run $(SIGNOFF_MAIN)"; signoff run -j $(SIGNOFF_JOBS) $(SIGNOFF_MAIN) || rc=1; \
+	for p in $$pids; do wait $$p || rc=1; done; \
+	for c in $(SIGNOFF_SIDE); do \
+	  echo "== signoff run $$c (beside the one above)"; cat build/$$(basename $$c .toml).signoff.log; done; \
+	exit $$rc
 
 clean:
 	rm -rf build
