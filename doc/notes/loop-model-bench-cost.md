@@ -28,9 +28,15 @@ model copy (about 0.27 GB), so a deck's memory grows with its copies.
 | EARLY and WIDE flags | every node of eight PFD copies kept, 2.5 GB (run h/model_ss) | only the nodes read are kept |
 
 The transistor runs, the settling run and their start are unchanged, and the held run keeps
-200 steps a ring cycle. The stepped run was left at 200 steps as well. The loop gain agreement
-at ff (19.02 % in runs t4 against 20 %) leaves no room for the few tenths of a ps that a
-coarser step could move the response by.
+200 steps a ring cycle. The stepped run was left at 200 steps as well, and a try at 100 showed
+why. The stepped decks of runs h/loop_tt and h/loop_ss were rerun alone with their largest step
+doubled (12.5 ps, 340-355 CPU-s each against about 1000 s at 200; scratch runs step100_tt and
+step100_ss) and read against the same held runs. The response moved by 3-5 ps at every edge:
+-95.7, 12.6, 16.9 ps against -100.4, 8.7, 13.8 ps at tt. The loop gain agreement went from
+17.39 to 2.35 % at tt and from 1.80 to 9.08 % at ss. The response is the stepped run less the
+held run, so the two runs must share their step: at different steps, the ring's numerical period
+differs, and that difference builds up over the eight cycles between injections. DJ needs 200
+steps in the held run, so both stay at 200.
 
 A wide fit at 50 steps a cycle was tried and set aside. At ss its errors moved by about 25 ps
 (24.8, -80.5 and -165.6 ps against -3.8, -101.8 and -188.4 ps at 100 steps), its root by 7.7 mV
