@@ -697,46 +697,64 @@ def pfd_flags(corner, window):
     t_fb0 = 0.8e-9
     t_fb = t_fb0 + FLAGS_FIRST_S
     close0 = t_fb0 + (window["close_after_fb_s"] if capped else window["close_after_ref_s"])
-    lines = [f"Vdd vdd 0 {vdd:g}"]
-    for k, offset in enumerate(offsets):
-        if capped:
-            t_close = t_fb + window["close_after_fb_s"]
-        else:
-            t_close = max(t_fb, t_fb - offset) + window["close_after_ref_s"]
-        lines += _pfd_copy(k, vdd, t_fb, offset, window["window_lead_s"], t_close,
-                           first=(t_fb0, close0))
     # WIDE's samplers are clocked by the detector outputs, which come about 790 ps after the
     # edges at ss (run model, ss), and the toggle flop follows them
     stop = t_fb + max(offsets) + 2.0e-9
-    reads = []
-    for k in range(len(offsets)):
-        for node in ("ea", "wi"):
-            reads.append(f"meas tran {node}{k}a find v({node}{k}) at={t_fb - 1.5e-9:.4e}")
-            reads.append(f"meas tran {node}{k}b find v({node}{k}) at={stop - 50e-12:.4e}")
     near = offsets.index(-2.5e-12)
     half = vdd / 2
-    reads.append(f"meas tran dnw trig v(dn{near}) val={half:g} rise=2 targ v(dn{near}) "
-                 f"val={half:g} fall=2")
-    first = " ".join(f"$&ea{k}a $&wi{k}a" for k in range(len(offsets)))
-    last = " ".join(f"$&ea{k}b $&wi{k}b" for k in range(len(offsets)))
-    # Keep only the nodes read: with every node of the eight copies kept at each time point the
-    # deck held 2.5 GB (run h/model_ss)
-    saved = " ".join(f"v(ea{k}) v(wi{k})" for k in range(len(offsets))) + f" v(dn{near})"
-    control = [".options klu reltol=1e-3 method=trap", f".save {saved}",
-               f".tran 0.5p {stop:.4e} 0 2p", ".control",
-               "run", *reads, f'echo "before {first}"', f'echo "after {last}"',
-               'echo "near $&dnw"', ".endc",
-               ".end"]
-    deck = corner.preamble("EARLY and WIDE") + "\n".join(lines + control) + "\n"
-    text = corner.run("flags", deck)
-    before = _echo_values(text, "before")[0]
-    after = _echo_values(text, "after")[0]
-    if len(before) != 2 * len(offsets) or len(after) != 2 * len(offsets):
-        raise RuntimeError("flags: EARLY and WIDE were not read at every copy")
+
+    def deck(name, ks):
+        """The copies ks (indices into offsets) on one grid: EARLY's and WIDE's run as two
+        decks side by side, four copies each, so that the flags take half the wall time of
+        one deck of eight (about 1 GB each instead of 2.1 GB for the eight)."""
+        lines = [f"Vdd vdd 0 {vdd:g}"]
+        for k in ks:
+            offset = offsets[k]
+            if capped:
+                t_close = t_fb + window["close_after_fb_s"]
+            else:
+                t_close = max(t_fb, t_fb - offset) + window["close_after_ref_s"]
+            lines += _pfd_copy(k, vdd, t_fb, offset, window["window_lead_s"], t_close,
+                               first=(t_fb0, close0))
+        reads = []
+        for k in ks:
+            for node in ("ea", "wi"):
+                reads.append(f"meas tran {node}{k}a find v({node}{k}) at={t_fb - 1.5e-9:.4e}")
+                reads.append(f"meas tran {node}{k}b find v({node}{k}) at={stop - 50e-12:.4e}")
+        if near in ks:
+            reads.append(f"meas tran dnw trig v(dn{near}) val={half:g} rise=2 targ v(dn{near}) "
+                         f"val={half:g} fall=2")
+        first = " ".join(f"$&ea{k}a $&wi{k}a" for k in ks)
+        last = " ".join(f"$&ea{k}b $&wi{k}b" for k in ks)
+        # Keep only the nodes read: with every node of the eight copies kept at each time point
+        # the deck held 2.5 GB (run h/model_ss)
+        saved = " ".join(f"v(ea{k}) v(wi{k})" for k in ks)
+        if near in ks:
+            saved += f" v(dn{near})"
+        control = [".options klu reltol=1e-3 method=trap", f".save {saved}",
+                   f".tran 0.5p {stop:.4e} 0 2p", ".control",
+                   "run", *reads, f'echo "before {first}"', f'echo "after {last}"']
+        if near in ks:
+            control.append('echo "near $&dnw"')
+        control += [".endc", ".end"]
+        return corner.run(name, corner.preamble("EARLY and WIDE") + "\n".join(lines + control)
+                          + "\n")
+
+    n_early = len(EARLY_OFFSETS_S)
+    groups = (list(range(n_early)), list(range(n_early, len(offsets))))
+    texts = side_by_side((deck, "flags", groups[0]), (deck, "flags_wide", groups[1]))
+    before, after = [], []
+    for text, ks in zip(texts, groups):
+        b = _echo_values(text, "before")[0]
+        a = _echo_values(text, "after")[0]
+        if len(b) != 2 * len(ks) or len(a) != 2 * len(ks):
+            raise RuntimeError("flags: EARLY and WIDE were not read at every copy")
+        before += b
+        after += a
+    text = texts[0]
 
     # EARLY as held after the comparison, WIDE as toggled by it
     dn_near = _echo_values(text, "near")[0][0] - 2.5e-12
-    n_early = len(EARLY_OFFSETS_S)
     early = [int(after[2 * k] > half) for k in range(n_early)]
     toggled = [int((before[2 * k + 1] > half) != (after[2 * k + 1] > half))
                for k in range(n_early, len(offsets))]
