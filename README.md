@@ -57,6 +57,8 @@ of CI runs is in doc/notes/ci-time.md):
 - **R**: `.ci/run` on a clean clone of commit fdb81f7 (the extracted pump, the cells that every
   later run has).
 - **V**: `.ci/run` on a clean clone of commit 63d8aec (the same cells; the loop's trim check).
+- **AA**: `.ci/run` on a clean clone of commit 27bec42 (the same cells; the deadzone and
+  pump-charge benches on one pump run offset by offset), 58 minutes with no swap file.
 - **t4**: `signoff sim signoff/gavotte.toml loop --corner c` on the two-run loop bench
   (doc/notes/loop-two-runs.md). **hs/ss**: run t4/loop_ss's held deck at 400 steps a ring cycle.
 - **h/\***: `signoff sim signoff/gavotte.toml BENCH --corner c -j 1` on the shortened benches of
@@ -75,7 +77,7 @@ described in the note it cites.
 | band_overlap | ≥ 10 % | 85.9 | 69.4 | 93.2 | h/ring2 | met |
 | pump_mismatch, 40 samples, 3σ, 0.5/0.85/1.2 V | ±5 % | -2.48 .. +2.61 | | | R | met |
 | pump_mismatch_corners, nominal | ±5 % | -0.18 .. +0.17 over the three corners and 0.5/0.85/1.2 V | | | R | met |
-| dead_zone: least charge gain ratio | ≥ 0.5 | 0.877 | 0.601 | 0.858 | R | met |
+| dead_zone: least charge gain ratio | ≥ 0.5 | 0.868 | 0.602 | 0.819 | AA | met |
 | divider_count | 8 | 8 | 8 | 8 | R | met |
 | select_margin | ≥ 100 ps | 224.0 | 102.4 | 294.2 | h/div5 | met (ss close to its limit; the bench now reads the windows after an injection that met FB, doc/notes/div8-bench-operating-point.md) |
 | bias_start | 1 | 1 | 1 | 1 | R | met |
@@ -133,11 +135,11 @@ commit fdb81f7 (the buffer's compensation retuned on the extraction).
 |---|---|---|---|
 | area | | 155.2 x 218.4 µm (33 905 µm², cp.area_um2) | signoff/pump.toml, lvs, on fdb81f7's layout |
 | DRC, LVS | | no violation, match | signoff/pump.toml |
-| charge gain, pumpcharge (≥ 0.5), tt / ss / ff | 0.751 / 0.805 / 0.569 | 0.855 / 0.832 / 0.803 | pc/sch_*; T |
-| charge at zero offset, pumpcharge, tt / ss / ff | -0.30 / -0.09 / -0.80 fC | -0.54 / -0.36 / -0.64 fC | pc/sch_*; T |
-| dead_zone with the PFD (deadzone bench), tt / ss / ff | 0.740 / not recorded / 0.584 | 0.877 / 0.601 / 0.858 | Z, C; R |
-| deadzone_gate_width (±10 ps), tt / ss / ff | +4.76 / +3.57 / +3.76 ps | +10.71 / -23.40 / +29.31 ps | Z, C; R |
-| deadzone_early_vs_zero (±4 ps), tt / ss / ff | +2.81 / not recorded / -1.53 ps | -2.32 / -0.42 / -7.85 ps | Z, C; R |
+| charge gain, pumpcharge (≥ 0.5), tt / ss / ff | 0.751 / 0.805 / 0.569 | 0.853 / 0.836 / 0.802 | pc/sch_*; AA |
+| charge at zero offset, pumpcharge, tt / ss / ff | -0.30 / -0.09 / -0.80 fC | -0.54 / -0.37 / -0.65 fC | pc/sch_*; AA |
+| dead_zone with the PFD (deadzone bench), tt / ss / ff | 0.740 / not recorded / 0.584 | 0.868 / 0.602 / 0.819 | Z, C; AA |
+| deadzone_gate_width (±10 ps), tt / ss / ff | +4.76 / +3.57 / +3.76 ps | +10.71 / -23.40 / +29.31 ps | Z, C; AA |
+| deadzone_early_vs_zero (±4 ps), tt / ss / ff | +2.81 / not recorded / -1.53 ps | -2.35 / -0.42 / -8.03 ps | Z, C; AA |
 | pump_mismatch, 40 samples, 3σ, tt | -2.76 .. +2.96 % | -2.48 .. +2.61 % | A; R |
 | buffer settling, VBUF - VCP 3 ns after a step (±1 mV), tt / ss / ff | -0.15 / -0.16 / -0.16 mV | -1.16 / -2.50 / +0.02 mV | doc/notes/cp-buffer-peaking.md's pumptran runs; R |
 | dj_injected in the locked loop (≤ 20 ps), tt / ss / ff | 2.80 / 17.83 / 27.51 ps | 3.78 / 15.27 / 7.97 ps | C; R, V |
@@ -176,11 +178,12 @@ buffer settling outside ±1 mV at tt and ss.
     make test     # set up, then run the measurement and model tests (pytest)
 
 `.ci/run` installs what it uses, calls `make test`, then draws the pump and runs `signoff run` on
-every configuration in `signoff/` eight simulations at a time and prints `signoff/pending`. It
-still makes a 32 GB swap file where the machine has none, because the deadzone deck holds 13
-extracted pumps (6.5-7.4 GB a corner). Run Y of this state peaked at 25.1 GB of RAM and swap
-together and was not timed to its end; its progress and the cost of each bench are in
-doc/notes/ci-time.md (pending key ci-time). Other verbs: `make ring` (or pump, pumptran, deadzone,
+signoff/gavotte.toml (one simulation a core, at most eight, one for each 2.5 GB available) with
+signoff/pump.toml beside it on two more, and prints `signoff/pending`. It needs no swap file. Run
+AA (a clean clone of commit 27bec42, HOME unset, 8 cores) started at 18:26:01 UTC, ended at
+19:24:10 (58 minutes) and peaked at 14 955 MB of used memory; the cost of each bench and each
+row's figure before and after the cuts are in doc/notes/ci-time.md and ci-rows.md. The
+specification aims at 30 minutes (pending key ci-time). Other verbs: `make ring` (or pump, pumptran, deadzone,
 div, bias, outbuf, pfd, pfdearly, pumpstart, inject, model, logic) runs one bench at `CORNER`
 (default tt); `make flow` the logic through the stock OpenROAD flow; `make loop80` the loop bench
 with an 80 MHz reference; `make dj-halfstep` the loop bench at tt with its transistor runs at 400

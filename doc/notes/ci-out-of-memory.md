@@ -29,3 +29,8 @@ schematic's 99).
 **Later.** From commit 63d8aec the Makefile runs seven at a time with the swap file (run V:
 the three deadzone corners, a ring and three div runs held 23.2 GB together; the swap in use
 read 0.8 and 1.5 GB where it was sampled, and no run was killed).
+
+**Now.** From commit 27bec42 CI runs with no swap file: the deadzone and pump-charge decks hold
+one pump each (0.9 and 0.7 GB a corner instead of 6.5-7.4 and 3.6 GB), and the Makefile runs one
+simulation a core, at most eight, one for each 2.5 GB available (doc/notes/ci-time.md, runs Y2
+and AA).

@@ -3,7 +3,8 @@
 **Seen.** `.ci/run` on a clean clone of the landed main took 4845 s on 8 cores with a 32 GB swap
 file and ten simulations at a time; earlier runs took 138-158 minutes (History, below). The
 sign-off cost about 650-700 CPU-minutes, the deadzone, model and loop benches each held 6.5-8.9
-GB a corner, and the three deadzone corners alone filled the 23 GB machine.
+GB a corner, and the three deadzone corners alone filled the 23 GB machine. After the changes below,
+`.ci/run` on a clean clone took 58 minutes with no swap file, at a peak of 15.0 GB (run AA).
 
 **Cause.** Read off the benches and runs before/* (`signoff sim signoff/gavotte.toml BENCH
 --corner c -j 1` on the untouched tree, commit bcc7807, niced beside the work below):
@@ -19,7 +20,7 @@ GB a corner, and the three deadzone corners alone filled the 23 GB machine.
 - the pfd fault reran all six PFD copies to judge one copy's row;
 - the loop bench started up to five ngspice at once and its band search ran four decks in a row.
 
-**Fix.** One helper a bench, each in its own worktree (the bench's own note names its runs):
+**Fix.** Each bench changed in a worktree of its own (the bench's own note names its runs):
 
 | bench | change | note |
 |---|---|---|
@@ -30,9 +31,14 @@ GB a corner, and the three deadzone corners alone filled the 23 GB machine.
 | pump | a mismatch sample (the kit's MC_MM_SWITCH at 1) runs only the UP-alone and DN-alone operating points and prints mismatch_pct alone; nominal runs print every figure as before; every compared figure identical as printed | (bench comments, tests/test_pump_deck.py) |
 | model, loop | the pump deck on one copy (alter and op), the charge deck on one copy moved from offset to offset, the flags deck saves only what it reads; the loop's band search in two rounds of three decks, the fits cut at their last read edge, at most three ngspice at once | loop-model-bench-cost.md |
 | flow | new: the logic through the stock OpenROAD flow, about 7 CPU-minutes | flow.md |
+| deadzone | one PFD and pump run offset by offset (alterparam and reset), with one held pump for Icp in the same deck, instead of eleven chains and two held pumps on one time grid | (bench comments) |
+| pumpcharge (signoff/pump.toml) | the same: one pump run offset by offset | (bench comments) |
+| model | the EARLY and WIDE copies (four each) as two decks side by side instead of one of eight | loop-model-bench-cost.md |
+| loop | its decks at nice -5: it is the longest chain and starts eighth in the sign-off's order (the locked rows' order), so the other runs fill the cores it leaves | (loop.py) |
+| CI | no swap file; the Makefile runs one simulation a core, at most eight, one for each 2.5 GB available, and runs signoff/pump.toml beside signoff/gavotte.toml on two more | (Makefile, .ci/run) |
 
 **Result, a corner** (CPU-minutes, wall minutes, peak MB; one bench at one corner with
-`/work/measure.sh`-style sampling beside other runs, so wall times include load. Peaks of the
+the run's process tree sampled every 2 s, beside other runs, so wall times include load. Peaks of the
 before runs at tt count the signoff process's threads, about 0.9 GB too much; ss and ff do not).
 
 | bench | before tt | before ss | before ff | after tt | after ss | after ff | runs after |
@@ -41,9 +47,10 @@ before runs at tt count the signoff process's threads, about 0.9 GB too much; ss
 | div | 32.4 / 43.8 / 3155 | 14.7 / 14.5 / 1916 | 24.1 / 23.8 / 2783 | 6.7 / 6.6 / 1620 | 7.2 / 8.3 / 1621 | 10.5 / 11.6 / 1623 | h/div5_* |
 | offset + align | 23.1 / 16.6 / 2109 | 13.3 / 7.0 / 1260 | 20.3 / 10.5 / 1262 | 12.7 / 8.9 / 1510 | 13.2 / 9.2 / 1509 | 14.3 / 8.9 / 1505 | h/inject_final_* |
 | pfd (+ pfdearly after) | 8.4 / 8.4 / 4240 | 5.0 / 5.0 / 3324 | 6.1 / 6.0 / 3324 | 2.8 / 2.9 / 2 x 740 | 3.0 / 4.1 / 2 x 740 | 3.1 / 3.2 / 2 x 740 | h/pfd1_*, h/pfdearly1_* |
-| model | 10.2 / 11.8 / 8853 | 7.4 / 4.8 / 7773 | 12.1 / 7.9 / 7779 | 5.6 / 4.2 / 3180 | 5.8 / 4.3 / 3183 | 5.9 / 4.5 / 2996 | h/model_* |
-| loop | 56.0 / 33.3 / 8442 | 37.7 / 15.4 / 7267 | not run | 70 / 35.2 / 4876 | 54 / 26.6 / 4272 | not run | h/loop_tt, h/loop_ss |
-| deadzone (unchanged) | 12.5 / 19.6 / 7429 | 6.9 / 6.8 / 6514 | 7.9 / 7.8 / 6514 | same | same | same | before/deadzone_* |
+| model | 10.2 / 11.8 / 8853 | 7.4 / 4.8 / 7773 | 12.1 / 7.9 / 7779 | 7.4 / 4.0 / 3173 | 6.9 / 3.8 / 3163 | 8.3 / 5.1 / 3143 | h/model2_* (h/model_*, one flags deck: 5.6-5.9 CPU-minutes, 4.2-4.5 minutes) |
+| loop | 56.0 / 33.3 / 8442 | 37.7 / 15.4 / 7267 | not run | 70 / 35.2 / 4876 | 54 / 26.6 / 4272 | 52.2 / 22.0 / 3257 | h/loop_tt, h/loop_ss, h/loop_ff |
+| deadzone | 12.5 / 19.6 / 7429 | 6.9 / 6.8 / 6514 | 7.9 / 7.8 / 6514 | 3.8 / 3.8 / 926 | 3.2 / 3.3 / 925 | 3.9 / 3.9 / 926 | h/dz_* |
+| pumpcharge (pump.toml) | 3.8 / 8.1 / 3587 | 3.3 / 3.2 / 3587 | 3.1 / 3.1 / 3587 | 2.2 / 6.5 / 660 | 1.7 / 1.7 / 655 | 1.7 / 1.7 / 655 | h/pc_* (before: h/pc_*_before, the deck of eleven copies, on the same cells) |
 | pump | 39.2 / 58.7 / 1426 | 24.3 / 24.0 / 400 | not run | 5.2 / 5.4 / 1426 | 4.7 / 5.0 / 1426 | 5.3 / 5.5 / 400 | h/pump_* |
 | bias, outbuf, pumptran, pumpstart (unchanged) | 4.6 together | 2.7 | 1.8 and more | same | same | same | before/* |
 | flow (new, no corners) | | | | 7.3 / 7.6 / 1325 | | | h/flow_sim2 |
@@ -51,28 +58,67 @@ before runs at tt count the signoff process's threads, about 0.9 GB too much; ss
 The loop's after runs ran beside more load than its before runs (its transistor runs took 1158 s
 in h/loop_tt against 691 s in before/loop_tt), so its CPU-minutes do not compare; its stages
 before the transistor runs went from 1307 s to 693-966 s, and its peak from about 7.5 to 4.3-4.9
-GB. The loop at ff was not run on the new code inside the session.
+GB. The loop at ff, run alone on the new code (run h/loop_ff), gave the figures of runs t4:
+DJ 5.224 ps, power 6.2256 mW, model agreement 6.02 %, gain agreement 19.07 % (19.02 % in t4).
+The pump-charge deck's tt runs ran beside run Y2's last minutes, so their wall times are long;
+their CPU-minutes compare. The model's two flags decks take about 1 CPU-minute more than one
+deck of eight, for about 2 minutes less wall at each corner (the fault cp_mirror_quarter runs
+the model bench at three corners after the spec check).
 
-**Still open** (pending key ci-time). The deadzone deck (13 extracted pumps, 6.5-7.4 GB a corner)
-was not changed: one PFD and pump stepped through the offsets (alterparam and reset) took 361
-CPU-s and 0.8 GB at tt with every row's verdict kept, but each offset on its own time grid
-scattered the charges by 0.4-1.8 % at the default tolerances, and chgtol=1e-16 that smooths them
-would cost about 16 CPU-minutes a corner (scratch runs, not kept). The loop's two transistor runs at 200 steps a cycle are untouched, and the loop and
-model benches still hold 3-5 GB a corner. `.ci/run` therefore keeps its 32 GB swap file and runs
-eight simulations at a time. The total after these changes is about 400-450 CPU-minutes, so the
-60-minute target on 8 cores is at best reached with perfect packing; it was not shown.
+**Runs Y2 and AA.** `.ci/run` on clean clones, HOME unset, 8 cores, no swap file (the
+machine's 23.5 GB of RAM only), each alone on the machine:
 
-**Run Y** (`.ci/run` on a clean clone of commit d825428, HOME unset, 8 cores, started
-14:47 UTC; the session ended before it did, so its end is not recorded). The pump was extracted
-in its first minute. The ring, deadzone, pump (129 runs, the cut sample runs), bias, outbuf,
-flow and logic benches were done, and div at tt and ss, by 20 minutes in. The loop bench's three
-corners started 16-20 minutes in and were still in their fits and settling runs at 32 minutes,
-before their two transistor runs. At about 12 minutes, with the three deadzone corners running
-together, the machine's used memory peaked at 25 145 MB (RAM and swap together, from .ci/run's
-own sampler); 1.3 GB of it was in the swap file. The figures read from its finished runs' logs
-equal the h/* runs above (range_low 417.4 / 344.5 / 490.7 MHz, dead_zone 0.884 / 0.601 / 0.859,
-select_margin 224.0 / 102.4 ps at tt / ss). By these times the whole run should end near 75-90
-minutes, inside CI's two hours and outside its 60-minute target.
+| run | commit | start - end (UTC) | wall | spec check | faults | pump.toml | peak used memory | CPU (user) |
+|---|---|---|---|---|---|---|---|---|
+| Y2 | f8fa388 (one-pump deadzone deck, no swap, eight at a time) | 16:58:38 - 18:06:43 | 68 min 5 s | 3247 s | 636 s | 186 s, after | 17 902 MB | 407 min |
+| AA | 27bec42 (also: one-pump pumpcharge deck, split flags deck, loop at nice -5, pump.toml beside) | 18:26:01 - 19:24:10 | 58 min 9 s | 3050 s | 428 s | 326 s, beside | 14 955 MB | 394 min |
+
+Peak used memory is .ci/run's own sampler (total less available, every 5 s); a 10 s sampler
+beside run AA read its peak, 14.5 GB, 14 minutes in, with the three model corners, three div
+corners, the ring at ff and the loop's wide fit at tt running. Both runs passed (SIGNOFF OPEN on gavotte, every failed row on the
+pending list; SIGNOFF PASS on pump).
+
+What set their length: in run Y2 the loop bench's corners started 7, 10 and 12 minutes in and
+ran beside up to eleven other simulations (load 13-15 on 8 cores); the ff corner took about 42
+minutes and ran alone with its two transistor runs for its last minutes, and the fault cp_mirror_quarter then ran the model bench
+at tt and ss together and at ff after them (10.5 minutes). In run AA the loop's decks ran at
+nice -5: its ff corner started 15 minutes in and ended 47 minutes in, the spec check 4 minutes
+after it, and the faults took 7 minutes with the faster model bench. With about 395
+CPU-minutes of work on 8 cores, 50 minutes is the least a run can take as the benches stand;
+the loop bench's transistor runs (two of about 16 CPU-minutes a corner) are a quarter of it.
+
+**Row figures.** doc/notes/ci-rows.md gives each row at each corner before (runs before/*,
+`signoff sim` on the untouched tree bcc7807; the logic, flow and the loop at ff were not run
+there) and after (run AA, whose figures equal run Y2's). Every row met before is met after,
+except offset_edges at ss: 0 before, 1 after. The inject bench's single tuning leaves the ring
+0.16 % slow at ss where the offset bench's left it 0.35 % fast, and the REF edge 0.3 periods
+early then meets the select gate's race (doc/notes/div8-sel-runt-early-ref-ss.md); the runt is
+the circuit's, not traced, and the row is on the pending list. div_early_ref_edges, missed at
+every corner before, is met after (the div bench's start). Figures that moved by more than
+their bench's resolution:
+- dead_zone 0.884 -> 0.868 at tt and 0.859 -> 0.819 at ff, deadzone_early_vs_zero -7.86 ->
+  -8.03 ps at ff: each offset now has its own time grid; the charges moved by at most 0.002 fC
+  (0.07 ps of Icp), and the ff zero crossing lies beyond +5 ps, where it is extended from the
+  end step, which magnifies the move;
+- select_margin 96.7 -> 102.4 ps at ss and 211.3 -> 294.2 ps at ff: the div bench reads the
+  windows after an injection that met FB, not the one after its start-up (pending key
+  select-margin-window);
+- pfd_late_dn_spread -0.13 -> -0.87 ps at tt, 5.49 -> -0.48 ps at ff (limit ±20 ps): the two
+  late cases now run in turn on one PFD and pump, each from its own operating point;
+- div_b_minus_a, div_fall_after_fb, div_late_win_close by 1-13 ps, and offset_late_pump at tt
+  1099.2 -> 1086.5 ps: the div bench's operating-point start and the inject bench's tuning;
+- bandwidth_min and _max by 0.5-0.7 % at ss and ff: the model's charge deck on one copy.
+
+**Still open** (pending key ci-time). The specification aims at 30 minutes; run AA took 58.
+What is left to cut is the loop bench's work: its two transistor runs repeat the same ten
+periods before the phase step, and the stepped run cannot take a coarser step than the held
+one (doc/notes/loop-model-bench-cost.md). Splitting the model's charge deck in two, like its
+flags deck, took the model bench at tt from 242 to 169 s (scratch run h/model3_tt, 3.7 GB); it
+is not in this state, because run AA was the last run of the session.
+
+**Run Y** (`.ci/run` on a clean clone of commit d825428, with the swap file; the session ended
+before it did). At about 12 minutes, with the three deadzone corners of thirteen pumps running
+together, the machine's used memory peaked at 25 145 MB of RAM and swap.
 
 ## History
 
@@ -89,6 +135,9 @@ minutes, inside CI's two hours and outside its 60-minute target.
 - Run C: `.ci/run` on commit edabccf (the pump's schematic), 99 minutes 55 s.
 - The landed main (bcc7807) on a clean clone with an empty HOME: 4845 s (spec 4154 s, faults
   497 s, pump.toml about 3 minutes), ten at a time on the swap file.
+- Run Y: `.ci/run` on commit d825428 with the swap file, eight at a time; not timed to its end
+  (above). The landing of commit a4390be passed CI in 4079 s.
+- Runs Y2 and AA: above.
 
 The earlier analysis, kept for its figures: ngspice 45 takes Sparse 1.3 unless a deck names KLU;
 with KLU the pfd deck ran in about 0.6 of the time with its figures equal to seven digits, the
