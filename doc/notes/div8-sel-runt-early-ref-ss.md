@@ -9,15 +9,27 @@ a slip should: SEL rose at REF's fall (81.18 ns) and the next REF edge (85.89 ns
 ring. The runt crossed half-supply, so the bench saw two SEL rises with no cycle between them.
 UP and DN each gave one pulse and the time-out did not fire.
 
-**Cause.** Not traced. The select gate is meant to keep SEL low when REF is already high as
-PG falls, because REFO acts in the gate that drives SEL. Here REF crossed half-supply about
-180 ps before SEL started to rise, and REFO, one buffer chain later, had not yet held the gate
-when PG fell. The tuning of this run put the ring 0.16 % slow, where the earlier tuning at ss
-put it 0.35 % fast (zero offset 18.5 ps against 71.8 ps). The swept REF therefore met the
-window about 50 ps later than before, inside the race.
+**Cause.** Traced in a scratch run (probe/ss: run AA's sweep800 deck at ss, stopped at 90 ns,
+with REF, REFO, PG, SEL and SELN saved; the same edges as run AA). REF at the dline's input
+crossed half-supply at 75.680 ns; PH4 rose at 75.946 ns and PG fell at 76.003 ns; REFO, the
+delay line's REF tap, rose only at 76.085 ns, 405 ps after REF. So as PG fell, REFO was still
+low, and SEL began to rise through the REFO - PG PMOS pair. 82 ps later REFO rose, cut that
+pull-up and pulled SEL down through its REFO nfet; SEL had reached 1.00 V (half-supply is 0.855 V
+at ss) and crossed it from 76.069 to 76.138 ns, but SELN never fell below 1.61 V, so the hold
+branch never took over. The gate makes the slip decision on REFO against PG with no
+regeneration: any REF edge whose REFO arrives within a few tens of ps of PG's fall leaves a
+partial SEL, and at ss REFO lags REF by about 400 ps, so the race sits at REF about 320 ps ahead
+of PG's fall, which the sweep's edge 0.3 ring periods early reaches with this tuning. The
+tuning of this run put the ring 0.16 % slow, where the earlier tuning at ss put it 0.35 % fast
+(zero offset 18.5 ps against 71.8 ps), so the swept REF met the window about 50 ps later than
+before, inside the race. Another tuning would move the race to another REF lead, not remove it.
 
-**Fix.** Open. Probe PG, REFO and the SEL gate's inner node through this edge, then find the
-REF lead at which the runt appears, at ss and at the slow-cold crossing.
+**Fix.** Open. The decision needs regeneration: a SEL gate whose partial rise either completes or
+is pulled back below the multiplexer's threshold (a mutual-exclusion element between REFO's rise
+and PG's fall, or a hold branch that takes over before SEL reaches the multiplexer), run through
+the div, inject, deadzone and loop benches and the crossings.
 
 **Runs.** `signoff sim signoff/gavotte.toml inject --corner ss` (run inject_final_ss): window
 counts [8, 8, 0, 8, ...] at 800 MHz and all 8 at 640 MHz.
+Scratch run probe/ss: the inject bench's sweep800 deck of run AA (`.ci/run` on 27bec42), at ss,
+run alone in ngspice to 90 ns with REF, REFO, PG, SEL, SELN, PH4, W and FBO saved.
