@@ -92,8 +92,9 @@ the loop bench's transistor runs (two of about 16 CPU-minutes a corner) are a qu
 there) and after (run AA, whose figures equal run Y2's). Every row met before is met after,
 except offset_edges at ss: 0 before, 1 after. The inject bench's single tuning leaves the ring
 0.16 % slow at ss where the offset bench's left it 0.35 % fast, and the REF edge 0.3 periods
-early then meets the select gate's race (doc/notes/div8-sel-runt-early-ref-ss.md); the runt is
-the circuit's, not traced, and the row is on the pending list. div_early_ref_edges, missed at
+early then meets the select gate's race (doc/notes/div8-sel-runt-early-ref-ss.md: REFO rises 82 ps
+after PG falls and the SEL gate does not regenerate); the runt is
+the circuit's, and the row is on the pending list. div_early_ref_edges, missed at
 every corner before, is met after (the div bench's start). Figures that moved by more than
 their bench's resolution:
 - dead_zone 0.884 -> 0.868 at tt and 0.859 -> 0.819 at ff, deadzone_early_vs_zero -7.86 ->
