@@ -37,7 +37,7 @@ GB a corner, and the three deadzone corners alone filled the 23 GB machine. Afte
 | loop | its decks at nice -5: it is the longest chain and starts eighth in the sign-off's order (the locked rows' order), so the other runs fill the cores it leaves | (loop.py) |
 | CI | no swap file; the Makefile runs one simulation a core, at most eight, one for each 2.5 GB available, and runs signoff/pump.toml beside signoff/gavotte.toml on two more | (Makefile, .ci/run) |
 
-**Result, a corner** (CPU-minutes, wall minutes, peak MB; one bench at one corner with
+**Result, a corner** (extracted pump, schematic blocks; CPU-minutes, wall minutes, peak MB; one bench at one corner with
 the run's process tree sampled every 2 s, beside other runs, so wall times include load. Peaks of the
 before runs at tt count the signoff process's threads, about 0.9 GB too much; ss and ff do not).
 
@@ -87,7 +87,8 @@ after it, and the faults took 7 minutes with the faster model bench. With about 
 CPU-minutes of work on 8 cores, 50 minutes is the least a run can take as the benches stand;
 the loop bench's transistor runs (two of about 16 CPU-minutes a corner) are a quarter of it.
 
-**Row figures.** doc/notes/ci-rows.md gives each row at each corner before (runs before/*,
+**Row figures** (every bench on the extracted pump and the other blocks' schematics; the
+model's rows from the sampled model). doc/notes/ci-rows.md gives each row at each corner before (runs before/*,
 `signoff sim` on the untouched tree bcc7807; the logic, flow and the loop at ff were not run
 there) and after (run AA, whose figures equal run Y2's). Every row met before is met after,
 except offset_edges at ss: 0 before, 1 after. The inject bench's single tuning leaves the ring

@@ -9,7 +9,7 @@ a slip should: SEL rose at REF's fall (81.18 ns) and the next REF edge (85.89 ns
 ring. The runt crossed half-supply, so the bench saw two SEL rises with no cycle between them.
 UP and DN each gave one pulse and the time-out did not fire.
 
-**Cause.** Traced in a scratch run (probe/ss: run AA's sweep800 deck at ss, stopped at 90 ns,
+**Cause.** Traced in a scratch run on the schematic blocks and the extracted pump (probe/ss: run AA's sweep800 deck at ss, stopped at 90 ns,
 with REF, REFO, PG, SEL and SELN saved; the same edges as run AA). REF at the dline's input
 crossed half-supply at 75.680 ns; PH4 rose at 75.946 ns and PG fell at 76.003 ns; REFO, the
 delay line's REF tap, rose only at 76.085 ns, 405 ps after REF. So as PG fell, REFO was still

@@ -29,7 +29,7 @@ model copy (about 0.27 GB), so a deck's memory grows with its copies.
 
 The transistor runs, the settling run and their start are unchanged, and the held run keeps
 200 steps a ring cycle. The stepped run was left at 200 steps as well, and a try at 100 showed
-why. The stepped decks of runs h/loop_tt and h/loop_ss were rerun alone with their largest step
+why. The stepped decks of runs h/loop_tt and h/loop_ss (extracted pump, schematic blocks) were rerun alone with their largest step
 doubled (12.5 ps, 340-355 CPU-s each against about 1000 s at 200; scratch runs step100_tt and
 step100_ss) and read against the same held runs. The response moved by 3-5 ps at every edge:
 -95.7, 12.6, 16.9 ps against -100.4, 8.7, 13.8 ps at tt. The loop gain agreement went from
