@@ -705,8 +705,9 @@ def pfd_flags(corner, window):
 
     def deck(name, ks):
         """The copies ks (indices into offsets) on one grid: EARLY's and WIDE's run as two
-        decks side by side, four copies each, so that the flags take half the wall time of
-        one deck of eight (about 1 GB each instead of 2.1 GB for the eight)."""
+        decks side by side, four copies each, so that the flags take about half the wall time
+        of one deck of eight (93-102 s against 336 s beside other runs; the model bench's peak
+        stayed near 3.1 GB, runs h/model2_*, where the deck of eight alone held 2.1 GB)."""
         lines = [f"Vdd vdd 0 {vdd:g}"]
         for k in ks:
             offset = offsets[k]
