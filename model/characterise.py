@@ -706,8 +706,10 @@ def pfd_flags(corner, window):
     def deck(name, ks):
         """The copies ks (indices into offsets) on one grid: EARLY's and WIDE's run as two
         decks side by side, four copies each, so that the flags take about half the wall time
-        of one deck of eight (93-102 s against 336 s beside other runs; the model bench's peak
-        stayed near 3.1 GB, runs h/model2_*, where the deck of eight alone held 2.1 GB)."""
+        of one deck of eight: 93-102 s each in runs h/model2_* (three corners side by side),
+        against 336 s for the deck of eight in CI run Y2 under more load, so the two do not
+        compare exactly. The model bench's peak stayed near 3.1 GB; the deck of eight alone
+        had held 2.1 GB."""
         lines = [f"Vdd vdd 0 {vdd:g}"]
         for k in ks:
             offset = offsets[k]
