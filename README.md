@@ -181,7 +181,8 @@ buffer settling outside ±1 mV at tt and ss.
 signoff/gavotte.toml (one simulation a core, at most eight, one for each 2.5 GB available) with
 signoff/pump.toml beside it on two more, and prints `signoff/pending`. It needs no swap file. Run
 AA (a clean clone of commit 27bec42, HOME unset, 8 cores) started at 18:26:01 UTC, ended at
-19:24:10 (58 minutes) and peaked at 14 955 MB of used memory; the cost of each bench and each
+19:24:10 (58 minutes) and peaked at 14 955 MB of used memory; run AB, the last one, on commit
+36d62a6, took 57 minutes 40 s (20:05:46 to 21:03:26 UTC) at a peak of 14 579 MB; the cost of each bench and each
 row's figure before and after the cuts are in doc/notes/ci-time.md and ci-rows.md. The
 specification aims at 30 minutes (pending key ci-time). Other verbs: `make ring` (or pump, pumptran, deadzone,
 div, bias, outbuf, pfd, pfdearly, pumpstart, inject, model, logic) runs one bench at `CORNER`

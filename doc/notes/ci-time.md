@@ -4,7 +4,7 @@
 file and ten simulations at a time; earlier runs took 138-158 minutes (History, below). The
 sign-off cost about 650-700 CPU-minutes, the deadzone, model and loop benches each held 6.5-8.9
 GB a corner, and the three deadzone corners alone filled the 23 GB machine. After the changes below,
-`.ci/run` on a clean clone took 58 minutes with no swap file, at a peak of 15.0 GB (run AA).
+`.ci/run` on a clean clone took 58 minutes with no swap file, at a peak of 15.0 GB (runs AA and AB).
 
 **Cause.** Read off the benches and runs before/* (`signoff sim signoff/gavotte.toml BENCH
 --corner c -j 1` on the untouched tree, commit bcc7807, niced beside the work below):
@@ -65,13 +65,14 @@ their CPU-minutes compare. The model's two flags decks take about 1 CPU-minute m
 deck of eight, for about 2 minutes less wall at each corner (the fault cp_mirror_quarter runs
 the model bench at three corners after the spec check).
 
-**Runs Y2 and AA.** `.ci/run` on clean clones, HOME unset, 8 cores, no swap file (the
+**Runs Y2, AA and AB.** `.ci/run` on clean clones, HOME unset, 8 cores, no swap file (the
 machine's 23.5 GB of RAM only), each alone on the machine:
 
 | run | commit | start - end (UTC) | wall | spec check | faults | pump.toml | peak used memory | CPU (user) |
 |---|---|---|---|---|---|---|---|---|
 | Y2 | f8fa388 (one-pump deadzone deck, no swap, eight at a time) | 16:58:38 - 18:06:43 | 68 min 5 s | 3247 s | 636 s | 186 s, after | 17 902 MB | 407 min |
 | AA | 27bec42 (also: one-pump pumpcharge deck, split flags deck, loop at nice -5, pump.toml beside) | 18:26:01 - 19:24:10 | 58 min 9 s | 3050 s | 428 s | 326 s, beside | 14 955 MB | 394 min |
+| AB | 36d62a6 (the same code as AA; later commits notes and one docstring), clone in a fresh temporary folder | 20:05:46 - 21:03:26 | 57 min 40 s | 3002 s | 449 s | 257 s, beside | 14 579 MB | 391 min |
 
 Peak used memory is .ci/run's own sampler (total less available, every 5 s); a 10 s sampler
 beside run AA read its peak, 14.5 GB, 14 minutes in, with the three model corners, three div
@@ -139,7 +140,7 @@ together, the machine's used memory peaked at 25 145 MB of RAM and swap.
   497 s, pump.toml about 3 minutes), ten at a time on the swap file.
 - Run Y: `.ci/run` on commit d825428 with the swap file, eight at a time; not timed to its end
   (above). The landing of commit a4390be passed CI in 4079 s.
-- Runs Y2 and AA: above.
+- Runs Y2, AA and AB: above.
 
 The earlier analysis, kept for its figures: ngspice 45 takes Sparse 1.3 unless a deck names KLU;
 with KLU the pfd deck ran in about 0.6 of the time with its figures equal to seven digits, the
