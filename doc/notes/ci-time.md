@@ -76,8 +76,10 @@ machine's 23.5 GB of RAM only), each alone on the machine:
 
 Peak used memory is .ci/run's own sampler (total less available, every 5 s); a 10 s sampler
 beside run AA read its peak, 14.5 GB, 14 minutes in, with the three model corners, three div
-corners, the ring at ff and the loop's wide fit at tt running. Both runs passed (SIGNOFF OPEN on gavotte, every failed row on the
-pending list; SIGNOFF PASS on pump).
+corners, the ring at ff and the loop's wide fit at tt running. All three passed (SIGNOFF OPEN
+on gavotte, every failed row on the pending list; SIGNOFF PASS on pump). Run AB's clone sat in
+a temporary folder with no ../shared beside it, so signoff's lock check read not applicable
+there; it passed in runs Y2 and AA.
 
 What set their length: in run Y2 the loop bench's corners started 7, 10 and 12 minutes in and
 ran beside up to eleven other simulations (load 13-15 on 8 cores); the ff corner took about 42
