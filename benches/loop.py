@@ -698,8 +698,11 @@ def main():
     band, measured = band_search()
     vc_lock, kv, icp, pts = lock_voltage(band, measured)
     wide = [vc_lock - FIT_WIDE_V, vc_lock, vc_lock + FIT_WIDE_V]
-    vc_wide, _, ((preset, slope), (c1, c2)) = lock_voltage_fit(
-        band, icp, wide, "w", FIT_STEPS, then=[(trim_preset, vc_lock, icp), (filter_caps,)])
+    # Run the trim deck beside the wide fit: it needs only the lock voltage between the hold
+    # levels, and after the fit it added 80 s to the chain at ff (run AA)
+    (vc_wide, _, ((c1, c2),)), (preset, slope) = characterise.side_by_side(
+        (lock_voltage_fit, band, icp, wide, "w", FIT_STEPS, [(filter_caps,)]),
+        (trim_preset, vc_lock, icp))
     log(f"lock voltage {vc_wide:.4f} V on the transistors ({vc_lock:.4f} V between the hold "
         f"levels)")
 
