@@ -138,10 +138,10 @@ optran 1 1 1 50p 60n 0
 LOOP_NICE = -5
 
 
-def ahead_of_other_runs():
-    """In the child before ngspice starts: take the loop's priority where that is allowed."""
+def ahead_of_other_runs(pid):
+    """Give a started ngspice the loop's priority where that is allowed."""
     try:
-        os.setpriority(os.PRIO_PROCESS, 0, LOOP_NICE)
+        os.setpriority(os.PRIO_PROCESS, pid, LOOP_NICE)
     except OSError:
         pass
 
@@ -159,9 +159,11 @@ def ngspice(name, deck):
     out = WORK / f"{name}.log"
     sp.write_text(deck)
     t0 = time.time()
-    res = subprocess.run(["ngspice", "-b", "-o", str(out), str(sp)], cwd=WORK,
-                         stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT,
-                         preexec_fn=ahead_of_other_runs)
+    # Set the priority from here, not in a preexec_fn, which is unsafe with the bench's threads
+    with subprocess.Popen(["ngspice", "-b", "-o", str(out), str(sp)], cwd=WORK,
+                          stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT) as proc:
+        ahead_of_other_runs(proc.pid)
+        res = subprocess.CompletedProcess(proc.args, proc.wait())
     text = out.read_text(errors="replace") if out.exists() else ""
     log(f"{name}: ngspice exit {res.returncode} after {time.time() - t0:.0f} s")
     bad = [ln for ln in text.splitlines()
