@@ -24,12 +24,40 @@ tuning of this run put the ring 0.16 % slow, where the earlier tuning at ss put 
 (zero offset 18.5 ps against 71.8 ps), so the swept REF met the window about 50 ps later than
 before, inside the race. Another tuning would move the race to another REF lead, not remove it.
 
-**Fix.** Open. The decision needs regeneration: a SEL gate whose partial rise either completes or
-is pulled back below the multiplexer's threshold (a mutual-exclusion element between REFO's rise
-and PG's fall, or a hold branch that takes over before SEL reaches the multiplexer), run through
-the div, inject, deadzone and loop benches and the crossings.
+**Fix.** Open; the cells are unchanged. A sweep of the REF edge around the race (scratch race
+decks: run AA's sweep800 deck at ss, stopped at 78 ns, the edge 0.3 ring periods early moved
+by a step) shows how wide it is. On the present gate every step from -48 to +44 ps in 4 ps steps
+left a partial SEL. Its peak grew from 0.41 V to 1.56 V, it stayed above half-supply for up to
+380 ps, and from +24 ps on the REF edge passed the multiplexer through a SEL of 1.2-1.4 V. At
++48 ps SEL completed after a 0.19 V dip. The largest SEL that did not complete reached 1.56 V.
+
+Two regenerative gates were tried in scratch and not kept:
+
+1. A skewed feedback inverter on SEL (nfet W=2, regular or low-Vt, pfet W=0.42) that cut the
+   REFO pull-down and held SEL's pull-up. SEL still stopped at up to 0.86 V and fell back,
+   because SEL rises as fast as REFO cuts it off and the inverter answers too late.
+2. A cross-coupled pair, PG = !((PH4 & U | V) & RS) and RS = !(REFO & PG), with SEL charged
+   from RS through the PG PMOS so that it moves only once the pair has resolved. Every step of
+   the race sweep gave a clean SEL (1 ps steps from -189 to -181 ps, 10 ps steps from -210 to
+   -160 ps). SEL stayed low up to -190 ps and rose fully from -189 ps, at worst 677 ps after
+   PH4. The inject bench at ss met offset_edges (0, all windows 8, scratch run inject_ss on this
+   cell). The div bench at ss (scratch run div_ss on this cell) missed two rows, though.
+   select_margin read 89.4 ps because a fell from 142.5 to 117.3 ps, since PG now falls through
+   a four-high stack and SEL charges from RS. div_slip read 0 because REF early by a + 250 ps
+   was injected. RS carries the stack's input and SEL's path, so it falls about 150 ps after
+   REFO rises, which moves the slip point about 190 ps earlier in REF. A stronger and lighter
+   RS moved the point back by 40-90 ps but slowed SEL's rise by another 11 ps. With SEL
+   charged from VDD instead, the pair hung mid-rail for up to 300 ps and SEL followed PG to
+   1.39 V.
+
+A fix must keep both figures that the present gate gets from REFO acting in SEL's own
+pull-up: the slip point at a + tap + one gate (see the note "div8: SEL runt when REF rises
+shortly before the window opens") and SEL's rise time. So the regeneration must stay off SEL's
+rise path.
 
 **Runs.** `signoff sim signoff/gavotte.toml inject --corner ss` (run inject_final_ss): window
 counts [8, 8, 0, 8, ...] at 800 MHz and all 8 at 640 MHz.
 Scratch run probe/ss: the inject bench's sweep800 deck of run AA (`.ci/run` on 27bec42), at ss,
 run alone in ngspice to 90 ns with REF, REFO, PG, SEL, SELN, PH4, W and FBO saved.
+Scratch race decks: run AA's sweep800 deck at ss with the REF edge moved and the cell under
+test swapped in, four at a time, 75 s each.
