@@ -28,12 +28,12 @@ before, inside the race. Another tuning would move the race to another REF lead,
 decks: run AA's sweep800 deck at ss, stopped at 78 ns, the edge 0.3 ring periods early moved
 by a step) shows how wide it is. On the present gate every step from -48 to +44 ps in 4 ps steps
 left a partial SEL. Its peak grew from 0.41 V to 1.56 V, it stayed above half-supply for up to
-380 ps, and from +24 ps on the REF edge passed the multiplexer through a SEL of 1.2-1.4 V. At
+380 ps, and from +36 ps on the REF edge passed the multiplexer while SEL was at 1.2-1.5 V. At
 +48 ps SEL completed after a 0.19 V dip. The largest SEL that did not complete reached 1.56 V.
 
 Two regenerative gates were tried in scratch and not kept:
 
-1. A skewed feedback inverter on SEL (nfet W=2, regular or low-Vt, pfet W=0.42) that cut the
+1. A skewed feedback inverter on SEL (nfet W=2-3, regular or low-Vt, pfet W=0.42) that cut the
    REFO pull-down and held SEL's pull-up. SEL still stopped at up to 0.86 V and fell back,
    because SEL rises as fast as REFO cuts it off and the inverter answers too late.
 2. A cross-coupled pair, PG = !((PH4 & U | V) & RS) and RS = !(REFO & PG), with SEL charged
@@ -44,11 +44,11 @@ Two regenerative gates were tried in scratch and not kept:
    cell). The div bench at ss (scratch run div_ss on this cell) missed two rows, though.
    select_margin read 89.4 ps because a fell from 142.5 to 117.3 ps, since PG now falls through
    a four-high stack and SEL charges from RS. div_slip read 0 because REF early by a + 250 ps
-   was injected. RS carries the stack's input and SEL's path, so it falls about 150 ps after
-   REFO rises, which moves the slip point about 190 ps earlier in REF. A stronger and lighter
+   was injected. RS carries the stack's input and SEL's path, so it falls about 100 ps after
+   REFO rises, which moves the slip point about 200 ps earlier in REF. A stronger and lighter
    RS moved the point back by 40-90 ps but slowed SEL's rise by another 11 ps. With SEL
-   charged from VDD instead, the pair hung mid-rail for up to 300 ps and SEL followed PG to
-   1.39 V.
+   charged from VDD instead, the pair hung mid-rail for up to 300 ps and SEL followed PG to as
+   much as 1.39 V.
 
 A fix must keep both figures that the present gate gets from REFO acting in SEL's own
 pull-up: the slip point at a + tap + one gate (see the note "div8: SEL runt when REF rises
