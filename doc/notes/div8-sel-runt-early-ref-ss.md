@@ -31,7 +31,7 @@ left a partial SEL. Its peak grew from 0.41 V to 1.56 V, it stayed above half-su
 380 ps, and from +36 ps on the REF edge passed the multiplexer while SEL was at 1.2-1.5 V. At
 +48 ps SEL completed after a 0.19 V dip. The largest SEL that did not complete reached 1.56 V.
 
-Two regenerative gates were tried in scratch and not kept:
+Three regenerative gates were tried in scratch and not kept:
 
 1. A skewed feedback inverter on SEL (nfet W=2-3, regular or low-Vt, pfet W=0.42) that cut the
    REFO pull-down and held SEL's pull-up. SEL still stopped at up to 0.86 V and fell back,
@@ -49,6 +49,10 @@ Two regenerative gates were tried in scratch and not kept:
    RS moved the point back by 40-90 ps but slowed SEL's rise by another 11 ps. With SEL
    charged from VDD instead, the pair hung mid-rail for up to 300 ps and SEL followed PG to as
    much as 1.39 V.
+3. The present gate with its hold branch and REFO cut driven from a small copy of itself,
+   K = !PG & (!REFO | K) (W=1-2, with a skewed inverter). K decides sooner than SEL, but SEL's
+   own pull-up is still cut by REFO. SEL completed from +20 ps instead of +48 ps, and a SEL
+   that did not complete still reached 1.16 V.
 
 A fix must keep both figures that the present gate gets from REFO acting in SEL's own
 pull-up: the slip point at a + tap + one gate (see the note "div8: SEL runt when REF rises
