@@ -55,9 +55,8 @@ Three regenerative gates were tried in scratch and not kept:
    that did not complete still reached 1.16 V.
 
 A fix must keep both figures that the present gate gets from REFO acting in SEL's own
-pull-up: the slip point at a + tap + one gate (see the note "div8: SEL runt when REF rises
-shortly before the window opens") and SEL's rise time. So the regeneration must stay off SEL's
-rise path.
+pull-up: the slip point at a + tap + one gate (the div bench's div_slip row) and SEL's rise
+time. So the regeneration must stay off SEL's rise path.
 
 **Runs.** `signoff sim signoff/gavotte.toml inject --corner ss` (run inject_final_ss): window
 counts [8, 8, 0, 8, ...] at 800 MHz and all 8 at 640 MHz.
