@@ -59,6 +59,8 @@ of CI runs is in doc/notes/ci-time.md):
 - **V**: `.ci/run` on a clean clone of commit 63d8aec (the same cells; the loop's trim check).
 - **AA**: `.ci/run` on a clean clone of commit 27bec42 (the same cells; the deadzone and
   pump-charge benches on one pump run offset by offset), 58 minutes with no swap file.
+- **AC**: `.ci/run` on a clean clone of commit 2e8ab54 (the same cells and figures as AA, and
+  the own row pump_icp_nominal), 52 minutes 29 s with no swap file.
 - **t4**: `signoff sim signoff/gavotte.toml loop --corner c` on the two-run loop bench
   (doc/notes/loop-two-runs.md). **hs/ss**: run t4/loop_ss's held deck at 400 steps a ring cycle.
 - **h/\***: `signoff sim signoff/gavotte.toml BENCH --corner c -j 1` on the shortened benches of
@@ -180,10 +182,9 @@ buffer settling outside ±1 mV at tt and ss.
 `.ci/run` installs what it uses, calls `make test`, then draws the pump and runs `signoff run` on
 signoff/gavotte.toml (one simulation a core, at most eight, one for each 2.5 GB available) with
 signoff/pump.toml beside it on two more, and prints `signoff/pending`. It needs no swap file. Run
-AA (a clean clone of commit 27bec42, HOME unset, 8 cores) started at 18:26:01 UTC, ended at
-19:24:10 (58 minutes) and peaked at 14 955 MB of used memory; run AB, the last one, on commit
-36d62a6, took 57 minutes 40 s (20:05:46 to 21:03:26 UTC) at a peak of 14 579 MB; the cost of each bench and each
-row's figure before and after the cuts are in doc/notes/ci-time.md and ci-rows.md. The
+AC, the last one (a clean clone of commit 2e8ab54, HOME unset, 8 cores), started at 23:59:21
+UTC on 24 December, ended at 00:51:50 (52 minutes 29 s) and peaked at 14 544 MB of used memory; the cost of
+each bench and each row's figure before and after the cuts are in doc/notes/ci-time.md and ci-rows.md. The
 specification aims at 30 minutes (pending key ci-time). Other verbs: `make ring` (or pump, pumptran, deadzone,
 div, bias, outbuf, pfd, pfdearly, pumpstart, inject, model, logic) runs one bench at `CORNER`
 (default tt); `make flow` the logic through the stock OpenROAD flow; `make loop80` the loop bench

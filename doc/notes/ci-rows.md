@@ -93,6 +93,27 @@ the model bench measured on those cells.
 | flow_setup_fast | tt | none | 2.2998 | ns |
 | flow_hold_fast | tt | none | 0.1401 | ns |
 | flow_derate | tt | none | 5.0 | % |
+| align_releases | ff | 6.0 | 6 |  |
+| align_releases | ss | 6.0 | 6 |  |
+| align_releases | tt | 6.0 | 6 |  |
+| align_release | ff | 0.0 | 0 |  |
+| align_release | ss | 6.0 | 6 |  |
+| align_release | tt | 3.0 | 3 |  |
+| offset_edges | ff | 0.0 | 0 |  |
+| offset_edges | ss | 0.0 | 1 |  |
+| offset_edges | tt | 0.0 | 0 |  |
+| offset_pulses | ff | 0.0 | 0 |  |
+| offset_pulses | ss | 0.0 | 0 |  |
+| offset_pulses | tt | 0.0 | 0 |  |
+| offset_sign | ff | 0.0 | 0 |  |
+| offset_sign | ss | 0.0 | 0 |  |
+| offset_sign | tt | 0.0 | 0 |  |
+| offset_late_pump | ff | 810.4 | 809.3 | ps |
+| offset_late_pump | ss | 1530.5 | 1528.1 | ps |
+| offset_late_pump | tt | 1099.2 | 1086.5 | ps |
+| offset_timeouts | ff | 0.0 | 0 |  |
+| offset_timeouts | ss | 0.0 | 0 |  |
+| offset_timeouts | tt | 0.0 | 0 |  |
 | bias_start_pvt | ff temp=-40 vdd=1.71 | 1.0 | 1 |  |
 | bias_start_pvt | ff temp=-40 vdd=1.89 | 1.0 | 1 |  |
 | bias_start_pvt | ff temp=105 vdd=1.71 | 1.0 | 1 |  |
@@ -144,6 +165,15 @@ the model bench measured on those cells.
 | out_power | ff | 1287.97 | 1287.97 | uW |
 | out_power | ss | 1044.96 | 1044.96 | uW |
 | out_power | tt | 1158.12 | 1158.12 | uW |
+| pump_icp_nominal | ff vout=0.5 | none | 27.9121 | uA |
+| pump_icp_nominal | ff vout=0.85 | none | 27.9087 | uA |
+| pump_icp_nominal | ff vout=1.2 | none | 27.8998 | uA |
+| pump_icp_nominal | ss vout=0.5 | none | 30.4945 | uA |
+| pump_icp_nominal | ss vout=0.85 | none | 30.5142 | uA |
+| pump_icp_nominal | ss vout=1.2 | none | 30.5098 | uA |
+| pump_icp_nominal | tt vout=0.5 | none | 29.3274 | uA |
+| pump_icp_nominal | tt vout=0.85 | none | 29.3281 | uA |
+| pump_icp_nominal | tt vout=1.2 | none | 29.3228 | uA |
 | pump_buffer_settle | ff | 0.0181533 | 0.0181533 | mV |
 | pump_buffer_settle | ss | -2.49807 | -2.49807 | mV |
 | pump_buffer_settle | tt | -1.15919 | -1.15919 | mV |
@@ -183,27 +213,6 @@ the model bench measured on those cells.
 | div_late_win_close | ff | 264.636 | 268.577 | ps |
 | div_late_win_close | ss | 544.88 | 545.88 | ps |
 | div_late_win_close | tt | 378.786 | 384.976 | ps |
-| align_releases | ff | 6.0 | 6 |  |
-| align_releases | ss | 6.0 | 6 |  |
-| align_releases | tt | 6.0 | 6 |  |
-| align_release | ff | 0.0 | 0 |  |
-| align_release | ss | 6.0 | 6 |  |
-| align_release | tt | 3.0 | 3 |  |
-| offset_edges | ff | 0.0 | 0 |  |
-| offset_edges | ss | 0.0 | 1 |  |
-| offset_edges | tt | 0.0 | 0 |  |
-| offset_pulses | ff | 0.0 | 0 |  |
-| offset_pulses | ss | 0.0 | 0 |  |
-| offset_pulses | tt | 0.0 | 0 |  |
-| offset_sign | ff | 0.0 | 0 |  |
-| offset_sign | ss | 0.0 | 0 |  |
-| offset_sign | tt | 0.0 | 0 |  |
-| offset_late_pump | ff | 810.4 | 809.3 | ps |
-| offset_late_pump | ss | 1530.5 | 1528.1 | ps |
-| offset_late_pump | tt | 1099.2 | 1086.5 | ps |
-| offset_timeouts | ff | 0.0 | 0 |  |
-| offset_timeouts | ss | 0.0 | 0 |  |
-| offset_timeouts | tt | 0.0 | 0 |  |
 | pump_hold_startup | ff | none | 0.206174 | us |
 | pump_hold_startup | ss | 0.210169 | 0.210169 | us |
 | pump_hold_startup | tt | 0.208454 | 0.208454 | us |

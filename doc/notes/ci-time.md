@@ -4,7 +4,8 @@
 file and ten simulations at a time; earlier runs took 138-158 minutes (History, below). The
 sign-off cost about 650-700 CPU-minutes, the deadzone, model and loop benches each held 6.5-8.9
 GB a corner, and the three deadzone corners alone filled the 23 GB machine. After the changes below,
-`.ci/run` on a clean clone took 58 minutes with no swap file, at a peak of 15.0 GB (runs AA and AB).
+`.ci/run` on a clean clone took 58 minutes with no swap file, at a peak of 15.0 GB (runs AA and AB),
+and 52 minutes 29 s after the last three changes of the table (run AC).
 
 **Cause.** Read off the benches and runs before/* (`signoff sim signoff/gavotte.toml BENCH
 --corner c -j 1` on the untouched tree, commit bcc7807, niced beside the work below):
@@ -36,6 +37,9 @@ GB a corner, and the three deadzone corners alone filled the 23 GB machine. Afte
 | model | the EARLY and WIDE copies (four each) as two decks side by side instead of one of eight | loop-model-bench-cost.md |
 | loop | its decks at nice -5: it is the longest chain and starts eighth in the sign-off's order (the locked rows' order), so the other runs fill the cores it leaves | (loop.py) |
 | CI | no swap file; the Makefile runs one simulation a core, at most eight, one for each 2.5 GB available, and runs signoff/pump.toml beside signoff/gavotte.toml on two more | (Makefile, .ci/run) |
+| fault cp_mirror_quarter | caught by a new own row on the pump bench, pump_icp_nominal (the current at ICP code 3 from the bench's 20 uA reference, 25-35 uA; 27.9-30.5 uA in run AA), instead of bandwidth_min on the model bench at three corners: 7.39 uA at tt with the patch (scratch run h/pump_fault_tt) | (signoff/gavotte.toml) |
+| own rows | the inject bench's rows come first among the own rows, because signoff starts the benches in the order of their first row and the inject bench is the longest of those fed by own rows alone (in run AA it started 27 minutes in and ended last) | (signoff/gavotte.toml) |
+| loop | the trim deck runs beside the wide fit, not after it (80 s off each corner's chain in run AA; at tt the same figures as run h/loop_tt, DJ 2.826 ps and gain agreement 17.39 %, in 1419 s and 59 CPU-minutes beside four other decks, run c/loop_tt); the decks' priority is set after they start rather than in a preexec_fn, which is unsafe beside the bench's threads | (loop.py) |
 
 **Result, a corner** (extracted pump, schematic blocks; CPU-minutes, wall minutes, peak MB; one bench at one corner with
 the run's process tree sampled every 2 s, beside other runs, so wall times include load. Peaks of the
@@ -65,7 +69,7 @@ their CPU-minutes compare. The model's two flags decks take about 1 CPU-minute m
 deck of eight, for about 2 minutes less wall at each corner (the fault cp_mirror_quarter runs
 the model bench at three corners after the spec check).
 
-**Runs Y2, AA and AB.** `.ci/run` on clean clones, HOME unset, 8 cores, no swap file (the
+**Runs Y2, AA, AB and AC.** `.ci/run` on clean clones, HOME unset, 8 cores, no swap file (the
 machine's 23.5 GB of RAM only), each alone on the machine:
 
 | run | commit | start - end (UTC) | wall | spec check | faults | pump.toml | peak used memory | CPU (user) |
@@ -73,13 +77,15 @@ machine's 23.5 GB of RAM only), each alone on the machine:
 | Y2 | f8fa388 (one-pump deadzone deck, no swap, eight at a time) | 16:58:38 - 18:06:43 | 68 min 5 s | 3247 s | 636 s | 186 s, after | 17 902 MB | 407 min |
 | AA | 27bec42 (also: one-pump pumpcharge deck, split flags deck, loop at nice -5, pump.toml beside) | 18:26:01 - 19:24:10 | 58 min 9 s | 3050 s | 428 s | 326 s, beside | 14 955 MB | 394 min |
 | AB | 36d62a6 (the same code as AA; later commits notes and one docstring), clone in a fresh temporary folder | 20:05:46 - 21:03:26 | 57 min 40 s | 3002 s | 449 s | 257 s, beside | 14 579 MB | 391 min |
+| AC | 2e8ab54 (also: the mirror fault on pump_icp_nominal, the inject rows first, the trim deck beside the wide fit) | 23:59:21 - 00:51:50 | 52 min 29 s | 3019 s | 118 s | 269 s, beside | 14 544 MB | 376 min |
 
 Peak used memory is .ci/run's own sampler (total less available, every 5 s); a 10 s sampler
 beside run AA read its peak, 14.5 GB, 14 minutes in, with the three model corners, three div
-corners, the ring at ff and the loop's wide fit at tt running. All three passed (SIGNOFF OPEN
+corners, the ring at ff and the loop's wide fit at tt running. All four passed (SIGNOFF OPEN
 on gavotte, every failed row on the pending list; SIGNOFF PASS on pump). Run AB's clone sat in
 a temporary folder with no ../shared beside it, so signoff's lock check read not applicable
-there; it passed in runs Y2 and AA.
+there; it passed in runs Y2, AA and AC. The landing of commit cc17c5a (the code of runs AA and AB)
+passed CI in 3727 s on the machine that lands submissions, 1.07 times run AA's time here.
 
 What set their length: in run Y2 the loop bench's corners started 7, 10 and 12 minutes in and
 ran beside up to eleven other simulations (load 13-15 on 8 cores); the ff corner took about 42
@@ -89,16 +95,24 @@ nice -5: its ff corner started 15 minutes in and ended 47 minutes in, the spec c
 after it, and the faults took 7 minutes with the faster model bench. With about 395
 CPU-minutes of work on 8 cores, 50 minutes is the least a run can take as the benches stand;
 the loop bench's transistor runs (two of about 16 CPU-minutes a corner) are a quarter of it.
+In run AC the faults took 118 s: the mirror fault reran nine nominal pump runs instead of the
+model bench at three corners. The inject bench started 16 minutes in instead of 27, but its ff
+corner still waited for a free slot until 28 minutes in (the ring at ff, the div at ff and
+the flow ended then) and ended last, at 50 minutes; the loop at ff started 15 minutes in and
+ended at 47. The load average read 13.4 at 19 minutes in. With 376 CPU-minutes on 8 cores,
+the spec check's floor is about 47 minutes.
 
 **Row figures** (every bench on the extracted pump and the other blocks' schematics; the
 model's rows from the sampled model). doc/notes/ci-rows.md gives each row at each corner before (runs before/*,
 `signoff sim` on the untouched tree bcc7807; the logic, flow and the loop at ff were not run
-there) and after (run AA, whose figures equal run Y2's). Every row met before is met after,
+there) and after (run AC, whose figures equal runs AA's and Y2's; run AC adds the row
+pump_icp_nominal, 27.90-30.51 uA). Every row met before is met after,
 except offset_edges at ss: 0 before, 1 after. The inject bench's single tuning leaves the ring
 0.16 % slow at ss where the offset bench's left it 0.35 % fast, and the REF edge 0.3 periods
 early then meets the select gate's race (doc/notes/div8-sel-runt-early-ref-ss.md: REFO rises 82 ps
 after PG falls and the SEL gate does not regenerate); the runt is
-the circuit's, and the row is on the pending list. div_early_ref_edges, missed at
+the circuit's, and the row is on the pending list with three attempts at a regenerative
+select gate, none kept (the same note). div_early_ref_edges, missed at
 every corner before, is met after (the div bench's start). Figures that moved by more than
 their bench's resolution:
 - dead_zone 0.884 -> 0.868 at tt and 0.859 -> 0.819 at ff, deadzone_early_vs_zero -7.86 ->
@@ -114,12 +128,13 @@ their bench's resolution:
   1099.2 -> 1086.5 ps: the div bench's operating-point start and the inject bench's tuning;
 - bandwidth_min and _max by 0.5-0.7 % at ss and ff: the model's charge deck on one copy.
 
-**Still open** (pending key ci-time). The specification aims at 30 minutes; run AA took 58.
+**Still open** (pending key ci-time). The specification aims at 30 minutes; run AC took 52.
 What is left to cut is the loop bench's work: its two transistor runs repeat the same ten
 periods before the phase step, and the stepped run cannot take a coarser step than the held
 one (doc/notes/loop-model-bench-cost.md). Splitting the model's charge deck in two, like its
 flags deck, took the model bench at tt from 242 to 169 s (scratch run h/model3_tt, 3.7 GB); it
-is not in this state, because run AA was the last run of the session.
+is not in this state: with the mirror fault on the pump bench, the model bench no longer runs
+after the spec check, and its corners end well before the loop's.
 
 **Run Y** (`.ci/run` on a clean clone of commit d825428, with the swap file; the session ended
 before it did). At about 12 minutes, with the three deadzone corners of thirteen pumps running
@@ -142,7 +157,7 @@ together, the machine's used memory peaked at 25 145 MB of RAM and swap.
   497 s, pump.toml about 3 minutes), ten at a time on the swap file.
 - Run Y: `.ci/run` on commit d825428 with the swap file, eight at a time; not timed to its end
   (above). The landing of commit a4390be passed CI in 4079 s.
-- Runs Y2, AA and AB: above.
+- Runs Y2, AA, AB and AC: above.
 
 The earlier analysis, kept for its figures: ngspice 45 takes Sparse 1.3 unless a deck names KLU;
 with KLU the pfd deck ran in about 0.6 of the time with its figures equal to seven digits, the
