@@ -163,13 +163,13 @@ def ngspice(name, deck):
     with subprocess.Popen(["ngspice", "-b", "-o", str(out), str(sp)], cwd=WORK,
                           stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT) as proc:
         ahead_of_other_runs(proc.pid)
-        res = subprocess.CompletedProcess(proc.args, proc.wait())
+        returncode = proc.wait()
     text = out.read_text(errors="replace") if out.exists() else ""
-    log(f"{name}: ngspice exit {res.returncode} after {time.time() - t0:.0f} s")
+    log(f"{name}: ngspice exit {returncode} after {time.time() - t0:.0f} s")
     bad = [ln for ln in text.splitlines()
            if ln.lower().startswith(("error", "fatal")) or "timestep too small" in ln.lower()]
-    if res.returncode != 0 or bad:
-        raise RuntimeError(f"{name}: ngspice failed ({res.returncode}): "
+    if returncode != 0 or bad:
+        raise RuntimeError(f"{name}: ngspice failed ({returncode}): "
                            + "; ".join(bad[:3]) + f" (see {out})")
     return text
 
