@@ -5,7 +5,8 @@ file and ten simulations at a time; earlier runs took 138-158 minutes (History, 
 sign-off cost about 650-700 CPU-minutes, the deadzone, model and loop benches each held 6.5-8.9
 GB a corner, and the three deadzone corners alone filled the 23 GB machine. After the changes below,
 `.ci/run` on a clean clone took 58 minutes with no swap file, at a peak of 15.0 GB (runs AA and AB),
-and 52 minutes 29 s after the last three changes of the table (run AC).
+and 52 minutes 29 s after the last three changes of the table (run AC); run AE, on the same
+work, took 48 minutes 22 s.
 
 **Cause.** Read off the benches and runs before/* (`signoff sim signoff/gavotte.toml BENCH
 --corner c -j 1` on the untouched tree, commit bcc7807, niced beside the work below):
@@ -69,7 +70,7 @@ their CPU-minutes compare. The model's two flags decks take about 1 CPU-minute m
 deck of eight, for about 2 minutes less wall at each corner (the fault cp_mirror_quarter runs
 the model bench at three corners after the spec check).
 
-**Runs Y2, AA, AB and AC.** `.ci/run` on clean clones, HOME unset, 8 cores, no swap file (the
+**Runs Y2, AA, AB, AC and AE.** `.ci/run` on clean clones, HOME unset, 8 cores, no swap file (the
 machine's 23.5 GB of RAM only), each alone on the machine:
 
 | run | commit | start - end (UTC) | wall | spec check | faults | pump.toml | peak used memory | CPU (user) |
@@ -78,13 +79,14 @@ machine's 23.5 GB of RAM only), each alone on the machine:
 | AA | 27bec42 (also: one-pump pumpcharge deck, split flags deck, loop at nice -5, pump.toml beside) | 18:26:01 - 19:24:10 | 58 min 9 s | 3050 s | 428 s | 326 s, beside | 14 955 MB | 394 min |
 | AB | 36d62a6 (the same code as AA; later commits notes and one docstring), clone in a fresh temporary folder | 20:05:46 - 21:03:26 | 57 min 40 s | 3002 s | 449 s | 257 s, beside | 14 579 MB | 391 min |
 | AC | 2e8ab54 (also: the mirror fault on pump_icp_nominal, the inject rows first, the trim deck beside the wide fit) | 23:59:21 - 00:51:50 | 52 min 29 s | 3019 s | 118 s | 269 s, beside | 14 544 MB | 376 min |
+| AE | 5acc01b (the work of AC; loop.py keeps ngspice's exit code from `proc.wait()`, comments), clone in a fresh temporary folder, on a freshly started machine | 02:07:54 - 02:56:16 (25 December) | 48 min 22 s | 2760 s | 129 s | 212 s, beside | 14 530 MB | 339 min |
 
 Peak used memory is .ci/run's own sampler (total less available, every 5 s); a 10 s sampler
 beside run AA read its peak, 14.5 GB, 14 minutes in, with the three model corners, three div
-corners, the ring at ff and the loop's wide fit at tt running. All four passed (SIGNOFF OPEN
+corners, the ring at ff and the loop's wide fit at tt running. All five passed (SIGNOFF OPEN
 on gavotte, every failed row on the pending list; SIGNOFF PASS on pump). Run AB's clone sat in
 a temporary folder with no ../shared beside it, so signoff's lock check read not applicable
-there; it passed in runs Y2, AA and AC. The landing of commit cc17c5a (the code of runs AA and AB)
+there, and in run AE's; it passed in runs Y2, AA and AC. The landing of commit cc17c5a (the code of runs AA and AB)
 passed CI in 3727 s on the machine that lands submissions, 1.07 times run AA's time here.
 
 What set their length: in run Y2 the loop bench's corners started 7, 10 and 12 minutes in and
@@ -100,7 +102,9 @@ model bench at three corners. The inject bench started 16 minutes in instead of 
 corner still waited for a free slot until 28 minutes in (the ring at ff, the div at ff and
 the flow ended then) and ended last, at 50 minutes; the loop at ff started 15 minutes in and
 ended at 47. The load average read 13.4 at 19 minutes in. With 376 CPU-minutes on 8 cores,
-the spec check's floor is about 47 minutes.
+the spec check's floor is about 47 minutes. Run AE did the same work: its 273 figures equal
+run AC's as doc/notes/ci-rows.md gives them. It used 339 CPU-minutes against 376, on a machine
+started 2 minutes before it; the cause of that difference was not traced.
 
 **Row figures** (every bench on the extracted pump and the other blocks' schematics; the
 model's rows from the sampled model). doc/notes/ci-rows.md gives each row at each corner before (runs before/*,
@@ -128,7 +132,8 @@ their bench's resolution:
   1099.2 -> 1086.5 ps: the div bench's operating-point start and the inject bench's tuning;
 - bandwidth_min and _max by 0.5-0.7 % at ss and ff: the model's charge deck on one copy.
 
-**Still open** (pending key ci-time). The specification aims at 30 minutes; run AC took 52.
+**Still open** (pending key ci-time). The specification aims at 30 minutes; run AC took 52,
+run AE 48.
 What is left to cut is the loop bench's work: its two transistor runs repeat the same ten
 periods before the phase step, and the stepped run cannot take a coarser step than the held
 one (doc/notes/loop-model-bench-cost.md). Splitting the model's charge deck in two, like its
@@ -157,7 +162,7 @@ together, the machine's used memory peaked at 25 145 MB of RAM and swap.
   497 s, pump.toml about 3 minutes), ten at a time on the swap file.
 - Run Y: `.ci/run` on commit d825428 with the swap file, eight at a time; not timed to its end
   (above). The landing of commit a4390be passed CI in 4079 s.
-- Runs Y2, AA, AB and AC: above.
+- Runs Y2, AA, AB, AC and AE: above.
 
 The earlier analysis, kept for its figures: ngspice 45 takes Sparse 1.3 unless a deck names KLU;
 with KLU the pfd deck ran in about 0.6 of the time with its figures equal to seven digits, the
