@@ -38,7 +38,7 @@ work, took 48 minutes 22 s.
 | model | the EARLY and WIDE copies (four each) as two decks side by side instead of one of eight | loop-model-bench-cost.md |
 | loop | its decks at nice -5: it is the longest chain and starts eighth in the sign-off's order (the locked rows' order), so the other runs fill the cores it leaves | (loop.py) |
 | CI | no swap file; the Makefile runs one simulation a core, at most eight, one for each 2.5 GB available, and runs signoff/pump.toml beside signoff/gavotte.toml on two more | (Makefile, .ci/run) |
-| fault cp_mirror_quarter | caught by a new own row on the pump bench, pump_icp_nominal (the current at ICP code 3 from the bench's 20 uA reference, 25-35 uA; 27.9-30.5 uA in run AA), instead of bandwidth_min on the model bench at three corners: 7.39 uA at tt with the patch (scratch run h/pump_fault_tt) | (signoff/gavotte.toml) |
+| fault cp_mirror_quarter | caught by a new own row on the pump bench, pump_icp_nominal (the current at ICP code 3 from the bench's 20 uA reference, 25-35 uA; 27.9-30.5 uA in runs AC and AE, the row being new after run AA), instead of bandwidth_min on the model bench at three corners: 7.39 uA at tt with the patch (scratch run h/pump_fault_tt) | (signoff/gavotte.toml) |
 | own rows | the inject bench's rows come first among the own rows, because signoff starts the benches in the order of their first row and the inject bench is the longest of those fed by own rows alone (in run AA it started 27 minutes in and ended last) | (signoff/gavotte.toml) |
 | loop | the trim deck runs beside the wide fit, not after it (80 s off each corner's chain in run AA; at tt the same figures as run h/loop_tt, DJ 2.826 ps and gain agreement 17.39 %, in 1419 s and 59 CPU-minutes beside four other decks, run c/loop_tt); the decks' priority is set after they start rather than in a preexec_fn, which is unsafe beside the bench's threads | (loop.py) |
 
@@ -67,8 +67,9 @@ GB. The loop at ff, run alone on the new code (run h/loop_ff), gave the figures 
 DJ 5.224 ps, power 6.2256 mW, model agreement 6.02 %, gain agreement 19.07 % (19.02 % in t4).
 The pump-charge deck's tt runs ran beside run Y2's last minutes, so their wall times are long;
 their CPU-minutes compare. The model's two flags decks take about 1 CPU-minute more than one
-deck of eight, for about 2 minutes less wall at each corner (the fault cp_mirror_quarter runs
-the model bench at three corners after the spec check).
+deck of eight, for about 2 minutes less wall at each corner (in runs up to AB the fault
+cp_mirror_quarter ran the model bench at three corners after the spec check; from run AC on it
+runs the pump bench's nominal runs).
 
 **Runs Y2, AA, AB, AC and AE.** `.ci/run` on clean clones, HOME unset, 8 cores, no swap file (the
 machine's 23.5 GB of RAM only), each alone on the machine:
