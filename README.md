@@ -182,9 +182,9 @@ buffer settling outside ±1 mV at tt and ss.
 `.ci/run` installs what it uses, calls `make test`, then draws the pump and runs `signoff run` on
 signoff/gavotte.toml (one simulation a core, at most eight, one for each 2.5 GB available) with
 signoff/pump.toml beside it on two more, and prints `signoff/pending`. It needs no swap file. Run
-AE, the last one (a clean clone of commit 5acc01b, HOME unset, 8 cores), started at 02:07:54
-UTC on 25 December, ended at 02:56:16 (48 minutes 22 s) and peaked at 14 530 MB of used memory
-(run AC, on the same work: 52 minutes 29 s, 14 544 MB); the cost of
+AG, the last one (a clean clone of commit f79b5c7, HOME unset, 8 cores), started at 04:09:01
+UTC on 25 December, ended at 04:58:52 (49 minutes 52 s) and peaked at 14 562 MB of used memory
+(runs AC and AE, on the same work: 52 minutes 29 s and 48 minutes 22 s); the cost of
 each bench and each row's figure before and after the cuts are in doc/notes/ci-time.md and ci-rows.md. The
 specification aims at 30 minutes (pending key ci-time). Other verbs: `make ring` (or pump, pumptran, deadzone,
 div, bias, outbuf, pfd, pfdearly, pumpstart, inject, model, logic) runs one bench at `CORNER`

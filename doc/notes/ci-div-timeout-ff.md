@@ -22,3 +22,7 @@ minutes, flow 60 minutes (signoff/gavotte.toml). The benches and their rows are 
 other time-outs are at least twice the longest wall time seen in runs AE and AF: ring 90
 against 32, inject 90 against 30, loop 100 against 34, model 45 against 16, deadzone 20 against 6,
 and pumpstart, pumptran and outbuf against 3 minutes or less.
+
+**Run after the fix.** Run AG (`.ci/run` on a clean clone of f79b5c7, 04:09:01 - 04:58:52 UTC,
+49 min 52 s, peak 14 562 MB, 359 CPU-minutes) passed, and every figure equals run AE's. The div
+bench at ff took 34 minutes and the flow 21.

@@ -5,8 +5,8 @@ file and ten simulations at a time; earlier runs took 138-158 minutes (History, 
 sign-off cost about 650-700 CPU-minutes, the deadzone, model and loop benches each held 6.5-8.9
 GB a corner, and the three deadzone corners alone filled the 23 GB machine. After the changes below,
 `.ci/run` on a clean clone took 58 minutes with no swap file, at a peak of 15.0 GB (runs AA and AB),
-and 52 minutes 29 s after the last three changes of the table (run AC); run AE, on the same
-work, took 48 minutes 22 s.
+and 52 minutes 29 s after the last three changes of the table (run AC); runs AE and AG, on the
+same work, took 48 minutes 22 s and 49 minutes 52 s.
 
 **Cause.** Read off the benches and runs before/* (`signoff sim signoff/gavotte.toml BENCH
 --corner c -j 1` on the untouched tree, commit bcc7807, niced beside the work below):
@@ -71,7 +71,7 @@ deck of eight, for about 2 minutes less wall at each corner (in runs up to AB th
 cp_mirror_quarter ran the model bench at three corners after the spec check; from run AC on it
 runs the pump bench's nominal runs).
 
-**Runs Y2, AA, AB, AC, AE and AF.** `.ci/run` on clean clones, HOME unset, 8 cores, no swap file (the
+**Runs Y2, AA, AB, AC, AE, AF and AG.** `.ci/run` on clean clones, HOME unset, 8 cores, no swap file (the
 machine's 23.5 GB of RAM only), each alone on the machine:
 
 | run | commit | start - end (UTC) | wall | spec check | faults | pump.toml | peak used memory | CPU (user) |
@@ -82,6 +82,7 @@ machine's 23.5 GB of RAM only), each alone on the machine:
 | AC | 2e8ab54 (also: the mirror fault on pump_icp_nominal, the inject rows first, the trim deck beside the wide fit) | 23:59:21 - 00:51:50 | 52 min 29 s | 3019 s | 118 s | 269 s, beside | 14 544 MB | 376 min |
 | AE | 5acc01b (the work of AC; loop.py keeps ngspice's exit code from `proc.wait()`, comments), clone in a fresh temporary folder, on a freshly started machine | 02:07:54 - 02:56:16 (25 December) | 48 min 22 s | 2760 s | 129 s | 212 s, beside | 14 530 MB | 339 min |
 | AF | 57e1fa9 (the work of AE; later commits notes) | 03:08:35 - 04:06:29 (25 December) | 57 min 55 s | 3317 s, failed | 145 s | 299 s, beside | 14 495 MB | 422 min |
+| AG | f79b5c7 (the work of AE; the div and flow time-outs 90 and 60 minutes) | 04:09:01 - 04:58:52 (25 December) | 49 min 52 s | 2886 s | 95 s | 264 s, beside | 14 562 MB | 359 min |
 
 Peak used memory is .ci/run's own sampler (total less available, every 5 s); a 10 s sampler
 beside run AA read its peak, 14.5 GB, 14 minutes in, with the three model corners, three div
@@ -89,7 +90,8 @@ corners, the ring at ff and the loop's wide fit at tt running. Runs Y2 to AE pas
 on gavotte, every failed row on the pending list; SIGNOFF PASS on pump). Run AF failed: the div
 bench at ff met its 40-minute time-out in its last run (32 minutes in run AE), so its eleven rows
 read no value at ff (doc/notes/ci-div-timeout-ff.md); the div and flow time-outs are now set from
-the wall times in CI. Run AB's clone sat in
+the wall times in CI, and run AG passed with every figure equal to run AE's (the div bench at ff
+took 34 minutes, the flow 21). Run AB's clone sat in
 a temporary folder with no ../shared beside it, so signoff's lock check read not applicable
 there, and in run AE's; it passed in runs Y2, AA and AC. The landing of commit cc17c5a (the code of runs AA and AB)
 passed CI in 3727 s on the machine that lands submissions, 1.07 times run AA's time here.
@@ -138,7 +140,7 @@ their bench's resolution:
 - bandwidth_min and _max by 0.5-0.7 % at ss and ff: the model's charge deck on one copy.
 
 **Still open** (pending key ci-time). The specification aims at 30 minutes; run AC took 52,
-run AE 48.
+runs AE and AG 48 and 50.
 What is left to cut is the loop bench's work: its two transistor runs repeat the same ten
 periods before the phase step, and the stepped run cannot take a coarser step than the held
 one (doc/notes/loop-model-bench-cost.md). Splitting the model's charge deck in two, like its
@@ -167,7 +169,7 @@ together, the machine's used memory peaked at 25 145 MB of RAM and swap.
   497 s, pump.toml about 3 minutes), ten at a time on the swap file.
 - Run Y: `.ci/run` on commit d825428 with the swap file, eight at a time; not timed to its end
   (above). The landing of commit a4390be passed CI in 4079 s.
-- Runs Y2, AA, AB, AC, AE and AF: above.
+- Runs Y2, AA, AB, AC, AE, AF and AG: above.
 
 The earlier analysis, kept for its figures: ngspice 45 takes Sparse 1.3 unless a deck names KLU;
 with KLU the pfd deck ran in about 0.6 of the time with its figures equal to seven digits, the
