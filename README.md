@@ -176,12 +176,17 @@ buffer settling outside ±1 mV at tt and ss.
 
 ## Two commands
 
-    make          # set up, then run the loop bench at the typical corner and print its figures
+    make          # set up, draw the pump, run the loop bench at tt and print its figures
     make test     # set up, then run the measurement and model tests (pytest)
 
+`make` prints every figure of the loop bench and then the rows it missed. A missed row is a
+result, not a failed command: `make` exits non-zero only when the run itself could not complete
+(signoff judged no row, or a row read no value). At tt it takes about 17 minutes on 8 cores.
+
 `.ci/run` installs what it uses, calls `make test`, then draws the pump and runs `signoff run` on
-signoff/gavotte.toml (one simulation a core, at most eight, one for each 2.5 GB available) with
-signoff/pump.toml beside it on two more, and prints `signoff/pending`. It needs no swap file. Run
+signoff/gavotte.toml with signoff/pump.toml beside it, and prints `signoff/pending` and the run's
+CPU time. The two together start no more simulations than the machine has cores (one slot for
+the pump's configuration, at most eight for the other, one for each 2.5 GB available). It needs no swap file. Run
 AG, the last one (a clean clone of commit f79b5c7, HOME unset, 8 cores), started at 04:09:01
 UTC on 25 December, ended at 04:58:52 (49 minutes 52 s) and peaked at 14 562 MB of used memory
 (runs AC and AE, on the same work: 52 minutes 29 s and 48 minutes 22 s); the cost of
@@ -191,7 +196,10 @@ div, bias, outbuf, pfd, pfdearly, pumpstart, inject, model, logic) runs one benc
 (default tt); `make flow` the logic through the stock OpenROAD flow; `make loop80` the loop bench
 with an 80 MHz reference; `make dj-halfstep` the loop bench at tt with its transistor runs at 400
 steps a ring cycle; `make sweeps` the whole ALIGN-release and REF-offset sweeps at every corner
-(hours, outside CI); `make signoff` the whole sign-off.
+(hours, outside CI); `make crossings` each block's shortest bench and the model at the four
+crossings of the ranges (signoff/crossings/crossings.toml, outside CI, recorded in
+doc/notes/crossings.md); `make signoff` the whole sign-off. Every target that simulates draws
+the pump first.
 
 ## Layout of the project
 

@@ -13,3 +13,8 @@ The flow bench's cases in `flow/` are written by hand in the form of the flow's 
 corner's timing report from `flow/corner_timing.tcl`, the SDC that OpenSTA writes, and the
 route and final metrics of ORFS. Each test in `tests/test_flow_report.py` states its known
 answer; the garbled and partial copies must fail.
+
+The crossings record's cases in `crossings/` are written by hand in the form of `make
+crossings`' run folders: a corner and bench's log as signoff prints it, and its
+`spec/values.csv`. One bias run has two rows missed and one met; one pfd run has a row that
+read no value. `tests/test_crossings.py` states their known answers.
