@@ -10,12 +10,15 @@ export SDC_FILE      = $(MDLL_ROOT)/flow/mdll_logic.sdc
 # The stock reader stops at the package import in module headers
 export SYNTH_HDL_FRONTEND = slang
 
-# Repair against both corners. Slow is the kit's ss library at 100 C and 1.60 V, the
-# nearest below the 1.71 V minimum supply. Fast is its fastest, ff at -40 C and 1.95 V.
+# Repair against every corner. The slow libraries are the kit's ss at 1.60 V, the nearest
+# below the 1.71 V minimum supply, hot and cold. At that supply the -40 C library is the
+# slower for most cells. The fast ones are ff at 1.95 V, hot and cold.
 SKY130_HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export CORNERS             = slow_hot slow_cold fast_cold fast_hot
+export SLOW_HOT_LIB_FILES  = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_COLD_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_COLD_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export FAST_HOT_LIB_FILES  = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1

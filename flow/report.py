@@ -42,6 +42,20 @@ def corner_slacks(text, corner):
     return slacks["setup"], slacks["hold"]
 
 
+def worst_by_side(slacks, sides):
+    """Worst setup and hold slack of each side from every corner's (setup, hold) pair."""
+    if set(slacks) != set(sides):
+        raise ReportError(f"corners timed {sorted(slacks)} are not the corners listed {sorted(sides)}")
+    worst = {}
+    for corner, (setup, hold) in slacks.items():
+        side = sides[corner]
+        if side in worst:
+            setup = min(setup, worst[side][0])
+            hold = min(hold, worst[side][1])
+        worst[side] = (setup, hold)
+    return worst
+
+
 def derate_pct(sdc_text):
     """The smaller of the early and late derates (percent) that an SDC sets on cells and nets."""
     early, late = {}, {}

@@ -13,14 +13,18 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from flow.report import (ReportError, corner_slacks, derate_pct, design_figures,  # noqa: E402
-                         route_violations)
+                         route_violations, worst_by_side)
 
 DESIGN = "mdll_logic"
 PLATFORM = "sky130hd"
 LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+
+# Corner, its Liberty and the side whose rows take the worse of its libraries
 CORNERS = {
-    "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
-    "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+    "slow_hot": ("sky130_fd_sc_hd__ss_100C_1v60.lib", "slow"),
+    "slow_cold": ("sky130_fd_sc_hd__ss_n40C_1v60.lib", "slow"),
+    "fast_cold": ("sky130_fd_sc_hd__ff_n40C_1v95.lib", "fast"),
+    "fast_hot": ("sky130_fd_sc_hd__ff_100C_1v95.lib", "fast"),
 }
 
 # One thread: the bench takes one of signoff's slots
@@ -88,7 +92,7 @@ def main():
     results = work / "results" / PLATFORM / DESIGN / "base"
     reports = work / "reports" / PLATFORM / DESIGN / "base"
     logs = work / "logs" / PLATFORM / DESIGN / "base"
-    for lib in CORNERS.values():
+    for lib, _ in CORNERS.values():
         need(pdk / LIBRARY / lib)
 
     env = dict(os.environ, MDLL_ROOT=str(ROOT), WORK_HOME=str(work), FLOW_HOME=str(home),
@@ -109,7 +113,7 @@ def main():
 
     # Time each corner alone on the routed design
     slacks = {}
-    for corner, lib in CORNERS.items():
+    for corner, (lib, _) in CORNERS.items():
         report = reports / f"6_final_timing_{corner}.rpt"
         corner_env = dict(env, FLOW_CORNER=corner, FLOW_CORNER_LIB=str(pdk / LIBRARY / lib),
                           FLOW_RESULTS=str(results), FLOW_CORNER_REPORT=str(report))
@@ -131,18 +135,22 @@ def main():
     derate = derate_pct(need(results / "6_final.sdc").read_text())
     cells, area = design_figures(need(logs / "6_report.json").read_text())
 
-    figures = {
-        "route_violations": violations,
-        "setup_slack_slow_ns": round(slacks["slow"][0], 4),
-        "hold_slack_slow_ns": round(slacks["slow"][1], 4),
-        "setup_slack_fast_ns": round(slacks["fast"][0], 4),
-        "hold_slack_fast_ns": round(slacks["fast"][1], 4),
+    # Each side's rows read the worse of its libraries
+    figures = {"route_violations": violations}
+    sides = {corner: side for corner, (_, side) in CORNERS.items()}
+    for side, (setup, hold) in worst_by_side(slacks, sides).items():
+        figures[f"setup_slack_{side}_ns"] = round(setup, 4)
+        figures[f"hold_slack_{side}_ns"] = round(hold, 4)
+    for corner, (setup, hold) in slacks.items():
+        figures[f"setup_slack_{corner}_ns"] = round(setup, 4)
+        figures[f"hold_slack_{corner}_ns"] = round(hold, 4)
+    figures.update({
         "derate_pct": derate,
         "cells": cells,
         "area_um2": area,
         "cpu_s": round(cpu_s),
         "wall_s": round(wall_s),
-    }
+    })
     for name, value in figures.items():
         print(f"{name} = {value}", flush=True)
     return 0

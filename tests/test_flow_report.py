@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from flow.report import ReportError, corner_slacks, derate_pct, design_figures, route_violations
+from flow.report import (ReportError, corner_slacks, derate_pct, design_figures, route_violations,
+                         worst_by_side)
 
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
 
@@ -38,6 +39,18 @@ def test_bad_timing_report_fails(name):
 def test_empty_timing_report_fails():
     with pytest.raises(ReportError):
         corner_slacks("", "slow")
+
+
+def test_each_side_takes_its_worse_library():
+    slacks = {"slow_hot": (0.13, 0.35), "slow_cold": (-0.51, 0.41),
+              "fast_cold": (2.30, 0.14), "fast_hot": (2.10, 0.15)}
+    sides = {"slow_hot": "slow", "slow_cold": "slow", "fast_cold": "fast", "fast_hot": "fast"}
+    assert worst_by_side(slacks, sides) == {"slow": (-0.51, 0.35), "fast": (2.10, 0.14)}
+
+
+def test_every_listed_corner_must_be_timed():
+    with pytest.raises(ReportError):
+        worst_by_side({"slow_hot": (0.1, 0.1)}, {"slow_hot": "slow", "slow_cold": "slow"})
 
 
 def test_derate_from_written_sdc():
