@@ -65,7 +65,9 @@ of CI runs is in doc/notes/ci-time.md):
   (doc/notes/loop-two-runs.md). **hs/ss**: run t4/loop_ss's held deck at 400 steps a ring cycle.
 - **h/\***: `signoff sim signoff/gavotte.toml BENCH --corner c -j 1` on the shortened benches of
   this state (doc/notes/ci-time.md), on the same cells: h/div5, h/ring2, h/inject_final,
-  h/pfd1 and h/pfdearly1, h/model, h/loop_tt and h/loop_ss, h/flow_sim2.
+  h/pfd1 and h/pfdearly1, h/model, h/loop_tt and h/loop_ss, h/flow_sim2. **h/flow_x**:
+  `signoff sim signoff/gavotte.toml flow --out build/flow_x` on commit e025bc2, the flow
+  repaired and timed at both ss and both ff libraries.
 - **L80**: `make loop80 CORNER=c` with an 80 MHz reference, on the pump's schematic (not rerun).
 - **G**: `signoff sim signoff/gavotte.toml logic`, against tests/cases/model_*.json.
 
@@ -102,10 +104,10 @@ described in the note it cites.
 | logic_failures (the RTL in Icarus around the model, 12 cases) | 0 | 0 | | | G | met |
 | logic_cases | ≥ 8 | 12 | | | G | met |
 | logic_reset (unknown outputs after reset) | 0 | 0 | | | G | met |
-| flow_violations (the logic through the stock OpenROAD flow) | 0 | 0 | | | h/flow_sim2 | met |
-| flow_setup_slow / flow_hold_slow | ≥ 0 ns | 0.132 / 0.352 | | | h/flow_sim2 | met |
-| flow_setup_fast / flow_hold_fast | ≥ 0 ns | 2.300 / 0.140 | | | h/flow_sim2 | met |
-| flow_derate | ≥ 5 % | 5 | | | h/flow_sim2 | met (1618 cells, 15 612 µm², doc/notes/flow.md) |
+| flow_violations (the logic through the stock OpenROAD flow) | 0 | 0 | | | h/flow_x | met |
+| flow_setup_slow / flow_hold_slow (the worse of ss at 100 °C and -40 °C, 1.60 V) | ≥ 0 ns | 0.197 / 0.159 | | | h/flow_x | met (both at -40 °C; doc/notes/flow-slow-cold.md) |
+| flow_setup_fast / flow_hold_fast (the worse of ff at -40 °C and 100 °C, 1.95 V) | ≥ 0 ns | 2.382 / 0.110 | | | h/flow_x | met |
+| flow_derate | ≥ 5 % | 5 | | | h/flow_x | met (1658 cells, 16 126 µm², doc/notes/flow.md) |
 
 The project's own rows (design review findings and block operating points, about 60 of them)
 are in `signoff/gavotte.toml`; `signoff/pending` lists each one not met with its figure.

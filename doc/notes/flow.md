@@ -3,7 +3,7 @@
 The control logic (top module `mdll_logic`, every module in `rtl/`) is taken from RTL to a routed
 layout on sky130hd (sky130_fd_sc_hd) by the kit's stock OpenROAD flow (ORFS under `$FLOW_HOME`).
 `flow/run.py` runs the flow unchanged from its own files in `flow/`, then times the routed design
-once for each corner and prints the figures that the flow bench's rows judge.
+once for each Liberty library and prints the figures that the flow bench's rows judge.
 
 ## Running it
 
@@ -18,7 +18,7 @@ It is 1 by default, and CI should keep 1, because the bench takes one of signoff
 | `flow/config.mk` | the design's ORFS settings |
 | `flow/mdll_logic.sdc` | clocks, clock groups, derates, drive, load and port budgets |
 | `flow/post_cts.tcl` | sources the SDC again once the tree is built, then repairs timing |
-| `flow/corner_timing.tcl` | times the routed design at one corner |
+| `flow/corner_timing.tcl` | times the routed design at one library |
 | `flow/report.py` | reads the figures from the flow's reports |
 
 ## Settings
@@ -26,16 +26,27 @@ It is 1 by default, and CI should keep 1, because the bench takes one of signoff
 | setting | value | reason |
 |---|---|---|
 | `SYNTH_HDL_FRONTEND` | slang | the package import in module headers |
-| `CORNERS` | slow fast | repair against both corners |
-| slow Liberty | ss, 100 C, 1.60 V | below the 1.71 V minimum supply |
-| fast Liberty | ff, -40 C, 1.95 V | above the 1.89 V maximum supply |
+| `CORNERS` | slow_hot slow_cold fast_cold fast_hot | repair against all four libraries |
+| slow_hot Liberty | ss, 100 C, 1.60 V | below the 1.71 V minimum supply |
+| slow_cold Liberty | ss, -40 C, 1.60 V | the same supply, where cold is the slower |
+| fast_cold Liberty | ff, -40 C, 1.95 V | above the 1.89 V maximum supply |
+| fast_hot Liberty | ff, 100 C, 1.95 V | the same supply, hot |
 | `HOLD_SLACK_MARGIN`, `SETUP_SLACK_MARGIN` | 0.1 ns | |
 | `ADDER_MAP_FILE` | empty | the kit's adder cells are too slow at the slow corner |
 | `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `flow/post_cts.tcl` | port budgets follow the tree |
 | `CORE_UTILIZATION`, `PLACE_DENSITY` | 40 %, 0.60 | |
 
 Synthesis maps at the platform's typical library. Placement, clock tree and routing repair
-against the slow and fast libraries together.
+against the four libraries together.
+
+The kit has no sky130_fd_sc_hd library at 105 C, and none at 1.71 V. Its ss libraries are given
+at 1.40 V and 1.60 V at 100 C, and from 1.28 V to 1.76 V at -40 C, so the slow corner is taken
+at 1.60 V, the highest supply below the minimum at both ends of the kit's temperature range. At
+1.60 V the -40 C library is the
+slower for most cells (temperature inversion), so it sets most slow paths, and the 100 C library
+stands in for the hot end of the range, 5 C short of it. Both are judged, because some arcs are
+still the slower hot (the falling output of inv_1, nand2_1 and a222oi_1, for example). On the
+fast side, both ff libraries at 1.95 V are judged for the same reason.
 
 ## Constraints
 
@@ -54,31 +65,43 @@ driven by `sky130_fd_sc_hd__buf_2`, and every output carries 20 fF.
 
 ## Figures
 
-The slacks are read from one openroad session for each corner, with only that corner's Liberty
+The slacks are read from one openroad session for each library, with only that library
 loaded, on the routed design with its extracted parasitics (`6_final.spef`) and the SDC that
 the flow wrote last (`6_final.sdc`). Each is the worst over every path of both clocks, recovery
-and removal included. The derate is read back from that SDC. Route violations are the
-detailed router's DRC errors plus the nets that still break the antenna rule after its repair.
+and removal included. `flow.setup_slack_slow_ns` and `flow.hold_slack_slow_ns` are the worse
+of the two ss libraries, and the fast figures the worse of the two ff libraries. The bench prints
+each library's own slacks too (`flow.setup_slack_slow_cold_ns` and so on). The derate is read
+back from that SDC. Route violations are the detailed router's DRC errors plus the nets that
+still break the antenna rule after its repair.
+
+| figure | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|
+| worst setup slack (ns) | 0.4389 | 0.1972 | 2.3994 | 2.3816 |
+| worst hold slack (ns) | 0.2954 | 0.1592 | 0.1101 | 0.1349 |
 
 | figure | value |
 |---|---|
 | `flow.route_violations` | 0 |
-| `flow.setup_slack_slow_ns` | 0.1323 |
-| `flow.hold_slack_slow_ns` | 0.3516 |
-| `flow.setup_slack_fast_ns` | 2.2998 |
-| `flow.hold_slack_fast_ns` | 0.1401 |
+| `flow.setup_slack_slow_ns` | 0.1972 (slow_cold) |
+| `flow.hold_slack_slow_ns` | 0.1592 (slow_cold) |
+| `flow.setup_slack_fast_ns` | 2.3816 (fast_hot) |
+| `flow.hold_slack_fast_ns` | 0.1101 (fast_cold) |
 | `flow.derate_pct` | 5 |
-| logic cells (no fill or tap cells) | 1618 |
-| their area | 15612 um2 |
-| CPU time (one thread) | 415 s |
-| wall time | 453 s |
+| logic cells (no fill or tap cells) | 1658 |
+| their area | 16126 um2 |
+| CPU time (one thread) | 404 s |
+| wall time | 404 s |
 
-These come from run flow (`signoff sim signoff/gavotte.toml flow`, routed and extracted). The
-worst setup path at the slow corner is the combinational register read-back, from `reg_addr_i`
-through the read multiplexer to `reg_rdata_o` within the 40 % of the REF period that the port
-budgets leave. The worst hold is at the fast corner. The flow's own last report, with both
-corners in one session, gave the same worst setup slack and 0.1306 ns of hold (6_report).
+These come from run h/flow_x (`signoff sim signoff/gavotte.toml flow --out build/flow_x` on
+commit e025bc2, routed and extracted). The worst setup path is the combinational register
+read-back at slow_cold, from `reg_addr_i` through the read multiplexer to `reg_rdata_o` within
+the 40 % of the REF period that the port budgets leave. The tightest of the CKD watchdog's
+forced outputs is `inj_o`, with 0.27 ns at slow_cold. Before the flow repaired against the
+-40 C library, 40 endpoints missed setup there (flow-slow-cold.md). The worst hold is the reset
+release into the trim counter at fast_cold. The flow's own last report, with the four libraries
+in one session, gave 0.162 ns of setup and 0.101 ns of hold (6_report).
 
-Most of the time goes to routing (94 s global, 274 s detailed). The detailed router's pin
-access runs twice, for the global router and again for itself, about 80 s each on one thread.
-The peak memory of the run, all processes together, was 1.3 GB.
+Most of the time goes to routing (90 s global, 226 s detailed). The detailed router's pin
+access runs twice, for the global router and again for itself. The four timing sessions take
+about 8 s each. The detailed router peaked at 643 MB, and run flow, with two libraries, peaked at
+1.3 GB for all processes together.
