@@ -4,7 +4,8 @@ Design review
 The plan was reviewed three times by reading: the first plan (DR-1 to DR-14), the plan as
 fixed after it (R2-1 to R2-5), and the first transistor loop as landed, with its netlists,
 benches, notes and pending list (R3-1 to R3-5). A fourth reading took the calibrated loop with
-its logic, model, corners and drawn pump (R4-1 to R4-5). Each finding came with a failing case worked
+its logic, model, corners and drawn pump (R4-1 to R4-5), and a fifth the bench rewrites that took
+the sign-off inside the hour (R5-1 to R5-4). Each finding came with a failing case worked
 step by step; the plan was mended for each, and no requirement was eased. The table gives
 each finding's severity, the fix, the test or run that covers it and that test's state.
 
@@ -256,4 +257,41 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
        transistor loop's.
      - the logic bench at ff on the new files; a model-versus-loop row for the trim code (±1) and
        the balance (±2 ps).
+     - open (issue "A loop that calibrates itself at every corner")
+   * - R5-1
+     - select_margin was read only in the windows after two calibration passes, which leave REF
+       25-32 ps after FB; the restart window, where REF leads FB by 13 ps, was counted and not
+       measured, and the row went from 96.7 ps (missed) to 102.4 ps (met) at ss with no change to
+       the circuit.
+     - high
+     - Measure the margin with REF at set offsets either side of FB and in the restart window as
+       it comes; the least of them is the figure.
+     - div bench (select_margin).
+     - @R5-1@
+   * - R5-2
+     - No circuit fault moved a row of the model: the pump-mirror fault judged a pump-bench row,
+       so a characterisation that stopped reading the pump would not be caught.
+     - high
+     - Aim the mirror fault at bandwidth_min again, and keep pump_icp_nominal as a row.
+     - fault cp_mirror_quarter on bandwidth_min.
+     - @R5-2@
+   * - R5-3
+     - The flow repaired and timed its slow corner at ss 100 °C 1.60 V only; at ss -40 °C 1.60 V,
+       the slower library at that supply, the routed logic missed setup by 0.507 ns. The worst
+       path is the sequencer's timer into the trim's last_early_q through or4/or3 gates, not the
+       watchdog's output named when the finding was filed (doc/notes/flow-slow-cold.md).
+     - high
+     - Repair and time against both ss libraries at 1.60 V and both ff libraries at 1.95 V; the
+       rows read the worse of each pair.
+     - flow bench (flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast).
+     - met: flow_setup_slow 0.197 ns (ss -40 °C), flow_hold_slow 0.159 ns, flow_setup_fast 2.382 ns, flow_hold_fast 0.110 ns (run h/flow_x); the old design rebuilt and timed at all four libraries gave -0.507 ns at ss -40 °C (run flow_before)
+   * - R5-4
+     - The trim is found once and frozen at CAL_DONE, but the offset it cancels moves with
+       temperature: at ss the gap between EARLY's flip and the charge balance is -0.42 ps at
+       105 °C and -34.8 ps at -40 °C.
+     - high
+     - Keep the sign-sign trim running after lock, at most a code every few hundred reference
+       periods, so the code follows the die's temperature.
+     - a run that calibrates at one end of the temperature range and holds lock while the
+       parameters move to the other; the injected-cycle offset after the move as a row.
      - open (issue "A loop that calibrates itself at every corner")
