@@ -26,7 +26,9 @@ div bench: divide-by-8 select counter on the real delay line
 *     edge and corrects the REF period by it, as the loop would by VC (after an injection or a
 *     stall the ring does not run 8 free-running periods to its natural edge), in two passes
 *     (one at 880 MHz, whose run reads only counts and a); the measured run (REF pulses 0-3)
-*     then has REF meeting FB at the windows of edges 2 and 3.
+*     then has REF meeting FB at the windows of edges 2 and 3. At 640 and 800 MHz it goes on
+*     with REF pulses 4 and 5 moved off the calibrated period, so REF leads FB at edge 4 and
+*     lags it at edge 5 by more than the injected-cycle limit of 20 ps.
 *   5 scenario at the 800 MHz setting (its corrected period), started as runs 2-4: REF periods
 *     0-1 normal; 2 short by a - 30 ps (REF early by nearly a); 3 normal; 4 long by 300 ps (REF
 *     late); 5 normal; 6 short by a + 250 ps (REF already high when the window opens: a slip);
@@ -45,17 +47,20 @@ div bench: divide-by-8 select counter on the real delay line
 *                run 1: the count furthest from 8 (8 expected; 0 if too few windows or CKD
 *                periods were seen)
 *   ckd_ratio    run 1 alone: ring cycles per CKD period furthest from 8 (DR-1, INJ low)
-*   margin_ps    runs 2 and 3 (640, 800 MHz), the windows of REF edges 2 and 3: least margin of
-*                SEL's rise and SELB's fall to the window where both multiplexer inputs are low
-*                (from FB's fall to the earlier of REF's and FB's rise), and of SEL's fall and
-*                SELB's rise to the window where both are high (from the later rise to the
-*                earlier fall)
-*   b_minus_a_ps runs 2 and 3: least (SEL fall - injected REF rise) - (natural FB rise - SEL rise)
-*   a_ps, b_ps   run 3 (800 MHz): last window's a and b
-*   a_640_ps, a_880_ps runs 2 and 4: last window's a
+*   margin_ps    runs 2 and 3 (640, 800 MHz), the windows of REF edges 1-5: the restart window
+*                as it comes, REF meeting FB (edges 2, 3), REF ahead (4) and behind (5). Least
+*                margin of SEL's rise and SELB's fall to the window where both multiplexer inputs
+*                are low (from FB's fall to the earlier of REF's and FB's rise), and of SEL's fall
+*                and SELB's rise to the window where both are high (from the later rise to the
+*                earlier fall). Read only if REF reached 20 ps either side of FB in both runs
+*   ref_lead_ps, ref_lag_ps runs 2 and 3: REF's largest lead on FB and largest lag behind it
+*                in the windows that margin_ps reads, the smaller of the two runs
+*   b_minus_a_ps runs 2 and 3, edges 2 and 3: least (SEL fall - injected REF rise) - (natural FB rise - SEL rise)
+*   a_ps, b_ps   run 3 (800 MHz): a and b in the window of edge 3
+*   a_640_ps, a_880_ps runs 2 and 4: a in the window of edge 3
 *   a_over_t_max runs 2-4: largest a / T of the windows of REF edges 2 and 3 (under 0.25: the window
 *                opens less than a quarter period before the natural edge)
-*   ref_offset_ps run 3: last window's REF rise minus natural FB rise (near 0: REF meets FB)
+*   ref_offset_ps run 3: REF rise in the window of edge 3 minus natural FB rise (near 0: REF meets FB)
 *   extra_edges  run 5: multiplexer-output pulses (high or low) shorter than T/8, plus rising
 *                crossings of 0.3 VDD and 0.7 VDD that do not pair up, plus windows whose count
 *                is not 8 (0 expected); the run is the scenario alone, from its operating point
@@ -64,8 +69,8 @@ div bench: divide-by-8 select counter on the real delay line
 *                ring stalls there once (a PH0 gap over 2 T) and no slip elsewhere after alignment
 *   timeout_ns   run 5: PH0 gap after REF stops
 *   timeout_ok   run 5: 1 if that gap is 13-35 ns and the ring then runs (8 or more cycles)
-*   win_rise_*_ps, win_fall_*_ps runs 2 and 3 (640, 800 MHz): last window's WIN rise and fall
-*                from the natural FB rise (REF meeting FB)
+*   win_rise_*_ps, win_fall_*_ps runs 2 and 3 (640, 800 MHz): WIN's rise and fall in the window
+*                of edge 3 from the natural FB rise (REF meeting FB)
 *   late_win_fall_ps run 5: WIN's fall after the natural FB rise in the quarter-period late window
 *   late_ok      run 5: 1 if in that window WIN falls before REF rises, SEL falls after it and the
 *                multiplexer output rises within 1 ns after it
@@ -175,6 +180,15 @@ let tper2 = vector(8)*0
 let ratio_w = 8
 let ckd_w = 8
 let margin = 1
+let nmw = 0
+let lead = 1
+let lag = 1
+let lead_run = 0
+let lag_run = 0
+* REF pulses 4 and 5 against the calibrated period. Edge 4 is moved further, because REF
+* still lags FB by up to 6 ps at edge 3 and the ring's cycles after an early edge run short at ss.
+let shift_early = 35e-12
+let shift_late = 25e-12
 let bma = 1
 let a800 = 300e-12
 let a640 = 0
@@ -411,10 +425,18 @@ foreach run 1 0 2 3 4 5 6 7
     alterparam d3 = 0
     alterparam d4 = 0
     if rn < 5
-      * REF pulses 0-3: windows at edges 2 and 3 are measured, each after an injection that met FB
+      * REF pulses 0-3, and 4-5 at 640 and 800 MHz: REF meets FB at edges 2 and 3, leads it at
+      * edge 4 and lags it at edge 5
       let ts = t0 + 3.4*pp
       alterparam d4 = 1
       alterparam d5 = 1
+      if rn < 4
+        let dsh = -shift_early
+        alterparam d4 = $&dsh
+        let dsh = shift_late - shift_early
+        alterparam d5 = $&dsh
+        let ts = t0 + 5.4*pp
+      end
       alterparam d6 = 1
       alterparam d7 = 1
       alterparam d8 = 1
@@ -726,10 +748,12 @@ foreach run 1 0 2 3 4 5 6 7
     end
     if rn > 1
       if rn < 5
-        * windows from the third SEL rise: SEL rise q, the SELB fall before or after it, REF and
-        * FB edges. The second window follows the restart after the short wait for REF's first
-        * edge and meets REF 30-40 ps earlier than the others at ss, so it is counted, not measured
-        let q = 2
+        * windows from the second SEL rise: SEL rise q, the SELB fall before or after it, REF and
+        * FB edges. The window of REF edge 1 follows the restart after the wait for REF's first
+        * edge, so REF meets FB there where the restart leaves it.
+        let lead_run = -1
+        let lag_run = -1
+        let q = 1
         while q < k_sr
           let tsr = e_sr[q]
           let tsf = 1
@@ -762,11 +786,13 @@ foreach run 1 0 2 3 4 5 6 7
           end
           * injected REF rise: first after SEL's rise; natural FB rise: first after SEL's rise
           let trr = 1
+          let kr = -1
           let z = 0
           while z < k_rr
             if e_rr[z] > tsr
               if trr = 1
                 let trr = e_rr[z]
+                let kr = z
               end
             end
             let z = z + 1
@@ -835,82 +861,137 @@ foreach run 1 0 2 3 4 5 6 7
             let m7 = tbr - hi1
             let m8 = hi2 - tbr
             let mw = m1
+            set edge = "SEL rise, low start"
             if m2 < mw
               let mw = m2
+              set edge = "SEL rise, low end"
             end
             if m3 < mw
               let mw = m3
+              set edge = "SELB fall, low start"
             end
             if m4 < mw
               let mw = m4
+              set edge = "SELB fall, low end"
             end
             if m5 < mw
               let mw = m5
+              set edge = "SEL fall, high start"
             end
             if m6 < mw
               let mw = m6
+              set edge = "SEL fall, high end"
             end
             if m7 < mw
               let mw = m7
+              set edge = "SELB rise, high start"
             end
             if m8 < mw
               let mw = m8
+              set edge = "SELB rise, high end"
             end
             let aw = tfr - tsr
             let bw = tsf - trr
-            if aw/psel[rn-2] > afrac
-              let afrac = aw/psel[rn-2]
-            end
-            if rn = 2
-              let a640 = aw
-            end
-            if rn = 4
-              let a880 = aw
-            end
-            let nwa = nwa + 1
+            let offw = trr - tfr
+
+            * select margin: edges 1-5 at 640 and 800 MHz
+            let mfig = 0
             if rn < 4
-              let nwin = nwin + 1
+              if kr > 0
+                let mfig = 1
+              end
+            end
+            if mfig = 1
+              let nmw = nmw + 1
               if mw < margin
                 let margin = mw
               end
-              if bw - aw < bma
-                let bma = bw - aw
+              let leadw = 0 - offw
+              if leadw > lead_run
+                let lead_run = leadw
+              end
+              if offw > lag_run
+                let lag_run = offw
+              end
+              let offps = offw*1e12
+              let mwps = mw*1e12
+              echo "run $&rn, REF edge $&kr: REF minus FB $&offps ps, select margin $&mwps ps ($edge)"
+            end
+
+            * window figures: edges 2 and 3, REF meeting FB
+            let wfig = 0
+            if kr > 1
+              if kr < 4
+                let wfig = 1
               end
             end
-            if rn = 3
-              let a800 = aw
-              let b800 = bw
-              let off800 = trr - tfr
+            let w3 = 0
+            if kr = 3
+              let w3 = 1
             end
-            * WIN's edges from the natural FB rise: the rise nearest SEL's, the first fall after it
-            let twr = 0
-            let twf = 1
-            let z = 0
-            while z < k_wr
-              if abs(e_wr[z] - tsr) < abs(twr - tsr)
-                let twr = e_wr[z]
+            if wfig = 1
+              if aw/psel[rn-2] > afrac
+                let afrac = aw/psel[rn-2]
               end
-              let z = z + 1
-            end
-            let z = 0
-            while z < k_wf
-              if e_wf[z] > tsr
-                if twf = 1
-                  let twf = e_wf[z]
+              let nwa = nwa + 1
+              if rn < 4
+                let nwin = nwin + 1
+                if bw - aw < bma
+                  let bma = bw - aw
                 end
               end
-              let z = z + 1
             end
-            if rn = 2
-              let wr640 = twr - tfr
-              let wf640 = twf - tfr
-            end
-            if rn = 3
-              let wr800 = twr - tfr
-              let wf800 = twf - tfr
+            if w3 = 1
+              if rn = 2
+                let a640 = aw
+              end
+              if rn = 4
+                let a880 = aw
+              end
+              if rn = 3
+                let a800 = aw
+                let b800 = bw
+                let off800 = offw
+              end
+
+              * WIN's edges from the natural FB rise: the rise nearest SEL's, the first fall after it
+              let twr = 0
+              let twf = 1
+              let z = 0
+              while z < k_wr
+                if abs(e_wr[z] - tsr) < abs(twr - tsr)
+                  let twr = e_wr[z]
+                end
+                let z = z + 1
+              end
+              let z = 0
+              while z < k_wf
+                if e_wf[z] > tsr
+                  if twf = 1
+                    let twf = e_wf[z]
+                  end
+                end
+                let z = z + 1
+              end
+              if rn = 2
+                let wr640 = twr - tfr
+                let wf640 = twf - tfr
+              end
+              if rn = 3
+                let wr800 = twr - tfr
+                let wf800 = twf - tfr
+              end
             end
           end
           let q = q + 1
+        end
+        if rn < 4
+          if lead_run < lead
+            let lead = lead_run
+          end
+          if lag_run < lag
+            let lag = lag_run
+          end
         end
       end
     end
@@ -1216,6 +1297,16 @@ if nwin < 4
   let margin = -1e-9
   let bma = -1e-9
 end
+* margin only with every window read and REF 20 ps either side of FB in both runs
+if nmw < 10
+  let margin = -1e-9
+end
+if lead < 20e-12
+  let margin = -1e-9
+end
+if lag < 20e-12
+  let margin = -1e-9
+end
 if nwa < 6
   let afrac = 1
 end
@@ -1226,6 +1317,8 @@ end
 let ratio_o = ratio_w
 let ckd_o = ckd_w
 let mg = margin*1e12
+let lead_o = lead*1e12
+let lag_o = lag*1e12
 let bma_o = bma*1e12
 let a_o = a800*1e12
 let b_o = b800*1e12
@@ -1244,6 +1337,8 @@ let ex100_o = exit100*1e9
 echo "ratio = $&ratio_o"
 echo "ckd_ratio = $&ckd_o"
 echo "margin_ps = $&mg"
+echo "ref_lead_ps = $&lead_o"
+echo "ref_lag_ps = $&lag_o"
 echo "b_minus_a_ps = $&bma_o"
 echo "a_ps = $&a_o"
 echo "b_ps = $&b_o"
