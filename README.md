@@ -64,8 +64,9 @@ of CI runs is in doc/notes/ci-time.md):
 - **t4**: `signoff sim signoff/gavotte.toml loop --corner c` on the two-run loop bench
   (doc/notes/loop-two-runs.md). **hs/ss**: run t4/loop_ss's held deck at 400 steps a ring cycle.
 - **h/\***: `signoff sim signoff/gavotte.toml BENCH --corner c -j 1` on the shortened benches of
-  this state (doc/notes/ci-time.md), on the same cells: h/div5, h/ring2, h/inject_final,
-  h/pfd1 and h/pfdearly1, h/model, h/loop_tt and h/loop_ss, h/flow_sim2.
+  this state (doc/notes/ci-time.md), on the same cells: h/div5 and h/div6 (the div bench with
+  the restart and offset windows), h/ring2, h/inject_final, h/pfd1 and h/pfdearly1, h/model,
+  h/loop_tt and h/loop_ss, h/flow_sim2.
 - **L80**: `make loop80 CORNER=c` with an 80 MHz reference, on the pump's schematic (not rerun).
 - **G**: `signoff sim signoff/gavotte.toml logic`, against tests/cases/model_*.json.
 
@@ -81,7 +82,7 @@ described in the note it cites.
 | pump_mismatch_corners, nominal | ±5 % | -0.18 .. +0.17 over the three corners and 0.5/0.85/1.2 V | | | R | met |
 | dead_zone: least charge gain ratio | ≥ 0.5 | 0.868 | 0.602 | 0.819 | AA | met |
 | divider_count | 8 | 8 | 8 | 8 | R | met |
-| select_margin | ≥ 100 ps | 224.0 | 102.4 | 294.2 | h/div5 | met (ss close to its limit; the bench now reads the windows after an injection that met FB, doc/notes/div8-bench-operating-point.md) |
+| select_margin | ≥ 100 ps | 198.8 | 70.9 | 264.3 | h/div6 | not met at ss (pending): read in the restart window and with REF 25-37 ps ahead of and behind FB; 43.9 ps at ss, -40 C (run h/div6_ss_m40; doc/notes/div8-select-margin-ref-offsets.md) |
 | bias_start | 1 | 1 | 1 | 1 | R | met |
 | out_duty | 45-55 % | 49.5 | 50.1 | 48.9 | R | met |
 | out_edge | ≤ 150 ps | 50.5 | 59.4 | 43.4 | R | met |

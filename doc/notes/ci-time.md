@@ -131,8 +131,9 @@ their bench's resolution:
   (0.07 ps of Icp), and the ff zero crossing lies beyond +5 ps, where it is extended from the
   end step, which magnifies the move;
 - select_margin 96.7 -> 102.4 ps at ss and 211.3 -> 294.2 ps at ff: the div bench reads the
-  windows after an injection that met FB, not the one after its start-up (pending key
-  select-margin-window);
+  windows after an injection that met FB, not the one after its start-up (the bench now reads
+  that window again, and select_margin is pending: design note "div8: select margin with REF
+  either side of FB");
 - pfd_late_dn_spread -0.13 -> -0.87 ps at tt, 5.49 -> -0.48 ps at ff (limit ±20 ps): the two
   late cases now run in turn on one PFD and pump, each from its own operating point;
 - div_b_minus_a, div_fall_after_fb, div_late_win_close by 1-13 ps, and offset_late_pump at tt

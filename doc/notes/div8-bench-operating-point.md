@@ -30,8 +30,11 @@ it in a second pass (at 640 and 800 MHz; the 880 MHz run reads only counts and a
 For the same reason the window of REF's second edge, which follows the restart after the short
 wait for REF's first edge, meets REF about 40 ps earlier than the later windows (dbg2b, ss: REF
 minus FB -13.1 ps at edge 1 against 24.7 and 31.5 ps at edges 2 and 3). It set select_margin at
-70.9 ps in run div3_ss. It is counted but no longer measured, and the margins come from the
-windows of edges 2 and 3, each after an injection that met FB.
+70.9 ps in run div3_ss. The bench measures it as it comes, together with windows where REF leads
+and lags FB by 25-37 ps, and select_margin is the least of them (run h/div6_ss: 70.9 ps again,
+REF 38.3 ps ahead of FB in that window; design note "div8: select margin with REF either side
+of FB"). The other window figures still come from edges 2 and 3, each after an injection that
+met FB.
 
 | trap | seen | fix |
 |---|---|---|
@@ -65,3 +68,6 @@ untouched bench at tt (run before/div_tt):
 With the scenario started from its operating point, the multiplexer output makes no runt and no
 unpaired crossing at any corner, and every window counts 8. select_margin at ss is 5.7 ps over
 its limit, and it moves by tens of ps with REF's offset from FB, so it rests on the calibration.
+These select_margin figures come from edges 2 and 3 alone. Read in the restart window and with
+REF either side of FB, the row gives 198.8, 70.9 and 264.3 ps at tt, ss and ff (runs h/div6_*),
+and every other row in the table reads the same.
