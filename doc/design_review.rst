@@ -267,7 +267,7 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
      - Measure the margin with REF at set offsets either side of FB and in the restart window as
        it comes; the least of them is the figure.
      - div bench (select_margin).
-     - @R5-1@
+     - not met (pending): select_margin 198.8 / 70.9 / 264.3 ps at tt / ss / ff, set at ss by the restart window with REF 38 ps ahead at 800 MHz, and 43.9 ps at ss, -40 °C (schematic, runs h/div6_*; doc/notes/div8-select-margin-ref-offsets.md)
    * - R5-2
      - No circuit fault moved a row of the model: the pump-mirror fault judged a pump-bench row,
        so a characterisation that stopped reading the pump would not be caught.
