@@ -3,14 +3,16 @@ deadzone bench: PFD into the pump into the loop filter, charge per comparison at
 * +5 ps in 1 ps steps (DR-14). Offset > 0: REF leads FB (UP, charge into the filter). Each
 * REFO, FBO and WIN input comes from a source with 100 ps edges through
 * 50 ohm and 100 fF (the delay line's tap buffers, the select counter's output).
-* WIN is timed as the select counter makes it in lock at this corner: it rises win_a before FB's
-* edge and falls win_b after it. The deck sees the corner only through its supply, so the pair is
-* picked from vdd (1.71 V ss, 1.8 V tt, 1.89 V ff). The pairs are the model's window deck, taken
-* at FBO with REF 67-124 ps late, closing after REF (runs model, tt, ss, ff, out last_tt, end_ss,
-* last_ff): 241 / 166 ps at tt, 121 / 257 ps at ss and 290 / 109 ps at ff. The div bench's close
-* at the ring node (525 and 513 ps at ss, 268 ps at ff), less the FBO tap (215 ps at ss, about
-* 140 ps at ff), closes later, at about 300 and 128 ps. Change the three pairs here when the
-* counter changes.
+* WIN is timed as the select counter makes it in lock at this condition: it rises win_a before
+* FB's edge and falls win_b after it. The pairs are the model's window deck, taken at FBO with
+* REF 67-124 ps late, closing after REF (runs model, tt, ss, ff, out last_tt, end_ss, last_ff;
+* the crossings from runs model_ss_m40 and model_ff_105 of the bias block's branch, with the
+* counter and the PFD as here): 241 / 166 ps at tt, 121 / 257 ps at ss, 290 / 109 ps at ff,
+* 103 / 385 ps at ss, -40 C, 1.71 V and 269 / 228 ps at ff, 105 C, 1.71 V. The supply tells
+* ff and tt apart, the temperature tells ss, -40 C, and a kit nfet's current at 105 C tells ss
+* (28 uA) from ff (49 uA). The div bench's close at the ring node (525 and 513 ps at ss,
+* 268 ps at ff), less the FBO tap (215 ps at ss, about 140 ps at ff), closes later, at about
+* 300 and 128 ps. Change the pairs here and in the pfdearly bench when the counter changes.
 * The detector ends each comparison by its own reset once FB passes the window gate (WIN
 * falling at least 250 ps after FB at ss), so the charge does not depend on win_b beyond that.
 * EARLY is decided on the PFD's own hold flops and does not depend on win_b beyond the same
@@ -54,6 +56,7 @@ deadzone bench: PFD into the pump into the loop filter, charge per comparison at
 *                   FB by more than EARLY's flip (net DN charge at the flip).
 *   overlap_ps      UP pulse width at zero offset (50 % crossings at the pump's gate): the
 *                   overlap that converts a trim code into an offset
+*   win_lead_ps, win_close_ps  the window timing picked for the condition (win_a, win_b)
 *   rstb_after_win_ps  zero offset: the detector's reset (RSTB falling) after WIN's fall
 *   gate_width_ps   zero offset, at the pump's switch gates: for each of the four switches, the
 *                   time its pfet gate is below half-supply minus the time its nfet gate is
@@ -84,13 +87,20 @@ IIH irefh 0 20u
 VOH vcph 0 0.85
 .save v(vdd) i(VOH)
 
-* Pick the window's timing by corner (ss, tt, ff)
-.param win_a = {vdd < 1.75 ? 121p : (vdd > 1.85 ? 290p : 241p)}
-.param win_b = {vdd < 1.75 ? 257p : (vdd > 1.85 ? 109p : 166p)}
+* Pick the window's timing by condition (values in ps)
+.param wa_tt = 241 wb_tt = 166 wa_ss = 121 wb_ss = 257 wa_ff = 290 wb_ff = 109
+.param wa_sc = 103 wb_sc = 385 wa_fh = 269 wb_fh = 228
+VSG sg 0 0.9
+VSD sd 0 0.9
+XMS sd sg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
+BWA wa 0 V = {vdd} > 1.85 ? {wa_ff} : ({vdd} > 1.75 ? {wa_tt} : (temper < 30 ? {wa_sc} : (-i(VSD) > 38u ? {wa_fh} : {wa_ss})))
+BWB wb 0 V = {vdd} > 1.85 ? {wb_ff} : ({vdd} > 1.75 ? {wb_tt} : (temper < 30 ? {wb_sc} : (-i(VSD) > 38u ? {wb_fh} : {wb_ss})))
 
 * FB's rising edge crosses half-supply at 0.45 ns, REF's offset ahead of it
 VF fbs 0 PULSE(0 {vdd} 0.4n 100p 100p 4.9n 10n)
-VW ws 0 PWL(0 0 {0.4n - win_a} 0 {0.5n - win_a} {vdd} {0.4n + win_b} {vdd} {0.5n + win_b} 0)
+* WIN: a B source on the picked pair, 100 ps edges; it sets no breakpoints, and the 2 ps step
+* limit resolves its edges
+BW ws 0 V = {vdd} * min(1, max(0, (time - 0.4n + v(wa)*1p)/100p)) * min(1, max(0, (v(wb)*1p + 100p - (time - 0.4n))/100p))
 VR rs 0 PWL(0 0 {400p - ref_lead} 0 {500p - ref_lead} {vdd} 10n {vdd})
 
 * Drive, detector, pump and filter
@@ -109,7 +119,7 @@ XF vcp vc g lf
 VG g 0 0
 .ic v(vcp)=0.85 v(vc)=0.85
 .save v(xC.nu1) v(xC.pu1) v(xC.nu2) v(xC.pu2) v(xC.nd1) v(xC.pd1) v(xC.nd2) v(xC.pd2)
-.save v(vdd) i(VG) v(early) v(up) v(win) v(xP.rstb)
+.save v(vdd) i(VG) v(early) v(up) v(win) v(xP.rstb) v(wa) v(wb)
 
 .tran 0.1p 2.4n 0 2p
 
@@ -146,6 +156,10 @@ let vh = 0.5*v(vdd)[0]
 let icp = 0.5*(abs({$uprun}.iu) + abs({$downrun}.id))
 let icpu = icp*1e6
 echo "icp_ua = $&icpu"
+meas tran wla find v(wa) at=0.2n
+meas tran wlb find v(wb) at=0.2n
+echo "win_lead_ps = $&wla"
+echo "win_close_ps = $&wlb"
 let q = vector(11)
 let e = vector(11)
 let k = 0

@@ -6,9 +6,9 @@ pfdearly bench: EARLY at +/-2 ps, with a fixed window and with the counter's win
 * Preset (53 ns): one comparison with FB leading by 100 ps, so EARLY is 0 before case F and its
 * first read is a fresh capture, as it was from power-up.
 * Case F (60 to 105 ns, FB edges at 63 ... 103 ns, case close_early): WIN at the select counter's
-* lock timing (win_a before FB's edge, win_b after it, picked from vdd as in the deadzone bench)
-* and FBO running at 800 MHz, so FBO falls 625 ps after each compared edge as the ring's tap
-* does. At ff this is the earliest close the counter makes.
+* lock timing for the condition (win_a before FB's edge, win_b after it) and FBO running at
+* 800 MHz, so FBO falls 625 ps after each compared edge as the ring's tap does. At ff this is
+* the earliest close the counter makes, at ss, -40 C the latest opening.
 * The detector, its hold flops and DONE are all cleared while the stretched window is low, so
 * each case starts from the same idle state as from power-up. EARLY's capture flop is the only
 * state carried over (hence the preset). With cases E and F as two copies side by side, every
@@ -27,13 +27,25 @@ pfdearly bench: EARLY at +/-2 ps, with a fixed window and with the counter's win
 *   early_close_lag   the same after each REF lag (0 only if every read is 0)
 *   early_close_capture_ps  case F, third comparison (REF leading by 2 ps): EARLY's rise after
 *                 FB's edge at the input, 50 % crossings
+*   close_win_lead_ps, close_win_close_ps  the same comparison: WIN's rise before FB's edge and
+*                 its fall after it at the PFD's input, 50 % crossings (the condition's timing)
 
 VDD vdd 0 {vdd}
 VVH vhold 0 0.85
 
-* Pick the counter's window timing by corner (ss, tt, ff), as the deadzone bench does
-.param win_a = {vdd < 1.75 ? 121p : (vdd > 1.85 ? 290p : 241p)}
-.param win_b = {vdd < 1.75 ? 257p : (vdd > 1.85 ? 109p : 166p)}
+* WIN's timing at each condition, at FBO, from the model's window deck (ring, counter and PFD in
+* transistors, REF 67-124 ps late): tt, ss and ff from runs model last_tt, end_ss and last_ff,
+* the crossings from runs model_ss_m40 and model_ff_105 of the bias block's branch (the counter
+* and the PFD as here). The supply tells ff (1.89 V) and tt (1.8 V) apart; at 1.71 V the
+* temperature tells ss, -40 C, and a kit nfet's current tells ss, 105 C (28 uA) from
+* ff, 105 C (49 uA).
+.param wa_tt = 241 wb_tt = 166 wa_ss = 121 wb_ss = 257 wa_ff = 290 wb_ff = 109
+.param wa_sc = 103 wb_sc = 385 wa_fh = 269 wb_fh = 228
+VSG sg 0 0.9
+VSD sd 0 0.9
+XMS sd sg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
+BWA wa 0 V = {vdd} > 1.85 ? {wa_ff} : ({vdd} > 1.75 ? {wa_tt} : (temper < 30 ? {wa_sc} : (-i(VSD) > 38u ? {wa_fh} : {wa_ss})))
+BWB wb 0 V = {vdd} > 1.85 ? {wb_ff} : ({vdd} > 1.75 ? {wb_tt} : (temper < 30 ? {wb_sc} : (-i(VSD) > 38u ? {wb_fh} : {wb_ss})))
 
 * REF: case E, the preset (lagging by 100 ps), case F
 VRE rs 0 PWL(0 0 2.9480n 0 3.0480n {vdd} 7.9480n {vdd} 8.0480n 0 12.9520n 0 13.0520n {vdd} 17.9520n {vdd} 18.0520n 0
@@ -54,11 +66,10 @@ VFF fs fes PULSE(0 {vdd} 62.95n 100p 100p 0.525n 1.25n)
 VWE wes 0 PWL(0 0 2.45n 0 2.55n {vdd} 3.65n {vdd} 3.75n 0 12.45n 0 12.55n {vdd} 13.65n {vdd} 13.75n 0
 + 22.45n 0 22.55n {vdd} 23.65n {vdd} 23.75n 0 32.45n 0 32.55n {vdd} 33.65n {vdd} 33.75n 0
 + 42.45n 0 42.55n {vdd} 43.65n {vdd} 43.75n 0 52.45n 0 52.55n {vdd} 53.65n {vdd} 53.75n 0)
-VWF ws wes PWL(0 0 {62.95n - win_a} 0 {63.05n - win_a} {vdd} {62.95n + win_b} {vdd} {63.05n + win_b} 0
-+ {72.95n - win_a} 0 {73.05n - win_a} {vdd} {72.95n + win_b} {vdd} {73.05n + win_b} 0
-+ {82.95n - win_a} 0 {83.05n - win_a} {vdd} {82.95n + win_b} {vdd} {83.05n + win_b} 0
-+ {92.95n - win_a} 0 {93.05n - win_a} {vdd} {92.95n + win_b} {vdd} {93.05n + win_b} 0
-+ {102.95n - win_a} 0 {103.05n - win_a} {vdd} {102.95n + win_b} {vdd} {103.05n + win_b} 0)
+* Case F's window, from 57.95 ns on: TC is the time from the nearest FB edge (62.95 ns + 10 ns k)
+* and v(wa), v(wb) are win_a and win_b in ps. The B source sets no breakpoints, and the 20 ps
+* step limit puts five steps in each 100 ps edge.
+BWF ws wes V = {vdd} * (time > 57.95n) * min(1, max(0, (time - 62.95n - 10n*floor((time - 57.95n)/10n) + v(wa)*1p)/100p)) * min(1, max(0, (v(wb)*1p + 100p - (time - 62.95n - 10n*floor((time - 57.95n)/10n)))/100p))
 
 * PFD and its pump
 RR rs ref 50
@@ -74,7 +85,7 @@ VO vcp 0 0.85
 CLE early 0 2f
 CLW wide 0 2f
 
-.save v(vdd) v(early) v(fb)
+.save v(vdd) v(early) v(fb) v(win) v(wa) v(wb)
 * Steps of at most 20 ps between edges; the sources' corners put breakpoints at every edge and
 * the truncation-error control takes small steps through each transition.
 .options klu
@@ -115,5 +126,11 @@ meas tran tfb3 when v(fb)=$&vh rise=1 td=82.5n
 meas tran tef3 when v(early)=$&vh rise=1 td=82.5n
 let fcp = (tef3 - tfb3) * 1e12
 echo "early_close_capture_ps = $&fcp"
+meas tran wr3 when v(win)=$&vh rise=1 td=82.5n
+meas tran wf3 when v(win)=$&vh fall=1 td=82.5n
+let wlead = (tfb3 - wr3) * 1e12
+let wclose = (wf3 - tfb3) * 1e12
+echo "close_win_lead_ps = $&wlead"
+echo "close_win_close_ps = $&wclose"
 .endc
 .end

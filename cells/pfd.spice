@@ -34,14 +34,15 @@
 * different charge (third review, R3-2). The pump now drives every switch gate through its own
 * make-before-break driver (cells/cp.spice, cp_gate), and the pairs only time those drivers.
 *
-* EARLY: both gated edges set a pair of hold flops, cleared only while the stretched window is
-* low, and a symmetric NAND (SR) arbiter decides which was first. Its grant passes a Seitz
-* metastability filter (an output rises only once the two arbiter nodes are a threshold apart)
-* and is captured by a flop clocked once both held edges are in and the filter has resolved.
-* WIN's fall and FBO's own fall no longer reach the arbiter, so the capture does not depend on
-* when the counter closes WIN beyond the least close the detector needs. DONE blocks the capture
-* clock, so a restarting REF edge in a slipped window cannot overwrite the grant. The flop holds
-* it for the period. EARLY = 1 when REF led.
+* EARLY: REFO and FBO pass their own pair of window gates, on WIN itself rather than the buffered
+* WIND, and set a pair of hold flops that a short pulse clears after the stretched window falls.
+* A symmetric NAND (SR) arbiter decides which was first. Its grant passes a Seitz metastability
+* filter (an output rises only once the two arbiter nodes are a threshold apart) and is captured
+* by a flop clocked once both held edges are in and the filter has resolved. Nothing but the
+* clear pulse ends the capture clock, so a near tie has until the stretched window's fall to
+* resolve, and neither WIN's fall, FBO's own fall nor the detector's DONE cuts it short. The
+* hold flops keep the first edge of each input, so a restarting REF edge in a slipped window
+* cannot overwrite the grant. The flop holds it for the period. EARLY = 1 when REF led.
 *
 * WIDE: two sampling flops, each clocked by one detector output and reading the other's output
 * through a short delay, report which pulse began more than the lock window (about 50 ps) before
@@ -89,9 +90,7 @@ XRD1 BOTH VSS VSS VDD VDD RD2 sky130_fd_sc_hd__clkdlybuf4s15_1
 * DONE: set by the comparison's own reset (RD2 rising), cleared only while the stretched window
 * (WSD) is low. Its complement closes the window term, so after one comparison the detector
 * stays in reset to the window's close and a REF edge that restarts a stalled ring in the same
-* window is blanked (DR-3); it also blocks EARLY's capture clock, so that edge cannot overwrite
-* the grant. DONE rises one flop delay after the reset starts (190 ps, scratch run of the slip,
-* tt), after EARLY's capture (run pfd, early_lead, early_lag, slip_early).
+* window is blanked (DR-3).
 XDN RD2 VDD WSD VSS VSS VDD VDD DONE DONEB sky130_fd_sc_hd__dfrbp_1
 * Stretch WIN's fall before it reaches the reset: three stages, each the OR of WIN and the
 * previous stage through a clkdlybuf4s15. Each stage adds its delay to the fall only, and its
@@ -139,15 +138,25 @@ XMDTN DX VDD DN VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd
 XMDTP DX VSS DN VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * ---------------- EARLY: hold flops, arbiter, filter, capture -----------------------------
-* Latch both gated edges in a hold pair (HR, HF) cleared only while the stretched window is low.
-* The arbiter then keeps its inputs after WIN's fall and after FBO's own fall half a ring period
-* later, so a near tie has until DONE to resolve. With the arbiter on the WIND-gated pair,
-* EARLY stayed 0 from -8 to +8 ps once the counter closed WIN near lock (runs model, tt, ss, ff).
-* A 2 ps tie clocks the capture 86 ps (ff) and 114 ps (ss) before DONE rises (scratch runs
-* of copy F).
-* The hold flops load REFG and FBG alike, in place of the NANDs and ANDs they took over.
-XHR REFG VDD WSD VSS VSS VDD VDD HR sky130_fd_sc_hd__dfrtp_1
-XHF FBG VDD WSD VSS VSS VDD VDD HF sky130_fd_sc_hd__dfrtp_1
+* EARLY's own window gates take WIN unbuffered. Through WIND the counter's window at ss, -40 C
+* (WIN up about 100 ps before FBO) reached the gates after FBO's edge, so the gated pair carried
+* half of a 2 ps offset or none, and the arbiter stayed metastable past DONE (note "PFD: EARLY
+* not captured at ss, -40 C"). One and2 input more on REFO and FBO alike keeps the taps matched.
+XGRE REFO WIN VSS VSS VDD VDD REFE sky130_fd_sc_hd__and2_1
+XGFE FBO WIN VSS VSS VDD VDD FBE sky130_fd_sc_hd__and2_1
+CW10 REFE VSS 1f
+CW11 FBE VSS 1f
+
+* Clear the hold pair with a pulse after the stretched window's fall (one clkdlybuf4s50 wide),
+* not with WSD's level: released by WSD's rise the flops lost the race to an edge gated by WIN
+* itself, and a REF already high at the window's opening must set HR (slip, EARLY = 1).
+* A clkdlybuf4s15 pulse (about 150 ps below half-supply at ss, -40 C) did not clear the flops.
+* After power-up the pair is cleared first at the end of the first window.
+XHI WSD VSS VSS VDD VDD WSDB sky130_fd_sc_hd__inv_1
+XHD WSD VSS VSS VDD VDD WSDD sky130_fd_sc_hd__clkdlybuf4s50_1
+XHN WSDB WSDD VSS VSS VDD VDD HCLRB sky130_fd_sc_hd__nand2_1
+XHR REFE VDD HCLRB VSS VSS VDD VDD HR sky130_fd_sc_hd__dfrtp_1
+XHF FBE VDD HCLRB VSS VSS VDD VDD HF sky130_fd_sc_hd__dfrtp_1
 CW8 HR VSS 1f
 CW9 HF VSS 1f
 
@@ -164,12 +173,12 @@ XMGFP GF AFF ARF VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 
 XMGFN GF AFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=2.0 ps=2.0
 
 * Capture clock: both held edges in (CAP0, with a pin-swapped dummy for equal load) and the
-* filter resolved (GR or GF high), in one o211ai and an inverter. DONEB ends the clock once the
-* comparison's reset has set DONE, so a tie that has not resolved by then leaves EARLY at its
-* previous value and no later REF edge in the window clocks it again. GR drives D directly.
+* filter resolved (GR or GF high), in one o21ai and an inverter. GR drives D directly.
+* DONEB no longer ends the clock: at ss, -40 C a 2 ps tie resolved 10-60 ps before DONE rose
+* and the clock never reached the flop (run pfdearly0_ssm40).
 XCA HR HF VSS VSS VDD VDD CAP0 sky130_fd_sc_hd__and2_1
 XCAD HF HR VSS VSS VDD VDD CAPX sky130_fd_sc_hd__and2_1
-XCR GR GF CAP0 DONEB VSS VSS VDD VDD CAPB sky130_fd_sc_hd__o211ai_1
+XCR GR GF CAP0 VSS VSS VDD VDD CAPB sky130_fd_sc_hd__o21ai_1
 XCB1 CAPB VSS VSS VDD VDD CAP1 sky130_fd_sc_hd__inv_1
 XCF CAP1 GR VSS VSS VDD VDD EARLY sky130_fd_sc_hd__dfxtp_1
 
