@@ -70,6 +70,10 @@
 XGWD WIN VSS VSS VDD VDD WIND sky130_fd_sc_hd__buf_1
 XGF FBO WIND VSS VSS VDD VDD FBG sky130_fd_sc_hd__and2_1
 XGR REFO WIND VSS VSS VDD VDD REFG sky130_fd_sc_hd__and2_1
+* Dummy clock pins where EARLY's hold flops sat, held in reset: they keep the gated clocks'
+* load, and with it the release margin (run pfd, release_margin_ps), as it was measured.
+XGRD REFG VSS VSS VSS VSS VDD VDD REFGQ sky130_fd_sc_hd__dfrtp_1
+XGFD FBG VSS VSS VSS VSS VDD VDD FBGQ sky130_fd_sc_hd__dfrtp_1
 * estimated wire load: 15 um of met1 from each gate to its four readers, 10 um for WIND
 CW1 REFG VSS 2f
 CW2 FBG VSS 2f
