@@ -3,9 +3,9 @@ pfd bench: WIDE toggles, pulse widths, reset delay, a slipped window, a late REF
 * Case W (slot at 0 ns): five comparisons at 3, 13, 23, 33 and 43 ns (100 MHz), WIN high from
 * 500 ps before the FB edge to 700 ps after it (FBO*WIN 0.7 ns). Case L (slot at 50 ns): a slip.
 * Case D (slot at 90 ns): a late REF. Case T (slot at 120 ns): the window's close.
-* The detector, its hold flops and DONE are all cleared while the stretched window is low, and
-* every slot starts at least 5 ns after the last window closed, so each case starts from the same
-* idle state as from power-up. EARLY's and WIDE's flops carry their level over; the figures read
+* The detector and DONE are cleared while the stretched window is low, EARLY's hold flops by a
+* pulse after its fall, and every slot starts at least 5 ns after the last window closed, so each
+* case starts from the same idle state as from power-up. EARLY's and WIDE's flops carry their level over; the figures read
 * only EARLY captures made within the case and count WIDE's edges. Each case run alone from
 * power-up (the other cases' sources at 0 V, scratch runs at tt) gave the same figures within
 * 1.4 ps and the same counts.
@@ -31,7 +31,7 @@ pfd bench: WIDE toggles, pulse widths, reset delay, a slipped window, a late REF
 * Windows 1 and 3 stay open 1.2 ns after FB so that their pulses end by the detector's own reset.
 * Case D (late): REF late, as the select counter closes the window then. FB's natural edge
 * crosses half-supply at 3 ns and 13 ns; WIN rises win_a before it and falls win_b after it (the
-* counter's lock timing, picked from vdd as in the deadzone bench); REF rises
+* counter's lock timing at the condition, picked as in the deadzone bench); REF rises
 * 1 ns after FB in the first window and 2.5 ns after it in the second, with WIN already low.
 * Case T (close): two comparisons at zero offset. The first has WIN falling 300 ps after
 * FB, a little above the least b for which FB still passes the window gate at ss (between 200
@@ -63,9 +63,16 @@ pfd bench: WIDE toggles, pulse widths, reset delay, a slipped window, a late REF
 VDD vdd 0 {vdd}
 VVH vhold 0 0.85
 
-* Pick the counter's window timing by corner (ss, tt, ff), as the deadzone bench does
-.param win_a = {vdd < 1.75 ? 121p : (vdd > 1.85 ? 290p : 241p)}
-.param win_b = {vdd < 1.75 ? 257p : (vdd > 1.85 ? 109p : 166p)}
+* Pick the counter's window timing by condition (values in ps), as the deadzone bench does
+.param wa_tt = 241 wb_tt = 166 wa_ss = 121 wb_ss = 257 wa_ff = 290 wb_ff = 109
+.param wa_sc = 103 wb_sc = 385 wa_fh = 269 wb_fh = 228
+VSG sg 0 0.9
+VSD sd 0 0.9
+XMS sd sg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
+BWA wa 0 V = {vdd} > 1.85 ? {wa_ff} : ({vdd} > 1.75 ? {wa_tt} : (temper < 30 ? {wa_sc} : (-i(VSD) > 38u ? {wa_fh} : {wa_ss})))
+BWB wb 0 V = {vdd} > 1.85 ? {wb_ff} : ({vdd} > 1.75 ? {wb_tt} : (temper < 30 ? {wb_sc} : (-i(VSD) > 38u ? {wb_fh} : {wb_ss})))
+* One window with 100 ps edges: x is the time from 50 ps before FB's edge, a and b in seconds
+.func winp(x, a, b) {min(1, max(0, (x + a)/100p)) * min(1, max(0, (b + 100p - x)/100p))}
 
 * case W: WIDE over two wide (150 ps) and three narrow (25, 25, 0 ps) comparisons; pulse widths,
 * reset delay and output alignment at the last (zero offset); REF leads FB by 150, 25, -150, -25, 0 ps
@@ -87,14 +94,13 @@ VWL wls wws PWL(0 0 1.40n 0 1.50n {vdd} 3.10n {vdd} 3.20n 0 12.40n 0 12.50n {vdd
 * case D, late: REF 1 ns and 2.5 ns after FB's natural edge, WIN closed b after FB
 VFD fds fls PWL(0 0 2.95n 0 3.05n {vdd} 7.95n {vdd} 8.05n 0 12.95n 0 13.05n {vdd} 17.95n {vdd} 18.05n 0) td=90n
 VRD rds rls PWL(0 0 3.95n 0 4.05n {vdd} 8.95n {vdd} 9.05n 0 15.45n 0 15.55n {vdd} 20.45n {vdd} 20.55n 0) td=90n
-VWD wds wls PWL(0 0 {2.95n - win_a} 0 {3.05n - win_a} {vdd} {2.95n + win_b} {vdd} {3.05n + win_b} 0
-+ {12.95n - win_a} 0 {13.05n - win_a} {vdd} {12.95n + win_b} {vdd} {13.05n + win_b} 0) td=90n
+* B sources set no breakpoints; the 20 ps step limit puts five steps in each edge
+BWD wds wls V = {vdd} * (winp(time - 92.95n, v(wa)*1p, v(wb)*1p) + winp(time - 102.95n, v(wa)*1p, v(wb)*1p))
 
 * case T, close: zero offset (REF and FB alike), WIN falling 300 ps after FB, then the lock timing
 VFT fs fds PWL(0 0 2.95n 0 3.05n {vdd} 7.95n {vdd} 8.05n 0 12.95n 0 13.05n {vdd} 17.95n {vdd} 18.05n 0) td=120n
 VRT rs rds PWL(0 0 2.95n 0 3.05n {vdd} 7.95n {vdd} 8.05n 0 12.95n 0 13.05n {vdd} 17.95n {vdd} 18.05n 0) td=120n
-VWT ws wds PWL(0 0 {2.95n - win_a} 0 {3.05n - win_a} {vdd} 3.25n {vdd} 3.35n 0
-+ {12.95n - win_a} 0 {13.05n - win_a} {vdd} {12.95n + win_b} {vdd} {13.05n + win_b} 0) td=120n
+BWT ws wds V = {vdd} * (winp(time - 122.95n, v(wa)*1p, 300p) + winp(time - 132.95n, v(wa)*1p, v(wb)*1p))
 
 * PFD and its pump
 RR rs ref 50

@@ -9,8 +9,8 @@ pfdearly bench: EARLY at +/-2 ps, with a fixed window and with the counter's win
 * lock timing for the condition (win_a before FB's edge, win_b after it) and FBO running at
 * 800 MHz, so FBO falls 625 ps after each compared edge as the ring's tap does. At ff this is
 * the earliest close the counter makes, at ss, -40 C the latest opening.
-* The detector, its hold flops and DONE are all cleared while the stretched window is low, so
-* each case starts from the same idle state as from power-up. EARLY's capture flop is the only
+* The detector and DONE are cleared while the stretched window is low and EARLY's hold flops by
+* a pulse after its fall, so each case starts from the same idle state as from power-up. EARLY's capture flop is the only
 * state carried over (hence the preset). With cases E and F as two copies side by side, every
 * read was the same and early_close_capture_ps 0.5 ps shorter at tt (run h/pfdearly0_tt).
 * REFO, FBO and WIN each come from a source with 100 ps edges through 50 ohm and 100 fF, standing
