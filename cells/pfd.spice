@@ -21,8 +21,8 @@
 * until the stretched window falls, so the REF edge that restarts a stalled ring in the same
 * window is blanked: each period one REF edge is paired with the FB edge it belongs to (DR-3).
 * At WIN's rise the reset release (two gates) comes before either gated clock (a buffer and the
-* AND) at every corner, else a REF already high at the opening would be lost (run pfd,
-* release_margin_ps with the o21ai: 53 ps tt, 72 ps ss, 45 ps ff).
+* AND) at every corner, else a REF already high at the opening would be lost (runs pfd3_tt,
+* pfd3_ss, pfd3_ff, release_margin_ps: 33.5 ps tt, 48.9 ps ss, 26.3 ps ff).
 * Polarity: REFO rising before FBO (within WIN) gives UP (ring slow, VC up); FBO first gives DN.
 *
 * Outputs: each flop output is buffered to a strong node, then split as in Figure 2.5 of "Design
@@ -60,7 +60,9 @@
 * clock input, so REF and FB see the same gate delay and the same load. WIN reaches the gates
 * through one buf_1 (WIND, about 80 ps at tt) and the reset release through an o21ai and a nor2:
 * at WIN's rise the detector leaves reset before either gated clock rises, so a REF already high
-* then clocks the REF flop (run pfd, release_margin_ps 53 / 72 / 45 ps at tt / ss / ff). A scratch
+* then clocks the REF flop (runs pfd3_*, release_margin_ps 33.5 / 48.9 / 26.3 ps at tt / ss / ff,
+* 59.8 ps at ss, -40 C, run pfd4_ssm40). WIND rises 13-23 ps before FBO at ss, so the
+* detector's gated pair carries less of a small offset there than REF and FB do. A scratch
 * run with RSTB slowed by extra load kept the REF flop's clock-to-Q at 244 ps (tt) down to 0 ps of
 * margin and 297 ps at -90 ps; the edge was lost (no output within 1.3 ns) from -342 ps at ff,
 * -544 ps at tt and -664 ps at ss. The buffer costs the
@@ -70,8 +72,8 @@
 XGWD WIN VSS VSS VDD VDD WIND sky130_fd_sc_hd__buf_1
 XGF FBO WIND VSS VSS VDD VDD FBG sky130_fd_sc_hd__and2_1
 XGR REFO WIND VSS VSS VDD VDD REFG sky130_fd_sc_hd__and2_1
-* Dummy clock pins where EARLY's hold flops sat, held in reset: they keep the gated clocks'
-* load, and with it the release margin (run pfd, release_margin_ps), as it was measured.
+* Dummy clock pins where EARLY's hold flops sat, held in reset, keep the gated clocks' load,
+* which the release margin depends on.
 XGRD REFG VSS VSS VSS VSS VDD VDD REFGQ sky130_fd_sc_hd__dfrtp_1
 XGFD FBG VSS VSS VSS VSS VDD VDD FBGQ sky130_fd_sc_hd__dfrtp_1
 * estimated wire load: 15 um of met1 from each gate to its four readers, 10 um for WIND
