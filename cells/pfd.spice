@@ -61,8 +61,9 @@
 * through one buf_1 (WIND, about 80 ps at tt) and the reset release through an o21ai and a nor2:
 * at WIN's rise the detector leaves reset before either gated clock rises, so a REF already high
 * then clocks the REF flop (runs pfd3_*, release_margin_ps 33.5 / 48.9 / 26.3 ps at tt / ss / ff,
-* 59.8 ps at ss, -40 C, run pfd4_ssm40). WIND rises 13-23 ps before FBO at ss, so the
-* detector's gated pair carries less of a small offset there than REF and FB do. A scratch
+* 59.8 ps at ss, -40 C, run pfd4_ssm40). Note that at ss the counter opens WIN only 103-121 ps
+* before FBO, so WIND rises with FBO's edge and the detector's gated pair carries little of a
+* small offset (dead zone at ss, -40 C, note "PFD: EARLY not captured at ss, -40 C"). A scratch
 * run with RSTB slowed by extra load kept the REF flop's clock-to-Q at 244 ps (tt) down to 0 ps of
 * margin and 297 ps at -90 ps; the edge was lost (no output within 1.3 ns) from -342 ps at ff,
 * -544 ps at tt and -664 ps at ss. The buffer costs the
@@ -180,8 +181,8 @@ XMGFN GF AFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 
 
 * Capture clock: both held edges in (CAP0, with a pin-swapped dummy for equal load) and the
 * filter resolved (GR or GF high), in one o21ai and an inverter. GR drives D directly.
-* DONEB no longer ends the clock: at ss, -40 C a 2 ps tie resolved 10-60 ps before DONE rose
-* and the clock never reached the flop (run pfdearly0_ssm40).
+* Keep DONEB out of the clock: at ss, -40 C the filter of a 2 ps tie resolved 19 ps before DONE
+* rose, too late for a clock to pass (run pfdearly0_ssm40).
 XCA HR HF VSS VSS VDD VDD CAP0 sky130_fd_sc_hd__and2_1
 XCAD HF HR VSS VSS VDD VDD CAPX sky130_fd_sc_hd__and2_1
 XCR GR GF CAP0 VSS VSS VDD VDD CAPB sky130_fd_sc_hd__o21ai_1

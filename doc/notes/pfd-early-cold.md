@@ -20,8 +20,8 @@ from FB's edge at the PFD input, in case F with REF leading by 2 ps.
 | DONE rises, which ended the clock | 760 ps | 1087 ps | 1085 ps |
 
 At ss, -40 C the arbiter's two NAND outputs sat at 0.7 V and 0.85 V for about 300 ps before they
-parted. The latch's time constant there is about 230 ps (its split doubled in 160 ps), against
-a few tens of ps at tt. The buffered window WIND also rose only 13 ps before FB's edge, so
+parted. The latch's time constant there is about 230 ps (its split doubled in 160 ps). The
+buffered window WIND also rose only 13 ps before FB's edge, so
 the gated pair was made partly by the window's edge and carried 1 ps of the 2 ps offset. The
 filter resolved 19 ps before DONE rose, too late for the o211ai and inverter to pass a clock
 before DONEB closed it. In case E of the same run the margin was 59 ps. The bench also used the
@@ -46,11 +46,11 @@ edge and the gated pair carries no offset at all.
    until the clear pulse, at least 1 ns after the window's close, to resolve.
 
 Dummy dfrtp_1 clock pins, held in reset, stay on REFG and FBG where the hold flops were, so the
-detector's gated clocks keep their load and the release margin its value. WIN carries two and2
-inputs more, and REFO and FBO one each, alike.
+detector's gated clocks keep their load. WIN carries two and2 inputs more, and REFO and FBO one
+each, alike.
 
 After power-up the hold pair is cleared only at the end of the first window, so the first grant
-may be stale. The logic reads EARLY only once it has locked.
+may be stale.
 
 **Window timing in the benches.** The pfdearly, deadzone and pfd benches now pick the window
 for the condition. A `.param` cannot read the temperature in ngspice (`temper` is undefined
@@ -73,7 +73,8 @@ same as here and whose bias sets the ring's band. At ss, -40 C the div bench put
 ss, 105 C. A scratch run of the pfdearly deck at ss, -40 C with win_a at 60 ps still read
 early_close_lead 1, early_close_lag 0 and a capture 1270 ps after FB.
 
-**Results.** Runs on commit ced0317's cells (schematic PFD, drawn and extracted pump).
+**Results.** Runs on the netlist as committed from 25841f0 on (schematic PFD, drawn and
+extracted pump).
 
 | figure (bench pfdearly) | tt | ss | ff | ss, -40 C | ff, 105 C, 1.71 V |
 |---|---|---|---|---|---|
@@ -142,3 +143,25 @@ With the counter's 103 ps, WIND rises after FBO's edge, both detector flops are 
 window's edge, and the charge hardly moves with the offset. The pump's switches set the gate
 width and most of the rest of zero_ps (16 ps with an early window). EARLY no longer shares the
 detector's gates, so its flip is unaffected (+0.5 ps).
+
+**Tried, not kept.**
+
+- A clkdlybuf4s15 clear pulse for the hold pair (see Fix, item 2).
+- The dummy clock pins wired as the old hold flops (D high, reset on WSD): release margin
+  26.32 ps at ff against 26.26 ps held in reset (scratch), so the simpler wiring stays.
+- The detector released before the window, in scratch only. The gates XGR and XGF took WIN in
+  place of WIND, and the window term of the reset became the nand2 of DONEB and the hold pair's
+  clear pulse (HCLRB) in place of the o21ai on WIN, WSD and DONEB, so the detector is reset by
+  its own comparison, by DONE, and for one pulse after the stretched window falls. The deadzone
+  deck at ss, -40 C with the counter's window then gave gain_ratio 0.906, zero_ps 16.14 and
+  early_flip_ps +0.5 (against 0.110, 140.64 and +0.5), and the pfd deck there met every row
+  but two: slip_net_ps rose to 295.99 ps (row 150-300 ps), because the slip's UP no longer
+  waits for the buffer, and release_margin_ps no longer measures anything (the reset is
+  released long before the window opens, and the bench read -12029.5 ps). It changes the
+  detector's timing at every corner, which the model and loop benches rest on, and it was run
+  at ss, -40 C alone, so it is not in the cells. It is the direct cure for the dead zone at
+  ss, -40 C above.
+
+**Not run.** The model and loop benches were not run on the changed PFD. Only the model's flags
+deck was rerun by hand, at ss, -40 C. The pfd, pfdearly and deadzone benches were run at the five
+conditions above. The pfdearly deck with win_a at 60 ps was run at ss, -40 C only.
