@@ -13,5 +13,6 @@ A later note on the same block supersedes the "Fix" of an earlier one where they
 `model-flags-source-edges` follows `model-early-no-flip`, `dline-ref-shift-replica-kick` follows
 `dline-mux-clocked-legs`, `dline-tap-diff-leg-edges` follows `dline-tap-dummy`,
 `bias-hold-ladder-ff` follows `ring-hold-cover-ff-levels`, `model-charge-table` follows
-`model-charge-slope`, `div8-selb-from-ph0` follows `div8-select-margin-ss`, and
+`model-charge-slope`, `div8-selb-from-ph0` follows `div8-select-margin-ss`, `pfd-early-cold` follows
+`pfd-early-hold-pair` for the hold pair's clear and the capture clock, and
 `cp-layout-buffer-ringing` follows `cp-buffer-peaking` for the buffer's compensation.

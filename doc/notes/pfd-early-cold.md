@@ -123,10 +123,10 @@ gave 27.16 ps (scratch), so about 1.4 ps of it is WIN's added load and the rest 
 | deadzone_gate_width (ps) | 10.71, missed | -23.40, missed | 29.31, missed | 51.65, missed | 8.62 |
 | deadzone_make_before_break (ps) | 70.6 | 111.0 | 43.2 | 88.9 | 60.9 |
 
-zero_ps and the gate widths at tt, ss and ff are those of the pending list's run AA to 0.01 ps,
-so the pump sees the same pulses. EARLY's flip moved from +0.5 ps to -0.5 ps there: a tie at zero
-offset now reads REF first, so the flip lies between -1 and 0 ps, and early_vs_zero moves by the
-1 ps step (-2.35 / -0.42 / -8.03 ps in run AA).
+The gate widths at tt, ss and ff are those of the pending list's run AA to 0.01 ps, so the pump
+sees the same pulses. EARLY's flip is -0.5 ps there: a tie at zero offset now reads REF first, so
+the flip lies between -1 and 0 ps, and early_vs_zero moves with the 1 ps step (-2.35 / -0.42 /
+-8.03 ps in run AA).
 
 At ss, -40 C the dead zone is the detector's window gate, not only the pump. The same deck with
 other window pairs (scratch runs of run dz3_ssm40's deck) gave these figures.
