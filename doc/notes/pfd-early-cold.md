@@ -84,6 +84,18 @@ extracted pump).
 | early_close_capture_ps | 811.4 | 1151.6 | 600.5 | 1254.0 | 735.2 |
 | close_win_lead_ps / close_win_close_ps | 240.4 / 166.5 | 120.4 / 257.5 | 289.3 / 109.6 | 102.5 / 385.5 | 268.3 / 228.6 |
 
+Scratch runs of the pfdearly3_ff and pfdearly3_ssm40 decks with the inner nodes written give the
+margin from the capture clock to the clear pulse in case F (times from FB's edge, REF leading or
+lagging by 2 ps).
+
+| event | ff | ss, -40 C |
+|---|---|---|
+| WIND rises (detector only) | -226 ps | +4 ps |
+| REFE, FBE rise | 66-70 ps | 114-118 ps |
+| capture clock rises | 449-452 ps | 910-953 ps |
+| DONE rises (no longer in the clock) | 579-581 ps | 1099 ps |
+| clear pulse HCLRB falls | 803-804 ps | 1719-1727 ps |
+
 Before the change the same bench gave early_close_capture_ps 851.2 at tt and 1245.4 at ss (runs
 pfdearly0_tt, pfdearly0_ss) and no capture at ss, -40 C (run pfdearly0_ssm40). The model's
 flags deck of run model_ss_m40, rerun by hand with this PFD in its cells (scratch), read EARLY
