@@ -116,11 +116,11 @@ The pfd bench's cases D and T now take the same window pairs. Its rows on the ch
 | pfd_late_dn_close (ps) | 1345.46 | 1846.60 | 1026.80 | 1966.11 | 1195.50 |
 | pfd_own_reset (ps) | 554.0 | 645.3 | 480.1 | 685.3 | 491.7 |
 
-Every row is met. The release margin at ff fell from 28.6 ps to 26.26 ps, 1.26 ps above its
-row. The same pfd deck at ff with the PFD before this change gave 28.6 ps (scratch run of run
-pfd3_ff's deck). The dummy clock pins wired exactly as the old hold flops (D high, reset on WSD)
-gave 26.32 ps (scratch), so the loss is not in REFG's load. The old PFD with two more and2 inputs on WIN, REFO and FBO
-gave 27.16 ps (scratch), so about 1.4 ps of it is WIN's added load and the rest was not traced.
+Every row is met. The release margin at ff is 1.26 ps above its row. Run pfd3_ff's deck with the
+PFD before this change gave 28.6 ps (scratch). The dummy clock pins wired exactly as the old hold
+flops (D high, reset on WSD) gave 26.32 ps (scratch), so the loss is not in REFG's load. The old
+PFD with two more and2 inputs on WIN, REFO and FBO gave 27.16 ps (scratch), so about 1.4 ps of
+it is WIN's added load, and the rest was not traced.
 
 **Dead zone.** The deadzone bench on the changed PFD (runs dz3_*):
 
@@ -166,10 +166,10 @@ detector's gates, so its flip is unaffected (+0.5 ps).
   clear pulse (HCLRB) in place of the o21ai on WIN, WSD and DONEB, so the detector is reset by
   its own comparison, by DONE, and for one pulse after the stretched window falls. The deadzone
   deck at ss, -40 C with the counter's window then gave gain_ratio 0.906, zero_ps 16.14 and
-  early_flip_ps +0.5 (against 0.110, 140.64 and +0.5), and the pfd deck there met every row
-  but two: slip_net_ps rose to 295.99 ps (row 150-300 ps), because the slip's UP no longer
-  waits for the buffer, and release_margin_ps no longer measures anything (the reset is
-  released long before the window opens, and the bench read -12029.5 ps). It changes the
+  early_flip_ps +0.5 (against 0.110, 140.64 and +0.5). The pfd deck there met every row but
+  pfd_release_margin, which no longer measures anything (the reset is released long before the
+  window opens, and the bench read -12029.5 ps), and slip_net_ps rose to 295.99 ps, 4 ps under
+  its row's 300 ps, because the slip's UP no longer waits for the buffer. It changes the
   detector's timing at every corner, which the model and loop benches rest on, and it was run
   at ss, -40 C alone, so it is not in the cells. It is the direct cure for the dead zone at
   ss, -40 C above.
