@@ -785,21 +785,23 @@ def select_timeout(corner):
     vdd = corner.vdd
     phases = {7: vdd, 5: vdd, 4: vdd, 3: 0, 1: 0, 0: 0}
     lines = [f"Vdd vdd 0 {vdd:g}", f"Vinj inj 0 {vdd:g}", "Valn align 0 0", "Vrefo refo 0 0",
-             f"Vph2 ph2 0 PWL(0 {vdd:g} 1n {vdd:g} 1.1n 0)",
-             # Clock ALIGN's release flops twice, else AL may hold the capacitor discharged
-             f"Vph6 ph6 0 PWL(0 {vdd:g} 0.2n {vdd:g} 0.25n 0 0.4n 0 0.45n {vdd:g} 0.6n {vdd:g} "
-             f"0.65n 0 0.8n 0 0.85n {vdd:g})"]
+             f"Vph2 ph2 0 PWL(0 {vdd:g} 2n {vdd:g} 2.1n 0)",
+             # Clock ALIGN's release flops twice, else AL may hold the capacitor discharged.
+             # Half-periods of 0.5 ns, as the slowest ring makes them: at ss, -40 C the flops
+             # missed 150 ps pulses and AL stayed high for the whole run.
+             f"Vph6 ph6 0 PWL(0 {vdd:g} 0.2n {vdd:g} 0.25n 0 0.7n 0 0.75n {vdd:g} 1.2n {vdd:g} "
+             f"1.25n 0 1.7n 0 1.75n {vdd:g})"]
     lines += [f"Vph{k} ph{k} 0 {v:g}" for k, v in phases.items()]
     lines += ["Xdiv ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refo inj align sel selb win ckd slip vdd 0 "
               "div8", "Csel sel 0 5f", "Cselb selb 0 5f", "Cwin win 0 12f", "Cckd ckd 0 2f",
               "Cslip slip 0 2f"]
     control = [f".ic v(xdiv.tn)=0 v(xdiv.to)=0 v(xdiv.nto)={vdd:g}",
-               ".options klu reltol=1e-3 method=trap", ".tran 20p 60n 0 100p", ".control", "run",
+               ".options klu reltol=1e-3 method=trap", ".tran 20p 61n 0 100p", ".control", "run",
                f"meas tran tto when v(xdiv.to)={vdd / 2:g} rise=1", 'echo "timeout $&tto"',
                ".endc", ".end"]
     deck = corner.preamble("select time-out") + "\n".join(lines + control) + "\n"
     text = corner.run("timeout", deck)
-    t_to = _echo_values(text, "timeout")[0][0] - 1.05e-9
+    t_to = _echo_values(text, "timeout")[0][0] - 2.05e-9
     if not 2e-9 < t_to < 58e-9:
         raise DesignFailure(f"timeout: the latch set {t_to * 1e9:.1f} ns after PH2 fell")
     log(f"timeout: {t_to * 1e9:.2f} ns from PH2's fall to TO")
