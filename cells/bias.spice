@@ -5,36 +5,36 @@
 XMEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XMEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=2.16 ps=2.16
 
-* Rising loop: weak-inversion beta multiplier, I = n VT ln 8 / RP (3.3-4.2 uA, -40 to 105 C)
+* Rising loop: weak-inversion beta multiplier, I = n VT ln 8 / RP, about 3.7 uA
 * Both NMOS run far below their specific current, so the loop follows VT / RP, not 1/(mu RP^2).
 XMPP1 NGP PGP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMPP2 PGP PGP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMNP1 NGP NGP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 m=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XMNP2 PGP NGP NSP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 m=32 ad=2.9 as=2.9 pd=21.16 ps=21.16
-* res_generic_nd for every resistor of the block: +-6 % over the corners against +-11 % for
-* res_high_po, which at ff raised VBR 15 % and sped band 15 up by 40 MHz at the low level.
+* res_generic_nd for every resistor of the block: res_high_po spreads twice as far over the
+* corners, and VBR 15 % high at ff puts band 15 over 640 MHz at the low level.
 XRP NSP VSS VSS sky130_fd_pr__res_generic_nd w=0.5 l=80
 
-* Falling loop: VGS over R, I = VGS(MNC1) / RC (4.4-2.7 uA, -40 to 105 C)
+* Falling loop: VGS over R, I = VGS(MNC1) / RC, about 3.5 uA
 XMPC1 Y PGC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
-* lvt: a pfet_01v8 diode takes 1.28 V at ss, -40 C and left MNC2 no drain voltage above X.
+* lvt: a pfet_01v8 diode takes about 1.3 V at ss, -40 C, which left MNC2 no drain voltage.
 XMPC2 PGC PGC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
-* W/L 80 keeps MNC1 in weak inversion, X at 0.40-0.59 V (about -1 mV/K).
+* W/L 80 keeps MNC1 in weak inversion, X near 0.5 V falling about 1 mV/K.
 XMNC1 Y X VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 m=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMNC2 PGC Y X VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XRC X VSS VSS sky130_fd_pr__res_generic_nd w=0.5 l=620
-* About 1.8 pF makes Y the dominant pole: without it X and Y oscillated near 3 MHz.
+* About 1.8 pF makes Y the dominant pole. Without it X and Y oscillate at a few MHz.
 XCY VSS Y VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 m=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * Start the rising loop
-* While NGP is low the weak pull-up MSP1 (0.1-0.5 uA) lifts SXP and MSP3 pulls PGP down. The
-* running loop gives MSP2 (two MNP1 units) a few uA, which holds SXP under 20 mV.
+* While NGP is low the weak pull-up MSP1 lifts SXP and MSP3 pulls PGP down. Once the loop runs,
+* MSP2 (two MNP1 units) sinks several times MSP1's current and holds SXP near VSS.
 XMSP1 SXP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2
 XMSP2 SXP NGP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 m=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XMSP3 PGP SXP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2
 
 * Start the falling loop
-* MSC2 senses Y (1.05-1.42 V running), because X sits too low to turn an NMOS on at 105 C.
+* MSC2 senses Y (above 1 V once running), because X sits too low to turn an NMOS on at 105 C.
 XMSC1 SXC ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2
 XMSC2 SXC Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XMSC3 PGC SXC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2
@@ -63,7 +63,7 @@ XMPIP NI PGP VDD VDD sky130_fd_pr__pfet_01v8 w=6.77 l=2 nf=1 ad=1.963 as=1.963 p
 XMPIC NI PGC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.72 l=2 nf=1 ad=1.079 as=1.079 pd=8.6 ps=8.6
 XMNI0 NI NI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XMNI IREF NI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 m=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
-* VBR: 20 uA (19.8-20.2 uA) into the diode nfet_01v8 W=4 L=1 that the ring's mirror expects
+* VBR: 20 uA into the diode nfet_01v8 W=4 L=1 that the ring's mirror expects
 XMPRP VBR PGP VDD VDD sky130_fd_pr__pfet_01v8 w=28.9 l=2 nf=1 ad=8.381 as=8.381 pd=58.96 ps=58.96
 XMPRC VBR PGC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15.85 l=2 nf=1 ad=4.596 as=4.596 pd=32.86 ps=32.86
 XMNR VBR VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
@@ -79,7 +79,7 @@ CWBB VBBUF VSS 20f
 * 5 uA into a res_generic_nd string to VSS, taps 0.61 / 0.86 / 1.06 V. The copy takes 1.75
 * falling-loop units to one, so its current falls as the string's resistance rises with
 * temperature and the taps hold. The low tap sits low in its window because band 15 at ff
-* must reach under 640 MHz there at every temperature (0.65 V gave 652 MHz at 105 C, 1.89 V).
+* must run under 640 MHz there at 1.89 V and 105 C as well.
 XMPLP T3 PGP VDD VDD sky130_fd_pr__pfet_01v8 w=4.04 l=2 nf=1 ad=1.172 as=1.172 pd=9.24 ps=9.24
 XMPLC T3 PGC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.07 l=2 nf=1 ad=2.05 as=2.05 pd=15.3 ps=15.3
 XRL3 T3 T2 VSS sky130_fd_pr__res_generic_nd w=0.5 l=165.3

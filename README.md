@@ -28,7 +28,7 @@ built stands in `signoff/pending` (see [Open items](#open-items)).
                                                 ▲ BAND[3:0], VC        ├─► outbuf ─► CLK ─► PHY load
                                                 │ SEL, SELB            └─► div8 ─► SEL, SELB, WIN, CKD, SLIP
   pfd ─ UP/UPB/DN/DNB ─► cp (buffered, trim DAC, ICP) ─ VCP ─► lf (C1 | R + C2) ─ VC ─► V-to-I ─► stages
-  bias ─► IREF (pump), VBR (ring), VBBUF, VHOLD (0.65/0.85/1.05 V by HLEV)
+  bias ─► IREF (pump), VBR (ring), VBBUF, VHOLD (0.61/0.86/1.06 V by HLEV)
   logic (CKD and REF domains) ◄─ EARLY, WIDE, SLIP, CKD ─► BAND, ICP, TRIM, HLEV, HOLD, INJ, ALIGN
 ```
 
@@ -39,7 +39,7 @@ built stands in `signoff/pending` (see [Open items](#open-items)).
 | lf | cells/lf.spice | C1 0.85 pF (cap_mim_m3_1), R 30 kΩ (res_high_po), C2 0.15 pF |
 | dline | cells/dline.spice | REF splitter and replica stage, clocked-inverter injection multiplexer with a keeper, four pseudo-differential starved stages (lvt), degenerated V-to-I, 4-bit capacitor band, phase taps, FBO dummy matching REFO's load |
 | div8 | cells/div8.spice | self-correcting Johnson counter on the ring's phases, select window, REF arming (slip), select time-out, ALIGN, INJ, CKD |
-| bias | cells/bias.spice | constant-gm reference with start-up; IREF, VBR, VBBUF, hold levels |
+| bias | cells/bias.spice | two self-biased loops (rising and falling with temperature) summed flat, with start-up; IREF, VBR, VBBUF, hold levels |
 | outbuf | cells/outbuf.spice | differential-to-single stage and tapered chain into the PHY load |
 | top | cells/mdll.spice | joins the blocks with the estimated wires between them |
 | logic | rtl/*.sv | sequencer, binary band search with containment, ICP from the measured κ, lock and loss of lock from WIDE, sign-sign trim on EARLY, REF watchdog in the CKD domain, registers |

@@ -12,6 +12,7 @@ A later note on the same block supersedes the "Fix" of an earlier one where they
 `dline-tap-loads`, `dline-hold-cover-ifix` follows `dline-hold-cover-ff`, 
 `model-flags-source-edges` follows `model-early-no-flip`, `dline-ref-shift-replica-kick` follows
 `dline-mux-clocked-legs`, `dline-tap-diff-leg-edges` follows `dline-tap-dummy`,
-`bias-hold-ladder-ff` follows `ring-hold-cover-ff-levels`, `model-charge-table` follows
+`bias-hold-ladder-ff` follows `ring-hold-cover-ff-levels`, `bias-temperature` follows
+`bias-hold-ladder-ff`, `model-charge-table` follows
 `model-charge-slope`, `div8-selb-from-ph0` follows `div8-select-margin-ss`, and
 `cp-layout-buffer-ringing` follows `cp-buffer-peaking` for the buffer's compensation.
