@@ -94,8 +94,32 @@ pump's hold start-up (pumpstart bench, both ramps, each level) settles within 0.
 0.16 us at tt / ss / ff and 0.61 and 0.13 us at the two crossings (runs pumpstart_tt,
 pumpstart_ss, pumpstart_ff, pumpstart_ss_m40, pumpstart_ff_105).
 
+The model bench at ff, 105 C, 1.71 V (run model_ff_105, model figures on parameters measured
+from the schematic) now contains and locks every reference: 80 and 85 MHz in bands 15 and 14,
+ICP codes 4 and 5, kappa 0.27-0.59 /V, bandwidth 2.56-6.55 MHz, no peaking, lock 0.125 us,
+model_failures 0, IREF scale 1.010. At ss, -40 C (run model_ss_m40) the bias block gives IREF
+scale 1.038 and levels 0.609 / 0.855 / 1.056 V, and the ring's bands between them cover
+349-975 MHz, but the model locks at none of the five references: the pump's UP path adds
+0.066 of Iup to the charge slope against 0.630 on the DN side, the EARLY flag never flips and
+the time-out deck's measure fails (model_failures 7). That is the pump's switching at ss,
+-40 C, 1.71 V, not the bias.
+
+At the sign-off corners the model bench gives bandwidth 2.61-5.90 MHz at tt, 1.85-4.21 MHz at
+ss and 4.79-6.68 MHz at ff, with model_failures 0 at each (runs model_tt, model_ss,
+model_ff). The previous cell in the same tree gave 2.66-3.15 MHz at ss (run
+model_ss_oldcell).
+
 **Still open.**
 
+- bandwidth_min is missed at ss, 1.85 MHz against 2 MHz (run model_ss). 85 MHz locks in
+  band 3 at VC 0.870 V, just above the mid level (0.860 V), where the model takes Kv as the
+  secant from the mid to the high level (kappa 0.227 /V). The other four references lock
+  below the mid level and use the steeper secant from the low level (0.39-0.44 /V). Every
+  reference at ss is at ICP code 7, the top code, in both cells, so nothing makes up the
+  lower kappa. The previous cell passed (2.66 MHz, run model_ss_oldcell) because all five
+  references locked below its mid level. A quadratic through the three points puts the local
+  kappa near 0.30 /V at 0.870 V. The fix is an ICP range with room above code 7 at ss or a
+  Kv(VC) in the model with more points, not a hold level placed for one reference.
 - ring_ref_shift grows at the lower low level, where it is worst: 0.144 % at tt, 0.151 % at
   ss, 0.216 % at ss, -40 C and 0.119 % at ff, 105 C, 1.71 V against 0.08 % (runs ring_tt,
   ring_ss, ring_ss_m40, ring_ff_105), against 0.130 % at tt and 0.117 % at ss at the earlier
@@ -103,8 +127,12 @@ pumpstart_ss, pumpstart_ff, pumpstart_ss_m40, pumpstart_ff_105).
   missed at tt and ss before.
 - ring_tap_diff is 3.38 ps at ss, -40 C (run ring_ss_m40), 2.27 ps at ss and -0.88 ps at ff,
   as before.
-- The model, loop and deadzone benches were not run with the new cell, so lock, bandwidth
-  and the ICP code at the crossings are not shown here. benches/loop.py still forces VCP and
-  VC for its operating point to 0.65 / 0.85 / 1.05 V x VDD / 1.8 V, the previous levels.
-- Mismatch was not simulated. The rising loop rests on about 60 mV across RP, so an offset
-  between MNP1 and MNP2 moves its current directly.
+- The loop and deadzone benches were not run with the new cell. benches/loop.py still
+  forces VCP and VC for its operating point to 0.65 / 0.85 / 1.05 V x VDD / 1.8 V, the
+  previous levels.
+- Mismatch is not in any row. Thirty seeds of the kit's mismatch models at tt (scratch
+  operating points) give IREF 20.0 uA with sigma 0.63 uA, VBR's current 20.0 uA with sigma
+  0.48 uA and the low level 0.612 V with sigma 16.5 mV (0.582-0.649 V). The previous cell,
+  seeded the same way, gave sigmas of 1.23 uA, 0.96 uA and 18.7 mV. Longer ladder copies
+  (L = 4) took the level's sigma to 12.7 mV in scratch and were not kept, because the ring
+  runs above were made on this cell.
