@@ -92,7 +92,9 @@ before) and 0.185-1.459 /V at ss, -40 C. The wider hold range also raises ss's
 hold_search_pct from -1.10 % (run ring_ss1, doc/notes/bias-hold-ladder-ff.md) to 2.57 %. The
 pump's hold start-up (pumpstart bench, both ramps, each level) settles within 0.24 / 0.19 /
 0.16 us at tt / ss / ff and 0.61 and 0.13 us at the two crossings (runs pumpstart_tt,
-pumpstart_ss, pumpstart_ff, pumpstart_ss_m40, pumpstart_ff_105).
+pumpstart_ss, pumpstart_ff, pumpstart_ss_m40, pumpstart_ff_105). With the supply already up, EN
+rising brings IREF to half its value within 30-60 ns at tt, ss and ff and at ss, -40 C and
+ff, 105 C, 1.89 V, and EN falling takes it back under 5 nA (scratch transients of the cell).
 
 The model bench at ff, 105 C, 1.71 V (run model_ff_105, model figures on parameters measured
 from the schematic) now contains and locks every reference: 80 and 85 MHz in bands 15 and 14,
