@@ -36,7 +36,7 @@ ICP_SEARCH = 3           # ICP held by the logic until its search has chosen one
 # d, the CKD count at VH less that at VL over COUNT_PERIODS reference periods, is below.
 ICP_THRESH = (47, 35, 26, 19, 14, 11, 8)
 COUNT_PERIODS = 64
-HOLD_LEVELS = {"00": 0.65, "01": 0.85, "10": 1.05}
+HOLD_LEVELS = {"00": 0.61, "01": 0.86, "10": 1.06}
 LOCK_WINDOW_S = 50e-12   # lock window at the PFD (about the WIDE threshold)
 # Settling run: reference periods from the start to the trim check (HOLD ends at 2.2). At 16
 # the ss loop was still acquiring through the trim check (errors 126 ps falling to 41 ps over
@@ -89,10 +89,10 @@ STALL_IC = ".ic v(xmdll.sel)=0 v(xmdll.selb)=0"
 
 def hold_ic(hlev):
     """VCP and VC forced, for the operating point only, to the hold level as the bias's ladder
-    makes it (it follows the supply). Left free, the operating point put VCP at 0.87 V against a
+    makes it (flat over supply and temperature within 25 mV). Left free, the operating point put VCP at 0.87 V against a
     VHOLD of 0.62 V at ss (run loop, ss): a second DC solution of the pump's buffer in HOLD,
     which the transient from a forced start does not reach (doc/notes/cp-hold-op.md)."""
-    v = HOLD_LEVELS[hlev] * VDD / 1.8
+    v = HOLD_LEVELS[hlev]
     return f"v(xmdll.vcp)={v:.4f} v(vc)={v:.4f}"
 
 
