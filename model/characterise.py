@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 import threading
@@ -989,8 +990,34 @@ def loop_parameters(corner, refs=REFS_HZ):
     }
     from model import sampled
     provisional = sampled.LoopParams.from_dict({**params, "icp_thresh": [9] * 7})
-    params["icp_thresh"] = sampled.icp_thresholds(provisional)
+    # The loop picks ICP by the logic's own table; the table this corner's pump would want is
+    # logged beside it, so a corner the table does not suit shows
+    params["icp_thresh"] = logic_icp_thresholds()
+    log(f"ICP thresholds: the logic's {params['icp_thresh']}, this corner's pump would want "
+        f"{sampled.icp_thresholds(provisional)}")
     return params
+
+
+LOGIC_TOP = Path(__file__).resolve().parents[1] / "rtl" / "mdll_logic.sv"
+ICP_TABLE = re.compile(r"parameter\s+logic\s*\[55:0\]\s*IcpThresh\s*=\s*\{([^}]*)\}")
+
+
+def logic_icp_thresholds(path=LOGIC_TOP):
+    """The logic's ICP table (IcpThresh in the RTL's top), highest first as the model reads it.
+    The parameter lists its bytes lowest first, so its last entry is IcpThresh[7:0]."""
+    found = ICP_TABLE.search(Path(path).read_text())
+    if not found:
+        raise RuntimeError(f"{path}: no IcpThresh parameter")
+    entries = [e.strip() for e in found.group(1).split(",")]
+    values = []
+    for entry in entries:
+        m = re.fullmatch(r"8'd(\d+)", entry)
+        if not m:
+            raise RuntimeError(f"{path}: IcpThresh entry {entry!r} is not 8'dN")
+        values.append(int(m.group(1)))
+    if len(values) != 7 or values != sorted(values):
+        raise RuntimeError(f"{path}: IcpThresh must be seven ascending entries ({values})")
+    return values[::-1]
 
 
 # --- the few figures a step response needs

@@ -475,3 +475,31 @@ def test_charge_table_without_zero_fails():
     data.update(pump_offsets_s=[-15 * PS, 5 * PS, 15 * PS], pump_charges_c=[-1e-15, 0.0, 1e-15])
     with pytest.raises(ValueError):
         s.LoopParams.from_dict(data)
+
+
+# --- the logic's ICP table, as the model reads it from the RTL
+
+def test_logic_icp_table_reads_the_rtl_highest_first():
+    from model import characterise
+    assert characterise.logic_icp_thresholds() == [47, 35, 26, 19, 14, 11, 8]
+
+
+def test_logic_icp_table_keeps_the_byte_order(tmp_path):
+    from model import characterise
+    rtl = tmp_path / "top.sv"
+    rtl.write_text("parameter logic [55:0] IcpThresh = {8'd1, 8'd2, 8'd3, 8'd5, 8'd8, 8'd13, 8'd21}\n")
+    assert characterise.logic_icp_thresholds(rtl) == [21, 13, 8, 5, 3, 2, 1]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "parameter logic [55:0] IcpThresh = {8'd8, 8'd11, 8'd14}\n",
+    "parameter logic [55:0] IcpThresh = {8'd47, 8'd35, 8'd26, 8'd19, 8'd14, 8'd11, 8'd8}\n",
+    "parameter logic [55:0] IcpThresh = {8'd8, 8'd11, 8'hE, 8'd19, 8'd26, 8'd35, 8'd47}\n",
+])
+def test_logic_icp_table_fails_on_garbled_rtl(tmp_path, text):
+    from model import characterise
+    rtl = tmp_path / "top.sv"
+    rtl.write_text(text)
+    with pytest.raises(RuntimeError):
+        characterise.logic_icp_thresholds(rtl)
