@@ -180,13 +180,13 @@ XST4 T4 TRIM4 PR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 * -40 C), under the 1.37 V where XMPCU leaves saturation. Larger gates would inject more charge
 * into VCP at each edge (pumptran bench: 0.15 mV per period with UP and DN both pulsing, tt).
 XSUN1 A NU1 VCP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XSUP1 A PU1 VCP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XSUP1 A PU1 VCP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XSUN2 A NU2 VBUF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XSUP2 A PU2 VBUF VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XSUP2 A PU2 VBUF VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XSDN1 B ND1 VCP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XSDP1 B PD1 VCP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XSDP1 B PD1 VCP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XSDN2 B ND2 VBUF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XSDP2 B PD2 VBUF VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XSDP2 B PD2 VBUF VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 *
 * Switch gate drivers. Each switch has its own driver (cp_gate), so no switch gate is UP, UPB,
 * DN or DNB itself. A switch is on while its driver input is low: UPB and DNB for the VCP
@@ -281,19 +281,19 @@ XSOP VBUF HOLDB VCP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 
 .subckt cp_gate IN NG PG VDD VSS
 * High-threshold input inverter (N 0.42 / P 2.0): ON rises early as IN falls and falls late as
 * IN rises, which gives the make-before-break overlap.
-XMHN ON IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMHP ON IN VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHN ON IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMHP ON IN VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * nfet gate through two inverters
 * XMAN at 0.7 (was 0.42) turns NG on sooner. This raises the charge at zero offset most at ff,
 * where it was -0.19 fC against +0.12 fC at ss (scratch runs of one comparison).
-XMAN OB ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
-XMAP OB ON VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBN NG OB VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XMBP NG OB VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XMAN OB ON VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMAP OB ON VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBN NG OB VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMBP NG OB VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * pfet gate through one inverter into twice the load, sized on the drawn pump, whose PG wire
 * (6-9 fF) is heavier than NG's: N 0.42/0.15 and P 0.8 keep each switch's pfet and nfet
 * conducting for the same time within 10 ps (gate widths +2 to +10 ps, scratch run of one
 * comparison on the extraction, tt). N 0.42/0.3 with P 0.55 left the pfet 42-53 ps long there.
-XMCN PG ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMCP PG ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
+XMCN PG ON VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCP PG ON VDD VDD sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 nf=1 ad=2.55 as=2.55 pd=18.18 ps=18.18
 .ends cp_gate
