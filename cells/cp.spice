@@ -177,10 +177,10 @@ XST4 T4 TRIM4 PR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 * switches of a side cancel as one opens and the other closes.
 * The pfets are low-threshold because the standard pair (nfet 4/0.15, pfet 8/0.15) is nearly off
 * between 0.9 and 1.05 V at ss, -40 C, 1.71 V (90 kohm at 0.95 V): A sat 0.30 V above VCP = 0.85 V
-* there at code 3 (scratch run s/d0). L 0.35 is the shortest bin of pfet_01v8_lvt. 4 um matches
-* the old 8/0.15 at 1.2 V, where the pfet alone carries the current, so A keeps the headroom
-* it had under XMPCU; a wider pfet put more UP charge into VCP at each edge at ff, 105 C
-* (doc/notes/cp-switch-cold.md).
+* there at code 3, 0.14 V with these (scratch runs s/d0, s/g4). L 0.35 is the shortest bin of
+* pfet_01v8_lvt. 4 um carries about what 8/0.15 did at 1.2 V when cold, less when hot (code 7
+* at 1.2 V: 3.0 % mismatch at ss, run fin/pump_ss). A wider pfet put more UP charge into VCP at
+* each edge at ff, 105 C (doc/notes/cp-switch-cold.md).
 XSUN1 A NU1 VCP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XSUP1 A PU1 VCP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XSUN2 A NU2 VBUF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16

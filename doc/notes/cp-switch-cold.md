@@ -1,0 +1,126 @@
+# cp: steering switches at ss, -40 °C, 1.71 V
+
+**Seen.** The deadzone bench at the slow and cold crossing (`signoff sim signoff/gavotte.toml
+deadzone --corner ss --at temp=-40`) on the extracted pump of commit 85968c8 gave gain_ratio 0.403
+(dead_zone, at least 0.5), early_vs_zero -34.97 ps, gate_width +51.65 ps and early_flip 2.5 ps,
+with -0.444 fC at zero offset (run base/dz_sscold). The transmission gates of that pump
+(nfet_01v8 4/0.15 with pfet_01v8 8/0.15) are nearly off between 0.9 and 1.05 V there: in a
+one-chain copy of the bench at zero offset, node A sat at 1.145 V with VCP at 0.85 V, 0.30 V of
+drop at 29 µA (scratch run s/d0).
+
+**Two causes.** The lost charge gain is mostly not the pump's. Runs s/d2 and s/d3 are the bench's
+chain at -3, 0 and +3 ps with the pump's VCP switch currents split by side:
+
+| scratch run, ss -40 °C | UP rise per 3 ps of REF lead | DN width per 3 ps | charge slope / Icp |
+|---|---|---|---|
+| s/d2, WIN 121 ps before FB (the bench's ss timing) | 1.74, 1.56 ps | -0.82, -0.69 ps | 0.52, 0.46 |
+| s/d3, WIN 350 ps before FB | 3.09, 3.09 ps | -1.50, -1.32 ps | 0.92, 0.94 |
+
+With the window opening 121 ps before FB, the detector's flops are still recovering from the
+reset that WIN releases when REF arrives, so UP's rise follows REF at about 0.55 ps a ps, and
+the reset, which follows UP's rise, comes earlier by about half as much. The pump alone at the same crossing keeps its charge gain
+(pumpcharge bench, run base/pc_sscold: gain_ratio 0.944). The PFD is outside this change. Its
+window timing at the crossing is open (see below).
+
+The pump's own part at the crossing is the charge at zero offset and the switch drop. Each side
+switches when its conducting device turns on, which is the pfet for A (above VCP) and the nfet
+for B (below VCP). At -40 °C and 1.71 V the standard pfet turns on late in its gate's swing and
+the nfet early, so A's charge depends on how fast the gates swing and on the temperature more than
+B's does.
+
+**Fix.** Two changes, in cells/cp.spice and layout/cp.py:
+
+- The four switch pfets are pfet_01v8_lvt 4/0.35 (L 0.35 is that device's shortest bin). The
+  layout draws an LVTN box 0.2 µm past each of the two pfet islands. With these pfets node A sits
+  0.14 V above VCP = 0.85 V at the crossing (scratch run s/g4, against 0.30 V before). At 4 µm
+  the pfet carries about as much at 1.2 V and -40 °C as the old 8/0.15 (largest ICP-code mismatch
+  at 1.2 V 0.89 % at the crossing, run fin/pump_sc), but less when hot (below).
+- Every stage of cp_gate is about four times wider (H 0.84/4.0, A 1.68/4.0, B 3.2/8.0, C 4.0/8.8).
+  Sharp gate edges leave little time between the point where a gate crosses half-supply and the
+  point where its device turns on, so the gate widths stay within a few ps at every condition.
+
+**Result.** `signoff sim signoff/gavotte.toml BENCH` on the drawn and extracted pump of this
+change (runs fin/dz_*, fin/pump_*, fin/pt_*; "-40 °C" is `--corner ss --at temp=-40`, "105 °C"
+is `--corner ff --at temp=105 --at vdd=1.71`). The last column is the extracted pump before the
+change (run AA for tt, ss and ff; run base/dz_sscold at -40 °C).
+
+| deadzone bench | tt | ss | ff | ss -40 °C | ff 105 °C 1.71 V | before, tt / ss / ff / -40 °C |
+|---|---|---|---|---|---|---|
+| gain_ratio (at least 0.5) | 0.790 | 0.506 | 0.785 | 0.332 | 0.688 | 0.868 / 0.602 / 0.819 / 0.403 |
+| charge at zero offset (fC) | -0.022 | +0.159 | -0.022 | +0.491 | +0.244 | -0.444 at -40 °C |
+| early_flip (ps) | 0.5 | 0.5 | 0.5 | 2.5 | 0.5 | 2.5 at -40 °C |
+| early_vs_zero (±4 ps) | -0.37 | +9.03 | -0.34 | +39.11 | +11.24 | -2.35 / -0.42 / -8.03 / -34.97 |
+| gate_width (±10 ps) | -5.16 | -10.19 | +1.33 | -3.51 | -3.38 | +10.71 / -23.40 / +29.31 / +51.65 |
+| make_before_break (at least 10 ps) | 53.8 | 74.9 | 38.5 | 62.3 | 51.3 | 88.9 at -40 °C |
+
+| pump and pumptran benches | tt | ss | ff | ss -40 °C | ff 105 °C 1.71 V |
+|---|---|---|---|---|---|
+| Iup / Idn at 0.85 V, code 3 (µA) | 29.32 / 29.34 | 30.51 / 30.52 | 27.90 / 27.92 | 28.94 / 28.99 | 29.57 / 29.58 |
+| mismatch, nominal, 0.5-1.2 V (%) | -0.13 .. +0.06 | -0.13 .. +0.17 | -0.18 .. +0.06 | -0.31 .. -0.01 | -0.12 .. +0.11 |
+| mismatch, 40 samples, mean ± 3σ (%) | -2.77 .. +2.73 | -2.36 .. +2.45 | -3.33 .. +3.26 | -3.38 .. +3.11 | -2.38 .. +2.41 |
+| largest ICP-code mismatch at 1.2 V (%) | 0.41 | 3.00 | 0.33 | 0.89 | 1.65 |
+| leakage into VCP, both off, 0.85 V (pA) | +0.3 | -24.8 | +0.6 | 0.0 | -24.8 |
+| buffer settling, VBUF - VCP (±1 mV) | -1.19 | -2.01 | -0.34 | -2.40 | +1.69 |
+| HOLD, VCP - VHOLD (±10 mV) | -0.06 | -0.07 | -0.06 | -0.06 | -0.09 |
+
+The switches conduct through the whole range at every condition, and the gate width is within
+±10 ps at tt, ff and both crossings and 0.19 ps outside at ss. The charge at zero offset is within
+0.03 fC of zero at tt and ff, so early_vs_zero is met there for the first time on the drawn pump.
+At 1.71 V the UP side keeps more charge: +0.16 fC at ss (early_vs_zero +9.0 ps, met before the
+change) and +0.49 fC at the cold crossing, where the trim's lower end (-4.00 % of Icp, run
+fin/pump_sc, over the 647 ps overlap: 0.75 fC) still covers it but leaves little for the pump's
+mismatch. The narrower pfet costs headroom at the top of the ICP range when hot: the largest ICP-code
+mismatch at 1.2 V at ss rises from 0.94 % to 3.00 %. The leakage of -25 pA at 105 °C is the
+nfets' junction leakage, which the narrower pfets' junctions no longer cancel.
+
+**Tried, not kept.** One-chain scratch runs of the bench at zero offset, the extraction of commit
+85968c8 with the switch and driver devices resized in the netlist (about 30 s a run). "1x" is the
+driver of that commit; "bal" the balanced driver of doc/notes/cp-layout-gate-balance.md (A
+0.42/1.0, B 0.8/2.0, C 1.0/2.2, H unchanged); "2x", "3x", "4x" are that balanced driver scaled,
+with H at 0.84/4.0 from 3x on. Charge at zero offset in fC.
+
+| scratch run | switch pfets | nfets | driver | tt | ss | ff | ss -40 °C | ff 105 °C 1.71 V |
+|---|---|---|---|---|---|---|---|---|
+| s/b0 | standard 8/0.15 | 4/0.15 | 1x | -0.074 | -0.018 | -0.202 | -0.444 | +0.050 |
+| s/l8 | LVT 8/0.35 | 4/0.15 | 1x | +0.416 | +0.497 | +0.473 | -0.216 | +1.142 |
+| s/l5 | LVT 5/0.35 | 4/0.15 | 1x | +0.112 | +0.174 | +0.137 | -0.307 | +0.428 |
+| s/l5b | LVT 5/0.35 | 4/0.15 | bal | +0.045 | +0.057 | +0.057 | -0.681 | +0.672 |
+| s/s2 | standard 8/0.15 | 4/0.15 | 2x, H 1x | +0.051 | +0.292 | -0.244 | +1.372 | +0.203 |
+| s/s3 | standard 8/0.15 | 4/0.15 | 3x | -0.260 | +0.095 | -0.251 | +1.091 | +0.161 |
+| s/s3l5 | LVT 5/0.35 | 4/0.15 | 3x | -0.006 | +0.204 | +0.090 | +0.299 | +0.650 |
+| s/s3l4 | LVT 4/0.35 | 4/0.15 | 3x | -0.129 | +0.095 | -0.036 | +0.358 | +0.376 |
+| s/s3l3 | LVT 3/0.35 | 4/0.15 | 3x | -0.245 | +0.015 | -0.153 | +0.440 | +0.113 |
+| s/s3u4 | LVT 4/0.35 on UP, standard on DN | 4/0.15 | 3x | -0.209 | +0.073 | -0.148 | +0.456 | +0.272 |
+| s/s4l4 | LVT 4/0.35 | 4/0.15 | 4x | +0.145 | +0.216 | +0.255 | +0.400 | +0.406 |
+| s/s4n3 | LVT 4/0.35 | 3/0.15 | 4x | +0.176 | +0.222 | +0.136 | +0.213 | +0.524 |
+| s/s4n6 | LVT 4/0.35 | 6/0.15 | 4x | +0.163 | +0.143 | +0.453 | +0.599 | +0.153 |
+| s/s4l3 | LVT 3/0.35 | 4/0.15 | 4x | +0.048 | +0.162 | +0.163 | +0.467 | +0.172 |
+| s/h1 | LVT 4/0.35 | 4/0.15 | 4x, H 1.26/4.0 | -0.707 | -0.335 | -1.450 | -1.223 | +0.421 |
+
+With standard pfets, or with the 1x or balanced driver, the charge moves by 0.4 to 1.1 fC between
+-40 and 105 °C at one process and supply. With the 4x driver its spread over the five conditions
+falls to 0.26 fC. A less skewed input inverter H (s/h1 and s/h2, H 1.26/4.0 and 1.68/4.0) cuts
+the make-before-break overlap at the pulse's end to 10-15 ps and moves the charge by up to 1.7 fC,
+so H keeps its ratio of about five.
+
+Drawn and extracted, the 3x driver (runs f1/dz_*) gave -0.304 / -0.023 / -0.269 fC at tt / ss /
+ff, +0.258 fC at the cold crossing and +0.225 fC at the hot one, so deadzone_early_vs_zero
+-11.4 ps at tt and -11.2 ps at ff, and dead_zone 0.466 at ss: not kept. The 4x driver moves tt
+and ff by about +0.28 fC and ss by +0.18 fC, which is the drawn result above.
+
+On the extraction of the final layout (scratch runs s/c0, s/cd6, s/cd8, s/e5, s/e5d3, s/e4d3),
+neither the width of the DN side's pfets (3 to 8 µm, +0.05 to +0.06 fC a µm at tt, ss and ff) nor
+a 5x driver (+0.20 / +0.19 / +0.18 fC, gate width -10.7 ps at ss) separates ss from tt and ff.
+A driver skew that shortens the pfets' conduction lowers the UP charge at ss but pushes its gate
+width further past -10 ps.
+
+**Open.**
+
+- dead_zone at the cold crossing (0.332) is set by the PFD's window timing: its flops recover from
+  WIN's reset release while REF arrives (runs s/d2 and s/d3 above). The pump turns 0.70 of each
+  ps of pulse-width change into charge on the UP side and 0.89 on the DN side there (scratch run
+  s/g4), against 0.87 and 1.05 before the change (s/d0); the drop is not traced. Moving WIN
+  earlier at the crossing is a change to the PFD and the counter's window, not made here.
+- early_vs_zero at ss (+9.0 ps) and gate_width at ss (-10.19 ps) are missed. The charge at 1.71 V
+  and the gate width at ss ask for opposite skews of the driver, as at ff before.
+- The loop bench was run at ff only (run fin/loop_ff, below); tt and ss were not run.
