@@ -29,11 +29,11 @@
 * - Control range and switches: the original used single NMOS/PMOS triode switches of 45/0.6 um
 *   with under 50 mV of drop. At 1.8 V a single device is cut off over part of 0.5-1.2 V (an
 *   nfet at 1.2 V has 0.5 V of Vgs against a body-raised Vth near 0.9 V), so every switch is a
-*   transmission gate (nfet_01v8 4/0.15, pfet_01v8_lvt 4/0.35) with its own gate driver fed from
-*   the complementary pair. A standard pfet left the pair a dead band at mid-rail at ss, -40 C,
-*   1.71 V. The drop is carried by headroom, not by the current: the idle and active switches
-*   of one side are identical, so node A (or B) sits at the same voltage whichever way its
-*   current goes.
+*   transmission gate (nfet 4/0.15, pfet 8/0.15) with its own gate driver fed from the
+*   complementary pair, and the drop
+*   (largest mid-rail, 0.11 V at tt, about 0.35 V at ss -40 C) is carried by headroom, not by
+*   the current: the idle and active switches of one side are identical, so node A (or B) sits at
+*   the same voltage whichever way its current goes.
 * - Buffer input pair: the original buffer had a PMOS pair (its NMOS pair failed below 1.3 V).
 *   At 1.71 V neither pair alone spans 0.5-1.2 V (pfet_01v8 |Vth| is about 1.0 V at long L, 0.77
 *   V at 0.15 um), so the buffer has both: an NMOS pair (L = 1, Vth about 0.6 V) for the upper
@@ -172,23 +172,21 @@ XMT4 T4 PR VDD VDD sky130_fd_pr__pfet_01v8 w=3.7 l=2 nf=1 ad=1.07 as=1.07 pd=7.9
 XST4 T4 TRIM4 PR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
 *
 * ================= steering switches =================
-* Transmission gates, nfet_01v8 4/0.15 and pfet_01v8_lvt 4/0.35. All four gates are identical,
-* so A (B) sits at the same voltage whether it feeds VCP or VBUF and the gate charges of the two
-* switches of a side cancel as one opens and the other closes.
-* The pfets are low-threshold because the standard pair (nfet 4/0.15, pfet 8/0.15) is nearly off
-* between 0.9 and 1.05 V at ss, -40 C, 1.71 V (90 kohm at 0.95 V): A sat 0.30 V above VCP = 0.85 V
-* there at code 3, 0.14 V with these (scratch runs s/d0, s/g4). L 0.35 is the shortest bin of
-* pfet_01v8_lvt. 4 um carries about what 8/0.15 did at 1.2 V when cold, less when hot (code 7
-* at 1.2 V: 3.0 % mismatch at ss, run fin/pump_ss). A wider pfet put more UP charge into VCP at
-* each edge at ff, 105 C (doc/notes/cp-switch-cold.md).
+* Transmission gates, nfet 4/0.15 and pfet 8/0.15 (pfet twice as wide for its lower k'). All four
+* gates are identical, so A (B) sits at the same voltage whether it feeds VCP or VBUF and the
+* gate charges of the two switches of a side cancel as one opens and the other closes. Drop at
+* 64 uA: 0.11 V mid-rail at tt (op tt: 1.7 kohm), largest at 0.85 V; at 0.5 V and 1.2 V one device
+* is strongly on. The drop eats headroom only: A at most 1.29 V with VCP at 1.2 V (ss, 1.71 V,
+* -40 C), under the 1.37 V where XMPCU leaves saturation. Larger gates would inject more charge
+* into VCP at each edge (pumptran bench: 0.15 mV per period with UP and DN both pulsing, tt).
 XSUN1 A NU1 VCP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XSUP1 A PU1 VCP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSUP1 A PU1 VCP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XSUN2 A NU2 VBUF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XSUP2 A PU2 VBUF VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSUP2 A PU2 VBUF VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XSDN1 B ND1 VCP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XSDP1 B PD1 VCP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSDP1 B PD1 VCP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XSDN2 B ND2 VBUF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XSDP2 B PD2 VBUF VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSDP2 B PD2 VBUF VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
 *
 * Switch gate drivers. Each switch has its own driver (cp_gate), so no switch gate is UP, UPB,
 * DN or DNB itself. A switch is on while its driver input is low: UPB and DNB for the VCP
@@ -280,20 +278,22 @@ XSOP VBUF HOLDB VCP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 
 .ends cp
 
 * Switch gate driver
-* Every stage is about four times the first cut's, so the switch gates swing in a few tens of ps
-* and the point in the swing at which each device turns on costs little time. With the weaker
-* driver the charge at zero offset moved by 0.7 fC between -40 and 105 C (doc/notes/cp-switch-cold.md).
 .subckt cp_gate IN NG PG VDD VSS
-* High-threshold input inverter (P five times N): ON rises early as IN falls and falls late as
+* High-threshold input inverter (N 0.42 / P 2.0): ON rises early as IN falls and falls late as
 * IN rises, which gives the make-before-break overlap.
-XMHN ON IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMHP ON IN VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* nfet gate through two inverters, pfet about 2.4 times nfet so each keeps the pulse width
-XMAN OB ON VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMAP OB ON VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBN NG OB VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMBP NG OB VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* pfet gate through one inverter, a little stronger than the last NG stage for the heavier PG wire
-XMCN PG ON VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCP PG ON VDD VDD sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 nf=1 ad=2.55 as=2.55 pd=18.18 ps=18.18
+XMHN ON IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMHP ON IN VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* nfet gate through two inverters
+* XMAN at 0.7 (was 0.42) turns NG on sooner. This raises the charge at zero offset most at ff,
+* where it was -0.19 fC against +0.12 fC at ss (scratch runs of one comparison).
+XMAN OB ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
+XMAP OB ON VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBN NG OB VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XMBP NG OB VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
+* pfet gate through one inverter into twice the load, sized on the drawn pump, whose PG wire
+* (6-9 fF) is heavier than NG's: N 0.42/0.15 and P 0.8 keep each switch's pfet and nfet
+* conducting for the same time within 10 ps (gate widths +2 to +10 ps, scratch run of one
+* comparison on the extraction, tt). N 0.42/0.3 with P 0.55 left the pfet 42-53 ps long there.
+XMCN PG ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMCP PG ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
 .ends cp_gate

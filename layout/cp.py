@@ -5,15 +5,11 @@ import klayout.db as db
 
 # Switch gate driver sizes (cells/cp.spice, subcircuit cp_gate), W and L in um
 GATE_SIZES = {
-    "MHN": (0.84, 0.15), "MHP": (4.0, 0.15),
-    "MAN": (1.68, 0.15), "MAP": (4.0, 0.15),
-    "MBN": (3.2, 0.15), "MBP": (8.0, 0.15),
-    "MCN": (4.0, 0.15), "MCP": (8.8, 0.15),
+    "MHN": (0.42, 0.15), "MHP": (2.0, 0.15),
+    "MAN": (0.7, 0.15), "MAP": (1.0, 0.15),
+    "MBN": (0.6, 0.15), "MBP": (1.3, 0.15),
+    "MCN": (0.42, 0.15), "MCP": (0.8, 0.15),
 }
-
-# Steering switches (cells/cp.spice, XSUN1..XSDP2): W and L in um; the pfets are pfet_01v8_lvt
-SWITCH_N = (4.0, 0.15)
-SWITCH_P = (4.0, 0.35)
 
 # Buffer compensation (cells/cp.spice, XCC and XRZ): MIM side and res_high_po body length, um
 MIM_SIDE = 12.0
@@ -23,7 +19,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "capm": (89, 44), "lvtn": (125, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
     "met3_label": (70, 5), "met3_pin": (70, 16), "met4_label": (71, 5), "met4_pin": (71, 16),
 }
 
@@ -105,7 +101,7 @@ class Row:
         self.pins.append((net, x, y, "down"))
 
     # MOS island: strips[i] and strips[i+1] are the terminals of finger i
-    def island(self, strips, gates, width, length, flip=False, lvt=False):
+    def island(self, strips, gates, width, length, flip=False):
         x0 = self.x
         first_shape, first_pin = len(self.shapes), len(self.pins)
         self.fingers += len(gates)
@@ -117,8 +113,6 @@ class Row:
             self.box("poly", left, -0.42, left + length, width + 0.13)
             self.gate_pad(net, left + length / 2)
         self.box("npc", x0, -0.85, x0 + len(gates) * (length + SD) + SD, -0.32)
-        if lvt:
-            self.box("lvtn", x0 - 0.2, -0.2, x0 + len(gates) * (length + SD) + SD + 0.2, width + 0.2)
         self.x = x0 + len(gates) * (length + SD) + SD + GAP
 
         # Flip about the diffusion's middle: gates up, sources and drains down
@@ -377,8 +371,7 @@ def rows():
     probe = Row("n")
     probe.driver("G", "IN", "NG", "PG")
     pitch = probe.x + SD + GAP + 0.6
-    gap_n = pitch - (2 * (SWITCH_N[1] + SD) + SD + GAP)
-    gap_p = pitch - (2 * (SWITCH_P[1] + SD) + SD + GAP)
+    switch_gap = pitch - (2 * (0.15 + SD) + SD + GAP)
 
     # NMOS mirror, per-finger islands: the positions 1-15 of XMNR (R), XMND (D) and XMNC (C)
     # each sum to 40, so the three share one centroid; shorted dummies close the row ends.
@@ -454,10 +447,10 @@ def rows():
     row6.append(("tap",))
     row5.append(("VDD",) + mos("VBUF", "HOLDB", "VCP", 4, 0.15, 1))
     row6.append(("x",) + mos("VBUF", "HOLD", "VCP", 2, 0.15, 1))
-    row5 += [("VDD", ["VCP", "A", "VBUF"], ["PU1", "PU2"], *SWITCH_P, False, True), ("gap", gap_p),
-             ("VDD", ["VCP", "B", "VBUF"], ["PD1", "PD2"], *SWITCH_P, False, True)]
-    row6 += [("x", ["VCP", "A", "VBUF"], ["NU1", "NU2"], *SWITCH_N, True), ("gap", gap_n),
-             ("x", ["VCP", "B", "VBUF"], ["ND1", "ND2"], *SWITCH_N, True)]
+    row5 += [("VDD", ["VCP", "A", "VBUF"], ["PU1", "PU2"], 8, 0.15), ("gap", switch_gap),
+             ("VDD", ["VCP", "B", "VBUF"], ["PD1", "PD2"], 8, 0.15)]
+    row6 += [("x", ["VCP", "A", "VBUF"], ["NU1", "NU2"], 4, 0.15, True), ("gap", switch_gap),
+             ("x", ["VCP", "B", "VBUF"], ["ND1", "ND2"], 4, 0.15, True)]
 
     # Buffer NMOS: tail, then both input pairs mirrored about their tails, folding mirror,
     # second stage and its zero resistor, left of the switches

@@ -16,11 +16,12 @@ chain at -3, 0 and +3 ps with the pump's VCP switch currents split by side:
 | s/d2, WIN 121 ps before FB (the bench's ss timing) | 1.74, 1.56 ps | -0.82, -0.69 ps | 0.52, 0.46 |
 | s/d3, WIN 350 ps before FB | 3.09, 3.09 ps | -1.50, -1.32 ps | 0.92, 0.94 |
 
-With the window opening 121 ps before FB, the detector's flops are still recovering from the
-reset that WIN releases when REF arrives, so UP's rise follows REF at about 0.55 ps a ps, and
-the reset, which follows UP's rise, comes earlier by about half as much. The pump alone at the same crossing keeps its charge gain
-(pumpcharge bench, run base/pc_sscold: gain_ratio 0.944). The PFD is outside this change. Its
-window timing at the crossing is open (see below).
+With the window opening 121 ps before FB, UP's rise follows REF at about 0.55 ps a ps. Opening it
+earlier restores the slope, so the detector's flops are taken to be still recovering from the
+reset that WIN releases when REF arrives (not probed inside the PFD), and
+the reset, which follows UP's rise, comes earlier by about half as much. The pump alone at the
+same crossing keeps its charge gain (pumpcharge bench, run base/pc_sscold: gain_ratio 0.944). The
+PFD is outside this change, and its window timing at the crossing is open (see below).
 
 The pump's own part at the crossing is the charge at zero offset and the switch drop. Each side
 switches when its conducting device turns on, which is the pfet for A (above VCP) and the nfet
@@ -28,20 +29,22 @@ for B (below VCP). At -40 °C and 1.71 V the standard pfet turns on late in its 
 the nfet early, so A's charge depends on how fast the gates swing and on the temperature more than
 B's does.
 
-**Fix.** Two changes, in cells/cp.spice and layout/cp.py:
+**Attempt (drawn, not kept).** Two changes, drawn in cells/cp.spice and layout/cp.py on commit
+2d31f13 (10b40af added comments only) and taken out again after the loop at ff (below):
 
-- The four switch pfets are pfet_01v8_lvt 4/0.35 (L 0.35 is that device's shortest bin). The
-  layout draws an LVTN box 0.2 µm past each of the two pfet islands. With these pfets node A sits
+- The four switch pfets were pfet_01v8_lvt 4/0.35 (L 0.35 is that device's shortest bin). The
+  layout drew an LVTN box 0.2 µm past each of the two pfet islands; DRC and LVS were clean
+  (`signoff run signoff/pump.toml --only drc,lvs`). With these pfets node A sat
   0.14 V above VCP = 0.85 V at the crossing (scratch run s/g4, against 0.30 V before). At 4 µm
-  the pfet carries about as much at 1.2 V and -40 °C as the old 8/0.15 (largest ICP-code mismatch
+  the pfet carried about as much at 1.2 V and -40 °C as the old 8/0.15 (largest ICP-code mismatch
   at 1.2 V 0.89 % at the crossing, run fin/pump_sc), but less when hot (below).
-- Every stage of cp_gate is about four times wider (H 0.84/4.0, A 1.68/4.0, B 3.2/8.0, C 4.0/8.8).
+- Every stage of cp_gate was about four times wider (H 0.84/4.0, A 1.68/4.0, B 3.2/8.0, C 4.0/8.8).
   Sharp gate edges leave little time between the point where a gate crosses half-supply and the
-  point where its device turns on, so the gate widths stay within a few ps at every condition.
+  point where its device turns on, so the gate widths came within ±10 ps at every condition but ss.
 
-**Result.** `signoff sim signoff/gavotte.toml BENCH` on the drawn and extracted pump of this
-change (runs fin/dz_*, fin/pump_*, fin/pt_*; "-40 °C" is `--corner ss --at temp=-40`, "105 °C"
-is `--corner ff --at temp=105 --at vdd=1.71`). The last column is the extracted pump before the
+**Figures of the attempt.** `signoff sim signoff/gavotte.toml BENCH` on the drawn and extracted
+pump of commit 2d31f13 (runs fin/dz_*, fin/pump_*, fin/pt_*; "-40 °C" is `--corner ss --at
+temp=-40`, "105 °C" is `--corner ff --at temp=105 --at vdd=1.71`). The last column is the extracted pump before the
 change (run AA for tt, ss and ff; run base/dz_sscold at -40 °C).
 
 | deadzone bench | tt | ss | ff | ss -40 °C | ff 105 °C 1.71 V | before, tt / ss / ff / -40 °C |
@@ -63,15 +66,34 @@ change (run AA for tt, ss and ff; run base/dz_sscold at -40 °C).
 | buffer settling, VBUF - VCP (±1 mV) | -1.19 | -2.01 | -0.34 | -2.40 | +1.69 |
 | HOLD, VCP - VHOLD (±10 mV) | -0.06 | -0.07 | -0.06 | -0.06 | -0.09 |
 
-The switches conduct through the whole range at every condition, and the gate width is within
-±10 ps at tt, ff and both crossings and 0.19 ps outside at ss. The charge at zero offset is within
-0.03 fC of zero at tt and ff, so early_vs_zero is met there for the first time on the drawn pump.
-At 1.71 V the UP side keeps more charge: +0.16 fC at ss (early_vs_zero +9.0 ps, met before the
-change) and +0.49 fC at the cold crossing, where the trim's lower end (-4.00 % of Icp, run
-fin/pump_sc, over the 647 ps overlap: 0.75 fC) still covers it but leaves little for the pump's
-mismatch. The narrower pfet costs headroom at the top of the ICP range when hot: the largest ICP-code
-mismatch at 1.2 V at ss rises from 0.94 % to 3.00 %. The leakage of -25 pA at 105 °C is the
-nfets' junction leakage, which the narrower pfets' junctions no longer cancel.
+The switches conducted through the whole range at every condition, and the gate width was within
+±10 ps at tt, ff and both crossings and 0.19 ps outside at ss. The charge at zero offset was within
+0.03 fC of zero at tt and ff, so early_vs_zero was met there. At 1.71 V the UP side kept more
+charge: +0.16 fC at ss (early_vs_zero +9.0 ps, met before the change) and +0.49 fC at the cold
+crossing, where the trim's lower end (-4.00 % of Icp, run fin/pump_sc, over the 647 ps overlap:
+0.75 fC) still covers it but leaves little for the pump's mismatch. The narrower pfet cost
+headroom at the top of the ICP range when hot: the largest ICP-code mismatch at 1.2 V at ss rose
+from 0.94 % to 3.00 % (run base/pump_ss against fin/pump_ss; the base/* runs other than
+base/dz_sscold and base/pc_sscold went through a scratch copy of signoff/gavotte.toml that points
+at the cells and layout of commit 85968c8). The leakage into VCP at ss rose from -0.1 pA to
+-25 pA, the nfets' junction leakage, which the narrower pfets' junctions no longer cancel; the
+HOLD row was unchanged. In the pumptran bench's locked state (UP and DN pulsing together, 200 ps)
+VCP moved +0.54 / +2.13 / +0.84 mV a period at tt / ss / ff into 1 pF, against -0.73 / -1.32 /
+-0.31 mV before (runs fin/pt_*, base/pt_*).
+
+**The loop at ff (run fin/loop_ff, `signoff sim signoff/gavotte.toml loop --corner ff` on commit
+10b40af): no lock.** The settling run ends with 95.2 ps of phase error, and the transistor run
+with 36.4 ps, the UP pulse 38.3 ps wider than DN (386.5 against 348.2 ps), DJ 37.2 ps
+against 20, loop gain 27.3 % below the model's and the trim flip not
+found (codes -3 to -1, EARLY 1 at each). The trim deck's charge at code 0 is +0.044 fC, so the
+single-comparison decks do not show what the loop sees. Attempt 3 of
+doc/notes/cp-layout-gate-balance.md, also with low-threshold pfets, showed the same offset at ff
+(28.2 ps of phase error, DJ 29.8 ps). lock_corners and dj_injected are met at ff on the pump
+before the change (DJ 7.97 ps, run T), so
+the attempt is not taken: cells/cp.spice and layout/cp.py are back at commit 85968c8. The loop was
+not run at tt or ss, and the cause of the loop's offset was not traced in this session; the next
+thing to read is the pump's charge per period in the loop's own settling deck against the
+pumptran figures above.
 
 **Tried, not kept.** One-chain scratch runs of the bench at zero offset, the extraction of commit
 85968c8 with the switch and driver devices resized in the netlist (about 30 s a run). "1x" is the
@@ -106,9 +128,9 @@ so H keeps its ratio of about five.
 Drawn and extracted, the 3x driver (runs f1/dz_*) gave -0.304 / -0.023 / -0.269 fC at tt / ss /
 ff, +0.258 fC at the cold crossing and +0.225 fC at the hot one, so deadzone_early_vs_zero
 -11.4 ps at tt and -11.2 ps at ff, and dead_zone 0.466 at ss: not kept. The 4x driver moves tt
-and ff by about +0.28 fC and ss by +0.18 fC, which is the drawn result above.
+and ff by about +0.28 fC and ss by +0.18 fC, which gave the figures of the attempt above.
 
-On the extraction of the final layout (scratch runs s/c0, s/cd6, s/cd8, s/e5, s/e5d3, s/e4d3),
+On the extraction of the attempt's layout (scratch runs s/c0, s/cd6, s/cd8, s/e5, s/e5d3, s/e4d3),
 neither the width of the DN side's pfets (3 to 8 µm, +0.05 to +0.06 fC a µm at tt, ss and ff) nor
 a 5x driver (+0.20 / +0.19 / +0.18 fC, gate width -10.7 ps at ss) separates ss from tt and ff.
 A driver skew that shortens the pfets' conduction lowers the UP charge at ss but pushes its gate
@@ -116,11 +138,13 @@ width further past -10 ps.
 
 **Open.**
 
-- dead_zone at the cold crossing (0.332) is set by the PFD's window timing: its flops recover from
-  WIN's reset release while REF arrives (runs s/d2 and s/d3 above). The pump turns 0.70 of each
-  ps of pulse-width change into charge on the UP side and 0.89 on the DN side there (scratch run
-  s/g4), against 0.87 and 1.05 before the change (s/d0); the drop is not traced. Moving WIN
-  earlier at the crossing is a change to the PFD and the counter's window, not made here.
-- early_vs_zero at ss (+9.0 ps) and gate_width at ss (-10.19 ps) are missed. The charge at 1.71 V
-  and the gate width at ss ask for opposite skews of the driver, as at ff before.
-- The loop bench was run at ff only (run fin/loop_ff, below); tt and ss were not run.
+- dead_zone at the cold crossing (0.403 before, 0.332 with the attempt) is set by the PFD's window
+  timing: its flops recover from WIN's reset release while REF arrives (runs s/d2 and s/d3
+  above). With the attempt the pump turned 0.70 of each ps of pulse-width change into charge on
+  the UP side and 0.89 on the DN side there (scratch run s/g4), against 0.87 and 1.05 before
+  (s/d0); the drop is not traced. Moving WIN earlier at the crossing is a change to the PFD and
+  the counter's window, not made here.
+- The switch pair of the cells (nfet 4/0.15, pfet 8/0.15) still has its dead band at the cold
+  crossing. Low-threshold pfets remove it, but both drawn attempts with them lost lock at ff.
+- With the attempt, early_vs_zero at ss (+9.0 ps) and gate_width at ss (-10.19 ps) were missed:
+  the charge at 1.71 V and the gate width at ss ask for opposite skews of the driver.
