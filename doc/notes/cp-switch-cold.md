@@ -95,6 +95,28 @@ not run at tt or ss, and the cause of the loop's offset was not traced in this s
 thing to read is the pump's charge per period in the loop's own settling deck against the
 pumptran figures above.
 
+**The same pfets with the former driver (runs l4/*, scratch, not in the cells).** Drawn in a
+scratch copy of layout/cp.py (the attempt's LVTN islands with cp_gate's sizes of commit 85968c8)
+and run through a scratch copy of signoff/gavotte.toml that points at it. The loop at ff locks:
+DJ 5.24 ps, phase error 3.5 ps, UP 361.6 against DN 359.0 ps, loop gain 17.6 % below the model's,
+22 trim codes left below the settled code and 9 above (run l4/loop_ff; the trim flip is still not
+found, as before). The deadzone bench:
+
+| run l4/dz_* | tt | ss | ff | ss -40 °C | ff 105 °C 1.71 V |
+|---|---|---|---|---|---|
+| gain_ratio (at least 0.5) | 0.821 | 0.583 | 0.796 | 0.387 | 0.784 |
+| charge at zero offset (fC) | -0.017 | +0.053 | -0.024 | -0.396 | +0.196 |
+| early_vs_zero (±4 ps) | -0.16 | +3.21 | -0.46 | -32.24 | +8.72 |
+| gate_width (±10 ps) | +16.46 | -8.98 | +31.66 | +43.69 | +23.91 |
+| make_before_break (at least 10 ps) | 70.5 | 110.8 | 42.8 | 88.6 | 60.9 |
+
+So the loop's loss of lock came with the 4x driver, not with the low-threshold pfets. This
+variant meets early_vs_zero at tt, ss and ff and leaves three codes more above the trim at ff than
+the cells have, while gate_width stays outside at tt and ff as before. It is the next candidate;
+its pump and pumptran benches, DRC and LVS, the crossings and the loop at tt and ss were not run
+in this session. At the cold crossing it leaves -0.40 fC at zero offset (against -0.44 fC
+before), so the driver's slow edges there still cost the UP side charge.
+
 **Tried, not kept.** One-chain scratch runs of the bench at zero offset, the extraction of commit
 85968c8 with the switch and driver devices resized in the netlist (about 30 s a run). "1x" is the
 driver of that commit; "bal" the balanced driver of doc/notes/cp-layout-gate-balance.md (A
@@ -145,6 +167,7 @@ width further past -10 ps.
   (s/d0); the drop is not traced. Moving WIN earlier at the crossing is a change to the PFD and
   the counter's window, not made here.
 - The switch pair of the cells (nfet 4/0.15, pfet 8/0.15) still has its dead band at the cold
-  crossing. Low-threshold pfets remove it, but both drawn attempts with them lost lock at ff.
+  crossing. Low-threshold pfets remove it; with the former driver they keep the loop locked at ff
+  (runs l4/*), which is the candidate to finish.
 - With the attempt, early_vs_zero at ss (+9.0 ps) and gate_width at ss (-10.19 ps) were missed:
   the charge at 1.71 V and the gate width at ss ask for opposite skews of the driver.
