@@ -12,17 +12,16 @@
 * DN pulse lasting the whole stall for a ring that was slow. With REFO AND WIN, WIN's rise clocks
 * the REF flop: UP from the window's opening to FB's natural edge, about a, REF early.
 * The reset is the AND of both outputs through a delay chain (the flops need a reset pulse long
-* enough for the pump's switches to turn fully on: no dead zone), ORed with the stretched window
-* low. WIN's fall reaches the reset only through a three-stage stretcher (WSD), later than a
-* comparison whose later edge passed the window gate takes to end by its own reset, so the
-* window never cuts a comparison short (third review, R3-1). A comparison that lost an edge (a
-* late REF, arriving after WIN fell) ends at the stretched fall, so its pulse is bounded by b and
-* the stretch, however late the edge. After a comparison's reset a flop (DONE) holds the reset
-* until the stretched window falls, so the REF edge that restarts a stalled ring in the same
-* window is blanked: each period one REF edge is paired with the FB edge it belongs to (DR-3).
-* At WIN's rise the reset release (two gates) comes before either gated clock (a buffer and the
-* AND) at every corner, else a REF already high at the opening would be lost (runs pfd3_tt,
-* pfd3_ss, pfd3_ff, release_margin_ps: 33.5 ps tt, 48.9 ps ss, 26.3 ps ff).
+* enough for the pump's switches to turn fully on: no dead zone), ORed with a window term. WIN's
+* fall reaches the reset only through a three-stage stretcher (WSD), later than a comparison
+* whose later edge passed the window gate takes to end by its own reset, so the window never cuts
+* a comparison short (third review, R3-1). The window term holds the reset from the stretched
+* fall for one clkdlybuf4s50 only and then releases it, so the flops wait out of reset through the
+* rest of the period and WIN gates only their clocks. A comparison that lost an edge (a late REF,
+* arriving after WIN fell) ends at the stretched fall, so its pulse is bounded by b and the
+* stretch, however late the edge. After a comparison's reset a flop (DONE) holds the reset until
+* the stretched window falls, so the REF edge that restarts a stalled ring in the same window is
+* blanked: each period one REF edge is paired with the FB edge it belongs to (DR-3).
 * Polarity: REFO rising before FBO (within WIN) gives UP (ring slow, VC up); FBO first gives DN.
 *
 * Outputs: each flop output is buffered to a strong node, then split as in Figure 2.5 of "Design
@@ -34,7 +33,7 @@
 * different charge (third review, R3-2). The pump now drives every switch gate through its own
 * make-before-break driver (cells/cp.spice, cp_gate), and the pairs only time those drivers.
 *
-* EARLY: REFO and FBO pass their own pair of window gates, on WIN itself rather than the buffered
+* EARLY: REFO and FBO pass their own pair of window gates, on WIN itself rather than the delayed
 * WIND, and set a pair of hold flops that a short pulse clears after the stretched window falls.
 * A symmetric NAND (SR) arbiter decides which was first. Its grant passes a Seitz metastability
 * filter (an output rises only once the two arbiter nodes are a threshold apart) and is captured
@@ -56,25 +55,22 @@
 .subckt pfd REFO FBO WIN UP UPB DN DNB EARLY WIDE VDD VSS
 
 * ---------------- input gating -------------------------------------------------------------
-* Both inputs gated by the same delayed window (WIND): the same cell, the same pin (A) for the
-* clock input, so REF and FB see the same gate delay and the same load. WIN reaches the gates
-* through one buf_1 (WIND, about 80 ps at tt) and the reset release through an o21ai and a nor2:
-* at WIN's rise the detector leaves reset before either gated clock rises, so a REF already high
-* then clocks the REF flop (runs pfd3_*, release_margin_ps 33.5 / 48.9 / 26.3 ps at tt / ss / ff,
-* 59.8 ps at ss, -40 C, run pfd4_ssm40). Note that at ss the counter opens WIN only 103-121 ps
-* before FBO, so WIND rises with FBO's edge and the detector's gated pair carries little of a
-* small offset (dead zone at ss, -40 C, note "PFD: EARLY not captured at ss, -40 C"). A scratch
-* run with RSTB slowed by extra load kept the REF flop's clock-to-Q at 244 ps (tt) down to 0 ps of
-* margin and 297 ps at -90 ps; the edge was lost (no output within 1.3 ns) from -342 ps at ff,
-* -544 ps at tt and -664 ps at ss. The buffer costs the
-* slip's UP pulse its 80 ps (UP from WIN's rise plus buffer and gate, run pfd, slip_net_ps).
+* Both inputs gated by the same window (WIND): the same cell, the same pin (B) for the window,
+* so REF and FB see the same gate delay and the same load. The flops leave reset a period before
+* the window opens, so WIND can follow WIN closely, which it must: at ss, -40 C the counter opens
+* WIN only 103 ps before FBO, and a WIND two gates behind WIN rose after FBO there (note
+* "PFD: window gate and reset release at the slow corners").
+* Always-on transmission gate, N 1.5 / P 3.0: 15-27 ps of lag into the two AND pins (scratch
+* runs), so a slipped window's UP stays under a (WIN straight on the gates: slip_net_ps 300.0 at
+* ff, run p/pfd_ff), while REF leading by 40 ps still comes after WIND at ss, -40 C.
 * The gate also sets the least b the detector needs: FB must clear the AND before WIND falls.
-* At ss a window closing 200 ps after FB lost the FB edge and 250 ps clocked it (scratch runs).
-XGWD WIN VSS VSS VDD VDD WIND sky130_fd_sc_hd__buf_1
+* At ss a window closing 200 ps after FB lost the FB edge and 250 ps clocked it (scratch runs,
+* with the buffer of an earlier cut).
+XMGWN WIN VDD WIND VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=4.16 ps=4.16
+XMGWP WIN VSS WIND VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 nf=1 ad=0.87 as=0.87 pd=7.16 ps=7.16
 XGF FBO WIND VSS VSS VDD VDD FBG sky130_fd_sc_hd__and2_1
 XGR REFO WIND VSS VSS VDD VDD REFG sky130_fd_sc_hd__and2_1
-* Dummy clock pins where EARLY's hold flops sat, held in reset, keep the gated clocks' load,
-* which the release margin depends on.
+* Dummy clock pins where EARLY's hold flops sat, held in reset, keep the gated clocks' load
 XGRD REFG VSS VSS VSS VSS VDD VDD REFGQ sky130_fd_sc_hd__dfrtp_1
 XGFD FBG VSS VSS VSS VSS VDD VDD FBGQ sky130_fd_sc_hd__dfrtp_1
 * estimated wire load: 15 um of met1 from each gate to its four readers, 10 um for WIND
@@ -90,8 +86,7 @@ XFD FBG VDD RSTB VSS VSS VDD VDD DQ sky130_fd_sc_hd__dfrtp_2
 CW3 UQ VSS 2f
 CW4 DQ VSS 2f
 * Both high: AND, then the reset delay. One clkdlybuf4s15 in the AND-to-NOR path keeps the
-* reset path at >= 120 ps at ff (run pfd, reset_ps); a NOR joins the window term (WRB) so the
-* reset is also held while the stretched window is low.
+* reset path at >= 120 ps at ff (run pfd, reset_ps); a NOR joins the window term (WRB).
 XRA UQ DQ VSS VSS VDD VDD BOTH sky130_fd_sc_hd__and2_1
 XRD1 BOTH VSS VSS VDD VDD RD2 sky130_fd_sc_hd__clkdlybuf4s15_1
 * DONE: set by the comparison's own reset (RD2 rising), cleared only while the stretched window
@@ -112,10 +107,14 @@ XWD2 WS1 VSS VSS VDD VDD WD2 sky130_fd_sc_hd__clkdlybuf4s15_1
 XWO2 WIN WD2 VSS VSS VDD VDD WS2 sky130_fd_sc_hd__or2_1
 XWD3 WS2 VSS VSS VDD VDD WD3 sky130_fd_sc_hd__clkdlybuf4s15_1
 XWO3 WIN WD3 VSS VSS VDD VDD WSD sky130_fd_sc_hd__or2_1
-* The rise keeps its two-gate path (WIN into the o21ai) for the release margin
-XWR WIN WSD DONEB VSS VSS VDD VDD WRB sky130_fd_sc_hd__o21ai_1
-* nor2_2: its two-PMOS rise drives the reset net of both flops; the _1 released it 178 ps after
-* WIN and left 27 ps of margin to the gated clock (run pfd, tt, first cut).
+* Window term: DONE, or the stretched window low while its clkdlybuf4s50 copy (WSDD, from the
+* hold pair's clear) is still high. Release the flops at the end of that pulse, a period ahead of
+* the next window, so no edge in the window meets a flop still recovering from its reset. The
+* fall keeps its path through the o21ai alone, so a late REF's DN ends no later than before.
+XWDB WSDD VSS VSS VDD VDD WSDDB sky130_fd_sc_hd__inv_1
+XWR WSD WSDDB DONEB VSS VSS VDD VDD WRB sky130_fd_sc_hd__o21ai_1
+* nor2_2: its two-PMOS rise drives the reset net of both flops (a nor2_1 released them 178 ps
+* after WIN, run pfd, tt, first cut)
 XRN RD2 WRB VSS VSS VDD VDD RSTB sky130_fd_sc_hd__nor2_2
 * WINB (WIN inverted) serves only the WIDE samplers' clear pulse
 XWI WIN VSS VSS VDD VDD WINB sky130_fd_sc_hd__inv_1
@@ -145,10 +144,11 @@ XMDTN DX VDD DN VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd
 XMDTP DX VSS DN VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * ---------------- EARLY: hold flops, arbiter, filter, capture -----------------------------
-* EARLY's own window gates take WIN unbuffered. Through WIND the counter's window at ss, -40 C
-* (WIN up about 100 ps before FBO) reached the gates after FBO's edge, so the gated pair carried
-* half of a 2 ps offset or none, and the arbiter stayed metastable past DONE (note "PFD: EARLY
-* not captured at ss, -40 C"). One and2 input more on REFO and FBO alike keeps the taps matched.
+* EARLY's own window gates take WIN unbuffered. Through the buffered WIND of an earlier cut the
+* counter's window at ss, -40 C (WIN up about 100 ps before FBO) reached the gates after FBO's
+* edge, so the gated pair carried half of a 2 ps offset or none, and the arbiter stayed metastable
+* past DONE (note "PFD: EARLY not captured at ss, -40 C"). One and2 input more on REFO and FBO
+* alike keeps the taps matched.
 XGRE REFO WIN VSS VSS VDD VDD REFE sky130_fd_sc_hd__and2_1
 XGFE FBO WIN VSS VSS VDD VDD FBE sky130_fd_sc_hd__and2_1
 CW10 REFE VSS 1f
