@@ -57,8 +57,9 @@ pfd bench: WIDE toggles, pulse widths, reset delay, a slipped window, a late REF
 *   early_before_slip EARLY at 12.3 ns in case L (0 expected)
 *   after_slip_dn_ps  DN width minus UP width in window 3 (about 100 ps: the PFD compares again)
 *   release_margin_ps at window 2's opening: the gated REF clock's rise (50 %) after the
-*                     detector's reset release (RSTB's rise, 50 %); positive: the REF flop is
-*                     out of reset when its clock rises, so a REF already high is not lost
+*                     detector's last reset release before it (RSTB's rise, 50 %); positive:
+*                     the REF flop is out of reset when its clock rises, so a REF already high
+*                     is not lost
 
 VDD vdd 0 {vdd}
 VVH vhold 0 0.85
@@ -213,9 +214,34 @@ let ebs = eb gt vh
 let eas = ea gt vh
 echo "early_before_slip = $&ebs"
 echo "slip_early = $&eas"
+* Release margin: from RSTB's last rise before the gated REF clock to that clock. The detector
+* leaves reset a period before the window opens, so the release is found by a search back from
+* the clock, and a reset still asserted at the clock reads -1000 ps.
 meas tran trg when v(xp.refg)=$&vh rise=1 td=62.3n
-meas tran trr when v(xp.rstb)=$&vh rise=1 td=62.3n
+let rsv = v(xp.rstb)
+let rst = time
+let nrs = length(rst)
+let trr = -1
+let krs = 1
+while krs < nrs
+  if rst[krs] > trg
+    break
+  end
+  if rsv[krs - 1] < vh
+    if rsv[krs] >= vh
+      let trr = rst[krs - 1] + (vh - rsv[krs - 1]) * (rst[krs] - rst[krs - 1]) / (rsv[krs] - rsv[krs - 1])
+    end
+  end
+  let krs = krs + 1
+end
+meas tran rsat find v(xp.rstb) at=$&trg
 let rm = (trg - trr) * 1e12
+if trr < 0
+  let rm = -1000
+end
+if rsat < vh
+  let rm = -1000
+end
 echo "release_margin_ps = $&rm"
 
 * case D: pulses that begin in its two windows, DN widths

@@ -274,7 +274,7 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
      - high
      - Aim the mirror fault at bandwidth_min again, and keep pump_icp_nominal as a row.
      - fault cp_mirror_quarter on bandwidth_min.
-     - @R5-2@
+     - met: the mirror fault moves bandwidth_min at tt from 2.61 to 0.91 MHz (model, scratch run fq2_tt); the model now picks ICP by the logic's own table, which it had re-derived at each corner (doc/notes/model-icp-table.md)
    * - R5-3
      - The flow repaired and timed its slow corner at ss 100 °C 1.60 V only; at ss -40 °C 1.60 V,
        the slower library at that supply, the routed logic missed setup by 0.507 ns. The worst
@@ -295,3 +295,25 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
      - a run that calibrates at one end of the temperature range and holds lock while the
        parameters move to the other; the injected-cycle offset after the move as a row.
      - open (issue "A loop that calibrates itself at every corner")
+   * - R6-1
+     - The new bias (two self-biased loops summed flat over temperature) was checked only by
+       its designer against its worst cases before it was built: headroom of the falling loop
+       at ss, -40 °C, 1.71 V (a pfet_01v8 diode needs 1.27-1.29 V there), that loop's
+       oscillation near 3 MHz, and the resistor's process spread into VBR at ff. No reading by
+       a reviewer with no part in it was held.
+     - medium
+     - Falling loop's mirror in pfet_01v8_lvt, a 1.8 pF MOS capacitor on its high node, every
+       resistor res_generic_nd (doc/notes/bias-temperature.md); an independent reading still
+       to be held.
+     - bias bench at every corner with rows over -40 / 105 °C and 1.71 / 1.89 V
+       (bias_iref_range, bias_vhold_*_range, bias_start_pvt); ring bench at the crossings.
+     - open (pending key review-R6): rows met in the bias helper's runs bias_* and ring_*
+   * - R6-2
+     - The PFD's detector now leaves reset a period before its window and its clocks are gated
+       by WIN through a pass gate (doc/notes/pfd-window-recovery.md). Nothing clears its flops
+       at power-up, so a flop that powers up set drives UP or DN until the first window's
+       comparison resets it. Not simulated; no independent reading held.
+     - medium
+     - To be read and tested: a start from each flop state, with HOLD on and off.
+     - none yet.
+     - open (pending key review-R6)
