@@ -87,6 +87,9 @@ def main():
     if unlocked:
         log(f"error: the model does not lock from a quarter-period step in {unlocked} cases")
     print(f"failures = {len(params['failures']) + len(failed) + unlocked}")
+
+    # Hold cover from the ring table: bands 0 and 15 measured at VL and VH, the others scaled
+    print(f"hold_cover = {characterise.hold_cover(params['ring_hz'])}")
     if params["failures"] or not rows:
         print(f"wall_s = {time.time() - start:.0f}")
         return 0

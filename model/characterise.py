@@ -847,6 +847,15 @@ def stretch_table(middle_hz, band0_hz, band15_hz):
     return [1 / (1 / band0_hz + factor * (1 / f - 1 / middle_hz[0])) for f in middle_hz]
 
 
+def hold_cover(table, low_hz=640e6, high_hz=800e6):
+    """1 when the bands' ranges between the low and high hold levels (each row of table is a
+    band's [VL, VM, VH] rate) join into one range over low_hz to high_hz, else 0."""
+    reach = low_hz
+    for _ in table:
+        reach = max([reach] + [row[2] for row in table if row[0] <= reach])
+    return int(reach >= high_hz)
+
+
 def search_bands(base, ring_mid, refs):
     """Bands the logic's search lands on at each reference, by CKD counts on the model with
     the frequencies at VM (the search reads HLEV 1 alone)."""

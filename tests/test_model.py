@@ -503,3 +503,15 @@ def test_logic_icp_table_fails_on_garbled_rtl(tmp_path, text):
     rtl.write_text(text)
     with pytest.raises(RuntimeError):
         characterise.logic_icp_thresholds(rtl)
+
+
+def test_hold_cover_joins_bands():
+    from model import characterise
+    joined = [[600e6, 650e6, 700e6], [690e6, 740e6, 790e6], [780e6, 800e6, 850e6]]
+    assert characterise.hold_cover(joined) == 1
+    gap = [[600e6, 650e6, 700e6], [710e6, 740e6, 790e6], [780e6, 800e6, 850e6]]
+    assert characterise.hold_cover(gap) == 0
+    high_low_level = [[650e6, 700e6, 900e6]]
+    assert characterise.hold_cover(high_low_level) == 0
+    short = [[600e6, 700e6, 790e6]]
+    assert characterise.hold_cover(short) == 0
