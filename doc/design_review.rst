@@ -5,7 +5,9 @@ The plan was reviewed three times by reading: the first plan (DR-1 to DR-14), th
 fixed after it (R2-1 to R2-5), and the first transistor loop as landed, with its netlists,
 benches, notes and pending list (R3-1 to R3-5). A fourth reading took the calibrated loop with
 its logic, model, corners and drawn pump (R4-1 to R4-5), and a fifth the bench rewrites that took
-the sign-off inside the hour (R5-1 to R5-4). Each finding came with a failing case worked
+the sign-off inside the hour (R5-1 to R5-4). R6-1 and R6-2 are two architecture changes made for the
+crossings; a sixth reading, by a reviewer with no part in them, found R6-1a, R6-1b and R6-2a
+(doc/notes/review-R6.md, run rv: scratch decks of the schematic cells of commit 5f30338). Each finding came with a failing case worked
 step by step; the plan was mended for each, and no requirement was eased. The table gives
 each finding's severity, the fix, the test or run that covers it and that test's state.
 
@@ -296,24 +298,56 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
        parameters move to the other; the injected-cycle offset after the move as a row.
      - open (issue "A loop that calibrates itself at every corner")
    * - R6-1
-     - The new bias (two self-biased loops summed flat over temperature) was checked only by
-       its designer against its worst cases before it was built: headroom of the falling loop
-       at ss, -40 °C, 1.71 V (a pfet_01v8 diode needs 1.27-1.29 V there), that loop's
-       oscillation near 3 MHz, and the resistor's process spread into VBR at ff. No reading by
-       a reviewer with no part in it was held.
+     - The bias was rebuilt as two self-biased loops (rising and falling with temperature)
+       summed flat, with a current-fed hold ladder, because the constant-gm current moved
+       0.66-1.58 x over the crossings (R4-4).
      - medium
      - Falling loop's mirror in pfet_01v8_lvt, a 1.8 pF MOS capacitor on its high node, every
-       resistor res_generic_nd (doc/notes/bias-temperature.md); an independent reading still
-       to be held.
+       resistor res_generic_nd (doc/notes/bias-temperature.md).
      - bias bench at every corner with rows over -40 / 105 °C and 1.71 / 1.89 V
-       (bias_iref_range, bias_vhold_*_range, bias_start_pvt); ring bench at the crossings.
-     - open (pending key review-R6): rows met in the bias helper's runs bias_* and ring_*
+       (bias_iref_range, bias_vhold_*_range, bias_start); ring bench at the crossings; the
+       sixth reading: start-up at seven conditions with 100 ns to 1 ms ramps, ramps from a
+       partly charged supply and dips, the falling loop's headroom (52 mV least, 133 mV at ss,
+       -40 °C, 1.71 V) and each loop's step and impulse response (run rv).
+     - reading held: no fault in start-up, headroom or stability; R6-1a and R6-1b below
+   * - R6-1a
+     - The low hold level's mismatch (σ 14.7 mV over 40 seeds at ff, 105 °C, 1.89 V) puts band
+       15 above 640 MHz in 2 of them (653.9 and 644.2 MHz against 623.0 MHz nominal), so 80 MHz
+       lies in no band for those parts.
+     - high (about 5 % of parts at that condition)
+     - Reduce VL's spread (longer ladder devices) or place VL lower with its 3σ counted.
+     - a row taking VL and the VBR current at +3σ at ff, 105 °C, 1.89 V into band 15's check.
+     - open (pending key review-R6)
+   * - R6-1b
+     - Both loops' currents go as 1/R, so IREF is flat only where slow devices come with high
+       resistors: 25.51 µA at ss, low resistors, -40 °C, 1.89 V (limit 24 µA), and the VBR
+       current spans 15.98-24.98 µA over the 40 points of the reading; at the skew corners VL
+       reads 0.5747 V (sf, -40 °C, 1.71 V) and VH 1.1209 V (fs, 105 °C, 1.89 V), outside
+       their rows.
+     - medium
+     - A reference that does not go as 1/R (or a trim); the rows at the passives crossings
+       meanwhile.
+     - the bias bench at the crossings of passives against transistors (``make crossings``,
+       doc/notes/crossings.md).
+     - open (pending key review-R6)
    * - R6-2
      - The PFD's detector now leaves reset a period before its window and its clocks are gated
-       by WIN through a pass gate (doc/notes/pfd-window-recovery.md). Nothing clears its flops
-       at power-up, so a flop that powers up set drives UP or DN until the first window's
-       comparison resets it. Not simulated; no independent reading held.
+       by WIN through a pass gate (doc/notes/pfd-window-recovery.md), because at ss, -40 °C its
+       flops were still recovering from the window's reset release as REF arrived.
      - medium
-     - To be read and tested: a start from each flop state, with HOLD on and off.
-     - none yet.
+     - Released by the stretched window's clear pulse, a period ahead of the next window.
+     - pfd, pfdearly and deadzone benches at the corners and crossings; the sixth reading.
+     - reading held: R6-2a below; a REF edge arriving while the pass gate switches and a WIN
+       that reopens within the clear pulse were not simulated
+   * - R6-2a
+     - Nothing clears the detector's flops at power-up, and with the detector released while
+       WIN is low a flop that comes up set holds UP or DN through the bias settle and the whole
+       band search (WIN stays low until ALIGN). With HOLD on, VC sits off the hold level by up
+       to +344 / -343 mV at ss, -40 °C, 1.71 V (+123 / -140 mV at tt), so the search measures
+       bands and κ at wrong levels (band 0 at 100 MHz gets ICP code 6 in place of 3). Before
+       R6-2 the window term held the flops in reset while WIN was low.
+     - high
+     - Hold the detector in reset while INJ is low or HOLD is high (a port from the logic).
+     - the pump's start-up bench with each detector flop forced set at power-up, at each HLEV,
+       VCP within 10 mV of VHOLD.
      - open (pending key review-R6)

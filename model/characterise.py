@@ -852,7 +852,7 @@ def hold_cover(table, low_hz=640e6, high_hz=800e6):
     band's [VL, VM, VH] rate) join into one range over low_hz to high_hz, else 0."""
     reach = low_hz
     for _ in table:
-        reach = max([reach] + [row[2] for row in table if row[0] <= reach])
+        reach = max([reach] + [row[-1] for row in table if row[0] <= reach])
     return int(reach >= high_hz)
 
 
@@ -945,23 +945,29 @@ def loop_parameters(corner, refs=REFS_HZ):
     pump = pump_currents(corner)
     hold = pump["hold_v"]
 
-    # Ring: bands 0, 1, 2, 4 and 8 at VM, bands 0 and 15 at VL and VH
+    # Ring: bands 0, 1, 2, 4 and 8 at VM; bands 0 and 15 at VL, VH and halfway from VM to
+    # each. Kv is the secant between neighbouring levels, and with VL, VM and VH alone a lock
+    # just above VM took the whole VM-VH secant, half the slope below VM (doc/notes/
+    # loop-dj-ss-crossings-bias.md).
     process = _process(corner)
+    levels = [hold[0], (hold[0] + hold[1]) / 2, hold[1], (hold[1] + hold[2]) / 2, hold[2]]
+    outer = (0, 1, 3, 4)
     points = [(b, hold[1]) for b in BASIS_BANDS]
-    points += [(b, hold[k]) for k in (0, 2) for b in (0, 15)]
+    points += [(b, levels[k]) for k in outer for b in (0, 15)]
     guesses = [guess(process, b, 1) for b in BASIS_BANDS]
-    guesses += [guess(process, b, k) for k in (0, 2) for b in (0, 15)]
+    guesses += [guess(process, b, min(max(k - 1, 0), 2)) for k in outer for b in (0, 15)]
     freqs = ring_points(corner, points, guesses)
     n = len(BASIS_BANDS)
     middle = band_table(freqs[:n])
-    low = stretch_table(middle, freqs[n], freqs[n + 1])
-    high = stretch_table(middle, freqs[n + 2], freqs[n + 3])
-    table = [[low[b], middle[b], high[b]] for b in BANDS]
+    columns = {2: middle}
+    for j, k in enumerate(outer):
+        columns[k] = stretch_table(middle, freqs[n + 2 * j], freqs[n + 2 * j + 1])
+    table = [[columns[k][b] for k in range(len(levels))] for b in BANDS]
     for b, row in enumerate(table):
-        if not row[0] < row[1] < row[2]:
+        if not all(x < y for x, y in zip(row, row[1:])):
             raise DesignFailure(f"ring: band {b} does not speed up with VC ({row})")
     log("ring at VL/VM/VH: " + ", ".join(
-        f"{b}: {row[0] / 1e6:.0f}/{row[1] / 1e6:.0f}/{row[2] / 1e6:.0f}"
+        f"{b}: {row[0] / 1e6:.0f}/{row[2] / 1e6:.0f}/{row[4] / 1e6:.0f}"
         for b, row in enumerate(table)) + " MHz")
 
     # Window and PFD at the searched band nearest 800 MHz at VM
@@ -971,10 +977,10 @@ def loop_parameters(corner, refs=REFS_HZ):
             "pump_q0_c": 0.0, "pump_q0_vc_v": 0.85, "up_on_s": 1e-10, "dn_on_s": 1e-10,
             "trim_c_per_code": 0.0, "window_lead_s": 1e-10, "window_close_s": 1e-10,
             "wide_s": 5e-11, "early_flip_s": 0.0, "timeout_s": 2e-8, "icp_thresh": [9] * 7}
-    chosen = search_bands(base, [row[1] for row in table], refs)
+    chosen = search_bands(base, [row[2] for row in table], refs)
     log(f"searched bands {chosen}")
-    band_w = min(chosen, key=lambda b: abs(table[b][1] - 800e6))
-    pfd = _pfd_figures(corner, band_w, hold[1], table[band_w][1], pump)
+    band_w = min(chosen, key=lambda b: abs(table[b][2] - 800e6))
+    pfd = _pfd_figures(corner, band_w, hold[1], table[band_w][2], pump)
     try:
         timeout = select_timeout(corner)
     except RuntimeError as err:
@@ -986,7 +992,7 @@ def loop_parameters(corner, refs=REFS_HZ):
         "corner": corner.name,
         "generated_by": f"python3 benches/model.py (bench model, corner {corner.name})",
         "vdd_v": corner.vdd,
-        "ring_vc_v": hold, "ring_hz": table,
+        "ring_vc_v": levels, "ring_hz": table,
         "ring_points": [[b, v, f] for (b, v), f in zip(points, freqs)],
         "searched_bands": chosen,
         "hold_v": hold,

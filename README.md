@@ -71,44 +71,50 @@ of CI runs is in doc/notes/ci-time.md):
   libraries.
 - **L80**: `make loop80 CORNER=c` with an 80 MHz reference, on the pump's schematic (not rerun).
 - **G**: `signoff sim signoff/gavotte.toml logic`, against tests/cases/model_*.json.
+- **BA**: `make signoff` (every configuration in signoff/, whole) on the work tree of commit
+  5f30338, the bias of two summed self-biased loops and the PFD released a period ahead of its
+  window, with the crossings run beside it at a lower priority. Its figures replace the earlier
+  runs' in the table; rows at the crossings are given by their condition.
 
 The drawn pump's own table below names its runs too (y, pc, T, Z, C, A, s11 and s12), each
 described in the note it cites.
 
 | row | limit | tt | ss | ff | run | state |
 |---|---|---|---|---|---|---|
-| range_low: slowest band at 0.5 V | ≤ 640 MHz | 417.4 | 344.5 | 490.7 | h/ring2 | met |
-| range_high: fastest band at 1.2 V | ≥ 800 MHz | 1164.1 | 864.5 | 1579.3 | h/ring2 | met |
-| band_overlap | ≥ 10 % | 85.9 | 69.4 | 93.2 | h/ring2 | met |
-| pump_mismatch, 40 samples, 3σ, 0.5/0.85/1.2 V | ±5 % | -2.48 .. +2.61 | | | R | met |
-| pump_mismatch_corners, nominal | ±5 % | -0.18 .. +0.17 over the three corners and 0.5/0.85/1.2 V | | | R | met |
-| dead_zone: least charge gain ratio | ≥ 0.5 | 0.868 | 0.602 | 0.819 | AA | met |
+| range_low: slowest band at 0.5 V | ≤ 640 MHz | 417.7 | 344.5 | 490.5 | BA | met |
+| range_high: fastest band at 1.2 V | ≥ 800 MHz | 1163.8 | 864.7 | 1579.2 | BA | met |
+| band_overlap | ≥ 10 % | 85.9 | 69.3 | 93.4 | BA | met |
+| pump_mismatch, 40 samples, 3σ, 0.5/0.85/1.2 V | ±5 % | -2.48 .. +2.61 | | | BA | met |
+| pump_mismatch_corners, nominal | ±5 % | -0.18 .. +0.17 over the three corners and 0.5/0.85/1.2 V | | | BA | met |
+| dead_zone: least charge gain ratio | ≥ 0.5 | 0.886 | 0.859 | 0.821 | BA | met (0.897 at ss, -40 °C, 1.71 V and 0.824 at ff, 105 °C, 1.71 V: rows dead_zone_cold and dead_zone_hot_low) |
 | divider_count | 8 | 8 | 8 | 8 | R | met |
-| select_margin | ≥ 100 ps | 198.8 | 70.9 | 264.3 | h/div6 | not met at ss (pending): read in the restart window and with REF 25-37 ps ahead of and behind FB; 43.9 ps at ss, -40 C (run h/div6_ss_m40; doc/notes/div8-select-margin-ref-offsets.md) |
-| bias_start | 1 | 1 | 1 | 1 | R | met |
-| out_duty | 45-55 % | 49.5 | 50.1 | 48.9 | R | met |
-| out_edge | ≤ 150 ps | 50.5 | 59.4 | 43.4 | R | met |
-| bandwidth_min (model, 80-100 MHz) | ≥ 2 MHz | 2.70 | 2.66 | 4.90 | h/model | met |
-| bandwidth_max (model) | ≤ 8 MHz | 7.42 | 3.15 | 7.02 | h/model | met |
-| peaking (model) | ≤ 1 dB | 0.00 | 0.00 | 0.00 | R | met |
-| lock_time (model, ±90°) | ≤ 3 µs | 0.067 | 1.063 | 0.341 | R | met |
+| select_margin | ≥ 100 ps | 198.8 | 70.9 | 264.3 | BA | not met at ss (pending): read in the restart window and with REF 25-37 ps ahead of and behind FB; 43.9 ps at ss, -40 C (run h/div6_ss_m40; doc/notes/div8-select-margin-ref-offsets.md) |
+| bias_start | 1 | 1 | 1 | 1 | BA | met (also at -40 / 105 °C and 1.71 / 1.89 V at each corner) |
+| bias_iref, bias_vhold_*_range (own rows: each corner at -40 / 105 °C and 1.71 / 1.89 V) | 16-24 µA; 0.58-0.72 / 0.78-0.92 / 0.98-1.12 V | IREF 19.55-21.04 µA; levels 0.598-0.622 / 0.840-0.874 / 1.037-1.080 V over the 15 conditions | | | BA | met |
+| out_duty | 45-55 % | 49.5 | 50.1 | 48.9 | BA | met |
+| out_edge | ≤ 150 ps | 50.5 | 59.4 | 43.4 | BA | met |
+| bandwidth_min (model, 80-100 MHz) | ≥ 2 MHz | 2.65 | 2.24 | 5.18 | BA | met; 1.51 MHz at ss, -40 °C, 1.71 V (row bandwidth_min_cold, pending: doc/notes/loop-dj-ss-crossings-bias.md) and 2.59 MHz at ff, 105 °C, 1.71 V |
+| bandwidth_max (model) | ≤ 8 MHz | 6.00 | 5.19 | 7.48 | BA | met (4.71 and 6.65 MHz at the two crossings) |
+| peaking (model) | ≤ 1 dB | 0.00 | 0.00 | 0.00 | BA | met (0.00 at the crossings) |
+| lock_time (model, ±90°) | ≤ 3 µs | 0.056 | 0.088 | 0.424 | BA | met (0.118 and 0.125 µs at the crossings; every reference contained in a band and locked there) |
+| ring_hold_cover (bands between the hold levels cover 640-800 MHz) | 1 | 1 | 1 | 1 | BA | met, and at both crossings (ring bench and model bench) |
 | random_jitter (model) | ≤ 8 ps rms | | | | | not built (pending) |
-| lock_typical (loop bench: settling run, then the transistor MDLL started in lock) | 1 | 1 | | | t4 | met |
-| lock_corners | 1 | 1 | 1 | 1 | t4 | met |
-| dj_injected, after trim, 200 steps a cycle | ≤ 20 ps pk-pk | 2.83 | 19.38 | 5.22 | t4 | met (ss within 1 ps of the limit; 19.60 ps with the step halved, run hs/ss) |
-| power, loop locked at 800 MHz | ≤ 12 mW | 5.48 | | | t4 | met (stretch 8 mW met) |
-| model_agreement (largest gap after a 100 ps step) | ≤ 20 % | 3.81 | 4.72 | 6.01 | t4 | met |
-| loop_gain_agreement (own row: fitted G, model against transistors) | ≤ 20 % | 17.39 | 1.86 | 19.02 | t4 | met |
-| trim check: EARLY at the preset and two codes after it; last code (own rows: a flip, ≥ 4 codes to each end) | | 1, 1, 1; +3 (19 / 12 to the ends) | 1, 1, 1; +1 (17 / 14) | 1, 1, 1; +15 (31 / 0) | V, t4 | no flip at any corner, and 0 codes above at ff (pending; runs R and T read a flip that was the phase step's: doc/notes/loop-trim-read-step.md) |
-| UP / DN width in lock, net charge a period | | 463.4 / 462.7 ps, -0.1204 fC | 638.0 / 639.8 ps, -0.3472 fC | 360.3 / 360.0 ps, -0.1131 fC | t4 | (R3-1; the held transistor run's last 8 periods, 4-11 periods after HOLD is released, while VC still moves toward lock) |
+| lock_typical (loop bench: settling run, then the transistor MDLL started in lock) | 1 | 1 | | | BA | met |
+| lock_corners | 1 | 1 | 1 | 1 | BA | met |
+| dj_injected, after trim, 200 steps a cycle | ≤ 20 ps pk-pk | 2.86 | 20.36 | 5.21 | BA | not met at ss (pending; 19.38 ps on the former bias and PFD, run t4, and 19.60 ps there with the step halved, run hs/ss; read before the loop settles, doc/notes/loop-dj-ss-crossings-bias.md) |
+| power, loop locked at 800 MHz | ≤ 12 mW | 5.49 | | | BA | met (stretch 8 mW met) |
+| model_agreement (largest gap after a 100 ps step) | ≤ 20 % | 3.91 | 3.34 | 4.51 | BA | met |
+| loop_gain_agreement (own row: fitted G, model against transistors) | ≤ 20 % | 18.01 | 0.28 | 5.28 | BA | met |
+| trim check: EARLY at the preset and two codes after it; last code (own rows: a flip, ≥ 4 codes to each end) | | 1, 1, 1; +4 (20 / 11 to the ends) | 1, 1, 1; 0 (16 / 15) | 1, 1, 1; +15 (31 / 0) | BA | no flip at any corner, and 0 codes above at ff (pending; runs R and T read a flip that was the phase step's: doc/notes/loop-trim-read-step.md) |
+| UP / DN width in lock, net charge a period | | 463.6 / 463.3 ps, -0.1191 fC | 638.0 / 640.9 ps, -0.3248 fC | 361.0 / 359.8 ps, -0.0824 fC | BA | (R3-1; the held transistor run's last 8 periods, 4-11 periods after HOLD is released, while VC still moves toward lock) |
 | lock with an 80 MHz reference | | locked, DJ 9.07 ps, TRIM +3 | locked, DJ 4.99 ps, TRIM +1 | not contained: band 15 spans 671-950 MHz between the hold levels | L80 | schematic pump; locks at tt and ss; not at ff (R2-2, pending) |
-| logic_failures (the RTL in Icarus around the model, 12 cases) | 0 | 0 | | | G | met |
-| logic_cases | ≥ 8 | 12 | | | G | met |
-| logic_reset (unknown outputs after reset) | 0 | 0 | | | G | met |
-| flow_violations (the logic through the stock OpenROAD flow) | 0 | 0 | | | h/flow_x | met |
-| flow_setup_slow / flow_hold_slow (the worse of ss at 100 °C and -40 °C, 1.60 V) | ≥ 0 ns | 0.197 / 0.159 | | | h/flow_x | met (both at -40 °C; doc/notes/flow-slow-cold.md) |
-| flow_setup_fast / flow_hold_fast (the worse of ff at -40 °C and 100 °C, 1.95 V) | ≥ 0 ns | 2.382 / 0.110 | | | h/flow_x | met |
-| flow_derate | ≥ 5 % | 5 | | | h/flow_x | met (1658 cells, 16 126 µm², doc/notes/flow.md) |
+| logic_failures (the RTL in Icarus around the model, 12 cases) | 0 | 0 | | | BA | met (on the model cases of the former cells, R4-5) |
+| logic_cases | ≥ 8 | 12 | | | BA | met |
+| logic_reset (unknown outputs after reset) | 0 | 0 | | | BA | met |
+| flow_violations (the logic through the stock OpenROAD flow) | 0 | 0 | | | BA | met |
+| flow_setup_slow / flow_hold_slow (the worse of ss at 100 °C and -40 °C, 1.60 V) | ≥ 0 ns | 0.197 / 0.159 | | | BA | met (both at -40 °C; doc/notes/flow-slow-cold.md) |
+| flow_setup_fast / flow_hold_fast (the worse of ff at -40 °C and 100 °C, 1.95 V) | ≥ 0 ns | 2.382 / 0.110 | | | BA | met |
+| flow_derate | ≥ 5 % | 5 | | | BA | met (1658 cells, 16 126 µm², doc/notes/flow.md) |
 
 The project's own rows (design review findings and block operating points, about 60 of them)
 are in `signoff/gavotte.toml`; `signoff/pending` lists each one not met with its figure.
