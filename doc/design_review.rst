@@ -247,7 +247,14 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
        with room at both ends; the crossings as rows.
      - model, loop, deadzone and ring benches at ss, -40 °C and at ff, 105 °C, 1.71 V with the
        bias block's own IREF; lock, bandwidth, containment and dead-zone gain judged at both.
-     - open (issue "The pump and the bias over temperature")
+     - partly met. Rows at both crossings (run BA, extracted pump): dead_zone_cold 0.897 and
+       dead_zone_hot_low 0.824, hold cover 1 at both (ring bench and model), model failures 0,
+       every reference contained and locked, peaking 0 dB; IREF 19.55-21.04 µA and the hold
+       levels within their rows over -40 / 105 °C and 1.71 / 1.89 V at every corner. Not met:
+       bandwidth_min_cold 1.79 MHz (run kv5/m_ss), and at ss, -40 °C the drawn pump's switch
+       skew (gate width 51.65 ps, early_vs_zero -15.71 ps) leaves the model's trim on its last
+       code (pending keys gavotte:spec:bandwidth_min_cold and crossing-pump-switch-cold);
+       the crossings of passives against transistors in doc/notes/crossings.md
    * - R4-5
      - The logic bench runs on a model of the undrawn pump (tests/cases/model_ff.json: q0
        -0.401 fC, flip at 0), so its trim lands near +14.8 and passes; the model comparisons use

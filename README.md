@@ -71,6 +71,9 @@ of CI runs is in doc/notes/ci-time.md):
   libraries.
 - **L80**: `make loop80 CORNER=c` with an 80 MHz reference, on the pump's schematic (not rerun).
 - **G**: `signoff sim signoff/gavotte.toml logic`, against tests/cases/model_*.json.
+- **kv5**: `signoff sim signoff/gavotte.toml model --corner c --out build/kv5/m_c` on the model
+  with its ring table at five levels (commit "Model: the ring table at five levels"), each
+  corner with its rows' crossings.
 - **BA**: `make signoff` (every configuration in signoff/, whole) on the work tree of commit
   5f30338, the bias of two summed self-biased loops and the PFD released a period ahead of its
   window, with the crossings run beside it at a lower priority. Its figures replace the earlier
@@ -93,10 +96,10 @@ described in the note it cites.
 | bias_iref, bias_vhold_*_range (own rows: each corner at -40 / 105 °C and 1.71 / 1.89 V) | 16-24 µA; 0.58-0.72 / 0.78-0.92 / 0.98-1.12 V | IREF 19.55-21.04 µA; levels 0.598-0.622 / 0.840-0.874 / 1.037-1.080 V over the 15 conditions | | | BA | met |
 | out_duty | 45-55 % | 49.5 | 50.1 | 48.9 | BA | met |
 | out_edge | ≤ 150 ps | 50.5 | 59.4 | 43.4 | BA | met |
-| bandwidth_min (model, 80-100 MHz) | ≥ 2 MHz | 2.65 | 2.24 | 5.18 | BA | met; 1.51 MHz at ss, -40 °C, 1.71 V (row bandwidth_min_cold, pending: doc/notes/loop-dj-ss-crossings-bias.md) and 2.59 MHz at ff, 105 °C, 1.71 V |
-| bandwidth_max (model) | ≤ 8 MHz | 6.00 | 5.19 | 7.48 | BA | met (4.71 and 6.65 MHz at the two crossings) |
-| peaking (model) | ≤ 1 dB | 0.00 | 0.00 | 0.00 | BA | met (0.00 at the crossings) |
-| lock_time (model, ±90°) | ≤ 3 µs | 0.056 | 0.088 | 0.424 | BA | met (0.118 and 0.125 µs at the crossings; every reference contained in a band and locked there) |
+| bandwidth_min (model, 80-100 MHz) | ≥ 2 MHz | 3.15 | 2.59 | 4.59 | kv5 | met; 1.79 MHz at ss, -40 °C, 1.71 V (row bandwidth_min_cold, pending: doc/notes/loop-dj-ss-crossings-bias.md) and 3.05 MHz at ff, 105 °C, 1.71 V |
+| bandwidth_max (model) | ≤ 8 MHz | 4.72 | 4.04 | 8.52 | kv5 | not met at ff (pending): 80 MHz locks near VL, where the ring's gain is 1.3 times its mean; 7.48 MHz on the ring table at three levels (run BA), which hid it; 3.83 and 4.94 MHz at the two crossings |
+| peaking (model) | ≤ 1 dB | 0.00 | 0.00 | 0.00 | kv5 | met (0.00 at the crossings) |
+| lock_time (model, ±90°) | ≤ 3 µs | 0.067 | 0.100 | 0.388 | kv5 | met (0.141 and 0.150 µs at the crossings; every reference contained in a band and locked there) |
 | ring_hold_cover (bands between the hold levels cover 640-800 MHz) | 1 | 1 | 1 | 1 | BA | met, and at both crossings (ring bench and model bench) |
 | random_jitter (model) | ≤ 8 ps rms | | | | | not built (pending) |
 | lock_typical (loop bench: settling run, then the transistor MDLL started in lock) | 1 | 1 | | | BA | met |
