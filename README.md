@@ -74,6 +74,8 @@ of CI runs is in doc/notes/ci-time.md):
 - **kv5**: `signoff sim signoff/gavotte.toml model --corner c --out build/kv5/m_c` on the model
   with its ring table at five levels (commit "Model: the ring table at five levels"), each
   corner with its rows' crossings.
+- **BB**: `.ci/run` on a clean clone of commit be3786d; every worst-case figure in its report equals
+  run BA's, except the model's, which equal run kv5's.
 - **BA**: `make signoff` (every configuration in signoff/, whole) on the work tree of commit
   5f30338, the bias of two summed self-biased loops and the PFD released a period ahead of its
   window, with the crossings run beside it at a lower priority. Its figures replace the earlier
@@ -199,11 +201,11 @@ result, not a failed command: `make` exits non-zero only when the run itself cou
 signoff/gavotte.toml with signoff/pump.toml beside it, and prints `signoff/pending` and the run's
 CPU time. The two together start no more simulations than the machine has cores (one slot for
 the pump's configuration, at most eight for the other, one for each 2.5 GB available). It needs no swap file. Run
-AG, the last one (a clean clone of commit f79b5c7, HOME unset, 8 cores), started at 04:09:01
-UTC on 25 December, ended at 04:58:52 (49 minutes 52 s) and peaked at 14 562 MB of used memory
-(runs AC and AE, on the same work: 52 minutes 29 s and 48 minutes 22 s); the cost of
-each bench and each row's figure before and after the cuts are in doc/notes/ci-time.md and ci-rows.md. The
-specification aims at 30 minutes (pending key ci-time). Other verbs: `make ring` (or pump, pumptran, deadzone,
+BB, the last one (a clean clone of commit be3786d, HOME unset, 8 cores), started at 14:28:56
+UTC on 25 December, ended at 15:34:31 (65 minutes 35 s, over the hour), peaked at 17 821 MB of
+used memory and used 460 CPU-minutes; run AG, before the rows at the crossings, took 49 minutes
+52 s. The cost of each bench and each row's figure before and after the cuts are in
+doc/notes/ci-time.md and ci-rows.md. The specification aims at 30 minutes (pending key ci-time). Other verbs: `make ring` (or pump, pumptran, deadzone,
 div, bias, outbuf, pfd, pfdearly, pumpstart, inject, model, logic) runs one bench at `CORNER`
 (default tt); `make flow` the logic through the stock OpenROAD flow; `make loop80` the loop bench
 with an 80 MHz reference; `make dj-halfstep` the loop bench at tt with its transistor runs at 400

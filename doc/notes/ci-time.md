@@ -83,6 +83,7 @@ machine's 23.5 GB of RAM only), each alone on the machine:
 | AE | 5acc01b (the work of AC; loop.py keeps ngspice's exit code from `proc.wait()`, comments), clone in a fresh temporary folder, on a freshly started machine | 02:07:54 - 02:56:16 (25 December) | 48 min 22 s | 2760 s | 129 s | 212 s, beside | 14 530 MB | 339 min |
 | AF | 57e1fa9 (the work of AE; later commits notes) | 03:08:35 - 04:06:29 (25 December) | 57 min 55 s | 3317 s, failed | 145 s | 299 s, beside | 14 495 MB | 422 min |
 | AG | f79b5c7 (the work of AE; the div and flow time-outs 90 and 60 minutes) | 04:09:01 - 04:58:52 (25 December) | 49 min 52 s | 2886 s | 95 s | 264 s, beside | 14 562 MB | 359 min |
+| BB | be3786d (the crossings' rows, the bias and PFD of the crossings, the mirror fault on bandwidth_min, the model's five-level ring table) | 14:28:56 - 15:34:31 (25 December) | 65 min 35 s | 3462 s | 461 s | 441 s, beside | 17 821 MB | 457 min |
 
 Peak used memory is .ci/run's own sampler (total less available, every 5 s); a 10 s sampler
 beside run AA read its peak, 14.5 GB, 14 minutes in, with the three model corners, three div
@@ -139,6 +140,37 @@ their bench's resolution:
 - div_b_minus_a, div_fall_after_fb, div_late_win_close by 1-13 ps, and offset_late_pump at tt
   1099.2 -> 1086.5 ps: the div bench's operating-point start and the inject bench's tuning;
 - bandwidth_min and _max by 0.5-0.7 % at ss and ff: the model's charge deck on one copy.
+
+**The crossings' rows (runs BA and BB).** The rows at the two crossings, the bias block's rows
+over temperature and supply, and the pump mirror's fault back on a model row add these runs to
+every CI run (CPU-minutes estimated from the per-bench table above, which timed each bench alone):
+
+| added | runs | CPU-minutes |
+|---|---|---|
+| dead_zone_cold, dead_zone_hot_low | deadzone at ss, -40 °C and at ff, 105 °C, 1.71 V | about 7 |
+| the model's rows and the hold cover at the two crossings | model at the same two conditions | about 15 |
+| bias_iref_range, bias_vhold_*_range | bias at -40 / 105 °C and 1.71 / 1.89 V, 12 runs | under 1 each (not timed alone) |
+| cp_mirror_quarter on bandwidth_min | the model at tt, ss and ff with the patch, in place of nine nominal pump runs | about 20 more |
+| the model's ring table at five levels | four more ring points in each of eight model runs | about 2 |
+
+The hold cover at the crossings reads the model's ring table rather than the ring bench, which
+kept two ring runs of 7-12 CPU-minutes out (the ring bench's figure at both crossings, 1, equals
+the model's in run BA). Nothing else was cut, so the sign-off costs about 50 CPU-minutes more
+than in runs AE and AG. Run BA (`make signoff` on the work tree of commit 5f30338, beside a niced
+`make crossings` and a review's scratch decks) used 498 CPU-minutes by a 2 s sample of its process
+tree, in 104 minutes; it does not compare with a run alone. Run X1 (`make crossings` on commit
+f301665, four slots) used 246 CPU-minutes.
+
+**Run BB** (`.ci/run` on a clean clone of commit be3786d, HOME unset, alone on the 8-core
+machine with no swap file) ran from 14:28:56 to 15:34:31 UTC on 25 December, 65 minutes 35 s:
+spec check 3462 s, faults 461 s, pump.toml beside them (DRC 441 s, its spec 438 s), peak used
+memory 17 821 MB, CPU 460 minutes (456.7 user, 3.6 system) against 339-422 in runs AE to AG. It
+passed (SIGNOFF OPEN on gavotte with every miss on the pending list, SIGNOFF PASS on pump, the
+four faults caught), but it is over the hour. The added runs explain the CPU; the wall also
+grew because the crossings' rows come last in signoff/gavotte.toml, so their deadzone and model
+runs started after the loop's corners and the faults waited for them. Its 460 CPU-minutes would take
+close to four hours on 2 cores, about twice the two hours that CI allows, so CI does not land on
+a 2-core machine as it stands.
 
 **Still open** (pending key ci-time). The specification aims at 30 minutes; run AC took 52,
 runs AE and AG 48 and 50.
