@@ -849,7 +849,7 @@ def stretch_table(middle_hz, band0_hz, band15_hz):
 
 def hold_cover(table, low_hz=640e6, high_hz=800e6):
     """1 when the bands' ranges between the low and high hold levels (each row of table is a
-    band's [VL, VM, VH] rate) join into one range over low_hz to high_hz, else 0."""
+    band's rates from VL up to VH) join into one range over low_hz to high_hz, else 0."""
     reach = low_hz
     for _ in table:
         reach = max([reach] + [row[-1] for row in table if row[0] <= reach])
@@ -955,7 +955,7 @@ def loop_parameters(corner, refs=REFS_HZ):
     points = [(b, hold[1]) for b in BASIS_BANDS]
     points += [(b, levels[k]) for k in outer for b in (0, 15)]
     guesses = [guess(process, b, 1) for b in BASIS_BANDS]
-    guesses += [guess(process, b, min(max(k - 1, 0), 2)) for k in outer for b in (0, 15)]
+    guesses += [guess(process, b, 0 if k < 2 else 2) for k in outer for b in (0, 15)]
     freqs = ring_points(corner, points, guesses)
     n = len(BASIS_BANDS)
     middle = band_table(freqs[:n])

@@ -515,3 +515,5 @@ def test_hold_cover_joins_bands():
     assert characterise.hold_cover(high_low_level) == 0
     short = [[600e6, 700e6, 790e6]]
     assert characterise.hold_cover(short) == 0
+    five_levels = [[600e6, 640e6, 680e6, 720e6, 760e6], [750e6, 770e6, 790e6, 805e6, 820e6]]
+    assert characterise.hold_cover(five_levels) == 1
