@@ -1,10 +1,11 @@
 # Loop: DJ at ss, and the bandwidth at the crossings, on the crossings' bias and PFD
 
 **Seen.** Run BA (`make signoff` on the work tree of commit 5f30338, the bias of two summed
-self-biased loops and the PFD released a period ahead of its window) gives dj_injected 20.36 ps
+self-biased loops and the PFD released a period ahead of its window; the loop bench on the
+extracted pump and the other blocks' schematics) gives dj_injected 20.36 ps
 at ss against 20 ps, where run t4 on the former bias and PFD gave 19.38 ps. tt and ff hardly
 moved (2.86 and 5.21 ps against 2.83 and 5.22 ps). The new row bandwidth_min_cold reads
-1.51 MHz at ss, -40 °C, 1.71 V against 2 MHz, while bandwidth_min at ss rose from 1.85 to
+1.51 MHz at ss, -40 °C, 1.71 V against 2 MHz on the sampled model, while bandwidth_min at ss rose from 1.85 to
 2.24 MHz and is met.
 
 **DJ at ss.** The held transistor run's periods over the DJ span are:
