@@ -8,6 +8,8 @@
 #                 pfdearly pumpstart inject model logic
 #   make sweeps   the whole ALIGN-release and REF-offset sweeps at every corner (hours; outside CI)
 #   make loop80   the transistor loop with an 80 MHz reference at CORNER (outside CI)
+#   make acquire  the transistor MDLL from the logic's start through ALIGN to lock at
+#                 ACQUIRE_CORNER (default ss; outside CI), results in doc/notes/acquire.md
 #   make dj-halfstep   the loop at tt with its transistor runs at 400 steps a ring cycle (outside CI)
 #   make crossings     each block's shortest bench and the model at the crossings (outside CI),
 #                 results recorded in doc/notes/crossings.md
@@ -19,7 +21,7 @@ CORNER ?= tt
 CONFIG := signoff/gavotte.toml
 BENCHES := ring pump pumptran deadzone div bias outbuf pfd pfdearly pumpstart inject model logic
 
-.PHONY: all setup test signoff loop loop80 dj-halfstep sweeps crossings behavioural layout plots flow $(BENCHES) clean
+.PHONY: all setup test signoff loop loop80 acquire dj-halfstep sweeps crossings behavioural layout plots flow $(BENCHES) clean
 
 # The main job. A missed row is a result, printed with the others; the job fails only when the
 # run could not complete (signoff failed with no row judged, or a row read no value).
@@ -50,6 +52,11 @@ loop: setup layout
 
 loop80: setup layout
 	LOOP_FREF_HZ=80e6 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop80/$(CORNER)
+
+# One deck of about 0.75 us at 200 steps a ring cycle, after the band search's decks
+ACQUIRE_CORNER ?= ss
+acquire: setup layout
+	signoff sim signoff/acquire/acquire.toml acquire --corner $(ACQUIRE_CORNER) -j 1 --out build/acquire/$(ACQUIRE_CORNER)
 
 dj-halfstep: setup layout
 	LOOP_DJ_STEPS=400 signoff sim $(CONFIG) loop --corner tt --out build/dj-halfstep

@@ -27,17 +27,17 @@ def state_ic(state):
     nq = {x: ir.VDD - x for x in (q0, q1, q2, q3)}
     pairs = []
     for flop, q in (("xf0", q0), ("xf1", q1)):
-        pairs += [(f"xdv.q{flop[-1]}", q), (f"xdv.{flop}.a_1108_47#", q),
-                  (f"xdv.{flop}.a_1283_21#", nq[q])]
-    pairs += [("xdv.q2", q2), ("xdv.q2b", nq[q2]), ("xdv.xf2.a_1108_47#", q2),
-              ("xdv.xf2.a_1283_21#", nq[q2]), ("xdv.xf2.a_1847_47#", q2)]
-    pairs += [("xdv.q3", q3), ("xdv.q3b", nq[q3]), ("xdv.xf3.a_1429_21#", q3),
-              ("xdv.xf3.a_1255_47#", nq[q3]), ("xdv.xf3.a_2136_47#", nq[q3])]
+        pairs += [(f"xdv.q{flop[-1]}", q), (f"xdv.{flop}.a_1108_47", q),
+                  (f"xdv.{flop}.a_1283_21", nq[q])]
+    pairs += [("xdv.q2", q2), ("xdv.q2b", nq[q2]), ("xdv.xf2.a_1108_47", q2),
+              ("xdv.xf2.a_1283_21", nq[q2]), ("xdv.xf2.a_1847_47", q2)]
+    pairs += [("xdv.q3", q3), ("xdv.q3b", nq[q3]), ("xdv.xf3.a_1429_21", q3),
+              ("xdv.xf3.a_1255_47", nq[q3]), ("xdv.xf3.a_2136_47", nq[q3])]
     # Start ALIGN's flops released and their set line high, else the counter is loaded at once
     pairs += [("xdv.alignb", ir.VDD), ("xdv.alb", ir.VDD)]
     for flop, q in (("xfa1", "a1q"), ("xfa2", "al")):
-        pairs += [(f"xdv.{q}", 0.0), (f"xdv.{flop}.a_1032_413#", 0.0),
-                  (f"xdv.{flop}.a_1182_261#", ir.VDD), (f"xdv.{flop}.a_1602_47#", ir.VDD)]
+        pairs += [(f"xdv.{q}", 0.0), (f"xdv.{flop}.a_1032_413", 0.0),
+                  (f"xdv.{flop}.a_1182_261", ir.VDD), (f"xdv.{flop}.a_1602_47", ir.VDD)]
     return ".ic " + " ".join(f"v({n})={x:g}" for n, x in pairs)
 
 

@@ -42,7 +42,7 @@ deadzone bench: PFD into the pump into the loop filter, charge per comparison at
 *                   and its sink current in the second)
 *   gain_ratio      least (Q(n+1) - Q(n)) / (1 ps x Icp) over adjacent offsets (locked row
 *                   dead_zone: at least 0.5, so monotonic with no flat spot)
-*   early_flip_ps   offset at which EARLY (read at 2.39 ns, after the comparison) flips from 0 to
+*   early_flip_ps   offset at which EARLY (read at 3.59 ns, after the comparison) flips from 0 to
 *                   1, taken half-way between the two offsets (so +-0.5 ps at best); -5.5 when
 *                   EARLY is already 1 at -5 ps, 5.5 when it never reaches 1
 *   early_sign_ok   1 when EARLY is 0 at every offset below the flip and 1 at every one above
@@ -67,6 +67,8 @@ deadzone bench: PFD into the pump into the loop filter, charge per comparison at
 *   make_before_break_ps  least time, over both sides and both edges, from the nfet gate of the
 *                   switch that closes crossing half-supply to that of the switch that opens;
 *                   positive: one switch of each side is always on
+* blocks built of kit cells
+.include $ROOT/cells/pfd.spice
 
 * KLU, not ngspice's default Sparse 1.3: on the one-grid deck, 1188 s at tt against 2004 s,
 * charges within 0.3 % and the same rows met and missed (runs k/deadzone_tt and W/deadzone_tt)
@@ -88,8 +90,8 @@ VOH vcph 0 0.85
 .save v(vdd) i(VOH)
 
 * Pick the window's timing by condition (values in ps)
-.param wa_tt = 241 wb_tt = 166 wa_ss = 121 wb_ss = 257 wa_ff = 290 wb_ff = 109
-.param wa_sc = 103 wb_sc = 385 wa_fh = 269 wb_fh = 228
+.param wa_tt = 337 wb_tt = 255 wa_ss = 248 wb_ss = 390 wa_ff = 398 wb_ff = 161
+.param wa_sc = 246 wb_sc = 380 wa_fh = 366 wb_fh = 232
 VSG sg 0 0.9
 VSD sd 0 0.9
 XMS sd sg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
@@ -121,7 +123,7 @@ VG g 0 0
 .save v(xC.nu1) v(xC.pu1) v(xC.nu2) v(xC.pu2) v(xC.nd1) v(xC.pd1) v(xC.nd2) v(xC.pd2)
 .save v(vdd) i(VG) v(early) v(up) v(win) v(xP.rstb) v(wa) v(wb)
 
-.tran 0.1p 2.4n 0 2p
+.tran 0.1p 3.6n 0 2p
 
 .control
 set num_threads=1
@@ -132,16 +134,16 @@ foreach ps -5 -4 -3 -2 -1 0 1 2 3 4 5
   alterparam ref_lead = {$ps}p
   reset
   run
-  meas tran qq integ i(VG) from=0.1n to=2.4n
-  meas tran ee find v(early) at=2.39n
+  meas tran qq integ i(VG) from=0.1n to=3.6n
+  meas tran ee find v(early) at=3.59n
   set runs = ( $runs $curplot )
   if $ps = -5
-    meas tran iu avg i(VOH) from=2.1n to=2.4n
+    meas tran iu avg i(VOH) from=3.3n to=3.6n
     set uprun = $curplot
     alterparam held_up = 0
   end
   if $ps = -4
-    meas tran id avg i(VOH) from=2.1n to=2.4n
+    meas tran id avg i(VOH) from=3.3n to=3.6n
     set downrun = $curplot
   end
   if $ps = 0

@@ -79,6 +79,10 @@ div bench: divide-by-8 select counter on the real delay line
 *   align_exit_max runs 6-7: the larger of those, in REF periods (99 if the ring never left)
 *   align_ok     runs 6-7: 1 if the time-out stays low from INJ's rise on and the ring runs 8
 *                cycles from the exit to the next SEL rise, in both runs
+* blocks built of kit cells
+.include $ROOT/cells/dline.spice
+.include $ROOT/cells/div8.spice
+.include $ROOT/cells/pfd.spice
 
 .param inj0=0 injon=0 tinj=1n map1=1 map2=0 band=0 vca=1.05 vcb=0.85 tsw=34n tm0=40n tseg=4.5n
 .param q2s=0 q3s=0 t0r=2n pr=10n d0=1 d1=1 d2=1 d3=1 d4=1 d5=1 d6=1 d7=1 d8=1 d9=1 d10=1 d11=1
@@ -146,19 +150,19 @@ CON outn 0 5f
 * latches set as well: a master left at 1 set AL in the first cycle at ss and loaded 0001.
 .ic v(xdl.m)=0 v(xdl.d1n)={vdd} v(xdl.d2p)=0 v(xdl.d3n)={vdd} v(xdl.d4p)=0
 + v(xdl.mn)={vdd} v(xdl.d1p)=0 v(xdl.d2n)={vdd} v(xdl.d3p)=0 v(xdl.d4n)={vdd}
-+ v(xdv.q0)=0 v(xdv.xf0.a_1108_47#)=0 v(xdv.xf0.a_1283_21#)={vdd}
-+ v(xdv.q1)=0 v(xdv.xf1.a_1108_47#)=0 v(xdv.xf1.a_1283_21#)={vdd}
-+ v(xdv.q2)={vdd*q2s} v(xdv.q2b)={vdd*(1-q2s)} v(xdv.xf2.a_1108_47#)={vdd*q2s}
-+ v(xdv.xf2.a_1283_21#)={vdd*(1-q2s)} v(xdv.xf2.a_1847_47#)={vdd*q2s}
-+ v(xdv.q3)={vdd*q3s} v(xdv.q3b)={vdd*(1-q3s)} v(xdv.xf3.a_1429_21#)={vdd*q3s}
-+ v(xdv.xf3.a_1255_47#)={vdd*(1-q3s)} v(xdv.xf3.a_2136_47#)={vdd*(1-q3s)}
-+ v(xdv.w)=0 v(xdv.xfw.a_1028_413#)=0 v(xdv.xfw.a_1178_261#)={vdd} v(xdv.xfw.a_1602_47#)={vdd}
++ v(xdv.q0)=0 v(xdv.xf0.a_1108_47)=0 v(xdv.xf0.a_1283_21)={vdd}
++ v(xdv.q1)=0 v(xdv.xf1.a_1108_47)=0 v(xdv.xf1.a_1283_21)={vdd}
++ v(xdv.q2)={vdd*q2s} v(xdv.q2b)={vdd*(1-q2s)} v(xdv.xf2.a_1108_47)={vdd*q2s}
++ v(xdv.xf2.a_1283_21)={vdd*(1-q2s)} v(xdv.xf2.a_1847_47)={vdd*q2s}
++ v(xdv.q3)={vdd*q3s} v(xdv.q3b)={vdd*(1-q3s)} v(xdv.xf3.a_1429_21)={vdd*q3s}
++ v(xdv.xf3.a_1255_47)={vdd*(1-q3s)} v(xdv.xf3.a_2136_47)={vdd*(1-q3s)}
++ v(xdv.w)=0 v(xdv.xfw.z)={vdd}
 + v(xdv.to)=0 v(xdv.nto)={vdd}
 + v(xdv.alignb)={vdd} v(xdv.alb)={vdd}
-+ v(xdv.a1q)=0 v(xdv.xfa1.a_1032_413#)=0 v(xdv.xfa1.a_1182_261#)={vdd} v(xdv.xfa1.a_1602_47#)={vdd}
-+ v(xdv.xfa1.a_476_47#)={vdd} v(xdv.xfa1.a_652_21#)=0
-+ v(xdv.al)=0 v(xdv.xfa2.a_1032_413#)=0 v(xdv.xfa2.a_1182_261#)={vdd} v(xdv.xfa2.a_1602_47#)={vdd}
-+ v(xdv.xfa2.a_476_47#)={vdd} v(xdv.xfa2.a_652_21#)=0
++ v(xdv.a1q)=0 v(xdv.xfa1.a_1032_413)=0 v(xdv.xfa1.a_1182_261)={vdd} v(xdv.xfa1.a_1602_47)={vdd}
++ v(xdv.xfa1.a_476_47)={vdd} v(xdv.xfa1.a_652_21)=0
++ v(xdv.al)=0 v(xdv.xfa2.a_1032_413)=0 v(xdv.xfa2.a_1182_261)={vdd} v(xdv.xfa2.a_1602_47)={vdd}
++ v(xdv.xfa2.a_476_47)={vdd} v(xdv.xfa2.a_652_21)=0
 + v(xdv.tn)=0
 
 * KLU, not ngspice's default Sparse 1.3, as the pfd and deadzone benches. reltol 1e-3 (the
@@ -1293,6 +1297,81 @@ foreach run 1 0 2 3 4 5 6 7
     print bsel psel vsel
   end
 end
+* run 8: the window's opening on the free-running ring in the 800 MHz band and VC (band 0 at
+* 0.85 V at ss), INJ high from the operating point, the counter from 0000 and no REF
+let bb = bsel[1]
+let vv = vsel[1]
+alterparam inj0 = 1
+alterparam injon = 1
+alterparam q2s = 0
+alterparam q3s = 0
+alterparam alon = 0
+alterparam map1 = 0
+alterparam map2 = 0
+alterparam band = $&bb
+alterparam vca = $&vv
+alterparam vcb = $&vv
+alterparam d0 = 1
+alterparam d1 = 1
+alterparam d2 = 1
+alterparam d3 = 1
+alterparam d4 = 1
+alterparam d5 = 1
+alterparam d6 = 1
+alterparam d7 = 1
+alterparam d8 = 1
+alterparam d9 = 1
+alterparam d10 = 1
+alterparam d11 = 1
+alterparam tstop = 16e-9
+reset
+tran 5p 16n 0 5p
+linearize v(selb) v(xdl.d4n) v(vdd)
+let vh = 0.5*vecmax(v(vdd))
+let tt = time
+let n = length(tt)
+let sb = v(selb)
+let sf = v(xdl.d4n)
+* SELB's first fall after 1 ns, then FB's first rise later than half a ring period before it
+let tsb = 0
+let tnat = 0
+let i = 1
+while i < n
+  let j = i - 1
+  if tsb = 0
+    if tt[i] > 1e-9
+      if sb[j] >= vh
+        if sb[i] < vh
+          let tsb = tt[j] + (tt[i] - tt[j])*(sb[j] - vh)/(sb[j] - sb[i])
+        end
+      end
+    end
+  end
+  let i = i + 1
+end
+if tsb > 0
+  let i = 1
+  while i < n
+    let j = i - 1
+    if tnat = 0
+      if tt[j] > tsb - psel[1]/2
+        if sf[j] < vh
+          if sf[i] >= vh
+            let tnat = tt[j] + (tt[i] - tt[j])*(vh - sf[j])/(sf[i] - sf[j])
+          end
+        end
+      end
+    end
+    let i = i + 1
+  end
+end
+let open_o = -1000
+if tnat > 0
+  let open_o = (tnat - tsb)*1e12
+end
+let tsb_ns = tsb*1e9
+let tnat_ns = tnat*1e9
+echo "free-running window, band $&bb at $&vv V: SELB falls at $&tsb_ns ns, the natural edge reaches the FB leg at $&tnat_ns ns"
 if nwin < 4
   let margin = -1e-9
   let bma = -1e-9
@@ -1362,5 +1441,6 @@ echo "align_exit_80_ns = $&ex80_o"
 echo "align_exit_100_ns = $&ex100_o"
 echo "align_exit_max = $&exitw"
 echo "align_ok = $&alok"
+echo "open_margin_ps = $&open_o"
 .endc
 .end

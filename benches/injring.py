@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
-from model import measure  # noqa: E402
+from model import characterise, measure  # noqa: E402
 
 VC_MAP_V = 0.85
 TUNE_VC_V = (0.55, 0.75, 0.95, 1.15)
@@ -137,7 +137,7 @@ def deck(title, sources, t_stop, probes, ics="", extra_control="", maxstep=MAXST
     return f"""* {title}
 .include {HEADER}
 .include {NETLIST}
-VDD vdd 0 {VDD:g}
+{characterise.block_includes()}VDD vdd 0 {VDD:g}
 {sources}
 * VBR as the bias block presents it
 IBR vdd vbr 20u

@@ -113,7 +113,7 @@ VDD = float(env("SIGNOFF_VDD"))
 CORNER = env("SIGNOFF_CORNER")
 # WIN against FB's edge at FBO in lock (rise before, fall after, ps): the model's window deck with
 # REF 67-124 ps late, as on the deadzone and pfd benches (benches/deadzone.sp says which runs)
-WINDOW_PS = {"tt": (241, 166), "ss": (121, 257), "ff": (290, 109)}
+WINDOW_PS = {"tt": (337, 255), "ss": (248, 390), "ff": (398, 161)}
 MDLL = ROOT / "cells" / "mdll.spice"
 PHYLOAD = ROOT / "cells" / "phyload.spice"
 
@@ -192,8 +192,8 @@ def controls(band, icp, trim, hold, hlev, inj, en=1):
 
 
 def preamble(title):
-    return (f"* {title}\n.include {HEADER}\n.include {NETLIST}\n.include {MDLL}\n"
-            f".include {PHYLOAD}\n")
+    return (f"* {title}\n.include {HEADER}\n.include {NETLIST}\n{characterise.block_includes()}"
+            f".include {MDLL}\n.include {PHYLOAD}\n")
 
 
 def top(ref_source, align_source):
@@ -323,7 +323,7 @@ VG{tag} g{tag} 0 0
 .ic v(vcp{tag})={vc_v:.4f} v(vc{tag})={vc_v:.4f}
 """)
     deck = (f"* trim calibration: PFD, pump and filter at zero offset, TRIM 0 and +8\n"
-            f".include {HEADER}\n.include {NETLIST}\n") + f"""Vdd vdd 0 {VDD:g}
+            f".include {HEADER}\n.include {NETLIST}\n{characterise.block_includes()}") + f"""Vdd vdd 0 {VDD:g}
 Vvhold vhold 0 {vc_v:.4f}
 * REF and FB cross half-supply together at 0.45 ns (100 ps edges), each through 50 ohm and
 * 100 fF, as on the deadzone bench
@@ -332,11 +332,11 @@ Vfbs fbs 0 PULSE(0 {VDD:g} 0.4n 100p 100p 4.9n 10n)
 Vws ws 0 PWL(0 0 {0.4e-9 - win_a:.4e} 0 {0.5e-9 - win_a:.4e} {VDD:g} {0.4e-9 + win_b:.4e} {VDD:g} {0.5e-9 + win_b:.4e} 0)
 {''.join(chains)}
 .options reltol=1e-6 rshunt=1e12 method=trap
-.tran 0.1p 2.4n 0 2p
+.tran 0.1p 3.6n 0 2p
 .control
 run
-meas tran qa integ i(VGa) from=0.05n to=2.4n
-meas tran qb integ i(VGb) from=0.05n to=2.4n
+meas tran qa integ i(VGa) from=0.05n to=3.6n
+meas tran qb integ i(VGb) from=0.05n to=3.6n
 echo "trimq $&qa $&qb"
 .endc
 .end
@@ -568,7 +568,7 @@ def settle_run(band, icp, pts, vc_star, trim, slope):
     win_a = WINDOW_PS[CORNER][0] * 1e-12
     log(f"settling run: VC preset {HOLD_LEVELS[hlev]} V (hold level {hlev}), ring rate scaled by "
         f"{scale:.4f} to meet REF at {vc_star:.4f} V, TRIM {trim}")
-    deck = (f"* settling run\n.include {HEADER}\n.include {NETLIST}\n"
+    deck = (f"* settling run\n.include {HEADER}\n.include {NETLIST}\n{characterise.block_includes()}"
             f".include {ROOT / 'benches' / 'ringdiv_settle.spice'}\n") + supplies() + f"""
 {ref_pwl(n, 0, 0.0)}
 Rref refsrc ref 50

@@ -60,13 +60,15 @@ pfd bench: WIDE toggles, pulse widths, reset delay, a slipped window, a late REF
 *                     detector's last reset release before it (RSTB's rise, 50 %); positive:
 *                     the REF flop is out of reset when its clock rises, so a REF already high
 *                     is not lost
+* blocks built of kit cells
+.include $ROOT/cells/pfd.spice
 
 VDD vdd 0 {vdd}
 VVH vhold 0 0.85
 
 * Pick the counter's window timing by condition (values in ps), as the deadzone bench does
-.param wa_tt = 241 wb_tt = 166 wa_ss = 121 wb_ss = 257 wa_ff = 290 wb_ff = 109
-.param wa_sc = 103 wb_sc = 385 wa_fh = 269 wb_fh = 228
+.param wa_tt = 337 wb_tt = 255 wa_ss = 248 wb_ss = 390 wa_ff = 398 wb_ff = 161
+.param wa_sc = 246 wb_sc = 380 wa_fh = 366 wb_fh = 232
 VSG sg 0 0.9
 VSD sd 0 0.9
 XMS sd sg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1

@@ -29,6 +29,8 @@ pfdearly bench: EARLY at +/-2 ps, with a fixed window and with the counter's win
 *                 FB's edge at the input, 50 % crossings
 *   close_win_lead_ps, close_win_close_ps  the same comparison: WIN's rise before FB's edge and
 *                 its fall after it at the PFD's input, 50 % crossings (the condition's timing)
+* blocks built of kit cells
+.include $ROOT/cells/pfd.spice
 
 VDD vdd 0 {vdd}
 VVH vhold 0 0.85
@@ -39,8 +41,8 @@ VVH vhold 0 0.85
 * and the PFD as here). The supply tells ff (1.89 V) and tt (1.8 V) apart; at 1.71 V the
 * temperature tells ss, -40 C, and a kit nfet's current tells ss, 105 C (28 uA) from
 * ff, 105 C (49 uA).
-.param wa_tt = 241 wb_tt = 166 wa_ss = 121 wb_ss = 257 wa_ff = 290 wb_ff = 109
-.param wa_sc = 103 wb_sc = 385 wa_fh = 269 wb_fh = 228
+.param wa_tt = 337 wb_tt = 255 wa_ss = 248 wb_ss = 390 wa_ff = 398 wb_ff = 161
+.param wa_sc = 246 wb_sc = 380 wa_fh = 366 wb_fh = 232
 VSG sg 0 0.9
 VSD sd 0 0.9
 XMS sd sg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1

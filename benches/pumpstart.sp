@@ -9,6 +9,8 @@ pumpstart bench: pump in HOLD from a supply ramp
 *                until VCP enters and stays within 10 mV of that copy's own VHOLD
 *   err_mv_max   largest |VCP - VHOLD| at the end of either transient
 *   vcp00_v, vcp01_v, vcp10_v   VCP at the end of the slow ramp
+* blocks built of kit cells
+.include $ROOT/cells/pfd.spice
 
 .param tramp=10u
 

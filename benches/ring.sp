@@ -1,4 +1,8 @@
 * ring: free-running delay line over every band and VC
+* blocks built of kit cells
+.include $ROOT/cells/dline.spice
+.include $ROOT/cells/div8.spice
+.include $ROOT/cells/pfd.spice
 
 * Supply and VBR, as the bias block's 20 uA diode makes it
 VDD vdd 0 {vdd}

@@ -46,9 +46,9 @@
 *   or PH7's rise delayed by five inverters, whichever comes first, so a late REF that holds the
 *   window open does not hold WIN. During ALIGN WIN follows WO alone.
 *
-* Logic is kit sky130_fd_sc_hd cells except the window and select gates (drawn, regular-Vt,
-* sized for their loads); the time-out RC is res_high_po and cap_mim_m3_1. PH3 and PH5 are not
-* used (ports of the interface contract).
+* Logic is kit sky130_fd_sc_hd cells except W's flop and the window, select and WIN gates
+* (drawn, regular-Vt, sized for their loads); the time-out RC is res_high_po and cap_mim_m3_1.
+* PH3 and PH5 are not used (ports of the interface contract).
 .subckt div8 PH7 PH6 PH5 PH4 PH3 PH2 PH1 PH0 REFO INJ ALIGN SEL SELB WIN CKD SLIP VDD VSS
 
 * --- ALIGN: asynchronous set, release re-timed by two flops on PH6's rise
@@ -65,11 +65,12 @@ xd1 q2 q3b q0 VSS VSS VDD VDD d1 sky130_fd_sc_hd__o21a_1
 xf1 PH1 d1 alb VSS VSS VDD VDD q1 sky130_fd_sc_hd__dfrtp_1
 xf2 PH1 q1 alb VSS VSS VDD VDD q2 q2b sky130_fd_sc_hd__dfrbp_1
 xf3 PH1 q2 VDD alb VSS VSS VDD VDD q3 q3b sky130_fd_sc_hd__dfbbp_1
-* W: state S7, registered on PH0 (a stage before the counter's clock, so it settles before PH4
-* rises at ss: on PH1 it came 54 ps after PH4 at ss, 800 MHz, run div, ss) from the S6 decode
-* (Q1 = 0, Q2 = 1), stable then since the counter moved at the last PH1; set by AL.
+* W: state S7, registered on PH0 from the S6 decode (Q1 = 0, Q2 = 1), which is stable then
+* since the counter moved at the last PH1; set by AL. It must settle before PH4 rises, half a
+* period after PH0.
 xdw q1 q2b VSS VSS VDD VDD dw sky130_fd_sc_hd__nor2_1
-xfw PH0 dw alb VSS VSS VDD VDD w sky130_fd_sc_hd__dfstp_2
+xfw dw PH0 al alb w VDD VSS div8_wflop
+cww w VSS 2f $ estimated wire load
 
 * --- time-out: R from VDD charges C; PH2 high (every ring cycle) discharges it.
 * RC = 58 kohm x 0.5 pF = 29 ns (typical); the inverter threshold (~VDD/2) is reached after
@@ -165,13 +166,22 @@ xsn SEL VSS VSS VDD VDD seln sky130_fd_sc_hd__inv_1
 
 * --- WIN for the PFD: the window, cut a fixed delay after FB's natural edge.
 * A late REF keeps the window open for the ring's restart, and WIN used to stay high with it, so
-* the PFD pumped DN for the whole wait. PH7 stays high through such a stall, and p7d through
-* three more inverters (KB low) ends WIN about b after the natural edge. The chain must also have
-* fallen again before the next window opens, which bounds it from above at ff, 640 MHz.
-xk1 p7d VSS VSS VDD VDD k1 sky130_fd_sc_hd__inv_1
-xk2 k1 VSS VSS VDD VDD k2 sky130_fd_sc_hd__inv_1
-xk3 k2 VSS VSS VDD VDD kb sky130_fd_sc_hd__inv_1
-xwin kb al wo VSS VSS VDD VDD WIN sky130_fd_sc_hd__o21a_2
+* the PFD pumped DN for the whole wait. PH7 stays high through such a stall, and p7d through one
+* more inverter (KB low) ends WIN about b after the natural edge. KB must also be high again
+* before the next window opens, which bounds the chain at ss, 640 MHz.
+xk3 p7d VSS VSS VDD VDD kb sky130_fd_sc_hd__inv_1
+* WIN = WO & (KB | AL), drawn: its rise must lead FB's at the PFD into WIN's ~25 fF (the PFD's
+* window pins and wire). Rise through the OAI's nfets and the inverter's pfet, W=4 and 8; its
+* fall, which sets b, through the lighter other side.
+xwi1 wbn wo wn1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xwi2 wn1 kb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xwi3 wn1 al VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xwi4 wbn wo VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xwi5 wp1 kb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xwi6 wbn al wp1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xwi7 WIN wbn VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xwi8 WIN wbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+cwwn wbn VSS 1f $ estimated wire load
 
 * --- SLIP toggles when the window is open with REF high and SEL low (not during ALIGN)
 xsc wo REFO seln alb VSS VSS VDD VDD slipclk sky130_fd_sc_hd__and4_1
@@ -184,3 +194,39 @@ cwpg pg VSS 2f $ estimated wire load
 cwsb SELB VSS 3f $ estimated wire load
 cwsl SEL VSS 3f $ estimated wire load
 .ends div8
+
+* W's flop: static master-slave on CK's rise, set by SET (SETB its complement). Q must settle
+* well inside half a ring period, into W's 30 fF of series gates, at ss; the kit's set flops
+* as laid out take longer than that.
+.subckt div8_wflop D CK SET SETB Q VDD VSS
+* local clocks
+xc1 ckb CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xc2 ckb CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16
+xc3 ckd ckb VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=4.16 ps=4.16
+xc4 ckd ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.66 ps=2.66
+* master, open while CK is low; XB = !(X | SET)
+xm1 x ckb D VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16
+xm2 x ckd D VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=2.56 ps=2.56
+xm3 mp SET VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=4.16 ps=4.16
+xm4 xb x mp VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=4.16 ps=4.16
+xm5 xb x VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xm6 xb SET VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xm7 mfp xb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
+xm8 x ckb mfp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
+xm9 x ckd mfn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
+xm10 mfn xb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
+* slave, open while CK is high; Q = !(Z & SETB), its pfet W=4 for W's rise, which opens the window
+xs1 z ckd xb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xs2 z ckb xb VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=4.16 ps=4.16
+xs3 Q z VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xs4 Q SETB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xs5 Q z qn VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xs6 qn SETB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xs7 sfp Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
+xs8 z ckd sfp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
+xs9 z ckb sfn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
+xs10 sfn Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
+cwx x VSS 0.5f $ estimated wire load
+cwxb xb VSS 0.5f $ estimated wire load
+cwz z VSS 0.5f $ estimated wire load
+.ends div8_wflop

@@ -13,7 +13,7 @@
 * the REF flop: UP from the window's opening to FB's natural edge, about a, REF early.
 * The reset is the AND of both outputs through a delay chain (the flops need a reset pulse long
 * enough for the pump's switches to turn fully on: no dead zone), ORed with a window term. WIN's
-* fall reaches the reset only through a three-stage stretcher (WSD), later than a comparison
+* fall reaches the reset only through a two-stage stretcher (WSD), later than a comparison
 * whose later edge passed the window gate takes to end by its own reset, so the window never cuts
 * a comparison short (third review, R3-1). The window term holds the reset from the stretched
 * fall for one clkdlybuf4s50 only and then releases it, so the flops wait out of reset through the
@@ -55,21 +55,22 @@
 .subckt pfd REFO FBO WIN UP UPB DN DNB EARLY WIDE VDD VSS
 
 * ---------------- input gating -------------------------------------------------------------
-* Both inputs gated by the same window (WIND): the same cell, the same pin (B) for the window,
-* so REF and FB see the same gate delay and the same load. The flops leave reset a period before
+* Both inputs gated by the same window (WIND): the same cell and pins for each, so REF and FB
+* see the same gate delay and the same load. Each gate holds its own output while its input is
+* high (REFG = REFO & (WIND | REFG), an o21a_1 fed back), so an edge that passed before WIND
+* fell makes a whole clock pulse: at ff a plain AND's pulse, cut by WIN's fall 100 ps after the
+* edge, is too short to clock the flop. The flops leave reset a period before
 * the window opens, so WIND can follow WIN closely, which it must: at ss, -40 C the counter opens
 * WIN only 103 ps before FBO, and a WIND two gates behind WIN rose after FBO there (note
 * "PFD: window gate and reset release at the slow corners").
-* Always-on transmission gate, N 1.5 / P 3.0: 15-27 ps of lag into the two AND pins (scratch
+* Always-on transmission gate, N 1.5 / P 3.0: 15-27 ps of lag into the two gates' window pins (scratch
 * runs), so a slipped window's UP stays under a (WIN straight on the gates: slip_net_ps 300.0 at
 * ff, run p/pfd_ff), while REF leading by 40 ps still comes after WIND at ss, -40 C.
-* The gate also sets the least b the detector needs: FB must clear the AND before WIND falls.
-* At ss a window closing 200 ps after FB lost the FB edge and 250 ps clocked it (scratch runs,
-* with the buffer of an earlier cut).
+* The gate also sets the least b the detector needs: FB must pass the gate before WIND falls.
 XMGWN WIN VDD WIND VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=4.16 ps=4.16
 XMGWP WIN VSS WIND VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 nf=1 ad=0.87 as=0.87 pd=7.16 ps=7.16
-XGF FBO WIND VSS VSS VDD VDD FBG sky130_fd_sc_hd__and2_1
-XGR REFO WIND VSS VSS VDD VDD REFG sky130_fd_sc_hd__and2_1
+XGF WIND FBG FBO VSS VSS VDD VDD FBG sky130_fd_sc_hd__o21a_1
+XGR WIND REFG REFO VSS VSS VDD VDD REFG sky130_fd_sc_hd__o21a_1
 * Dummy clock pins where EARLY's hold flops sat, held in reset, keep the gated clocks' load
 XGRD REFG VSS VSS VSS VSS VDD VDD REFGQ sky130_fd_sc_hd__dfrtp_1
 XGFD FBG VSS VSS VSS VSS VDD VDD FBGQ sky130_fd_sc_hd__dfrtp_1
@@ -94,25 +95,24 @@ XRD1 BOTH VSS VSS VDD VDD RD2 sky130_fd_sc_hd__clkdlybuf4s15_1
 * stays in reset to the window's close and a REF edge that restarts a stalled ring in the same
 * window is blanked (DR-3).
 XDN RD2 VDD WSD VSS VSS VDD VDD DONE DONEB sky130_fd_sc_hd__dfrbp_1
-* Stretch WIN's fall before it reaches the reset: three stages, each the OR of WIN and the
-* previous stage through a clkdlybuf4s15. Each stage adds its delay to the fall only, and its
-* delayed input is back high while WIN still is, so the stretch holds for any window longer
-* than one stage (about 230 ps at tt). A plain delay line is no stretcher here: the window is
-* shorter than its delay at ss and the reset dropped in between (scratch run, ss). WIN's fall
-* to WSD's: 806 ps tt, 1124 ps ss, 608 ps ff, against 594, 829 and 467 ps from FB's edge to the
-* own reset delay's output (scratch runs of one comparison at zero offset).
+* Stretch WIN's fall before it reaches the reset: two stages, each the OR of WIN and the
+* previous stage through a delay (a clkdlybuf4s15, then a buf_1). Each stage adds its delay to
+* the fall only, and its delayed input is back high while WIN still is, so the stretch holds for
+* any window longer than one stage. A plain delay line is no stretcher here: the window is
+* shorter than its delay at ss and the reset dropped in between (scratch run, ss). The stretch
+* sits between two bounds set by the same cells: it must outlast a comparison's own reset
+* delay (pfd_own_reset) and end a late REF's DN within 2 ns of WIN's fall (pfd_late_dn_close).
 XWD1 WIN VSS VSS VDD VDD WD1 sky130_fd_sc_hd__clkdlybuf4s15_1
 XWO1 WIN WD1 VSS VSS VDD VDD WS1 sky130_fd_sc_hd__or2_1
-XWD2 WS1 VSS VSS VDD VDD WD2 sky130_fd_sc_hd__clkdlybuf4s15_1
-XWO2 WIN WD2 VSS VSS VDD VDD WS2 sky130_fd_sc_hd__or2_1
-XWD3 WS2 VSS VSS VDD VDD WD3 sky130_fd_sc_hd__clkdlybuf4s15_1
-XWO3 WIN WD3 VSS VSS VDD VDD WSD sky130_fd_sc_hd__or2_1
+XWD2 WS1 VSS VSS VDD VDD WD2 sky130_fd_sc_hd__buf_1
+XWO2 WIN WD2 VSS VSS VDD VDD WSD sky130_fd_sc_hd__or2_1
 * Window term: DONE, or the stretched window low while its clkdlybuf4s50 copy (WSDD, from the
 * hold pair's clear) is still high. Release the flops at the end of that pulse, a period ahead of
 * the next window, so no edge in the window meets a flop still recovering from its reset. The
-* fall keeps its path through the o21ai alone, so a late REF's DN ends no later than before.
+* fall keeps its path through the o21ai alone (an o21ai_2: its series pfets set a late REF's
+* DN end).
 XWDB WSDD VSS VSS VDD VDD WSDDB sky130_fd_sc_hd__inv_1
-XWR WSD WSDDB DONEB VSS VSS VDD VDD WRB sky130_fd_sc_hd__o21ai_1
+XWR WSD WSDDB DONEB VSS VSS VDD VDD WRB sky130_fd_sc_hd__o21ai_2
 * nor2_2: its two-PMOS rise drives the reset net of both flops (a nor2_1 released them 178 ps
 * after WIN, run pfd, tt, first cut)
 XRN RD2 WRB VSS VSS VDD VDD RSTB sky130_fd_sc_hd__nor2_2
@@ -192,22 +192,16 @@ XCF CAP1 GR VSS VSS VDD VDD EARLY sky130_fd_sc_hd__dfxtp_1
 * ---------------- WIDE: lock-window samplers and toggle ------------------------------------
 * SU reads UQ when DQ rises: 1 if UP began more than the window before DN (REF led widely).
 * SD reads DQ when UQ rises. Both read buffered copies (US, DS: sharp edges whatever the
-* detector's load), the data through two more inv_2 (about 25 ps at tt) so that, with the flop's
-* setup (about 25 ps at tt: an undelayed sampler flipped between 20 and 30 ps of offset, scratch
-* run at tt), the threshold sits near 50 ps of pulse-width difference (run pfd,
-* wide_toggles_*). A pulse at WIN's rise (NAND of WIN and WIN inverted and delayed) clears them;
-* they hold their result until the next window, so the toggle flop has the whole period to see
-* it (note "pfd: WIDE samplers cleared too early, a threshold below zero, then a slow edge at ss").
+* detector's load), so the flop's own setup sets the threshold. A pulse at WIN's rise (NAND of
+* WIN and WIN inverted and delayed) clears them; they hold their result until the next window,
+* so the toggle flop has the whole period to see it (note "pfd: WIDE samplers cleared too early,
+* a threshold below zero, then a slow edge at ss").
 XCLD WINB VSS VSS VDD VDD WINBD sky130_fd_sc_hd__clkdlybuf4s15_1
 XCLN WIN WINBD VSS VSS VDD VDD CLRB sky130_fd_sc_hd__nand2_1
 XSBU UQ VSS VSS VDD VDD US sky130_fd_sc_hd__buf_1
 XSBD DQ VSS VSS VDD VDD DS sky130_fd_sc_hd__buf_1
-XSU1 US VSS VSS VDD VDD UQ1 sky130_fd_sc_hd__inv_2
-XSU2 UQ1 VSS VSS VDD VDD UQD sky130_fd_sc_hd__inv_2
-XSD1 DS VSS VSS VDD VDD DQ1 sky130_fd_sc_hd__inv_2
-XSD2 DQ1 VSS VSS VDD VDD DQD sky130_fd_sc_hd__inv_2
-XSU DS UQD CLRB VSS VSS VDD VDD WU sky130_fd_sc_hd__dfrtp_1
-XSD US DQD CLRB VSS VSS VDD VDD WD sky130_fd_sc_hd__dfrtp_1
+XSU DS US CLRB VSS VSS VDD VDD WU sky130_fd_sc_hd__dfrtp_1
+XSD US DS CLRB VSS VSS VDD VDD WD sky130_fd_sc_hd__dfrtp_1
 XWO WU WD VSS VSS VDD VDD WCK sky130_fd_sc_hd__or2_1
 XWT WCK WQN VSS VSS VDD VDD WIDE WQN sky130_fd_sc_hd__dfxbp_1
 

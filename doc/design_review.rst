@@ -358,3 +358,10 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
      - the pump's start-up bench with each detector flop forced set at power-up, at each HLEV,
        VCP within 10 mV of VHOLD.
      - open (pending key review-R6)
+   * - KC-1
+     - At ss the kit's cells as laid out made W settle after PH4, so the window opened after
+       the natural edge.
+     - high
+     - Drawn W flop.
+     - div_window_open; make acquire.
+     - div_window_open met at tt, ss, ff; acquire_windows open (pending)

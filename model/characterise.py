@@ -72,7 +72,7 @@ class Corner:
                    need("SIGNOFF_DIR"), os.environ.get("SIGNOFF_CORNER", "?"))
 
     def preamble(self, title):
-        return f"* {title}\n.include {self.header}\n.include {self.netlist}\n"
+        return f"* {title}\n.include {self.header}\n.include {self.netlist}\n" + block_includes()
 
     def run(self, name, deck):
         """Run one deck in batch and return its log; any error line fails it."""
@@ -92,6 +92,16 @@ class Corner:
             raise RuntimeError(f"{name}: ngspice failed ({result.returncode}): "
                                + "; ".join(bad[:3]) + f" (see {out})")
         return text
+
+
+# The blocks built of the kit's standard cells. They are not listed cells of the sign-off
+# configuration, so that their kit cells come in as laid out; every deck includes them.
+BLOCKS = ("pfd", "dline", "div8")
+
+
+def block_includes():
+    cells = Path(__file__).resolve().parents[1] / "cells"
+    return "".join(f".include {cells / name}.spice\n" for name in BLOCKS)
 
 
 def write_whole(path, text):
@@ -574,9 +584,10 @@ Vg g 0 0
         else:
             t_close = max(t_fb, t_ref) + window["close_after_ref_s"]
         # The filter's ground current nets to zero once the pulses have ended (C1 and C2 only
-        # share their charge through R), so each run stops 2.2 ns after the edges (1.3 ns left
-        # the pulses unfinished at ss)
-        stop = t_fb + abs(offset) + 2.2e-9
+        # share their charge through R), so each run stops 3.2 ns after the edges (2.2 ns left
+        # the pulses unfinished at ss with the kit's cells as laid out, whose detector outputs
+        # come about 1 ns after the edges and last about 0.94 ns there)
+        stop = t_fb + abs(offset) + 3.2e-9
         control += [f"alterparam charge_tref = {t_ref:.5e}", f"alterparam charge_tclose = {t_close:.5e}",
                     "reset", f"tran 0.1p {stop:.4e} 0 2p",
                     f"meas tran q{k} integ i(vg) from=0.2n to={stop:.4e}",
@@ -698,9 +709,9 @@ def pfd_flags(corner, window):
     t_fb0 = 0.8e-9
     t_fb = t_fb0 + FLAGS_FIRST_S
     close0 = t_fb0 + (window["close_after_fb_s"] if capped else window["close_after_ref_s"])
-    # WIDE's samplers are clocked by the detector outputs, which come about 790 ps after the
-    # edges at ss (run model, ss), and the toggle flop follows them
-    stop = t_fb + max(offsets) + 2.0e-9
+    # WIDE's samplers are clocked by the detector outputs, which come about 1 ns after the
+    # edges at ss with the kit's cells as laid out, and the toggle flop follows them
+    stop = t_fb + max(offsets) + 3.0e-9
     near = offsets.index(-2.5e-12)
     half = vdd / 2
 

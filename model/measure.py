@@ -252,6 +252,22 @@ def frequency_hz(edges):
     return float(p.size / (e[-1] - e[0]))
 
 
+def missed_injections(ref_leg_edges, sel_high, mux_edges, max_delay_s):
+    """REF edges that the ring did not take: the REF leg's rises r at which the select was low
+    (sel_high false), or after which the multiplexer output did not rise within
+    [r, r + max_delay_s]. Returns those r (s), in time order."""
+    ref = _increasing(_vector(ref_leg_edges, "ref_leg_edges", 1), "ref_leg_edges")
+    sel = np.asarray(sel_high)
+    if sel.dtype != bool or sel.shape != ref.shape:
+        raise ValueError(f"sel_high: {sel.size} booleans expected, one for each REF edge "
+                         f"({ref.size}), got {sel.dtype} of shape {sel.shape}")
+    mux = _increasing(_vector(mux_edges, "mux_edges", 0), "mux_edges")
+    max_delay_s = _scalar(max_delay_s, "max_delay_s", positive=True)
+    nxt = np.append(mux, np.inf)[np.searchsorted(mux, ref, side="left")]
+    taken = sel & (nxt - ref <= max_delay_s)
+    return ref[~taken]
+
+
 # --- lock at the PFD -----------------------------------------------------------------------
 
 class LockState(NamedTuple):

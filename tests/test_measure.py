@@ -896,3 +896,65 @@ def test_sar_band_bad_rates_fail():
         loopmeasure.sar_band(lambda bands: [1e9, float("nan"), 1e9], 800e6)
     with pytest.raises(ValueError):
         loopmeasure.sar_band(lambda bands: None, 800e6)
+
+
+# --- injections taken at the multiplexer ----------------------------------------------------
+
+def injection_edges():
+    """Five REF-leg rises 10 ns apart; the multiplexer follows 150 ps after each but the third,
+    where the ring's own edge came 600 ps early and nothing follows REF."""
+    ref = 5 * NS + 10 * NS * np.arange(5)
+    mux = np.sort(np.concatenate([ref[[0, 1, 3, 4]] + 150 * PS, [ref[2] - 600 * PS],
+                                  ref[0] + 1.25 * NS * np.arange(1, 8)]))
+    return ref, mux
+
+
+def test_injections_all_taken():
+    ref, mux = injection_edges()
+    mux = np.sort(np.concatenate([mux[mux != ref[2] - 600 * PS], [ref[2] + 150 * PS]]))
+    sel = np.ones(ref.size, dtype=bool)
+    assert m.missed_injections(ref, sel, mux, 400 * PS).size == 0
+
+
+def test_injections_late_or_missing_mux_edge():
+    ref, mux = injection_edges()
+    sel = np.ones(ref.size, dtype=bool)
+    missed = m.missed_injections(ref, sel, mux, 400 * PS)
+    assert missed.size == 1 and missed[0] == pytest.approx(ref[2])
+    # the delay bound counts: 100 ps reaches none of the 150 ps followers, 300 ps all of them
+    assert m.missed_injections(ref, sel, mux, 100 * PS).size == ref.size
+    assert m.missed_injections(ref, sel, mux, 300 * PS).size == 1
+
+
+def test_injections_select_low_is_a_miss():
+    ref, mux = injection_edges()
+    sel = np.array([True, False, True, True, True])
+    missed = m.missed_injections(ref, sel, mux, 400 * PS)
+    assert list(missed) == pytest.approx([ref[1], ref[2]])
+
+
+def test_injections_swapped_edges_miss():
+    # the multiplexer edge before the REF edge (swapped order) is not an injection
+    ref = np.array([5 * NS])
+    assert m.missed_injections(ref, np.array([True]), ref - 150 * PS, 400 * PS).size == 1
+    assert m.missed_injections(ref, np.array([True]), ref + 150 * PS, 400 * PS).size == 0
+
+
+def test_injections_no_mux_edges():
+    ref, _ = injection_edges()
+    assert m.missed_injections(ref, np.ones(ref.size, dtype=bool), [], 400 * PS).size == ref.size
+
+
+@pytest.mark.parametrize("ref, sel, mux, delay", [
+    ([], [], [1e-9], 400 * PS),
+    ([2e-9, 1e-9], [True, True], [1e-9], 400 * PS),
+    ([1e-9], [1], [1e-9], 400 * PS),
+    ([1e-9], [True, True], [1e-9], 400 * PS),
+    ([1e-9], [True], [2e-9, 1e-9], 400 * PS),
+    ([1e-9], [True], [float("nan")], 400 * PS),
+    ([1e-9], [True], [1e-9], 0.0),
+    (None, [True], [1e-9], 400 * PS),
+])
+def test_injections_bad_input(ref, sel, mux, delay):
+    with pytest.raises(ValueError):
+        m.missed_injections(ref, np.asarray(sel), mux, delay)

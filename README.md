@@ -12,7 +12,12 @@ and a 5-bit offset-trim DAC that a sign-sign loop sets from the detector's EARLY
 
 The seven analog blocks are hand-written transistor schematics with junction areas. The pump
 is also drawn (`layout/cp.py`), and every gavotte bench and the loop bench's runs simulate its
-C-only extraction in place of its schematic (see [The drawn pump](#the-drawn-pump)). The logic (band search, ICP choice, lock detect,
+C-only extraction in place of its schematic (see [The drawn pump](#the-drawn-pump)). The kit's
+standard cells inside the PFD, the delay line and the select counter (their flops and gates)
+are simulated as the kit has laid them out: `signoff` extracts each cell's layout with its
+capacitances and junctions (`[library]` in signoff/gavotte.toml). At ss the kit's flops switch
+markedly slower as laid out than from the kit's plain netlists (dfstp_2: 885 ps from clock to Q
+into 30 fF at ss, against 612 ps; doc/notes/div8-window-after-natural-edge-ss.md). The logic (band search, ICP choice, lock detect,
 trim, REF watchdog, registers) is SystemVerilog in `rtl/`, and a sampled z-domain model of the
 loop in `model/` reads its parameters from the blocks at each corner. What is not met or not
 built stands in `signoff/pending` (see [Open items](#open-items)).
@@ -210,7 +215,9 @@ div, bias, outbuf, pfd, pfdearly, pumpstart, inject, model, logic) runs one benc
 (default tt); `make flow` the logic through the stock OpenROAD flow; `make loop80` the loop bench
 with an 80 MHz reference; `make dj-halfstep` the loop bench at tt with its transistor runs at 400
 steps a ring cycle; `make sweeps` the whole ALIGN-release and REF-offset sweeps at every corner
-(hours, outside CI); `make crossings` each block's shortest bench and the model at the four
+(hours, outside CI); `make acquire` the whole transistor MDLL from the logic's codes through
+ALIGN and acquisition at `ACQUIRE_CORNER` (default ss; about 76 CPU-minutes, outside CI,
+recorded in doc/notes/acquire.md); `make crossings` each block's shortest bench and the model at the four
 crossings of the ranges (signoff/crossings/crossings.toml, outside CI, recorded in
 doc/notes/crossings.md); `make signoff` the whole sign-off. Every target that simulates draws
 the pump first.

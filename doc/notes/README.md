@@ -4,7 +4,10 @@ One failure a file: what was seen, its cause and its fix, each with the run that
 ("run X, corner" is `signoff sim signoff/gavotte.toml X --corner corner`; "scratch" decks are
 copies of a bench run by hand). Circuit figures come from the transistor schematics with
 junction areas and estimated wire loads, except in the `cp-layout-*` notes, which say where a
-figure comes from the drawn and extracted pump. Figures of the sampled loop model (the `model-*`
+figure comes from the drawn and extracted pump. From the notes `div8-window-after-natural-edge-ss`,
+`div8-hold-slow-ff`, `pfd-kit-cells-as-laid-out` and `acquire` on, the kit's standard cells in
+the PFD, select counter and delay line are their C-only extraction of the kit's layout; earlier
+notes simulated them from the kit's plain netlists. Figures of the sampled loop model (the `model-*`
 notes and the logic's notes) say so.
 
 A later note on the same block supersedes the "Fix" of an earlier one where they disagree:

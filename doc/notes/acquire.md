@@ -1,0 +1,41 @@
+# Acquisition from the logic's start on transistors (make acquire)
+
+`make acquire` runs the command bench `acquire` (benches/acquire.py) of
+signoff/acquire/acquire.toml at one corner, ss unless `ACQUIRE_CORNER` says otherwise, outside
+CI. It takes the whole transistor MDLL (cells/mdll.spice with the drawn pump's extraction, the
+kit's cells as laid out) with a 100 MHz reference, 100 ps edges through 50 ohm and 100 fF, and
+its PHY load. The band search and the hold-level decks of the loop bench give the band and ICP
+code that the logic picks, and the loop bench's trim deck the TRIM preset. The deck starts at
+the operating point with VC and VCP at the middle hold level, and the controls change as the
+REF-domain sequencer changes them, 0.6 ns after a REF rise: HOLD high with INJ and ALIGN low
+for 60 ns of free running, ALIGN high for two reference periods, then INJ high and HOLD low.
+The run goes on for 64 reference periods at 200 steps a ring cycle.
+
+Its rows: every REF edge after ALIGN's release taken by the ring (the select high at the REF
+leg's rise and the multiplexer output rising within 400 ps of it), lock over the last 16
+reference periods with VC settled within 10 mV, and the period pattern over the last 8 within
+20 ps. The bench takes about 76 minutes of one core at ss (run A1), 70 of them in the one deck.
+
+| run | select counter | corner | band, ICP, TRIM | REF edges missed | locked | DJ (ps) | lock time (µs) |
+|---|---|---|---|---|---|---|---|
+| A0b | before the fix (kit set flop for W) | ss | 0, 6, 0 | 62 of 65 | 0 | not read | never |
+| A1 | div8_wflop | ss | 0, 6, 0 | 5 of 65 | 1 | 16.68 | 0.130 |
+
+Run A0b is the bench with the select counter before the W flop (and the PFD of the commit
+after it); run A1 is the bench on the cells of that commit, as landed. In run A0b VC moved by
+0.004 mV over the last 16 periods and the phase error walked round the ring's period, as the
+free-running ring's 818 MHz against 800 MHz makes it.
+
+In run A1 the error at the PFD after the release runs -2222 (the first compared edge, the
+ring still aligned), 434, -1109, -300, -145, 52, 141, 201, 230, 223, 180, 104, 20, -34 ps and
+then settles to +5 to +6 ps, with VC 0.763 V and 0.9 mV of ripple over the last 16 periods.
+Five REF edges are not taken, so acquire_windows is missed:
+- 105.2 ns, the first REF edge after AL's release: the loss that the own row align_release
+  reports (doc/notes/div8-align-release-lost-edge.md);
+- 165.2, 175.2, 185.2 and 195.2 ns, while REF leads FB by 141-230 ps in the loop's overshoot,
+  more than the window's opening ahead of the natural edge at ss (a = 152 ps, run D4): REF is
+  already high as the window opens, and the ring slips to the next REF edge, as the select
+  counter's REF arming is meant to.
+The window itself opens on PH4, 110.7 ps before the natural edge at ss (div_window_open,
+runs D4 and D5). The DJ span is at 200 steps a ring cycle; the run with the step halved was not
+made.
