@@ -55,7 +55,8 @@ built stands in `signoff/pending` (see [Open items](#open-items)).
 Every figure comes from the transistor cells through `signoff` at the specification's three
 corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, slow passives), ff (1.89 V, -40 °C, fast
 passives). From commit 7f3187e on, the pump is its C-only extraction (layout/cp.py) and every
-other block its schematic with junction areas; model figures come from the sampled model with
+other block its schematic with junction areas, and from run CA on the kit's standard cells
+inside the PFD, delay line and select counter are as the kit has laid them out; model figures come from the sampled model with
 parameters that the model bench measured on those cells at that corner. The runs (the history
 of CI runs is in doc/notes/ci-time.md):
 
@@ -86,45 +87,56 @@ of CI runs is in doc/notes/ci-time.md):
   window, with the crossings run beside it at a lower priority. Its figures replace the earlier
   runs' in the table; rows at the crossings are given by their condition.
 
+- **CA**: `.ci/run` on a clean clone of commit dabfba8, the kit's standard cells as laid out,
+  the select counter's drawn W flop and the PFD's self-holding input gates (HOME unset, 8 cores).
+  It failed: the ring bench at ff met its 90-minute time-out, and model_agreement and
+  loop_gain_agreement missed at ff (doc/notes/ci-time.md). Its figures replace the earlier runs'
+  in the table, except the ring bench's at ff, which stay run BA's.
+- **D4**: `signoff sim signoff/gavotte.toml div --corner c` on the same select counter, also at
+  ss, -40 °C and at ff, 105 °C, 1.71 V (doc/notes/div8-window-after-natural-edge-ss.md).
+- **A1**: `make acquire` at ss on the cells of run CA: the whole transistor MDLL from the
+  logic's codes through ALIGN and acquisition (doc/notes/acquire.md).
+
 The drawn pump's own table below names its runs too (y, pc, T, Z, C, A, s11 and s12), each
 described in the note it cites.
 
 | row | limit | tt | ss | ff | run | state |
 |---|---|---|---|---|---|---|
-| range_low: slowest band at 0.5 V | ≤ 640 MHz | 417.7 | 344.5 | 490.5 | BA | met |
-| range_high: fastest band at 1.2 V | ≥ 800 MHz | 1163.8 | 864.7 | 1579.2 | BA | met |
-| band_overlap | ≥ 10 % | 85.9 | 69.3 | 93.4 | BA | met |
-| pump_mismatch, 40 samples, 3σ, 0.5/0.85/1.2 V | ±5 % | -2.48 .. +2.61 | | | BA | met |
-| pump_mismatch_corners, nominal | ±5 % | -0.18 .. +0.17 over the three corners and 0.5/0.85/1.2 V | | | BA | met |
-| dead_zone: least charge gain ratio | ≥ 0.5 | 0.886 | 0.859 | 0.821 | BA | met (0.897 at ss, -40 °C, 1.71 V and 0.824 at ff, 105 °C, 1.71 V: rows dead_zone_cold and dead_zone_hot_low) |
-| divider_count | 8 | 8 | 8 | 8 | R | met |
-| select_margin | ≥ 100 ps | 198.8 | 70.9 | 264.3 | BA | not met at ss (pending): read in the restart window and with REF 25-37 ps ahead of and behind FB; 43.9 ps at ss, -40 C (run h/div6_ss_m40; doc/notes/div8-select-margin-ref-offsets.md) |
+| range_low: slowest band at 0.5 V | ≤ 640 MHz | 417.3 | 344.6 | 490.5 | CA (ff: BA) | met at tt and ss; at ff not read in run CA (time-out), 490.5 in run BA |
+| range_high: fastest band at 1.2 V | ≥ 800 MHz | 1163.9 | 864.6 | 1579.2 | CA (ff: BA) | met at tt and ss; at ff as range_low |
+| band_overlap | ≥ 10 % | 85.9 | 69.3 | 93.4 | BA | met in run BA; met at tt and ss in run CA, not read at ff (time-out) |
+| pump_mismatch, 40 samples, 3σ, 0.5/0.85/1.2 V | ±5 % | -2.48 .. +2.61 | | | CA | met |
+| pump_mismatch_corners, nominal | ±5 % | -0.18 .. +0.17 over the three corners and 0.5/0.85/1.2 V | | | CA | met |
+| dead_zone: least charge gain ratio | ≥ 0.5 | 0.854 | 0.850 | 0.841 | CA | met (0.897 at ss, -40 °C, 1.71 V and 0.839 at ff, 105 °C, 1.71 V: rows dead_zone_cold and dead_zone_hot_low) |
+| divider_count | 8 | 8 | 8 | 8 | CA | met |
+| select_margin | ≥ 100 ps | 192.9 | 71.5 | 269.3 | CA | not met at ss (pending): read in the restart window and with REF 29-37 ps ahead of and behind FB; 45.8 ps at ss, -40 °C (run D4) |
+| div_window_open (own row: SELB's fall before the free-running ring's natural edge reaches the FB leg, band 1, middle hold level) | ≥ 100 ps | 225.0 | 110.7 | 310.7 | CA | met; 74.2 ps at ss, -40 °C and 234.4 ps at ff, 105 °C, 1.71 V (run D4) |
 | bias_start | 1 | 1 | 1 | 1 | BA | met (also at -40 / 105 °C and 1.71 / 1.89 V at each corner) |
-| bias_iref, bias_vhold_*_range (own rows: each corner at -40 / 105 °C and 1.71 / 1.89 V) | 16-24 µA; 0.58-0.72 / 0.78-0.92 / 0.98-1.12 V | IREF 19.55-21.04 µA; levels 0.598-0.622 / 0.840-0.874 / 1.037-1.080 V over the 15 conditions | | | BA | met |
-| out_duty | 45-55 % | 49.5 | 50.1 | 48.9 | BA | met |
-| out_edge | ≤ 150 ps | 50.5 | 59.4 | 43.4 | BA | met |
-| bandwidth_min (model, 80-100 MHz) | ≥ 2 MHz | 3.15 | 2.59 | 4.59 | kv5 | met; 1.79 MHz at ss, -40 °C, 1.71 V (row bandwidth_min_cold, pending: doc/notes/loop-dj-ss-crossings-bias.md) and 3.05 MHz at ff, 105 °C, 1.71 V |
-| bandwidth_max (model) | ≤ 8 MHz | 4.72 | 4.04 | 8.52 | kv5 | not met at ff (pending): 80 MHz locks near VL, where the ring's gain is 1.3 times its mean; 7.48 MHz on the ring table at three levels (run BA), which hid it; 3.83 and 4.94 MHz at the two crossings |
-| peaking (model) | ≤ 1 dB | 0.00 | 0.00 | 0.00 | kv5 | met (0.00 at the crossings) |
-| lock_time (model, ±90°) | ≤ 3 µs | 0.067 | 0.100 | 0.388 | kv5 | met (0.141 and 0.150 µs at the crossings; every reference contained in a band and locked there) |
-| ring_hold_cover (bands between the hold levels cover 640-800 MHz) | 1 | 1 | 1 | 1 | BA | met, and at both crossings (ring bench and model bench) |
+| bias_iref, bias_vhold_*_range (own rows: each corner at -40 / 105 °C and 1.71 / 1.89 V) | 16-24 µA; 0.58-0.72 / 0.78-0.92 / 0.98-1.12 V | IREF 19.55-21.04 µA; levels 0.598-0.622 / 0.840-0.874 / 1.037-1.080 V over the 15 conditions | | | BA | met (met in run CA) |
+| out_duty | 45-55 % | 49.5 | 50.2 | 48.9 | CA | met |
+| out_edge | ≤ 150 ps | 54.3 | 63.5 | 46.9 | CA | met |
+| bandwidth_min (model, 80-100 MHz) | ≥ 2 MHz | 3.03 | 2.64 | 4.51 | CA | met; 1.97 MHz at ss, -40 °C, 1.71 V (row bandwidth_min_cold, pending: doc/notes/loop-dj-ss-crossings-bias.md) and 2.99 MHz at ff, 105 °C, 1.71 V |
+| bandwidth_max (model) | ≤ 8 MHz | 4.51 | 4.12 | 8.38 | CA | not met at ff (pending): 80 MHz locks near VL, where the ring's gain is 1.3 times its mean; 4.27 and 4.83 MHz at the two crossings |
+| peaking (model) | ≤ 1 dB | 0.00 | 0.00 | 0.00 | CA | met (0.00 at the crossings) |
+| lock_time (model, ±90°) | ≤ 3 µs | 0.067 | 0.100 | 0.400 | CA | met (0.153 and 0.225 µs at the crossings) |
+| ring_hold_cover (bands between the hold levels cover 640-800 MHz) | 1 | 1 | 1 | 1 | CA (ff: BA) | met at tt and ss, and by the model bench at every corner and crossing; the ring bench at ff not read in run CA (time-out) |
 | random_jitter (model) | ≤ 8 ps rms | | | | | not built (pending) |
-| lock_typical (loop bench: settling run, then the transistor MDLL started in lock) | 1 | 1 | | | BA | met |
-| lock_corners | 1 | 1 | 1 | 1 | BA | met |
-| dj_injected, after trim, 200 steps a cycle | ≤ 20 ps pk-pk | 2.86 | 20.36 | 5.21 | BA | not met at ss (pending; 19.38 ps on the former bias and PFD, run t4, and 19.60 ps there with the step halved, run hs/ss; read before the loop settles, doc/notes/loop-dj-ss-crossings-bias.md) |
-| power, loop locked at 800 MHz | ≤ 12 mW | 5.49 | | | BA | met (stretch 8 mW met) |
-| model_agreement (largest gap after a 100 ps step) | ≤ 20 % | 3.91 | 3.34 | 4.51 | BA | met |
-| loop_gain_agreement (own row: fitted G, model against transistors) | ≤ 20 % | 18.01 | 0.28 | 5.28 | BA | met |
-| trim check: EARLY at the preset and two codes after it; last code (own rows: a flip, ≥ 4 codes to each end) | | 1, 1, 1; +4 (20 / 11 to the ends) | 1, 1, 1; 0 (16 / 15) | 1, 1, 1; +15 (31 / 0) | BA | no flip at any corner, and 0 codes above at ff (pending; runs R and T read a flip that was the phase step's: doc/notes/loop-trim-read-step.md) |
-| UP / DN width in lock, net charge a period | | 463.6 / 463.3 ps, -0.1191 fC | 638.0 / 640.9 ps, -0.3248 fC | 361.0 / 359.8 ps, -0.0824 fC | BA | (R3-1; the held transistor run's last 8 periods, 4-11 periods after HOLD is released, while VC still moves toward lock) |
-| lock with an 80 MHz reference | | locked, DJ 9.07 ps, TRIM +3 | locked, DJ 4.99 ps, TRIM +1 | not contained: band 15 spans 671-950 MHz between the hold levels | L80 | schematic pump; locks at tt and ss; not at ff (R2-2, pending) |
-| logic_failures (the RTL in Icarus around the model, 12 cases) | 0 | 0 | | | BA | met (on the model cases of the former cells, R4-5) |
-| logic_cases | ≥ 8 | 12 | | | BA | met |
-| logic_reset (unknown outputs after reset) | 0 | 0 | | | BA | met |
-| flow_violations (the logic through the stock OpenROAD flow) | 0 | 0 | | | BA | met |
-| flow_setup_slow / flow_hold_slow (the worse of ss at 100 °C and -40 °C, 1.60 V) | ≥ 0 ns | 0.197 / 0.159 | | | BA | met (both at -40 °C; doc/notes/flow-slow-cold.md) |
-| flow_setup_fast / flow_hold_fast (the worse of ff at -40 °C and 100 °C, 1.95 V) | ≥ 0 ns | 2.382 / 0.110 | | | BA | met |
-| flow_derate | ≥ 5 % | 5 | | | BA | met (1658 cells, 16 126 µm², doc/notes/flow.md) |
+| lock_typical (loop bench: settling run, then the transistor MDLL started in lock) | 1 | 1 | | | CA | met |
+| lock_corners | 1 | 1 | 1 | 1 | CA | met from the loop bench's start: its transistor runs start in lock after a settling run. From the logic's own codes at ss, 100 MHz, through ALIGN and acquisition on transistors (run A1) the MDLL locks in 0.130 µs, but 5 of 65 REF edges after ALIGN's release are not taken (acquire_windows, pending); not run at tt and ff |
+| dj_injected at the bench's preset trim code, 200 steps a cycle | ≤ 20 ps pk-pk | 4.85 | 19.65 | 5.19 | CA | met at the preset code (run with the step halved not made for run CA). The DJ after the chip's own calibration is not measured: the sign-sign trim finds no EARLY flip within two codes of the preset at any corner (loop_trim_flip, pending) |
+| power, loop locked at 800 MHz | ≤ 12 mW | 5.76 | | | CA | met (stretch 8 mW met) |
+| model_agreement (largest gap after a 100 ps step) | ≤ 20 % | 4.03 | 4.35 | 141.67 | CA | not met at ff (pending): after the step REF comes 113 ps after FB at the PFD and is not compared, so DN runs alone for 669 ps (doc/notes/pfd-late-ref-ff-self-hold.md) |
+| loop_gain_agreement (own row: fitted G, model against transistors) | ≤ 20 % | 17.42 | 4.82 | 46.41 | CA | not met at ff (pending), the same cause |
+| trim check: EARLY flip after the preset; codes to each end (own rows: a flip, ≥ 4 codes to each end) | | no flip; 19 / 12 | no flip; 14 / 17 | no flip; 26 / 5 | CA | no flip at any corner (pending: loop_trim_flip); the reach to each end met |
+| UP / DN width in lock, net charge a period | | 665.8 / 669.7 ps, -0.193 fC | 930.2 / 936.7 ps, -0.833 fC | 509.7 / 514.1 ps, -0.100 fC | CA | (R3-1; the held transistor run's last 8 periods, 4-11 periods after HOLD is released, while VC still moves toward lock) |
+| lock with an 80 MHz reference | | locked, DJ 9.07 ps, TRIM +3 | locked, DJ 4.99 ps, TRIM +1 | not contained: band 15 spans 671-950 MHz between the hold levels | L80 | schematic pump and the kit's plain cell netlists; locks at tt and ss; not at ff (R2-2, pending) |
+| logic_failures (the RTL in Icarus around the model, 12 cases) | 0 | 0 | | | CA | met (on the model cases of the former cells, R4-5) |
+| logic_cases | ≥ 8 | 12 | | | CA | met |
+| logic_reset (unknown outputs after reset) | 0 | 0 | | | CA | met |
+| flow_violations (the logic through the stock OpenROAD flow) | 0 | 0 | | | CA | met |
+| flow_setup_slow / flow_hold_slow (the worse of ss at 100 °C and -40 °C, 1.60 V) | ≥ 0 ns | 0.197 / 0.159 | | | CA | met (both at -40 °C; doc/notes/flow-slow-cold.md) |
+| flow_setup_fast / flow_hold_fast (the worse of ff at -40 °C and 100 °C, 1.95 V) | ≥ 0 ns | 2.382 / 0.110 | | | CA | met |
+| flow_derate | ≥ 5 % | 5 | | | CA | met (1658 cells, 16 126 µm², doc/notes/flow.md) |
 
 The project's own rows (design review findings and block operating points, about 60 of them)
 are in `signoff/gavotte.toml`; `signoff/pending` lists each one not met with its figure.
@@ -163,7 +175,7 @@ commit fdb81f7 (the buffer's compensation retuned on the extraction).
 | deadzone_early_vs_zero (±4 ps), tt / ss / ff | +2.81 / not recorded / -1.53 ps | -2.35 / -0.42 / -8.03 ps | Z, C; AA |
 | pump_mismatch, 40 samples, 3σ, tt | -2.76 .. +2.96 % | -2.48 .. +2.61 % | A; R |
 | buffer settling, VBUF - VCP 3 ns after a step (±1 mV), tt / ss / ff | -0.15 / -0.16 / -0.16 mV | -1.16 / -2.50 / +0.02 mV | doc/notes/cp-buffer-peaking.md's pumptran runs; R |
-| dj_injected in the locked loop (≤ 20 ps), tt / ss / ff | 2.80 / 17.83 / 27.51 ps | 3.78 / 15.27 / 7.97 ps | C; R, V |
+| dj_injected in the locked loop at the bench's preset trim code (≤ 20 ps; after the chip's own calibration: not measured), tt / ss / ff | 2.80 / 17.83 / 27.51 ps | 3.78 / 15.27 / 7.97 ps | C; R, V |
 | switch gate nets | 0.5 fF estimated | 5.0-8.9 fF | `signoff extract` |
 | driver inner nets (ON, OB) | | 1.5-2.0 fF | same |
 | UP, UPB, DN, DNB inputs | | 1.1-1.8 fF | same |
@@ -206,10 +218,12 @@ result, not a failed command: `make` exits non-zero only when the run itself cou
 signoff/gavotte.toml with signoff/pump.toml beside it, and prints `signoff/pending` and the run's
 CPU time. The two together start no more simulations than the machine has cores (one slot for
 the pump's configuration, at most eight for the other, one for each 2.5 GB available). It needs no swap file. Run
-BB, the last one (a clean clone of commit be3786d, HOME unset, 8 cores), started at 14:28:56
-UTC on 25 December, ended at 15:34:31 (65 minutes 35 s, over the hour), peaked at 17 821 MB of
-used memory and used 460 CPU-minutes; run AG, before the rows at the crossings, took 49 minutes
-52 s. The cost of each bench and each row's figure before and after the cuts are in
+CA, the last one (a clean clone of commit dabfba8, HOME unset, 8 cores), started at 07:00:33
+UTC on 26 December, ended at 09:43:05 (162 minutes 32 s, over the two hours), peaked at 14 710
+MB and used 1060 CPU-minutes, and failed: the ring bench at ff met its time-out, and
+model_agreement and loop_gain_agreement missed at ff. On that host the div bench of the tree
+before it took 2.85 times its recorded CPU; run BB (be3786d) took 65 minutes 35 s and 460
+CPU-minutes. The cost of each bench and each row's figure before and after the cuts are in
 doc/notes/ci-time.md and ci-rows.md. The specification aims at 30 minutes (pending key ci-time). Other verbs: `make ring` (or pump, pumptran, deadzone,
 div, bias, outbuf, pfd, pfdearly, pumpstart, inject, model, logic) runs one bench at `CORNER`
 (default tt); `make flow` the logic through the stock OpenROAD flow; `make loop80` the loop bench

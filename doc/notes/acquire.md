@@ -21,8 +21,7 @@ reference periods with VC settled within 10 mV, and the period pattern over the 
 | A0b | before the fix (kit set flop for W) | ss | 0, 6, 0 | 62 of 65 | 0 | not read | never |
 | A1 | div8_wflop | ss | 0, 6, 0 | 5 of 65 | 1 | 16.68 | 0.130 |
 
-Run A0b is the bench with the select counter before the W flop (and the PFD of the commit
-after it); run A1 is the bench on the cells of that commit, as landed. In run A0b VC moved by
+Run A0b is the bench with the select counter before the W flop and the PFD of run CA; run A1 is the bench on the cells of commit dabfba8 (those of run CA). In run A0b VC moved by
 0.004 mV over the last 16 periods and the phase error walked round the ring's period, as the
 free-running ring's 818 MHz against 800 MHz makes it.
 

@@ -114,6 +114,44 @@ the spec check's floor is about 47 minutes. Run AE did the same work: its 273 fi
 run AC's as doc/notes/ci-rows.md gives them. It used 339 CPU-minutes against 376, on a machine
 started 2 minutes before it; the cause of that difference was not traced.
 
+**Run CA** (the kit's standard cells as laid out). `.ci/run` on a clean clone of dabfba8 beside
+../shared, HOME unset, 8 cores, no swap file, alone on the machine except for two scratch div
+benches (from 08:49 to 09:19) and two scratch ring decks (09:25 to 09:40): started 07:00:33,
+ended 09:43:05 UTC on 26 December (162 minutes 32 s), spec check 8111 s, faults 1613 s,
+signoff/pump.toml beside (spec 768 s, DRC 774 s, SIGNOFF PASS), peak 14 710 MB used, 1060
+CPU-minutes (user) and 7 (system). It failed: the ring bench at ff met its 90-minute time-out,
+so five ring rows read no value at ff, and model_agreement and loop_gain_agreement missed at ff
+(doc/notes/pfd-late-ref-ff-self-hold.md); every other failed row was on the pending list.
+
+Wall minutes of each bench and corner in run CA (first to last file of its run folder):
+
+| bench | tt | ss | ff | crossings |
+|---|---|---|---|---|
+| ring | 19.7 | 18.9 | 88.8, stopped | |
+| div | 24.7 | 43.8 | 76.0 | |
+| loop | 59.7 | 56.6 | 67.8 | |
+| inject | 52.4 | 35.3 | 41.1 | |
+| model | 21.9 | 20.5 | 38.5 | 15.3 (ss, -40 C), 14.2 (ff, 105 C, 1.71 V) |
+| deadzone | 11.3 | 11.7 | 15.6 | 15.5, 16.1 |
+| flow | 43.5 (once) | | | |
+| pumpstart, pumptran | 9.5, 7.6 | 8.2, 6.4 | 8.7, 6.8 | |
+| pfd, pfdearly | 5.9, 4.7 | 5.2, 4.4 | 5.9, 4.8 | |
+| outbuf, logic | 1.3, 2.3 | 1.3 | 1.7 | |
+
+The host, not the change, set most of it. Side by side on the same host during run CA, the div
+bench at tt of the tree before this change (411179e, the kit's plain netlists) took 21.1
+CPU-minutes and 27.4 minutes, and that of dabfba8 23.0 CPU-minutes and 29.9 minutes with its one
+more scenario; the same old bench is recorded at 7.4 CPU-minutes (run h/div6_tt), so this host
+ran about 2.85 times slower than the one of runs AA to BB. In a scratch copy of the ring deck at
+ff (rop/g and rop/gp) an 8 ns transient took 52.9 s with the cells as laid out and 59.3 s with
+the plain netlists, and the operating point the same, about 38 s a point; every one of the ring
+bench's 88 operating points needs gmin stepping, which at ff took about a minute each in run CA.
+Pinning the W flop and the PFD's self-holding gates for the operating point (scratch decks rop/d
+and rop/f) kept it from falling back to true gmin stepping but did not shorten it, so the bench
+is unchanged. The time-outs of the ring, div and model benches are now 150, 120 and 75 minutes
+(the ring's ff corner took over 90, the div's 76 and the model's 38.5 in run CA); no CI run has
+been made with them.
+
 **Row figures** (every bench on the extracted pump and the other blocks' schematics; the
 model's rows from the sampled model). doc/notes/ci-rows.md gives each row at each corner before (runs before/*,
 `signoff sim` on the untouched tree bcc7807; the logic, flow and the loop at ff were not run

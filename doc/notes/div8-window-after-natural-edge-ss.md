@@ -38,7 +38,8 @@ that edge (div_late_win_close, run D1, ss, against 625 ps).
   script includes their files, as the loop deck includes cells/mdll.spice.
 
 **Result.** The div bench with the cells as laid out (runs D4, each corner, and at the
-crossings ss, -40 C and ff, 105 C, 1.71 V):
+crossings ss, -40 C and ff, 105 C, 1.71 V; run CA, CI on commit dabfba8, gives div_window_open
+and select_margin to 0.1 ps at the three corners, and div_late_win_close 403.7 / 574.1 / 278.5 ps):
 
 | figure | tt | ss | ff | ss, -40 C | ff, 105 C, 1.71 V |
 |---|---|---|---|---|---|
