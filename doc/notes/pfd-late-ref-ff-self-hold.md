@@ -18,14 +18,18 @@ zero offset gives a lone DN of 673.8 ps, and at 640 MHz one 156 ps after it a lo
 
 **Cause, as far as traced.** Each input gate holds its own output while its input is high
 (REFG = REFO & (WIND | REFG)). The hold takes effect only once REFG has risen, so WIND must still
-be high one gate delay after REFO rises. At ff WIN falls about 161 ps after FB at the PFD with
-REF late (the model's window deck, run M2) and WIND follows it through the pass gate, so a REF
-more than about 110 ps late loses the race: REFG never rises, the REF flop is not clocked and
-DN runs until the stretched window ends it. The late-REF cut that ends WIN is one inverter after
-p7d (doc/notes/div8-window-after-natural-edge-ss.md), which shortened b at ff. The model's
-window rule takes WIN's fall as the limit and so treats a 113 ps late REF as compared. Not
-traced: which of the two (the cut's delay or the gate's hold) sets the 110 ps, and the two
-extra edges of offset_edges at ff (windows 8, 8, 8, 1, 7 at 800 MHz).
+be high for the gate's delay after REFO rises. At ff WIN falls about 161 ps after FB at the PFD
+with REF late (the model's window deck, run M2), so a REF 113 ps late leaves WIND about 48 ps
+past its edge, and the gate loses the race: REFG never rises, the REF flop is not clocked and DN
+runs until the stretched window ends it. In a scratch copy of the model's charge deck at ff the
+same gate gave whole pulses with the window closing 99 ps after the edges, where the plain AND
+before it gave none (doc/notes/pfd-kit-cells-as-laid-out.md), so the PFD before this gate, with
+the kit's cells as laid out, would lose such a REF as well. The late-REF cut that ends WIN is one
+inverter after p7d (doc/notes/div8-window-after-natural-edge-ss.md), which keeps b short at ff
+(div_b_minus_a). The model's window rule takes WIN's fall as the limit and so treats a 113 ps
+late REF as compared. Not traced: the least time WIND must stay high after REFO at ff (between
+48 and 99 ps by the two runs), and the two extra edges of offset_edges at ff (windows 8, 8, 8,
+1, 7 at 800 MHz).
 
 **Fix.** None yet. Either the window must stay open at ff for REF's lateness plus the gate's
 delay, or the model's window rule must take the gate's capture limit. Listed in
