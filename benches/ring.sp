@@ -130,12 +130,10 @@ echo "hold_low_v = $&rvl"
 echo "hold_mid_v = $&rvmd"
 echo "hold_high_v = $&rvh"
 
-* Bypass idle devices for the band points only
-* Most of the counter and PFD devices are idle between edges, so bypass cuts about 20 % of the
-* bench. At tt it shortened the periods by 0.05 % on average over the 80 points (runs h/ring1_tt
-* and h/ring2_tt), against 0.2 % on average between a point's REF-high and REF-low periods. The
-* tap runs below resolve a picosecond and run without it.
-option bypass=1
+* No device bypass: at ff, on the cells of dabfba8, it shortened band 15's period at
+* the middle hold level by 7 % (1131.6 ps against 1214.9 ps without it, scratch decks rop/k1 and
+* rop/k0, ff), and the tap runs timed from those periods ended before PH0's fifth rise.
+option bypass=0
 let rnb = 16
 * Per point (5 x band + level): periods with REF low and high, PH0's third rise
 let pth = vector(80)*0

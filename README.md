@@ -91,9 +91,11 @@ of CI runs is in doc/notes/ci-time.md):
   the select counter's drawn W flop and the PFD's self-holding input gates (HOME unset, 8 cores).
   It failed: the ring bench at ff met its 90-minute time-out, and model_agreement and
   loop_gain_agreement missed at ff (doc/notes/ci-time.md). Its figures replace the earlier runs'
-  in the table, except the ring bench's at ff, which stay run BA's.
+  in the table, except the ring bench's at ff, which are run RF3's.
 - **D4**: `signoff sim signoff/gavotte.toml div --corner c` on the same select counter, also at
   ss, -40 °C and at ff, 105 °C, 1.71 V (doc/notes/div8-window-after-natural-edge-ss.md).
+- **RF3**: `signoff sim signoff/gavotte.toml ring --corner ff -j 1` on dabfba8 with the ring
+  bench run without device bypass (doc/notes/ring-bypass-ff.md).
 - **A1**: `make acquire` at ss on the cells of run CA: the whole transistor MDLL from the
   logic's codes through ALIGN and acquisition (doc/notes/acquire.md).
 
@@ -102,9 +104,9 @@ described in the note it cites.
 
 | row | limit | tt | ss | ff | run | state |
 |---|---|---|---|---|---|---|
-| range_low: slowest band at 0.5 V | ≤ 640 MHz | 417.3 | 344.6 | 490.5 | CA (ff: BA) | met at tt and ss; at ff not read in run CA (time-out), 490.5 in run BA |
-| range_high: fastest band at 1.2 V | ≥ 800 MHz | 1163.9 | 864.6 | 1579.2 | CA (ff: BA) | met at tt and ss; at ff as range_low |
-| band_overlap | ≥ 10 % | 85.9 | 69.3 | 93.4 | BA | met in run BA; met at tt and ss in run CA, not read at ff (time-out) |
+| range_low: slowest band at 0.5 V | ≤ 640 MHz | 417.3 | 344.6 | 489.8 | CA (ff: RF3) | met; at ff not read in run CA (time-out), 489.8 in run RF3, the ring bench without device bypass (doc/notes/ring-bypass-ff.md) |
+| range_high: fastest band at 1.2 V | ≥ 800 MHz | 1163.9 | 864.6 | 1579.2 | CA (ff: RF3) | met; at ff as range_low |
+| band_overlap | ≥ 10 % | 85.9 | 69.3 | 93.5 | CA (ff: RF3) | met; at ff as range_low |
 | pump_mismatch, 40 samples, 3σ, 0.5/0.85/1.2 V | ±5 % | -2.48 .. +2.61 | | | CA | met |
 | pump_mismatch_corners, nominal | ±5 % | -0.18 .. +0.17 over the three corners and 0.5/0.85/1.2 V | | | CA | met |
 | dead_zone: least charge gain ratio | ≥ 0.5 | 0.854 | 0.850 | 0.841 | CA | met (0.897 at ss, -40 °C, 1.71 V and 0.839 at ff, 105 °C, 1.71 V: rows dead_zone_cold and dead_zone_hot_low) |
@@ -119,7 +121,7 @@ described in the note it cites.
 | bandwidth_max (model) | ≤ 8 MHz | 4.51 | 4.12 | 8.38 | CA | not met at ff (pending): 80 MHz locks near VL, where the ring's gain is 1.3 times its mean; 4.27 and 4.83 MHz at the two crossings |
 | peaking (model) | ≤ 1 dB | 0.00 | 0.00 | 0.00 | CA | met (0.00 at the crossings) |
 | lock_time (model, ±90°) | ≤ 3 µs | 0.067 | 0.100 | 0.400 | CA | met (0.153 and 0.225 µs at the crossings) |
-| ring_hold_cover (bands between the hold levels cover 640-800 MHz) | 1 | 1 | 1 | 1 | CA (ff: BA) | met at tt and ss, and by the model bench at every corner and crossing; the ring bench at ff not read in run CA (time-out) |
+| ring_hold_cover (bands between the hold levels cover 640-800 MHz) | 1 | 1 | 1 | 1 | CA (ff: RF3) | met, and by the model bench at every corner and crossing; the ring bench at ff not read in run CA (time-out), 1 in run RF3 |
 | random_jitter (model) | ≤ 8 ps rms | | | | | not built (pending) |
 | lock_typical (loop bench: settling run, then the transistor MDLL started in lock) | 1 | 1 | | | CA | met |
 | lock_corners | 1 | 1 | 1 | 1 | CA | met from the loop bench's start: its transistor runs start in lock after a settling run. From the logic's own codes at ss, 100 MHz, through ALIGN and acquisition on transistors (run A1) the MDLL locks in 0.130 µs, but 5 of 65 REF edges after ALIGN's release are not taken (acquire_windows, pending); not run at tt and ff |
