@@ -152,7 +152,7 @@ is unchanged for them. The time-outs of the ring, div and model benches are now 
 minutes (the ring's ff corner took over 90, the div's 76 and the model's 38.5 in run CA); no CI
 run has been made with them. Run alone, the ring bench at ff took 46.9 CPU-minutes (run RF1)
 and read no ring row there (doc/notes/ring-bypass-ff.md); without device bypass it took 22.1 and
-22.4 CPU-minutes at tt and ss (runs RT, RS), and at ff over 50 (run RF3, beside two acquire runs).
+22.4 CPU-minutes at tt and ss (runs RT, RS), and 55.1 at ff (run RF3, beside two acquire runs).
 
 **Row figures** (every bench on the extracted pump and the other blocks' schematics; the
 model's rows from the sampled model). doc/notes/ci-rows.md gives each row at each corner before (runs before/*,
