@@ -130,9 +130,7 @@ echo "hold_low_v = $&rvl"
 echo "hold_mid_v = $&rvmd"
 echo "hold_high_v = $&rvh"
 
-* No device bypass: at ff, on the cells of dabfba8, it shortened band 15's period at
-* the middle hold level by 7 % (1131.6 ps against 1214.9 ps without it, scratch decks rop/k1 and
-* rop/k0, ff), and the tap runs timed from those periods ended before PH0's fifth rise.
+* No device bypass: at ff it shortens the ring's period by up to 7 % (doc/notes/ring-bypass-ff.md)
 option bypass=0
 let rnb = 16
 * Per point (5 x band + level): periods with REF low and high, PH0's third rise
