@@ -191,9 +191,57 @@ def controls(band, icp, trim, hold, hlev, inj, en=1):
     return "\n".join(lines)
 
 
-def preamble(title):
-    return (f"* {title}\n.include {HEADER}\n.include {NETLIST}\n{characterise.block_includes()}"
+def preamble(title, nodeset=False):
+    """The deck's title and includes; with nodeset, the MDLL's starting guess as well."""
+    text = (f"* {title}\n.include {HEADER}\n.include {NETLIST}\n{characterise.block_includes()}"
             f".include {MDLL}\n.include {PHYLOAD}\n")
+    if nodeset and NODESET.exists():
+        text += f".include {NODESET}\n"
+    return text
+
+
+# Newton's starting guess for every deck of the whole MDLL: each deck's operating point took
+# dynamic gmin stepping, 1,100 iterations and about 20 s at tt, 2,060 and 37 s at ff (scratch
+# copies of search_b6, runs lop), on sixteen decks a corner. One deck solves it once, with the
+# ring stalled, band 8 and the middle hold level, and the others start from its node voltages.
+# A starting guess moves no solution, only the path to it (doc/notes/ring-op-nodeset.md).
+NODESET = WORK / "mdll_nodeset.spice"
+NODESET_PINNED = ("xmdll.sel", "xmdll.selb", "xmdll.vcp", "vc")
+
+
+def mdll_nodeset():
+    """Solve the stalled MDLL's operating point once and write its node voltages as a .nodeset
+    for the other decks (NODESET)."""
+    deck = preamble("operating point, the starting guess of the other decks") + top(
+        ref_pwl(2, 9, 0.0), "Valign align 0 0") + controls(8, ICP_SEARCH, 0, 1, "01", 0) + f"""
+{STALL_IC} {hold_ic("01")}
+.options klu method=trap reltol=1e-3
+.tran 10p 20p
+.control
+save all
+run
+set wr_vecnames
+set wr_singlescale
+wrdata nodeset_op all
+.endc
+.end
+"""
+    ngspice("nodeset_op", deck)
+    rows = (WORK / "nodeset_op").read_text().split("\n")
+    names, values = rows[0].split(), rows[1].split()
+    if len(names) != len(values):
+        raise RuntimeError("nodeset_op: the dump's names and first row differ in length")
+    terms = []
+    for name, value in zip(names, values):
+        node = name[2:-1] if name.startswith("v(") else name
+        # node voltages only: no scale, branch current or device-internal node
+        if node == "time" or "#" in node or node.startswith("@") or node in NODESET_PINNED:
+            continue
+        terms.append(f"v({node})={float(value):.6g}")
+    lines = [".nodeset " + " ".join(terms[i:i + 6]) for i in range(0, len(terms), 6)]
+    NODESET.write_text("* the stalled MDLL's operating point at this corner (loop.mdll_nodeset)\n"
+                       + "\n".join(lines) + "\n")
+    log(f"nodeset: {len(terms)} nodes")
 
 
 def top(ref_source, align_source):
@@ -223,7 +271,7 @@ def free_run_freq(band, hlev, name):
     # REF runs, as during the logic's search: the multiplexer's idle REF leg moves the ring's
     # rate by about 3 % between REF high and low (ring bench, ref_shift_pct_max), and the
     # search counts over whole reference periods.
-    deck = preamble(f"band search, band {band}, hold level {hlev}") + top(
+    deck = preamble(f"band search, band {band}, hold level {hlev}", nodeset=True) + top(
         ref_pwl(int(t_stop / TREF_S) + 1, 0, 0.0, t0=1e-9), "Valign align 0 0") + controls(band, ICP_SEARCH, 0, 1, hlev, 0) + f"""
 {STALL_IC} {hold_ic(hlev)}
 .options klu method=trap reltol=1e-3
@@ -461,8 +509,10 @@ LOCK_VECTORS = ("v(xmdll.refo) v(xmdll.fbo) v(clkl) v(vc) v(xmdll.vcp) v(xmdll.u
 # decks read it one edge later, at compared edges 5 and 6.
 FIT_PERIODS = START_EDGES + 3      # reference periods of each lock-voltage deck's REF source
 FIT_EDGES = (START_EDGES + 1, START_EDGES + 2)   # compared edges averaged there
-# First three VCs 30 mV apart about the hold levels' estimate (at ss the natural edge met REF
-# 32 mV under it, outside a 15 mV span: runs h/fit_ss), then two 5 mV either side of that root.
+# First two VCs 30 mV either side of the hold levels' estimate (at ss the natural edge met REF
+# 32 mV under it, outside a 15 mV span: runs h/fit_ss), then two 5 mV either side of the root of
+# the line through them. A middle deck (a parabola) moved that root 0.2 mV at tt, which the
+# narrow decks then measure (run new_loop, tt: 0.8410 V against 0.8412 V from the narrow fit).
 FIT_WIDE_V = 0.030
 FIT_NARROW_V = 0.005
 # Each deck ends 2 ns after the REF edge of the last compared edge read (the first REF edge is
@@ -480,7 +530,7 @@ def natural_edge_error(band, icp, vc_v, name, steps):
     with the REF leg's share of the injected cycle and the ring's real rate in lock."""
     align, inj, _ = start_sources()
     t_stop = REF_T0_S + FIT_STOP_EDGE * TREF_S + 2e-9
-    deck = preamble(f"natural edge at VC {vc_v:.4f} V") + top(
+    deck = preamble(f"natural edge at VC {vc_v:.4f} V", nodeset=True) + top(
         ref_pwl(FIT_PERIODS + 1, FIT_PERIODS + 9, 0.0), align) + controls(band, icp, 0, 1, "01", inj) + f"""
 Vforce vc 0 {vc_v:.5f}
 {STALL_IC}
@@ -629,7 +679,8 @@ def tran_run(name, band, icp, vc_start, trim, step):
     n = TRAN_PERIODS
     # the last edge's output cycles reach the PHY load up to about 1 ns after it
     t_stop = REF_T0_S + n * TREF_S + 4e-9
-    deck = preamble(f"transistor run, started in lock{', phase step' if step else ''}") + top(
+    deck = preamble(f"transistor run, started in lock{', phase step' if step else ''}",
+                    nodeset=True) + top(
         ref_pwl(n + 1, STEP_EDGE if step else n + 9, STEP_S if step else 0.0), align) \
         + controls(band, icp, trim, hold, "01", inj) + f"""
 Vpreset xmdll.vhold 0 {vc_start:.5f}
@@ -697,9 +748,10 @@ def model_comparison(found, band, icp, trim, vc_v, response_s):
 
 def main():
     t0 = time.time()
+    mdll_nodeset()
     band, measured = band_search()
     vc_lock, kv, icp, pts = lock_voltage(band, measured)
-    wide = [vc_lock - FIT_WIDE_V, vc_lock, vc_lock + FIT_WIDE_V]
+    wide = [vc_lock - FIT_WIDE_V, vc_lock + FIT_WIDE_V]
     # Run the trim deck beside the wide fit: it needs only the lock voltage between the hold
     # levels, and after the fit it added 80 s to the chain at ff (run AA)
     (vc_wide, _, ((c1, c2),)), (preset, slope) = characterise.side_by_side(

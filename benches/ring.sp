@@ -89,6 +89,9 @@ XPL ob ld vdd 0 phyload
 .ic v(xdut.m)=0 v(xdut.d1p)=0 v(xdut.d2p)=0 v(xdut.d3p)=0 v(xdut.d4p)=0 v(xdut.rp)=0
 .ic v(xdut.mn)={vdd} v(xdut.d1n)={vdd} v(xdut.d2n)={vdd} v(xdut.d3n)={vdd} v(xdut.d4n)={vdd}
 .ic v(xdut.rn)={vdd}
+* Start Newton at the stalled state: without it every operating point needs dynamic gmin
+* stepping, 18 s each at ff (doc/notes/ring-op-nodeset.md)
+.include $ROOT/benches/ring_nodeset.spice
 * Loosen reltol for run time
 * At 1e-3 the rate read 0.3 % under its value at 1e-4 (scratch decks, tt, earlier multiplexer).
 .options klu method=trap reltol=1e-3 noinit rshunt=1e12

@@ -649,6 +649,7 @@ FLAGS_FIRST_S = 5e-9      # the preconditioning comparison comes this long befor
 # the flags deck, ss), so WIDE toggled at no lead up to 240 ps (run model, ss). A REF that
 # early slips instead (SLIP), which the logic reads as well.
 WIDE_OFFSETS_S = (30e-12, 60e-12, 120e-12, 240e-12)
+FLAGS_MAXSTEP_S = 10e-12
 
 
 def flip_point(offsets_s, flags):
@@ -746,8 +747,11 @@ def pfd_flags(corner, window):
         saved = " ".join(f"v(ea{k}) v(wi{k})" for k in ks)
         if near in ks:
             saved += f" v(dn{near})"
+        # A 10 ps largest step: the edges keep their own steps by the truncation error, and the
+        # 5 ns between the two comparisons no longer runs in 2 ps steps (at 2 ps each deck took
+        # about four times the CPU for the same EARLY and WIDE reads; doc/notes/ci-time.md)
         control = [".options klu reltol=1e-3 method=trap", f".save {saved}",
-                   f".tran 0.5p {stop:.4e} 0 2p", ".control",
+                   f".tran 0.5p {stop:.4e} 0 {FLAGS_MAXSTEP_S:g}", ".control",
                    "run", *reads, f'echo "before {first}"', f'echo "after {last}"']
         if near in ks:
             control.append('echo "near $&dnw"')

@@ -138,11 +138,13 @@ Wall minutes of each bench and corner in run CA (first to last file of its run f
 | pfd, pfdearly | 5.9, 4.7 | 5.2, 4.4 | 5.9, 4.8 | |
 | outbuf, logic | 1.3, 2.3 | 1.3 | 1.7 | |
 
-The host, not the change, set most of it. Side by side on the same host during run CA, the div
-bench at tt of the tree before this change (411179e, the kit's plain netlists) took 21.1
-CPU-minutes and 27.4 minutes, and that of dabfba8 23.0 CPU-minutes and 29.9 minutes with its one
-more scenario; the same old bench is recorded at 7.4 CPU-minutes (run h/div6_tt), so this host
-ran about 2.85 times slower than the one of runs AA to BB. In a scratch copy of the ring deck at
+Side by side on the same host during run CA, the div bench at tt of the tree before this change
+(411179e, the kit's plain netlists) took 21.1 CPU-minutes and 27.4 minutes, and that of dabfba8
+23.0 CPU-minutes and 29.9 minutes with its one more scenario. An earlier version of this note
+read a host 2.85 times slower from the old bench's recorded 7.4 CPU-minutes (run h/div6_tt);
+that figure predates commit f5487aa, which added the div bench's restart-window and REF-offset
+scenarios, so it does not compare, and no host factor is established (see "Session of 26
+December, afternoon" below). In a scratch copy of the ring deck at
 ff (rop/g and rop/gp) an 8 ns transient took 52.9 s with the cells as laid out and 59.3 s with
 the plain netlists, and the operating point the same, about 38 s a point; every one of the ring
 bench's 88 operating points needs gmin stepping, which at ff took about a minute each in run CA.
@@ -224,6 +226,43 @@ after the spec check, and its corners end well before the loop's.
 **Run Y** (`.ci/run` on a clean clone of commit d825428, with the swap file; the session ended
 before it did). At about 12 minutes, with the three deadzone corners of thirteen pumps running
 together, the machine's used memory peaked at 25 145 MB of RAM and swap.
+
+**Session of 26 December, afternoon: where the CPU goes, and three cuts.** The landing of
+commit cdb7565 did not finish within the 7200 s that CI allows. Each bench at one corner, `signoff
+sim signoff/gavotte.toml BENCH --corner c -j 1` on a work tree of cdb7565 (runs new_*) or
+411179e (runs old_*), up to ten at once on the 8-core machine; CPU-minutes (user) of the
+whole command by /usr/bin/time. `signoff sim` runs every `at` condition of a bench's rows at the
+corner named, so the model and deadzone figures hold three conditions each.
+
+| bench | cdb7565, tt | 411179e, tt |
+|---|---|---|
+| loop | 120.7 (band search 11, hold levels 3, trim 3, lock-voltage fits 27, settling run 10, the model's characterisation 10, transistor runs 2 x 28) | |
+| inject | 29.7 | 27.5 |
+| div | 21.1 | 21.1 (run CA's host, side by side) |
+| ring | 19.8 | 11.8 (with device bypass) |
+| model, three conditions | 51.3 (flags 4.0 and 4.3, charge 5.9, ring 2.0, window 1.4 a condition at tt) | 40.6 |
+| deadzone, three conditions | 35.6 | |
+| pumpstart, pumptran | 4.3, 2.7 | |
+
+The loop bench is about a third of the sign-off. Three cuts, each read against the run before it:
+- Operating points (doc/notes/ring-op-nodeset.md): every operating point of the ring bench and of
+  the loop's decks of the whole MDLL took dynamic gmin stepping on the cells as laid out. A
+  .nodeset of the stalled state takes the ring bench at ff from 55.1 to 22.7 CPU-minutes (run
+  RF3 against ns_ring_ff) and at tt from 19.8 to 19.2 (new_ring, ns_ring_tt), every ring row
+  within the start drift the bench already reads (range_low 489.83 -> 489.60 MHz at ff, 417.27 ->
+  416.96 MHz at tt; range_high, band_overlap and hold_cover unchanged, ring_ref_shift 0.0649 ->
+  0.0646 % at ff, ring_tap_diff -0.791 ps at ff and 0.509 ps at tt as before); the loop solves
+  the MDLL's operating point once a corner and its other sixteen decks start from it.
+- The loop's wide lock-voltage fit: two decks 30 mV either side of the hold levels' estimate
+  (a line) instead of three (a parabola); the narrow fit that follows reads the root as before
+  (0.8412 V at tt in both runs).
+- The model's EARLY and WIDE decks take a 10 ps largest step instead of 2 ps: about 60-73
+  CPU-seconds a deck against 240-340 s (scratch copies of the flags and flags_wide decks at tt,
+  ff, the fast-hot and the slow-cold conditions, runs fl, fl2, fl3), with every EARLY and WIDE
+  read the same and DN's width near zero offset 0.5-1.4 ps longer (663.4 -> 664.2 ps at tt).
+- The mirror fault judges bandwidth_min at the fast-hot crossing (bandwidth_min_hot_low), one
+  model run, instead of bandwidth_min at three corners after the spec check: 0.714 MHz with the
+  patch against 2.986 MHz without (runs fault_model_ffhot and CA).
 
 ## History
 
