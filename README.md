@@ -92,6 +92,13 @@ of CI runs is in doc/notes/ci-time.md):
   It failed: the ring bench at ff met its 90-minute time-out, and model_agreement and
   loop_gain_agreement missed at ff (doc/notes/ci-time.md). Its figures replace the earlier runs'
   in the table, except the ring bench's at ff, which are run RF3's.
+- **CB**: `.ci/run` on a clean clone of commit f98fb0f beside ../shared (HOME unset, 8 cores):
+  the same cells, the ring bench without device bypass, and the cuts of doc/notes/ci-time.md
+  (operating-point nodesets, the loop's two-deck wide fit, the flags decks' 10 ps step). It
+  passed (SIGNOFF OPEN on gavotte with every miss on the pending list, SIGNOFF PASS on pump).
+  Every figure in the table equals run CA's except those marked CB: the ring rows (read at
+  every corner now), dj_injected and model_agreement, which moved with the loop's start point
+  (doc/notes/ci-time.md).
 - **D4**: `signoff sim signoff/gavotte.toml div --corner c` on the same select counter, also at
   ss, -40 °C and at ff, 105 °C, 1.71 V (doc/notes/div8-window-after-natural-edge-ss.md).
 - **RF3**: `signoff sim signoff/gavotte.toml ring --corner ff -j 1` on dabfba8 with the ring
@@ -104,9 +111,9 @@ described in the note it cites.
 
 | row | limit | tt | ss | ff | run | state |
 |---|---|---|---|---|---|---|
-| range_low: slowest band at 0.5 V | ≤ 640 MHz | 417.3 | 344.6 | 489.8 | CA (ff: RF3) | met; at ff not read in run CA (time-out), 489.8 in run RF3, the ring bench without device bypass (doc/notes/ring-bypass-ff.md) |
-| range_high: fastest band at 1.2 V | ≥ 800 MHz | 1163.9 | 864.6 | 1579.2 | CA (ff: RF3) | met; at ff as range_low |
-| band_overlap | ≥ 10 % | 85.9 | 69.3 | 93.5 | CA (ff: RF3) | met; at ff as range_low |
+| range_low: slowest band at 0.5 V | ≤ 640 MHz | 417.0 | 344.2 | 489.6 | CB | met; the ring bench without device bypass (doc/notes/ring-bypass-ff.md), from its operating points' nodeset (doc/notes/ring-op-nodeset.md) |
+| range_high: fastest band at 1.2 V | ≥ 800 MHz | 1163.8 | 864.5 | 1579.2 | CB | met |
+| band_overlap | ≥ 10 % | 86.1 | 69.6 | 93.5 | CB | met |
 | pump_mismatch, 40 samples, 3σ, 0.5/0.85/1.2 V | ±5 % | -2.48 .. +2.61 | | | CA | met |
 | pump_mismatch_corners, nominal | ±5 % | -0.18 .. +0.17 over the three corners and 0.5/0.85/1.2 V | | | CA | met |
 | dead_zone: least charge gain ratio | ≥ 0.5 | 0.854 | 0.850 | 0.841 | CA | met (0.897 at ss, -40 °C, 1.71 V and 0.839 at ff, 105 °C, 1.71 V: rows dead_zone_cold and dead_zone_hot_low) |
@@ -121,13 +128,13 @@ described in the note it cites.
 | bandwidth_max (model) | ≤ 8 MHz | 4.51 | 4.12 | 8.38 | CA | not met at ff (pending): 80 MHz locks near VL, where the ring's gain is 1.3 times its mean; 4.27 and 4.83 MHz at the two crossings |
 | peaking (model) | ≤ 1 dB | 0.00 | 0.00 | 0.00 | CA | met (0.00 at the crossings) |
 | lock_time (model, ±90°) | ≤ 3 µs | 0.067 | 0.100 | 0.400 | CA | met (0.153 and 0.225 µs at the crossings) |
-| ring_hold_cover (bands between the hold levels cover 640-800 MHz) | 1 | 1 | 1 | 1 | CA (ff: RF3) | met, and by the model bench at every corner and crossing; the ring bench at ff not read in run CA (time-out), 1 in run RF3 |
+| ring_hold_cover (bands between the hold levels cover 640-800 MHz) | 1 | 1 | 1 | 1 | CB | met, and by the model bench at every corner and crossing |
 | random_jitter (model) | ≤ 8 ps rms | | | | | not built (pending) |
 | lock_typical (loop bench: settling run, then the transistor MDLL started in lock) | 1 | 1 | | | CA | met |
 | lock_corners | 1 | 1 | 1 | 1 | CA | met from the loop bench's start: its transistor runs start in lock after a settling run. From the logic's own codes at ss, 100 MHz, through ALIGN and acquisition on transistors (run A1) the MDLL locks in 0.130 µs, but 5 of 65 REF edges after ALIGN's release are not taken (acquire_windows, pending); not run at tt and ff |
-| dj_injected at the bench's preset trim code, 200 steps a cycle | ≤ 20 ps pk-pk | 4.85 | 19.65 | 5.19 | CA | met at the preset code (run with the step halved not made for run CA). The DJ after the chip's own calibration is not measured: the sign-sign trim finds no EARLY flip within two codes of the preset at any corner (loop_trim_flip, pending) |
+| dj_injected at the bench's preset trim code, 200 steps a cycle | ≤ 20 ps pk-pk | 4.79 | 19.62 | 5.19 | CB | met at the preset code (4.85 / 19.65 / 5.19 ps in run CA; the run with the step halved not made for runs CA and CB). The DJ after the chip's own calibration is not measured: the sign-sign trim finds no EARLY flip within two codes of the preset at any corner (loop_trim_flip, pending) |
 | power, loop locked at 800 MHz | ≤ 12 mW | 5.76 | | | CA | met (stretch 8 mW met) |
-| model_agreement (largest gap after a 100 ps step) | ≤ 20 % | 4.03 | 4.35 | 141.67 | CA | not met at ff (pending): after the step REF comes 113 ps after FB at the PFD and is not compared, so DN runs alone for 669 ps (doc/notes/pfd-late-ref-ff-self-hold.md) |
+| model_agreement (largest gap after a 100 ps step) | ≤ 20 % | 4.02 | 4.35 | 141.62 | CB | not met at ff (pending): after the step REF comes 113 ps after FB at the PFD and is not compared, so DN runs alone for 669 ps (doc/notes/pfd-late-ref-ff-self-hold.md) |
 | loop_gain_agreement (own row: fitted G, model against transistors) | ≤ 20 % | 17.42 | 4.82 | 46.41 | CA | not met at ff (pending), the same cause |
 | trim check: EARLY flip after the preset; codes to each end (own rows: a flip, ≥ 4 codes to each end) | | no flip; 19 / 12 | no flip; 14 / 17 | no flip; 26 / 5 | CA | no flip at any corner (pending: loop_trim_flip); the reach to each end met |
 | UP / DN width in lock, net charge a period | | 665.8 / 669.7 ps, -0.193 fC | 930.2 / 936.7 ps, -0.833 fC | 509.7 / 514.1 ps, -0.100 fC | CA | (R3-1; the held transistor run's last 8 periods, 4-11 periods after HOLD is released, while VC still moves toward lock) |
@@ -220,12 +227,14 @@ result, not a failed command: `make` exits non-zero only when the run itself cou
 signoff/gavotte.toml with signoff/pump.toml beside it, and prints `signoff/pending` and the run's
 CPU time. The two together start no more simulations than the machine has cores (one slot for
 the pump's configuration, at most eight for the other, one for each 2.5 GB available). It needs no swap file. Run
-CA, the last one (a clean clone of commit dabfba8, HOME unset, 8 cores), started at 07:00:33
-UTC on 26 December, ended at 09:43:05 (162 minutes 32 s, over the two hours), peaked at 14 710
-MB and used 1060 CPU-minutes, and failed: the ring bench at ff met its time-out, and
-model_agreement and loop_gain_agreement missed at ff. On that host the div bench of the tree
-before it took 2.85 times its recorded CPU; run BB (be3786d) took 65 minutes 35 s and 460
-CPU-minutes. The cost of each bench and each row's figure before and after the cuts are in
+CB, the last one (a clean clone of commit f98fb0f beside ../shared, HOME unset, 8 cores),
+started at 15:58:21 UTC on 26 December and ended at 17:45:35 (107 minutes 14 s: spec check
+5968 s, faults 448 s), peaked at 14 777 MB and used 773 CPU-minutes; it passed, but it is over
+the hour. Run CA (dabfba8) had taken 162 minutes 32 s and 1060 CPU-minutes and failed (the
+ring bench at ff met its time-out); run BB (be3786d, the kit's plain cell netlists) 65 minutes
+35 s and 460 CPU-minutes. The one commit after CB queues the crossings' rows after the inject
+rows (signoff/gavotte.toml) and was checked by `signoff validate` and `make test`, not by a
+whole CI run. The cost of each bench and each row's figure before and after the cuts are in
 doc/notes/ci-time.md and ci-rows.md. The specification aims at 30 minutes (pending key ci-time). Other verbs: `make ring` (or pump, pumptran, deadzone,
 div, bias, outbuf, pfd, pfdearly, pumpstart, inject, model, logic) runs one bench at `CORNER`
 (default tt); `make flow` the logic through the stock OpenROAD flow; `make loop80` the loop bench

@@ -84,6 +84,8 @@ machine's 23.5 GB of RAM only), each alone on the machine:
 | AF | 57e1fa9 (the work of AE; later commits notes) | 03:08:35 - 04:06:29 (25 December) | 57 min 55 s | 3317 s, failed | 145 s | 299 s, beside | 14 495 MB | 422 min |
 | AG | f79b5c7 (the work of AE; the div and flow time-outs 90 and 60 minutes) | 04:09:01 - 04:58:52 (25 December) | 49 min 52 s | 2886 s | 95 s | 264 s, beside | 14 562 MB | 359 min |
 | BB | be3786d (the crossings' rows, the bias and PFD of the crossings, the mirror fault on bandwidth_min, the model's five-level ring table) | 14:28:56 - 15:34:31 (25 December) | 65 min 35 s | 3462 s | 461 s | 441 s, beside | 17 821 MB | 457 min |
+| CA | dabfba8 (the kit's cells as laid out; failed) | 07:00:33 - 09:43:05 (26 December) | 162 min 32 s | 8111 s | 1613 s | 768 s spec, 774 s DRC, beside | 14 710 MB | 1060 min |
+| CB | f98fb0f (CA's cells; the cuts of the afternoon session, below) | 15:58:21 - 17:45:35 (26 December) | 107 min 14 s | 5968 s | 448 s | 623 s spec, 429 s DRC, beside | 14 777 MB | 773 min |
 
 Peak used memory is .ci/run's own sampler (total less available, every 5 s); a 10 s sampler
 beside run AA read its peak, 14.5 GB, 14 minutes in, with the three model corners, three div
@@ -215,7 +217,7 @@ close to four hours on 2 cores, about twice the two hours that CI allows, so CI 
 a 2-core machine as it stands.
 
 **Still open** (pending key ci-time). The specification aims at 30 minutes; run AC took 52,
-runs AE and AG 48 and 50.
+runs AE and AG 48 and 50, run CB (the kit's cells as laid out) 107.
 What is left to cut is the loop bench's work: its two transistor runs repeat the same ten
 periods before the phase step, and the stepped run cannot take a coarser step than the held
 one (doc/notes/loop-model-bench-cost.md). Splitting the model's charge deck in two, like its
@@ -263,6 +265,24 @@ The loop bench is about a third of the sign-off. Three cuts, each read against t
 - The mirror fault judges bandwidth_min at the fast-hot crossing (bandwidth_min_hot_low), one
   model run, instead of bandwidth_min at three corners after the spec check: 0.714 MHz with the
   patch against 2.986 MHz without (runs fault_model_ffhot and CA).
+
+Run CB (`.ci/run` on a clean clone of f98fb0f beside ../shared, HOME unset, alone on the
+machine) passed in 107 minutes 14 s and 773 CPU-minutes (user), against 162 minutes 32 s and
+1060 in run CA: the spec check took 5968 s, the faults 448 s (1613 s in CA), signoff/pump.toml
+beside them SIGNOFF PASS. Its figures equal run CA's except the ring rows (now read at ff too;
+at tt and ss within the start drift, e.g. range_low 417.34 -> 416.96 MHz at tt), dj_injected
+(4.854 / 19.646 / 5.190 -> 4.794 / 19.624 / 5.191 ps) and model_agreement (4.03 -> 4.02 % at
+tt, 141.67 -> 141.62 % at ff), which moved with the loop's start point (read from the benches'
+printed figures of both runs). The deadzone run at ff, 105 C, 1.71 V was the last of the spec
+check, nearly alone for its last 15 minutes, because the crossings' rows came last in
+signoff/gavotte.toml; the next commit queues them after the inject rows (not run through a
+whole CI).
+
+What is left to cut, by the per-bench table: the loop's two transistor runs (2 x 28
+CPU-minutes at tt, 200 steps a ring cycle over 20 reference periods each, identical through
+compared edge 10), the deadzone bench at reltol 1e-6 (about 12 CPU-minutes a condition, five
+conditions), the div bench (21 at tt; its ff corner spends most of its time in transients of
+60-140 s a scenario, scratch run divff), and the inject bench (30 at tt, two decks at a time).
 
 ## History
 
