@@ -73,6 +73,8 @@ wrdata acquire_mux.dat {MUX_VECTORS}
 
 def main():
     t0 = time.time()
+    # The band search's decks start from the stalled MDLL's operating point, as on the loop bench
+    loop.mdll_nodeset()
     band, measured = loop.band_search()
     vc_lock, _, icp, _ = loop.lock_voltage(band, measured)
     trim, _ = loop.trim_preset(vc_lock, icp)

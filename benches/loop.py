@@ -195,7 +195,7 @@ def preamble(title, nodeset=False):
     """The deck's title and includes; with nodeset, the MDLL's starting guess as well."""
     text = (f"* {title}\n.include {HEADER}\n.include {NETLIST}\n{characterise.block_includes()}"
             f".include {MDLL}\n.include {PHYLOAD}\n")
-    if nodeset and NODESET.exists():
+    if nodeset:
         text += f".include {NODESET}\n"
     return text
 
@@ -227,17 +227,8 @@ wrdata nodeset_op all
 .end
 """
     ngspice("nodeset_op", deck)
-    rows = (WORK / "nodeset_op").read_text().split("\n")
-    names, values = rows[0].split(), rows[1].split()
-    if len(names) != len(values):
-        raise RuntimeError("nodeset_op: the dump's names and first row differ in length")
-    terms = []
-    for name, value in zip(names, values):
-        node = name[2:-1] if name.startswith("v(") else name
-        # node voltages only: no scale, branch current or device-internal node
-        if node == "time" or "#" in node or node.startswith("@") or node in NODESET_PINNED:
-            continue
-        terms.append(f"v({node})={float(value):.6g}")
+    volts = measure.read_op_dump(WORK / "nodeset_op")
+    terms = [f"v({node})={v:.6g}" for node, v in volts.items() if node not in NODESET_PINNED]
     lines = [".nodeset " + " ".join(terms[i:i + 6]) for i in range(0, len(terms), 6)]
     NODESET.write_text("* the stalled MDLL's operating point at this corner (loop.mdll_nodeset)\n"
                        + "\n".join(lines) + "\n")

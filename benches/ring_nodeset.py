@@ -18,7 +18,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-OUT = Path(__file__).resolve().parent / "ring_nodeset.spice"
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import measure  # noqa: E402
+
+OUT = ROOT / "benches" / "ring_nodeset.spice"
 RAIL_V = 0.1
 
 
@@ -44,16 +48,10 @@ def dump(folder):
                           capture_output=True, text=True)
     if proc.returncode != 0:
         raise SystemExit(f"ring_nodeset: ngspice exit {proc.returncode}")
-    rows = (folder / "nodeset_dump").read_text().split("\n")
-    names, values = rows[0].split(), rows[1].split()
-    if len(names) != len(values):
-        raise SystemExit("ring_nodeset: the dump's header and first row differ in length")
-    volts = {}
-    for name, value in zip(names, values):
-        # Keep node voltages; drop the scale, branch currents and device-internal nodes
-        if name == "time" or "#" in name or name.startswith("@"):
-            continue
-        volts[name[2:-1] if name.startswith("v(") else name] = float(value)
+    try:
+        volts = measure.read_op_dump(folder / "nodeset_dump")
+    except ValueError as err:
+        raise SystemExit(f"ring_nodeset: {err}") from None
     vdd = volts["vdd"]
     return volts, vdd
 

@@ -200,6 +200,37 @@ def read_wrdata(path, names, single_scale=None):
     return out
 
 
+def read_op_dump(path):
+    """Node voltages at the first time point of an ngspice `wrdata` dump written with `set
+    wr_vecnames` and `set wr_singlescale` (a header of vector names, then one row a time point),
+    as {node: volts}. Branch currents, device-internal nodes (names with '#') and '@' vectors
+    are left out; v(node) is keyed as node.
+
+    Raises ValueError naming the path for a missing file, a header and first row of different
+    lengths, or a non-numeric value."""
+    path = os.fspath(path)
+    try:
+        with open(path, encoding="ascii", errors="strict") as f:
+            rows = f.read().split("\n")
+    except (OSError, UnicodeDecodeError) as err:
+        raise ValueError(f"{path}: cannot read the dump ({err})") from None
+    if len(rows) < 2:
+        raise ValueError(f"{path}: no row after the header")
+    names, values = rows[0].split(), rows[1].split()
+    if not names or len(names) != len(values):
+        raise ValueError(f"{path}: {len(names)} names and {len(values)} values in the first row")
+    volts = {}
+    for name, value in zip(names, values):
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if node == "time" or "#" in node or node.startswith("@"):
+            continue
+        try:
+            volts[node] = float(value)
+        except ValueError:
+            raise ValueError(f"{path}: {name} = {value!r} is not a number") from None
+    return volts
+
+
 # --- edges, periods, frequency -------------------------------------------------------------
 
 def crossings(t, v, level, rising=True):

@@ -958,3 +958,23 @@ def test_injections_no_mux_edges():
 def test_injections_bad_input(ref, sel, mux, delay):
     with pytest.raises(ValueError):
         m.missed_injections(ref, np.asarray(sel), mux, delay)
+
+
+def test_read_op_dump_keeps_node_voltages(tmp_path):
+    p = tmp_path / "dump"
+    p.write_text("time v(vdd) xdiv.q vdd#branch m.x1.msky#body @m1[id] v(xdut.m)\n"
+                 "0 1.8 0.25 -0.0012 0.7 1e-6 0\n1e-12 1.8 0.26 -0.0012 0.7 1e-6 0\n")
+    assert m.read_op_dump(p) == {"vdd": 1.8, "xdiv.q": 0.25, "xdut.m": 0.0}
+
+
+@pytest.mark.parametrize("text", ["", "time v(a)\n", "time v(a) v(b)\n0 1\n", "time v(a)\n0 x\n"])
+def test_read_op_dump_garbled_raises(tmp_path, text):
+    p = tmp_path / "dump"
+    p.write_text(text)
+    with pytest.raises(ValueError):
+        m.read_op_dump(p)
+
+
+def test_read_op_dump_missing_raises(tmp_path):
+    with pytest.raises(ValueError):
+        m.read_op_dump(tmp_path / "none")
