@@ -273,7 +273,7 @@ beside them SIGNOFF PASS. Its figures equal run CA's except the ring rows (now r
 at tt and ss within the start drift, e.g. range_low 417.34 -> 416.96 MHz at tt), dj_injected
 (4.854 / 19.646 / 5.190 -> 4.794 / 19.624 / 5.191 ps) and model_agreement (4.03 -> 4.02 % at
 tt, 141.67 -> 141.62 % at ff), which moved with the loop's start point (read from the benches'
-printed figures of both runs). The deadzone run at ff, 105 C, 1.71 V was the last of the spec
+printed figures of both runs; schematic blocks, extracted pump; model_agreement against the model). The deadzone run at ff, 105 C, 1.71 V was the last of the spec
 check, nearly alone for its last 15 minutes, because the crossings' rows came last in
 signoff/gavotte.toml; the next commit queues them after the inject rows (not run through a
 whole CI).

@@ -4,7 +4,8 @@
 bench and of the loop bench's decks of the whole MDLL needed dynamic gmin stepping; the tree
 before it found them by plain Newton iterations (the ring bench at tt on 411179e: no gmin
 stepping in its log; on cdb7565: 88, one a point). Read with ngspice's `rusage` on scratch
-copies of the decks (runs probe, lop; each with the sign-off's .spiceinit):
+copies of the decks (runs probe, lop; each with the sign-off's .spiceinit; the blocks' schematics
+with the kit's cells as laid out, the pump extracted):
 
 | deck | corner | iterations a point | time a point |
 |---|---|---|---|
