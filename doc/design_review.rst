@@ -48,7 +48,7 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
        PH6; self-correcting counter.
      - inject bench, ALIGN scenario: ALIGN released from counter states across the REF period (align_release);
        the whole sweep is ``make sweeps``.
-     - not met (pending): align_release 4 at tt and 6 at ss, 0 at ff (run A); the first REF after AL's release is not injected (note div8-align-release-lost-edge); the whole sweep not run
+     - met: align_release 0 at tt, ss and ff, and at ss, -40 °C and ff, 105 °C, 1.71 V (runs k/inj_*: the stall keeper's pfets at L 0.35, note div8-align-release-lost-edge); the whole sweep not run
    * - DR-3
      - The late side of the window had no self-correction and the model no phase state; a
        +90° start ran as a type-II loop with no zero.

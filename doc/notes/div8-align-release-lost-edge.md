@@ -1,31 +1,43 @@
 # div8: the first REF edge after ALIGN's release is not injected
 
-**Seen.** Run align, tt (cells/div8.spice of 04:05 UTC, cells/dline.spice of 03:55 UTC,
-cells/pfd.spice of 03:59 UTC): every one of the six releases failed, three at the 640 MHz setting
-(80 MHz REF, band 13, VC 0.840 V) and three at 800 MHz (100 MHz REF, band 6, VC 0.926 V). In
-the first release at 640 MHz, ALIGN falls at 26.4 ns and the aligned ring makes its single cycle
-on the REF edge at 37.4 ns (multiplexer output m high 37.41-38.81 ns), then stalls with m low.
-AL falls at 42.92 ns, in the middle of that stall and 5.5 ns after the last aligned REF edge.
-The ring starts on its own 0.6 ns later (m rises at 43.52 ns), runs eight cycles and reaches
-its window at 56.3 ns (SEL rises), so the REF edge at 49.5 ns falls inside the count and is not
-injected. The ring then waits at the open window for the REF edge at 62.0 ns, injects it and
-counts 8 from then on. The REF period after the release holds 4 multiplexer cycles at 640 MHz
-and 5 at 800 MHz. No time-out fired and no runt was seen.
+**Seen.** The inject bench's ALIGN scenario at ss lost the first REF edge after AL's release at
+800 MHz in 3 of 6 releases (run CA: "0 SEL rises" at that edge; the 640 MHz setting passed), and
+`make acquire` at ss lost the same edge (run A1). Earlier runs lost it at tt as well (runs align,
+tt and h/inject_final_tt), before the counter's later changes.
 
-**Cause.** Not traced yet: the bench records m, SEL, AL and TO only. The select counter is meant
-to release AL on PH6's rise just after an aligned edge and to hold the window open for the next
-REF edge (W is set by AL and U = W & EN & PH4 keeps WB low). Instead AL falls several
-nanoseconds into the stall and the FB leg takes over at once. This suggests that PH6 and PH4 move
-while the aligned ring is stalled, so the release flops clock late and the window closes with
-m low. Probe PH4, PH6, W, WB and SELB through one release to confirm.
+**Cause** (scratch copy of run CA's 800 MHz ALIGN deck at ss, 46 ns, with the ring's and the
+counter's inner nodes probed). After an aligned edge SEL falls and both multiplexer legs are off.
+The keeper then pulls m low and mn high, and the ring stalls until the next REF edge. The
+keeper's nfets took m low in 2.2 ns. Its pfets, two in series at W 0.42 / L 1, took mn up over
+about 6 ns at ss, 105 °C. The first stage (lvt, low threshold) passed mn's rise on to d1p at
+39.75 ns, 5.2 ns after m fell. PH6, two stages on, rose at 40.08 ns, and its second flop released
+AL at 40.68 ns. PH4, the tap on mn, needs mn at mid-supply and rose only at 41.53 ns. At AL's
+fall the window term U & PH4 was therefore low: WB rose, SELB rose at 41.53 ns, the FB leg
+restarted the ring at 41.68 ns, and the REF edge at 42.08 ns fell inside the count. At 640 MHz
+the stall is 2.5 ns longer, and mn was up before the release.
 
-**Fix.** Open. The logic can tolerate the failure because it costs one stalled reference period
-after each ALIGN. However, DR-2 requires the ring to inject on every edge after the release.
+**Fix** (cells/dline.spice). The keeper's pfets are now L 0.35. Their gates load SEL and SELB
+less than before, and with one select high the keeper is off, so no leg that takes over is
+slowed. In the same scratch deck mn's tap PH4 rose at 35.95 ns and AL fell at 36.37 ns, with
+PH4 already high. The window stayed open (PG fell at 36.00 ns), SEL rose when REF fell and the
+REF edge at 42.08 ns was injected (m rose at 42.42 ns).
 
-**Runs.** `signoff sim signoff/gavotte.toml align --corner tt` (benches/align.py, reduced set:
-state 0101 at 640 MHz, state 1000 at 800 MHz, releases at 0.15, 0.5 and 0.85 of the REF period):
-releases 6, failures 6, AL at most 24.7 ns after ALIGN's fall. Run align, ss (cells/dline.spice
-of 04:23 UTC, the others as at tt): the same failure at all six releases, with 6 cycles (640 MHz)
-and 7 cycles (800 MHz) in the period after the release and AL at most 22.8 ns after ALIGN. Run align, ff, 640 MHz setting: all three releases passed, but
-the ring there ran near 730 MHz against the 80 MHz REF (the bench's tuning missed at ff) and
-waited at its window every period, which hides the failure.
+**Result** (runs k/*: `signoff sim signoff/gavotte.toml BENCH --corner c` on the tree with the fix; runs base/*: the same on the tree before it):
+
+| bench, condition | run | figures |
+|---|---|---|
+| inject, tt | k/inj_tt | align_release 0 of 6; offset rows as in run CA (offset_late_pump 933.4 ps) |
+| inject, ff | k/inj_ff | align_release 0 of 6; offset rows as in run CA (offset_edges 2, offset_late_pump 675.7 ps) |
+| inject, ss | k/inj_ss | align_release 0 failures of 6 (3 before, run CA); offset rows as in run CA (offset_edges 1, offset_late_pump 1318 ps) |
+| inject, ss, -40 °C | k/inj_sscold | align_release 0 of 6 (3 before, run base/inj_sscold) |
+| inject, ff, 105 °C, 1.71 V | k/inj_ffhot | align_release 0 of 6 (0 before, run base/inj_ffhot) |
+| div, ss | k/div_ss | every row as in run CA to 1.5 ps: select_margin 72.0 ps (71.5), div_window_open 111.3 ps (110.7), div_late_win_close 574.0 ps (574.1) |
+
+At ss, -40 °C the offset deck's 800 MHz run now counts 1 in its first judged window: from the
+deck's start state mn is low, PH4 rises 0.6 ns after the first REF edge under ALIGN, so that edge
+is not aligned and AL is released one REF period later than the deck's timeline assumes (the
+window still forced while the deck begins to count). Before the fix the lost edge made the ring
+run free early and hid this. The crossings' inject figures stand in signoff/pending (crossings).
+
+All figures are from the schematic delay line, select counter and PFD, with the kit's cells as
+laid out and the drawn pump's extraction.
