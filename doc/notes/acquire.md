@@ -20,8 +20,9 @@ reference periods with VC settled within 10 mV, and the period pattern over the 
 |---|---|---|---|---|---|---|---|
 | A0b | before the fix (kit set flop for W) | ss | 0, 6, 0 | 62 of 65 | 0 | not read | never |
 | A1 | div8_wflop | ss | 0, 6, 0 | 5 of 65 | 1 | 16.68 | 0.130 |
+| K1 | div8_wflop, the stall keeper's pfets at L 0.35 | ss | 0, 6, 0 | 6 of 65 | 1 | 16.10 | 0.180 |
 
-Run A0b is the bench with the select counter before the W flop and the PFD of run CA; run A1 is the bench on the cells of commit dabfba8 (those of run CA). In run A0b VC moved by
+Run A0b is the bench with the select counter before the W flop and the PFD of run CA; run A1 is the bench on the cells of commit dabfba8 (those of run CA); run K1 is the bench on the cells of commit 6c5742d, the delay line's stall keeper of doc/notes/div8-align-release-lost-edge.md (105 minutes, 96 of them in the one deck, beside the inject and div runs k/* and then CI). In run A0b VC moved by
 0.004 mV over the last 16 periods and the phase error walked round the ring's period, as the
 free-running ring's 818 MHz against 800 MHz makes it.
 
@@ -38,3 +39,20 @@ Five REF edges are not taken, so acquire_windows is missed:
 The window itself opens on PH4, 110.7 ps before the natural edge at ss (div_window_open,
 runs D4 and D5). The DJ span is at 200 steps a ring cycle; the run with the step halved was not
 made.
+
+In run K1 the first REF edge after AL's release (105.2 ns at the REF leg) is injected, and the ring
+runs 8 cycles from it. The first two errors the bench prints, +3549 and +1204 ps, pair REF with
+an FB edge of the same aligned or just-injected cycle. The first comes at 95.4 ns at REFO, with AL still
+high, and its FB edge is the aligned cycle's own, 3.55 ns after REF; the second pairs REF with
+the injected cycle's first FB edge, 1.2 ns later. VC moved by under 2 mV over those two periods,
+so these pairs are the bench's reading, not pump charge. The errors after them run -331, -287,
+-130, 75, 173, 243, 279, 282, 247, 162, 46, -48, -67 ps and then settle to +5 to +6 ps. VC goes
+from 0.877 V (the middle hold level's drift) down to 0.724 V at 150 ns, 39 mV under its final
+0.763 V. It keeps falling for several nanoseconds after each DN pulse (0.7507 V at REF's edge at
+135.4 ns and 0.7419 V 2.4 ns later). Six REF edges, 155.2-205.2 ns, are not taken: REF leads FB
+by 173-282 ps there, more than the window's lead at ss (a = 152 ps, run D4; SELB falls 111 ps before the
+natural edge, div_window_open, run k/div_ss), so
+REF is already high as the window opens and the ring slips, as in run A1. Not traced: what sets the
+overshoot. The deck keeps no UP or DN, so whether the late-REF DN of offset_late_pump (a lone
+pulse up to 1318 ps at ss) adds to the DN at the -331 and -287 ps errors was not read.
+acquire_windows stays missed at ss. tt and ff were not run.
