@@ -126,14 +126,11 @@ XLFN d4n mn SELB selbn VDD VSS dline_leg
 
 * Hold the stall with both selects low
 * With both legs off the ring must stall with m low and mn high, as the counter expects.
-* Narrow, so it never slows a leg that takes over. The pfets at L 0.35: mn must be high (PH4 up)
-* before AL's release after an aligned edge, which PH6 clocks off mn's own rise; at L 1 it
-* trailed PH6 and the first REF edge after the release was lost at ss (note "div8: the first
-* REF edge after ALIGN's release is not injected").
+* Long and narrow so it never slows a leg that takes over.
 XKN1 m seln kn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=2 ps=2
 XKN2 kn selbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=2 ps=2
-XKP1 mn SEL kp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=2 ps=2
-XKP2 kp SELB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=2 ps=2
+XKP1 mn SEL kp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=2 ps=2
+XKP2 kp SELB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=2 ps=2
 CWM m VSS 3f  $ estimated wire load
 CWMN mn VSS 3f  $ estimated wire load
 

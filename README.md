@@ -105,9 +105,6 @@ of CI runs is in doc/notes/ci-time.md):
   bench run without device bypass (doc/notes/ring-bypass-ff.md).
 - **A1**: `make acquire` at ss on the cells of run CA: the whole transistor MDLL from the
   logic's codes through ALIGN and acquisition (doc/notes/acquire.md).
-- **K1** and **k/***: `make acquire` at ss, and `signoff sim signoff/gavotte.toml BENCH --corner
-  c` (inject at tt, ss, ff and at the two crossings, div at ss), on commit 6c5742d, the delay
-  line's stall keeper (doc/notes/div8-align-release-lost-edge.md, doc/notes/acquire.md).
 
 The drawn pump's own table below names its runs too (y, pc, T, Z, C, A, s11 and s12), each
 described in the note it cites.
@@ -134,7 +131,7 @@ described in the note it cites.
 | ring_hold_cover (bands between the hold levels cover 640-800 MHz) | 1 | 1 | 1 | 1 | CB | met, and by the model bench at every corner and crossing |
 | random_jitter (model) | ≤ 8 ps rms | | | | | not built (pending) |
 | lock_typical (loop bench: settling run, then the transistor MDLL started in lock) | 1 | 1 | | | CA | met |
-| lock_corners | 1 | 1 | 1 | 1 | CA | met from the loop bench's start: its transistor runs start in lock after a settling run. From the logic's own codes at ss, 100 MHz, through ALIGN and acquisition on transistors (run K1) the MDLL locks in 0.180 µs with DJ 16.10 ps, but 6 of 65 REF edges after ALIGN's release are not taken, slips in the loop's overshoot (acquire_windows, pending); not run at tt and ff |
+| lock_corners | 1 | 1 | 1 | 1 | CA | met from the loop bench's start: its transistor runs start in lock after a settling run. From the logic's own codes at ss, 100 MHz, through ALIGN and acquisition on transistors (run A1) the MDLL locks in 0.130 µs, but 5 of 65 REF edges after ALIGN's release are not taken (acquire_windows, pending); not run at tt and ff |
 | dj_injected at the bench's preset trim code, 200 steps a cycle | ≤ 20 ps pk-pk | 4.79 | 19.62 | 5.19 | CB | met at the preset code (4.85 / 19.65 / 5.19 ps in run CA; the run with the step halved not made for runs CA and CB). The DJ after the chip's own calibration is not measured: the sign-sign trim finds no EARLY flip within two codes of the preset at any corner (loop_trim_flip, pending) |
 | power, loop locked at 800 MHz | ≤ 12 mW | 5.76 | | | CA | met (stretch 8 mW met) |
 | model_agreement (largest gap after a 100 ps step) | ≤ 20 % | 4.02 | 4.35 | 141.62 | CB | not met at ff (pending): after the step REF comes 113 ps after FB at the PFD and is not compared, so DN runs alone for 669 ps (doc/notes/pfd-late-ref-ff-self-hold.md) |
@@ -237,7 +234,7 @@ the hour. Run CA (dabfba8) had taken 162 minutes 32 s and 1060 CPU-minutes and f
 ring bench at ff met its time-out); run BB (be3786d, the kit's plain cell netlists) 65 minutes
 35 s and 460 CPU-minutes. The one commit after CB queues the crossings' rows after the inject
 rows (signoff/gavotte.toml) and was checked by `signoff validate` and `make test`, not by a
-whole CI run. The cost of each bench and each row's figure before and after the cuts are in
+whole CI run. Run CC (a clean clone of 6c5742d, which strengthened the delay line's stall keeper) failed on loop_trim_reach_high at ff; that cell change is reverted (doc/notes/div8-align-release-lost-edge.md, doc/notes/ci-time.md). The cost of each bench and each row's figure before and after the cuts are in
 doc/notes/ci-time.md and ci-rows.md. The specification aims at 30 minutes (pending key ci-time). Other verbs: `make ring` (or pump, pumptran, deadzone,
 div, bias, outbuf, pfd, pfdearly, pumpstart, inject, model, logic) runs one bench at `CORNER`
 (default tt); `make flow` the logic through the stock OpenROAD flow; `make loop80` the loop bench

@@ -18,6 +18,5 @@ A later note on the same block supersedes the "Fix" of an earlier one where they
 `bias-hold-ladder-ff` follows `ring-hold-cover-ff-levels`, `bias-temperature` follows
 `bias-hold-ladder-ff`, `model-charge-table` follows
 `model-charge-slope`, `div8-selb-from-ph0` follows `div8-select-margin-ss`, `pfd-early-cold` follows
-`pfd-early-hold-pair` for the hold pair's clear and the capture clock,
-`cp-layout-buffer-ringing` follows `cp-buffer-peaking` for the buffer's compensation, and
-`div8-align-release-lost-edge` follows `dline-mux-clocked-legs` for the stall keeper's size.
+`pfd-early-hold-pair` for the hold pair's clear and the capture clock, and
+`cp-layout-buffer-ringing` follows `cp-buffer-peaking` for the buffer's compensation.

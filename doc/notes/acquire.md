@@ -20,9 +20,9 @@ reference periods with VC settled within 10 mV, and the period pattern over the 
 |---|---|---|---|---|---|---|---|
 | A0b | before the fix (kit set flop for W) | ss | 0, 6, 0 | 62 of 65 | 0 | not read | never |
 | A1 | div8_wflop | ss | 0, 6, 0 | 5 of 65 | 1 | 16.68 | 0.130 |
-| K1 | div8_wflop, the stall keeper's pfets at L 0.35 | ss | 0, 6, 0 | 6 of 65 | 1 | 16.10 | 0.180 |
+| K1 | div8_wflop, with the delay line's stall keeper at L 0.35 (not kept) | ss | 0, 6, 0 | 6 of 65 | 1 | 16.10 | 0.180 |
 
-Run A0b is the bench with the select counter before the W flop and the PFD of run CA; run A1 is the bench on the cells of commit dabfba8 (those of run CA); run K1 is the bench on the cells of commit 6c5742d, the delay line's stall keeper of doc/notes/div8-align-release-lost-edge.md (105 minutes, 96 of them in the one deck, beside the inject and div runs k/* and then CI). In run A0b VC moved by
+Run A0b is the bench with the select counter before the W flop and the PFD of run CA; run A1 is the bench on the cells of commit dabfba8 (those of run CA); run K1 is the bench on the cells of commit 6c5742d, the delay line's stall keeper that doc/notes/div8-align-release-lost-edge.md tried and did not keep (105 minutes, 96 of them in the one deck, beside the inject and div runs k/* and then CI). In run A0b VC moved by
 0.004 mV over the last 16 periods and the phase error walked round the ring's period, as the
 free-running ring's 818 MHz against 800 MHz makes it.
 
@@ -55,4 +55,5 @@ natural edge, div_window_open, run k/div_ss), so
 REF is already high as the window opens and the ring slips, as in run A1. Not traced: what sets the
 overshoot. The deck keeps no UP or DN, so whether the late-REF DN of offset_late_pump (a lone
 pulse up to 1318 ps at ss) adds to the DN at the -331 and -287 ps errors was not read.
-acquire_windows stays missed at ss. tt and ff were not run.
+The keeper moved the loop's trim at ff (run CC) and was reverted, so the present cells are
+those of run A1. acquire_windows stays missed at ss. tt and ff were not run.
