@@ -284,6 +284,19 @@ compared edge 10), the deadzone bench at reltol 1e-6 (about 12 CPU-minutes a con
 conditions), the div bench (21 at tt; its ff corner spends most of its time in transients of
 60-140 s a scenario, scratch run divff), and the inject bench (30 at tt, two decks at a time).
 
+**Run CC** (`.ci/run` on a clean clone of 6c5742d beside ../shared, HOME unset, started at
+21:47:52 UTC on 26 December; a one-core scratch deck ran beside it at nice 19 from 22:00).
+The spec check took 7991 s, against 5968 s in run CB, and failed: loop_trim_reach_high at ff read
+2 against 4, a row not on the pending list. That commit's cell change, the delay line's stall
+keeper, was reverted (doc/notes/div8-align-release-lost-edge.md). The run ended at 00:13:29 UTC
+(145 minutes 37 s; faults 716 s, 3 of 3; signoff/pump.toml SIGNOFF PASS), at a peak of 13 925 MB
+used, with 977 CPU-minutes (user) against 773 in run CB. About 15 of them were the scratch deck's.
+In this run inject at ff and the crossings' deadzone and model decks waited for slots until
+23:24-23:42 (first file of each run folder; run CB's folders were not kept to compare), and the model at ff, 105 C, 1.71 V ran last. The reason
+for the 38 minutes and about 190 CPU-minutes more than run CB is not traced: this run and run CB differ in the queue
+(the crossings' rows after the inject rows, commit 9ac9ae9) and in the keeper. The landing of
+commit cd11422, which has that queue, passed CI in 6864 s on the landing machine.
+
 ## History
 
 - Run V: `.ci/run` on a clean clone of commit 63d8aec, seven simulations at a time on the swap
