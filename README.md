@@ -227,7 +227,7 @@ result, not a failed command: `make` exits non-zero only when the run itself cou
 signoff/gavotte.toml with signoff/pump.toml beside it, and prints `signoff/pending` and the run's
 CPU time. The two together start no more simulations than the machine has cores (one slot for
 the pump's configuration, at most eight for the other, one for each 2.5 GB available). It needs no swap file. Run
-CB, the last one (a clean clone of commit f98fb0f beside ../shared, HOME unset, 8 cores),
+CB, the last one that passed (a clean clone of commit f98fb0f beside ../shared, HOME unset, 8 cores),
 started at 15:58:21 UTC on 26 December and ended at 17:45:35 (107 minutes 14 s: spec check
 5968 s, faults 448 s), peaked at 14 777 MB and used 773 CPU-minutes; it passed, but it is over
 the hour. Run CA (dabfba8) had taken 162 minutes 32 s and 1060 CPU-minutes and failed (the
