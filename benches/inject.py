@@ -12,9 +12,12 @@ import injring as ir  # noqa: E402
 import offset  # noqa: E402
 
 TAG = "inject"
-# The scenario decks are independent once the ring is tuned: two run side by side (about
-# 0.7 GB each), longest first.
-WORKERS = 2
+# The scenario decks are independent once the ring is tuned, and run longest first (about
+# 0.7 GB each): the reduced set's three at a time, so that its two short decks follow in the
+# time of one long one (its ff corner ran last in the sign-off with two at a time, run CC,
+# doc/notes/ci-time.md); a slice of the full sweeps two at a time.
+WORKERS_REDUCED = 3
+WORKERS_FULL = 2
 
 
 def jobs_for(full, part, parts):
@@ -81,7 +84,7 @@ def main():
 
     # Run the scenarios, longest first
     order = sorted(jobs, key=lambda j: -job_length(j, full))
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS_FULL if full else WORKERS_REDUCED) as pool:
         futures = {job: pool.submit(run_job, job, settings, full) for job in order}
     results = {job: future.result() for job, future in futures.items()}
 

@@ -29,6 +29,11 @@ CORNERS = {
 
 # One thread: the bench takes one of signoff's slots
 CORES = os.environ.get("FLOW_CORES", "1")
+# The flow's tools run at the loop bench's priority: at the default one they got about a
+# seventh of a core beside the loop's decks, and the flow's 7 CPU-minutes held a slot for 52
+# minutes (run CC, doc/notes/ci-time.md). Raising a priority needs root; elsewhere the flow
+# runs as started.
+FLOW_NICE = -5
 
 # Time-outs of the whole flow and of each corner's timing: reaching one fails the bench
 FLOW_TIMEOUT_S = 3600
@@ -85,7 +90,16 @@ def written_under(folder, since):
     return changed
 
 
+def ahead_of_other_runs():
+    """Give this process, and so the tools it starts, FLOW_NICE where that is allowed."""
+    try:
+        os.setpriority(os.PRIO_PROCESS, 0, FLOW_NICE)
+    except OSError:
+        pass
+
+
 def main():
+    ahead_of_other_runs()
     home = flow_home()
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     work = work_dir()

@@ -23,6 +23,8 @@ TRIM_STEP = 8
 # copies, ff), so copies 15 ps either side of zero read 1.12 Idn for the whole DN side.
 # The model interpolates these copies, which cover a 100 ps step from lock.
 CHARGE_OFFSETS_S = tuple(x * 1e-12 for x in (-120, -80, -40, -20, -10, 0, 10, 20, 40))
+CHARGE_DECKS = 2
+RING_DECKS = 2
 # REF comes this much after the ring's natural edge in the window deck, so that the ring waits
 # and the window closes as it does near lock
 LATE_PROBE_S = 120e-12
@@ -345,30 +347,19 @@ Xdiv ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refo inj align sel selb win ckd slip vdd 0 
 
 
 def ring_points(corner, points, guesses_hz, name="ring", slack=0.3):
-    """Free-running ring frequency (Hz) at each (band, vc) point, from one ngspice run.
+    """Free-running ring frequency (Hz) at each (band, vc) point, from RING_DECKS ngspice runs
+    side by side, each taking every RING_DECKS-th point in turn.
 
     The ring runs free (INJ low, the counter on its phases) with REF held low; the operating
     point is found with SELB low, the ring stalled, and the counter's gate starts it at t = 0.
     Each run is long enough for five PH0 rises at (1 - slack) of its guess, so a guess off by
     less than that needs no second run. The first two rises are dropped and the next two
     periods timed."""
+    indexed = list(enumerate(zip(points, guesses_hz)))
+    groups = [g for g in (indexed[j::RING_DECKS] for j in range(RING_DECKS)) if g]
+    side_by_side(*[(_ring_runs, corner, group, f"{name}{j}" if len(groups) > 1 else name, name,
+                    slack) for j, group in enumerate(groups)])
     vdd = corner.vdd
-    control = [".control", "set wr_singlescale", "set numdgt=12"]
-    for k, ((band, vc), guess_hz) in enumerate(zip(points, guesses_hz)):
-        stop = 0.3e-9 + 4.8 / (guess_hz * (1 - slack))
-        step = 1.0 / (guess_hz * (1 + slack)) / 50
-        for bit, level in zip((3, 2, 1, 0), _bits(band, 4)):
-            control.append(f"alter @vb{bit}[dc] = {vdd * level:g}")
-        control.append(f"alter @vvc[dc] = {vc:.4f}")
-        control.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
-        control.append(f"wrdata {name}_{k}.dat v(ph0)")
-        control.append("destroy all")
-    control += [".endc", ".end"]
-    band0, vc0 = points[0]
-    deck = corner.preamble("ring frequency points") + _ring_core(
-        vdd, band0, vc0, "Vref refs 0 0", "0") + \
-        ".ic v(selb)=0\n.options klu reltol=1e-3 method=trap\n" + "\n".join(control) + "\n"
-    corner.run(name, deck)
     result = []
     for k, (band, vc) in enumerate(points):
         w = measure.read_wrdata(str(corner.work / f"{name}_{k}.dat"), ("ph0",),
@@ -382,6 +373,28 @@ def ring_points(corner, points, guesses_hz, name="ring", slack=0.3):
                                f"under {(1 - slack) * guesses_hz[k] / 1e6:.0f} MHz")
         result.append(2.0 / (rises[4] - rises[2]))
     return result
+
+
+def _ring_runs(corner, group, deck_name, name, slack):
+    """One ring deck: a run for each (index, ((band, vc), guess)) of group, its PH0 written to
+    name_index.dat."""
+    vdd = corner.vdd
+    control = [".control", "set wr_singlescale", "set numdgt=12"]
+    for k, ((band, vc), guess_hz) in group:
+        stop = 0.3e-9 + 4.8 / (guess_hz * (1 - slack))
+        step = 1.0 / (guess_hz * (1 + slack)) / 50
+        for bit, level in zip((3, 2, 1, 0), _bits(band, 4)):
+            control.append(f"alter @vb{bit}[dc] = {vdd * level:g}")
+        control.append(f"alter @vvc[dc] = {vc:.4f}")
+        control.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
+        control.append(f"wrdata {name}_{k}.dat v(ph0)")
+        control.append("destroy all")
+    control += [".endc", ".end"]
+    (_, ((band0, vc0), _)) = group[0]
+    deck = corner.preamble("ring frequency points") + _ring_core(
+        vdd, band0, vc0, "Vref refs 0 0", "0") + \
+        ".ic v(selb)=0\n.options klu reltol=1e-3 method=trap\n" + "\n".join(control) + "\n"
+    corner.run(deck_name, deck)
 
 
 # --- select window and PFD pulses in the injected ring
@@ -576,8 +589,29 @@ Vg g 0 0
 .ic v(vcp)=0.85 v(vc)=0.85
 .options klu reltol=1e-4 rshunt=1e12 method=trap
 """
+    # The offsets' runs are independent (each from its own operating point, on its own time
+    # grid), so they run in CHARGE_DECKS decks side by side, interleaved, with the same charges
+    # and widths as in one deck: the charge deck was the longest of the model bench's chain.
+    groups = [list(enumerate(offsets_s))[j::CHARGE_DECKS] for j in range(CHARGE_DECKS)]
+    groups = [g for g in groups if g]
+    texts = side_by_side(*[(_charge_runs, corner, circuit, group, window, capped, t_fb,
+                            f"charge{j}") for j, group in enumerate(groups)])
+    text = "\n".join(texts)
+    rows = sorted(_echo_values(text, "charge"), key=lambda r: r[0])
+    if [int(r[0]) for r in rows] != list(range(len(offsets_s))) or any(len(r) != 2 for r in rows):
+        raise RuntimeError(f"charge: {len(rows)} charges read, {len(offsets_s)} expected")
+    charges = [r[1] for r in rows]
+    up_on, dn_on = _echo_values(text, "widths")[0]
+    if not (0 < up_on < 2e-9 and 0 < dn_on < 2e-9):
+        raise DesignFailure(f"charge: UP and DN widths {up_on} {dn_on} s at zero offset")
+    return charges, (up_on, dn_on)
+
+
+def _charge_runs(corner, circuit, group, window, capped, t_fb, name):
+    """One charge deck: the circuit run once for each (index, offset) of group; its log."""
+    vdd = corner.vdd
     control = [".control"]
-    for k, offset in enumerate(offsets_s):
+    for k, offset in group:
         t_ref = t_fb - offset
         if capped:
             t_close = t_fb + window["close_after_fb_s"]
@@ -600,16 +634,8 @@ Vg g 0 0
                         'echo "widths $&upw $&dnw"']
         control.append("destroy all")
     control += [".endc", ".end"]
-    text = corner.run("charge", corner.preamble("charge per comparison, one copy")
+    return corner.run(name, corner.preamble("charge per comparison, one copy")
                       + circuit + "\n".join(control) + "\n")
-    rows = _echo_values(text, "charge")
-    if [int(r[0]) for r in rows] != list(range(len(offsets_s))) or any(len(r) != 2 for r in rows):
-        raise RuntimeError(f"charge: {len(rows)} charges read, {len(offsets_s)} expected")
-    charges = [r[1] for r in rows]
-    up_on, dn_on = _echo_values(text, "widths")[0]
-    if not (0 < up_on < 2e-9 and 0 < dn_on < 2e-9):
-        raise DesignFailure(f"charge: UP and DN widths {up_on} {dn_on} s at zero offset")
-    return charges, (up_on, dn_on)
 
 
 def pfd_lost(corner, window):

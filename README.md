@@ -103,6 +103,9 @@ of CI runs is in doc/notes/ci-time.md):
   ss, -40 °C and at ff, 105 °C, 1.71 V (doc/notes/div8-window-after-natural-edge-ss.md).
 - **RF3**: `signoff sim signoff/gavotte.toml ring --corner ff -j 1` on dabfba8 with the ring
   bench run without device bypass (doc/notes/ring-bypass-ff.md).
+- **MS**: `signoff sim signoff/gavotte.toml model --corner tt` (three conditions) with the
+  model's charge and ring decks side by side; every figure equals run CA's, window_close_s
+  as in run CB (doc/notes/ci-time.md).
 - **A1**: `make acquire` at ss on the cells of run CA: the whole transistor MDLL from the
   logic's codes through ALIGN and acquisition (doc/notes/acquire.md).
 
@@ -134,7 +137,7 @@ described in the note it cites.
 | lock_corners | 1 | 1 | 1 | 1 | CA | met from the loop bench's start: its transistor runs start in lock after a settling run. From the logic's own codes at ss, 100 MHz, through ALIGN and acquisition on transistors (run A1) the MDLL locks in 0.130 µs, but 5 of 65 REF edges after ALIGN's release are not taken (acquire_windows, pending); not run at tt and ff |
 | dj_injected at the bench's preset trim code, 200 steps a cycle | ≤ 20 ps pk-pk | 4.79 | 19.62 | 5.19 | CB | met at the preset code (4.85 / 19.65 / 5.19 ps in run CA; the run with the step halved not made for runs CA and CB). The DJ after the chip's own calibration is not measured: the sign-sign trim finds no EARLY flip within two codes of the preset at any corner (loop_trim_flip, pending) |
 | power, loop locked at 800 MHz | ≤ 12 mW | 5.76 | | | CA | met (stretch 8 mW met) |
-| model_agreement (largest gap after a 100 ps step) | ≤ 20 % | 4.02 | 4.35 | 141.62 | CB | not met at ff (pending): after the step REF comes 113 ps after FB at the PFD and is not compared, so DN runs alone for 669 ps (doc/notes/pfd-late-ref-ff-self-hold.md) |
+| model_agreement (largest gap after a 100 ps step) | ≤ 20 % | 4.02 | 4.35 | 141.62 | CB | not met at ff (pending): after the step REF comes 113 ps after FB at the PFD and is not compared, so DN runs alone for 669 ps (doc/notes/pfd-late-ref-ff-self-hold.md). Read over 10 periods after the step at every corner, where the row compares 40: not yet the row as specified (pending) |
 | loop_gain_agreement (own row: fitted G, model against transistors) | ≤ 20 % | 17.42 | 4.82 | 46.41 | CA | not met at ff (pending), the same cause |
 | trim check: EARLY flip after the preset; codes to each end (own rows: a flip, ≥ 4 codes to each end) | | no flip; 19 / 12 | no flip; 14 / 17 | no flip; 26 / 5 | CA | no flip at any corner (pending: loop_trim_flip); the reach to each end met |
 | UP / DN width in lock, net charge a period | | 665.8 / 669.7 ps, -0.193 fC | 930.2 / 936.7 ps, -0.833 fC | 509.7 / 514.1 ps, -0.100 fC | CA | (R3-1; the held transistor run's last 8 periods, 4-11 periods after HOLD is released, while VC still moves toward lock) |
@@ -234,7 +237,7 @@ the hour. Run CA (dabfba8) had taken 162 minutes 32 s and 1060 CPU-minutes and f
 ring bench at ff met its time-out); run BB (be3786d, the kit's plain cell netlists) 65 minutes
 35 s and 460 CPU-minutes. The one commit after CB queues the crossings' rows after the inject
 rows (signoff/gavotte.toml) and was checked by `signoff validate` and `make test`, not by a
-whole CI run. Run CC (a clean clone of 6c5742d, which strengthened the delay line's stall keeper) failed on loop_trim_reach_high at ff; that cell change is reverted (doc/notes/div8-align-release-lost-edge.md, doc/notes/ci-time.md). The cost of each bench and each row's figure before and after the cuts are in
+whole CI run. Run CC (a clean clone of 6c5742d, which strengthened the delay line's stall keeper) failed on loop_trim_reach_high at ff; that cell change is reverted (doc/notes/div8-align-release-lost-edge.md, doc/notes/ci-time.md). The landing of 1d75463, the same cells and benches as CB's commit, did not finish within 7200 s; the model's charge and ring decks now run side by side, the inject bench three decks at a time and the flow at the loop's priority, which move no figure (run MS, doc/notes/ci-time.md). The cost of each bench and each row's figure before and after the cuts are in
 doc/notes/ci-time.md and ci-rows.md. The specification aims at 30 minutes (pending key ci-time). Other verbs: `make ring` (or pump, pumptran, deadzone,
 div, bias, outbuf, pfd, pfdearly, pumpstart, inject, model, logic) runs one bench at `CORNER`
 (default tt); `make flow` the logic through the stock OpenROAD flow; `make loop80` the loop bench

@@ -297,6 +297,48 @@ for the 38 minutes and about 190 CPU-minutes more than run CB is not traced: thi
 (the crossings' rows after the inject rows, commit 9ac9ae9) and in the keeper. The landing of
 commit cd11422, which has that queue, passed CI in 6864 s on the landing machine.
 
+**Session of 27 December: cuts that leave every figure as it was.** The landing of 1d75463,
+whose cells and benches are cd11422's (landed in 6864 s), did not finish within 7200 s. In run CC
+the spec check was busy on every core until its last minutes; the faults then took 716 s with
+most cores idle, the cp_mirror_quarter fault's model run (715 s) being the longest. Changes:
+- The model's charge deck in two decks side by side (model/characterise.py, CHARGE_DECKS): the
+  offsets' runs are independent, each from its own operating point, so splitting them moves no
+  figure. Scratch copies of run CC's charge deck at tt, split in three, printed every charge
+  and both widths to the same digits as the one deck. The ring points likewise in two decks
+  (RING_DECKS): scratch copies of run CC's ring deck at tt, split in two, gave the same PH0
+  periods at every point, to the 1 Hz printed. In the loop bench the same functions serve the
+  model comparison beside the transistor run. Run MS (`signoff sim signoff/gavotte.toml model
+  --corner tt` on this change, alone on the machine, its three conditions side by side) took
+  504 s and 40.6 CPU-minutes; its ring table, window, charges, filter and loop figures equal run
+  CA's at tt (bw_min 3.0316 MHz, bw_max 4.5145 MHz, lock time 0.0667 us); window_close_s reads
+  278.2 ps against 279.0 ps in run CA, from the flags decks' 10 ps step of f98fb0f, as in run
+  CB. In run MS the charge decks took 181 and 209 s where one deck took about 310 s alone (a
+  scratch run of one offset: 34 s); the ring decks 66 and 81 s.
+- The inject bench runs its reduced set three decks at a time (two before): its ff corner ran
+  last in run CC (96 to 133 minutes), with its two 800 MHz decks after the two 640 MHz ones.
+  The decks are independent, so no figure moves; one more deck (about 0.7 GB) at a time.
+- The flow runs at the loop's priority (nice -5, as root): in run CC its 7 CPU-minutes held
+  one of the sign-off's slots for 52 minutes beside the loop's decks.
+None of these cuts CPU; they shorten the chains that ran last (the faults' model run, the
+crossings' model runs, inject at ff) and free a slot. Whether CI lands within its 7200 s on
+the landing machine is read from the next landing, not here.
+
+Tried and not kept this session:
+- The loop's held and stepped transistor runs as one run (held to compared edge 20 for DJ,
+  the step at edge 21, eight edges after it, the response read against the held span's mean):
+  28 periods against 2 x 20, about 17 CPU-minutes less a corner, but one 28-period deck in the
+  loop's chain instead of two 20-period decks side by side; in run CC the loop at ff ran from
+  51 to 119 minutes, so the longer chain would have ended near the spec check's end. Stopped
+  before its validation runs ended (runs loop_* on that tree, killed); no figure from it.
+- The deadzone deck's held pump (for Icp) removed from the chain's eleven runs: a scratch copy
+  of run CC's deck at tt without it took 446 s against 744 s with it (runs dz/v2 and dz/run,
+  alone), every charge within 0.16 aC of run CC's, but gain_ratio moved from 0.854 to 0.870
+  (with run CC's Icp, 29.33 uA) as the chain's time grid changed. Taking the held pump
+  out between runs needs a .if on a parameter, and any .if in the deck made ngspice evaluate
+  the kit's parameters before the files that define them (45 "Undefined parameter" errors,
+  scratch decks p_if, p_sub); not taken. reltol 1e-5 in place of 1e-6 took 684 s and moved
+  gain_ratio to 0.879 and zero_ps to 1.88 ps (1.94 ps; run dz/v1): not taken.
+
 ## History
 
 - Run V: `.ci/run` on a clean clone of commit 63d8aec, seven simulations at a time on the swap
