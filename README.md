@@ -103,6 +103,9 @@ of CI runs is in doc/notes/ci-time.md):
   ss, -40 °C and at ff, 105 °C, 1.71 V (doc/notes/div8-window-after-natural-edge-ss.md).
 - **RF3**: `signoff sim signoff/gavotte.toml ring --corner ff -j 1` on dabfba8 with the ring
   bench run without device bypass (doc/notes/ring-bypass-ff.md).
+- **CD**: `.ci/run` on a clean clone of commit 1055ecf beside ../shared (HOME unset, 8 cores):
+  CB's cells and benches with the model's decks side by side; the table's 56 figures that name
+  a row of its values.csv equal it at the printed digits.
 - **MS**: `signoff sim signoff/gavotte.toml model --corner tt` (three conditions) with the
   model's charge and ring decks side by side; every figure equals run CA's, window_close_s
   as in run CB (doc/notes/ci-time.md).
@@ -230,10 +233,11 @@ result, not a failed command: `make` exits non-zero only when the run itself cou
 signoff/gavotte.toml with signoff/pump.toml beside it, and prints `signoff/pending` and the run's
 CPU time. The two together start no more simulations than the machine has cores (one slot for
 the pump's configuration, at most eight for the other, one for each 2.5 GB available). It needs no swap file. Run
-CB, the last one that passed (a clean clone of commit f98fb0f beside ../shared, HOME unset, 8 cores),
-started at 15:58:21 UTC on 26 December and ended at 17:45:35 (107 minutes 14 s: spec check
-5968 s, faults 448 s), peaked at 14 777 MB and used 773 CPU-minutes; it passed, but it is over
-the hour. Run CA (dabfba8) had taken 162 minutes 32 s and 1060 CPU-minutes and failed (the
+CD, the last one that passed (a clean clone of commit 1055ecf beside ../shared, HOME unset, 8 cores),
+started at 03:12:58 UTC on 27 December and ended at 04:57:59 (105 minutes 1 s: spec check
+5889 s, faults 394 s), peaked at 14 031 MB and used 778 CPU-minutes, with the table's 56
+figures that name a row of its values.csv as printed here; it passed, but it is over the hour. Run CB (f98fb0f) had taken 107 minutes
+14 s and 773 CPU-minutes. Run CA (dabfba8) had taken 162 minutes 32 s and 1060 CPU-minutes and failed (the
 ring bench at ff met its time-out); run BB (be3786d, the kit's plain cell netlists) 65 minutes
 35 s and 460 CPU-minutes. The one commit after CB queues the crossings' rows after the inject
 rows (signoff/gavotte.toml) and was checked by `signoff validate` and `make test`, not by a

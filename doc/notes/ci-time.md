@@ -86,6 +86,7 @@ machine's 23.5 GB of RAM only), each alone on the machine:
 | BB | be3786d (the crossings' rows, the bias and PFD of the crossings, the mirror fault on bandwidth_min, the model's five-level ring table) | 14:28:56 - 15:34:31 (25 December) | 65 min 35 s | 3462 s | 461 s | 441 s, beside | 17 821 MB | 457 min |
 | CA | dabfba8 (the kit's cells as laid out; failed) | 07:00:33 - 09:43:05 (26 December) | 162 min 32 s | 8111 s | 1613 s | 768 s spec, 774 s DRC, beside | 14 710 MB | 1060 min |
 | CB | f98fb0f (CA's cells; the cuts of the afternoon session, below) | 15:58:21 - 17:45:35 (26 December) | 107 min 14 s | 5968 s | 448 s | 623 s spec, 429 s DRC, beside | 14 777 MB | 773 min |
+| CD | 1055ecf (CB's cells and benches; the model's charge and ring decks side by side, inject three decks at a time, the flow at nice -5) | 03:12:58 - 04:57:59 (27 December) | 105 min 1 s | 5889 s | 394 s | beside | 14 031 MB | 778 min |
 
 Peak used memory is .ci/run's own sampler (total less available, every 5 s); a 10 s sampler
 beside run AA read its peak, 14.5 GB, 14 minutes in, with the three model corners, three div
@@ -320,8 +321,20 @@ most cores idle, the cp_mirror_quarter fault's model run (715 s) being the longe
 - The flow runs at the loop's priority (nice -5, as root): in run CC its 7 CPU-minutes held
   one of the sign-off's slots for 52 minutes beside the loop's decks.
 None of these cuts CPU; they shorten the chains that ran last (the faults' model run, the
-crossings' model runs, inject at ff) and free a slot. Whether CI lands within its 7200 s on
-the landing machine is read from the next landing, not here.
+crossings' model runs, inject at ff) and free a slot. Run CD (`.ci/run` on a clean clone of
+1055ecf beside ../shared, HOME unset, alone on the machine) passed in 105 minutes 1 s (spec
+check 5889 s, faults 394 s, peak 14 031 MB) with 778 CPU-minutes (user) and 6 (system), and
+each of the README table's 56 figures that name a row of its values.csv equal, at the
+printed digits, to the table's (runs CA and CB; dj_injected 4.794 /
+19.624 / 5.191 ps, model_agreement 4.02 / 4.35 / 141.62 %, loop_gain_agreement 17.42 / 4.82 /
+46.41 %, loop_trim_reach_high 12 / 17 / 5, dead_zone 0.854 / 0.850 / 0.841). Its benches ran
+earlier than in run CC (the ring's corners ended at 17-21 minutes against 26-32, the loop's
+started at 21, 24 and 30 against 32, 39 and 51, the flow took 18 minutes against 52, inject
+ran from 40-54 to 79-83 minutes); the ring bench did not change, so part of that is the host.
+At 778 CPU-minutes on 8 cores the run was busy on 93 % of its core-minutes: the wall follows
+the CPU, and a run within the hour needs the CPU cut by about 45 %. The landing machine took
+1.07 times run AA's time and 6864 s for CB's commit; at that ratio run CD's work needs about
+6740 s there, inside the 7200 s only by the margin the landing of 1d75463 did not have.
 
 Tried and not kept this session:
 - The loop's held and stepped transistor runs as one run (held to compared edge 20 for DJ,
