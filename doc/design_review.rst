@@ -48,7 +48,7 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
        PH6; self-correcting counter.
      - inject bench, ALIGN scenario: ALIGN released from counter states across the REF period (align_release);
        the whole sweep is ``make sweeps``.
-     - not met (pending): align_release 3 of 6 at ss, 0 at tt and ff (run CA); the stall keeper raises PH4 after AL's release (note div8-align-release-lost-edge); a stronger keeper met the row but moved the loop's trim at ff (run CC), not kept; the whole sweep not run
+     - not met (pending): align_release 3 of 6 at ss, 0 at tt and ff (run CA); the stall keeper raises PH4 after AL's release (note div8-align-release-lost-edge); a stronger keeper met the row but moved the loop's trim at ff (run CC) through the loop bench's high hold level, not kept; the whole sweep not run
    * - DR-3
      - The late side of the window had no self-correction and the model no phase state; a
        +90° start ran as a type-II loop with no zero.

@@ -44,5 +44,34 @@ injected edge, where SEL has fallen and SELB not yet risen, which is stronger at
 row that the cells meet, so the keeper stays at L 1 and align_release stays in signoff/pending.
 Two attempts recorded.
 
+**The trim move at ff, traced** (runs CA, CC and CD, the loop bench's logs and hold-level decks
+at ff). The trim deck runs PFD, pump and filter alone, so the keeper reached it only through the
+ICP code. In the loop's deck at the high hold level (band 15, HOLD high, VC started at 1.06 V),
+VC held at 1.056 V with the keeper's pfets at L 0.35 (run CC), but fell to 0.979 V by
+the read's start at 10 ns and to 0.954 V by its end on the present cells (runs CA and CD; the
+low and middle levels, and every level at tt and ss, held within 2 mV). The band read 929.9 MHz
+at 1.056 V in run CC against 885.6 MHz at 0.959 V in run CD, the count spread between the hold
+levels 27 against 24, so ICP came out 2 against 3, and the trim deck at ICP 2 put its preset at
+11 (charge -0.061 fC at +8) where ICP 3 puts it at 8 (+0.010 fC). What pulls VC down at the
+high level on the present cells is not traced. So loop_trim_reach_high at ff (5, met) rests on
+an ICP read from a high level that did not hold; with the level held (run CC) it reads 2.
+
+**Third look, not in the cells** (scratch copies of the ALIGN deck at ss above, and runs b/*:
+`signoff sim ... inject --corner ss`, the same `--at temp=-40`, and `... loop --corner ff`, on a
+work tree whose keeper nfets are at L 2.5, so that m falls as slowly as mn rises):
+- scratch deck, present keeper (kp/p): SEL never rises for the REF edge at 42.08 ns, as above;
+  the keeper's pfets at W 1.05 (kp/a): SEL rises at 37.56 ns and the edge is injected (m rises
+  at 42.44 ns), as with L 0.35; the nfets at L 2.5 (kp/b): PH6 still rises (40.18 ns) before
+  PH4 (41.53 ns), but SEL rises at 41.70 ns and the edge is injected (m at 42.42 ns).
+- b/inj_ss: align_release 1 of 6; every edge after the releases is injected, and the one miss is
+  the 800 MHz release at 0.85 Tref, whose AL falls 20.25 ns after ALIGN, over the bench's two
+  periods (20.16 ns on the present cells, run CD, which also miss its edge). The offset rows as
+  in run CD (offset_edges 1, offset_late_pump 1317.8 ps).
+- b/inj_sscold (ss, -40 C): align_release 3 of 6, each "0 SEL rises", as on the present cells
+  (run base/inj_sscold): the slower nfets do not help when cold.
+- b/loop_ff: ICP 3 and the trim preset 8, as in run CD (the high hold level's VC as there).
+A keeper that raises mn as fast as L 0.35 did is what took the edge at both ss conditions; the
+loop's trim move with it came from the hold-level read, not from the window or the injection.
+
 All figures are from the schematic delay line, select counter and PFD, with the kit's cells as
 laid out and the drawn pump's extraction.
