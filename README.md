@@ -241,7 +241,7 @@ figures that name a row of its values.csv as printed here; it passed, but it is 
 ring bench at ff met its time-out); run BB (be3786d, the kit's plain cell netlists) 65 minutes
 35 s and 460 CPU-minutes. The one commit after CB queues the crossings' rows after the inject
 rows (signoff/gavotte.toml) and was checked by `signoff validate` and `make test`, not by a
-whole CI run. Run CC (a clean clone of 6c5742d, which strengthened the delay line's stall keeper) failed on loop_trim_reach_high at ff; that cell change is reverted (doc/notes/div8-align-release-lost-edge.md, doc/notes/ci-time.md). The move is traced to the loop bench's deck at the high hold level at ff, which held VC with that keeper and lets it sag to 0.954 V on the present cells, so ICP reads 3 there, not 2 (pending row loop-hold-level-ff). The landing of 1d75463, the same cells and benches as CB's commit, did not finish within 7200 s; the model's charge and ring decks now run side by side, the inject bench three decks at a time and the flow at the loop's priority, which move no figure (run MS, doc/notes/ci-time.md). The cost of each bench and each row's figure before and after the cuts are in
+whole CI run. Run CC (a clean clone of 6c5742d, which strengthened the delay line's stall keeper) failed on loop_trim_reach_high at ff; that cell change is reverted (doc/notes/div8-align-release-lost-edge.md, doc/notes/ci-time.md). The move is traced to the loop bench's deck at the high hold level at ff, where the PFD's DN output, high from the operating point on the present cells (review finding R6-2a), lets VC sag to 0.954 V, so ICP reads 3 there, not 2 (pending row loop-hold-level-ff). The landing of 1d75463, the same cells and benches as CB's commit, did not finish within 7200 s; the model's charge and ring decks now run side by side, the inject bench three decks at a time and the flow at the loop's priority, which move no figure (run MS, doc/notes/ci-time.md). The cost of each bench and each row's figure before and after the cuts are in
 doc/notes/ci-time.md and ci-rows.md. The specification aims at 30 minutes (pending key ci-time). Other verbs: `make ring` (or pump, pumptran, deadzone,
 div, bias, outbuf, pfd, pfdearly, pumpstart, inject, model, logic) runs one bench at `CORNER`
 (default tt); `make flow` the logic through the stock OpenROAD flow; `make loop80` the loop bench

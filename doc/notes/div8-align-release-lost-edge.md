@@ -52,9 +52,14 @@ the read's start at 10 ns and to 0.954 V by its end on the present cells (runs C
 low and middle levels, and every level at tt and ss, held within 2 mV). The band read 929.9 MHz
 at 1.056 V in run CC against 885.6 MHz at 0.959 V in run CD, the count spread between the hold
 levels 27 against 24, so ICP came out 2 against 3, and the trim deck at ICP 2 put its preset at
-11 (charge -0.061 fC at +8) where ICP 3 puts it at 8 (+0.010 fC). What pulls VC down at the
-high level on the present cells is not traced. So loop_trim_reach_high at ff (5, met) rests on
-an ICP read from a high level that did not hold; with the level held (run CC) it reads 2.
+11 (charge -0.061 fC at +8) where ICP 3 puts it at 8 (+0.010 fC). What pulls VC down there is the PFD: in a copy of run CD's deck run from t = 0 and probed
+(run hl/h), DN is high at the operating point and stays high for the whole 32 ns, because WIN
+never rises with INJ low and no comparison resets the detector; the pump's DN current holds VCP
+at 0.953 V against the hold buffer (VHOLD 1.055 V). That is the power-up state of review finding
+R6-2a. With run CC's keeper VC held at 1.056 V, so DN cannot have stayed high there (that
+operating point was not probed). So loop_trim_reach_high at ff (5, met) rests on
+an ICP read from a high level that did not hold; with the level held (run CC) it reads 2, and it
+will read 2 once R6-2a is mended, with or without a new keeper.
 
 **Third look, not in the cells** (scratch copies of the ALIGN deck at ss above, and runs b/*:
 `signoff sim ... inject --corner ss`, the same `--at temp=-40`, and `... loop --corner ff`, on a
@@ -71,7 +76,8 @@ work tree whose keeper nfets are at L 2.5, so that m falls as slowly as mn rises
   (run base/inj_sscold): the slower nfets do not help when cold.
 - b/loop_ff: ICP 3 and the trim preset 8, as in run CD (the high hold level's VC as there).
 A keeper that raises mn as fast as L 0.35 did is what took the edge at both ss conditions; the
-loop's trim move with it came from the hold-level read, not from the window or the injection.
+loop's trim move with it came from the hold-level read (the PFD's power-up state), not from the
+window or the injection.
 
 All figures are from the schematic delay line, select counter and PFD, with the kit's cells as
 laid out and the drawn pump's extraction.
