@@ -58,8 +58,9 @@ never rises with INJ low and no comparison resets the detector; the pump's DN cu
 at 0.953 V against the hold buffer (VHOLD 1.055 V). That is the power-up state of review finding
 R6-2a. With run CC's keeper VC held at 1.056 V, so DN cannot have stayed high there (that
 operating point was not probed). So loop_trim_reach_high at ff (5, met) rests on
-an ICP read from a high level that did not hold; with the level held (run CC) it reads 2, and it
-will read 2 once R6-2a is mended, with or without a new keeper.
+an ICP read from a high level that did not hold; with the level held (run CC) it read 2. A mend of
+R6-2a that leaves DN low there is expected to give run CC's read, with or without a new keeper
+(not run).
 
 **Third look, not in the cells** (scratch copies of the ALIGN deck at ss above, and runs b/*:
 `signoff sim ... inject --corner ss`, the same `--at temp=-40`, and `... loop --corner ff`, on a
