@@ -124,6 +124,12 @@ def side_by_side(*calls):
     return [f.result() for f in futures]
 
 
+def _interleaved(items, n):
+    """items dealt into at most n non-empty groups, every n-th item in turn, for decks that
+    run side by side."""
+    return [g for g in (items[j::n] for j in range(n)) if g]
+
+
 def _bits(code, width):
     return [(code >> k) & 1 for k in reversed(range(width))]
 
@@ -355,8 +361,7 @@ def ring_points(corner, points, guesses_hz, name="ring", slack=0.3):
     Each run is long enough for five PH0 rises at (1 - slack) of its guess, so a guess off by
     less than that needs no second run. The first two rises are dropped and the next two
     periods timed."""
-    indexed = list(enumerate(zip(points, guesses_hz)))
-    groups = [g for g in (indexed[j::RING_DECKS] for j in range(RING_DECKS)) if g]
+    groups = _interleaved(list(enumerate(zip(points, guesses_hz))), RING_DECKS)
     side_by_side(*[(_ring_runs, corner, group, f"{name}{j}" if len(groups) > 1 else name, name,
                     slack) for j, group in enumerate(groups)])
     vdd = corner.vdd
@@ -592,8 +597,7 @@ Vg g 0 0
     # The offsets' runs are independent (each from its own operating point, on its own time
     # grid), so they run in CHARGE_DECKS decks side by side, interleaved, with the same charges
     # and widths as in one deck: the charge deck was the longest of the model bench's chain.
-    groups = [list(enumerate(offsets_s))[j::CHARGE_DECKS] for j in range(CHARGE_DECKS)]
-    groups = [g for g in groups if g]
+    groups = _interleaved(list(enumerate(offsets_s)), CHARGE_DECKS)
     texts = side_by_side(*[(_charge_runs, corner, circuit, group, window, capped, t_fb,
                             f"charge{j}") for j, group in enumerate(groups)])
     text = "\n".join(texts)
