@@ -107,8 +107,9 @@ of CI runs is in doc/notes/ci-time.md):
   CB's cells and benches with the model's decks side by side; the table's 56 figures that name
   a row of its values.csv equal it at the printed digits.
 - **MS**: `signoff sim signoff/gavotte.toml model --corner tt` (three conditions) with the
-  model's charge and ring decks side by side; every figure equals run CA's, window_close_s
-  as in run CB (doc/notes/ci-time.md).
+  model's charge and ring decks side by side; at tt its parameter file and printed figures
+  equal run CA's except window_close_s, as in run CB (the flags decks' step); its two crossing
+  conditions were not compared (doc/notes/ci-time.md).
 - **A1**: `make acquire` at ss on the cells of run CA: the whole transistor MDLL from the
   logic's codes through ALIGN and acquisition (doc/notes/acquire.md).
 
