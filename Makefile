@@ -16,6 +16,11 @@
 #   make behavioural   the behavioural loop deck (judged by no row)
 #   make flow     the logic through the stock OpenROAD flow into build/flow, with its figures
 SHELL := /bin/bash
+# Magic (the pump's extraction) segfaults with HOME unset; an empty folder serves
+# (doc/notes/ci-magic-home.md)
+ifndef HOME
+export HOME := $(shell mktemp -d)
+endif
 PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/gavotte.toml
