@@ -12,6 +12,6 @@ It starts normally with HOME set to an empty folder or to an empty string (runs 
 **Fix.** `.ci/run` sets HOME to a new empty folder when it is unset. The next run, on a clean
 clone with HOME unset, extracted the pump within its first minute.
 
-**Again, for `make`.** `make` on a fresh clone with HOME unset (27 December, commit a569f7a, run
+**Again, for `make`.** `make` on a fresh clone with HOME unset (27 December, commit fe2bc60, run
 mk1) failed the same way: every loop row read no value, "magic exited with -11". The
 Makefile now sets HOME to a new empty folder when it is unset, for every verb.
