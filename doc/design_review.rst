@@ -357,7 +357,8 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
      - Hold the detector in reset while INJ is low or HOLD is high (a port from the logic).
      - the pump's start-up bench with each detector flop forced set at power-up, at each HLEV,
        VCP within 10 mV of VHOLD.
-     - open (pending key review-R6)
+     - open (pending key review-R6); seen in the loop bench's high-hold-level deck at ff, DN set
+       from the operating point, VC 0.954 V (run hl/h, pending key loop-hold-level-ff)
    * - KC-1
      - At ss the kit's cells as laid out made W settle after PH4, so the window opened after
        the natural edge.

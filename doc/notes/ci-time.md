@@ -327,7 +327,8 @@ check 5889 s, faults 394 s, peak 14 031 MB) with 778 CPU-minutes (user) and 6 (s
 each of the README table's 56 figures that name a row of its values.csv equal, at the
 printed digits, to the table's (runs CA and CB; dj_injected 4.794 /
 19.624 / 5.191 ps, model_agreement 4.02 / 4.35 / 141.62 %, loop_gain_agreement 17.42 / 4.82 /
-46.41 %, loop_trim_reach_high 12 / 17 / 5, dead_zone 0.854 / 0.850 / 0.841). Its benches ran
+46.41 %, loop_trim_reach_high 12 / 17 / 5, dead_zone 0.854 / 0.850 / 0.841; the schematic
+blocks with the kit's cells as laid out and the extracted pump, the model's rows from the model). Its benches ran
 earlier than in run CC (the ring's corners ended at 17-21 minutes against 26-32, the loop's
 started at 21, 24 and 30 against 32, 39 and 51, the flow took 18 minutes against 52, inject
 ran from 40-54 to 79-83 minutes); the ring bench did not change, so part of that is the host.
