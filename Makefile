@@ -33,7 +33,7 @@ BENCHES := ring pump pumptran deadzone div bias outbuf pfd pfdearly pumpstart in
 MAIN_OUT := build/main/loop_$(CORNER)
 all: setup layout
 	@mkdir -p build/main; rm -rf $(MAIN_OUT)
-	@echo "== loop bench at $(CORNER), about 17 minutes at tt on 8 cores (run folder $(MAIN_OUT))"
+	@echo "== loop bench at $(CORNER), about 47 minutes at tt on 8 cores, run mk2 (run folder $(MAIN_OUT))"
 	@signoff sim $(CONFIG) loop --corner $(CORNER) --out $(MAIN_OUT) 2>&1 | tee $(MAIN_OUT).log; \
 	status=$${PIPESTATUS[0]}; \
 	judged=$$(grep -c '^row ' $(MAIN_OUT).log); \

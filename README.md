@@ -228,7 +228,7 @@ buffer settling outside ±1 mV at tt and ss.
 
 `make` prints every figure of the loop bench and then the rows it missed. A missed row is a
 result, not a failed command: `make` exits non-zero only when the run itself could not complete
-(signoff judged no row, or a row read no value). At tt it takes about 17 minutes on 8 cores.
+(signoff judged no row, or a row read no value). At tt it took 46 minutes 44 s and 107 CPU-minutes on 8 cores, alone on the machine (run mk2: `make` on a fresh clone of 8dc7531 with HOME unset; its figures equal run CD's at tt).
 
 `.ci/run` installs what it uses, calls `make test`, then draws the pump and runs `signoff run` on
 signoff/gavotte.toml with signoff/pump.toml beside it, and prints `signoff/pending` and the run's
