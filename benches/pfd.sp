@@ -1,8 +1,9 @@
 pfd bench: WIDE toggles, pulse widths, reset delay, a slipped window, a late REF and the window's close
-* One PFD runs four cases in turn, each in its own time slot; times below are within the slot.
+* One PFD runs five cases in turn, each in its own time slot; times below are within the slot.
 * Case W (slot at 0 ns): five comparisons at 3, 13, 23, 33 and 43 ns (100 MHz), WIN high from
 * 500 ps before the FB edge to 700 ps after it (FBO*WIN 0.7 ns). Case L (slot at 50 ns): a slip.
-* Case D (slot at 90 ns): a late REF. Case T (slot at 120 ns): the window's close.
+* Case D (slot at 90 ns): a late REF. Case T (slot at 120 ns): the window's close. Case S (slot
+* at 140 ns): REF late within the window.
 * The detector and DONE are cleared while the stretched window is low, EARLY's hold flops by a
 * pulse after its fall, and every slot starts at least 5 ns after the last window closed, so each
 * case starts from the same idle state as from power-up. EARLY's and WIDE's flops carry their level over; the figures read
@@ -48,6 +49,16 @@ pfd bench: WIDE toggles, pulse widths, reset delay, a slipped window, a late REF
 *                     50 %; positive: the comparison ended by its own reset
 *   loop_rstb_after_win_ps  case T, lock timing: RSTB's fall after WIN's fall
 *   loop_rstb_after_q_ps    the same RSTB fall after the later detector output's rise
+* Case S (late in the window): five comparisons 10 ns apart with WIN at the counter's lock timing
+* for a late REF (the same win_a and win_b as case D) and REF late by 0, 1/4, 1/2, 3/4 and all of
+* win_b - 10 ps, so the last REF edge crosses half-supply 10 ps before WIN falls.
+*   late_win_lost     windows of case S without exactly one UP pulse (0: every REF edge that
+*                     arrives while WIN is high is compared)
+*   late_win_charge_dev_ps  the pump's charge in each window of case S against REF's lateness:
+*                     the largest departure of the five from their least-squares line, in ps of
+*                     lateness at that line's slope (near 0: the charge follows the lateness up
+*                     to WIN's fall)
+*   late_win_q0_fc ... late_win_q4_fc  those five charges (fC, into the held pump output)
 *   slip_up_pulses    UP pulses that begin in window 2 (1: the slip's own; the restarting edge
 *                     must give none)
 *   slip_dn_pulses    DN pulses that begin in window 2 (1: the reset's overlap only)
@@ -101,9 +112,23 @@ VRD rds rls PWL(0 0 3.95n 0 4.05n {vdd} 8.95n {vdd} 9.05n 0 15.45n 0 15.55n {vdd
 BWD wds wls V = {vdd} * (winp(time - 92.95n, v(wa)*1p, v(wb)*1p) + winp(time - 102.95n, v(wa)*1p, v(wb)*1p))
 
 * case T, close: zero offset (REF and FB alike), WIN falling 300 ps after FB, then the lock timing
-VFT fs fds PWL(0 0 2.95n 0 3.05n {vdd} 7.95n {vdd} 8.05n 0 12.95n 0 13.05n {vdd} 17.95n {vdd} 18.05n 0) td=120n
-VRT rs rds PWL(0 0 2.95n 0 3.05n {vdd} 7.95n {vdd} 8.05n 0 12.95n 0 13.05n {vdd} 17.95n {vdd} 18.05n 0) td=120n
-BWT ws wds V = {vdd} * (winp(time - 122.95n, v(wa)*1p, 300p) + winp(time - 132.95n, v(wa)*1p, v(wb)*1p))
+VFT fts fds PWL(0 0 2.95n 0 3.05n {vdd} 7.95n {vdd} 8.05n 0 12.95n 0 13.05n {vdd} 17.95n {vdd} 18.05n 0) td=120n
+VRT rts rds PWL(0 0 2.95n 0 3.05n {vdd} 7.95n {vdd} 8.05n 0 12.95n 0 13.05n {vdd} 17.95n {vdd} 18.05n 0) td=120n
+BWT wts wds V = {vdd} * (winp(time - 122.95n, v(wa)*1p, 300p) + winp(time - 132.95n, v(wa)*1p, v(wb)*1p))
+
+* case S, late in the window: FB's natural edge at 143 ns + 10 ns k, REF late by k/4 of
+* (win_b - 10 ps), k = 0 ... 4, WIN at the lock timing. REF is a B source (its edges follow win_b),
+* 5 ns high from its 50 % crossing.
+.func edgep(x) {min(1, max(0, (x + 50p)/100p)) * min(1, max(0, (5n + 50p - x)/100p))}
+VFS fs fts PWL(0 0 2.95n 0 3.05n {vdd} 7.95n {vdd} 8.05n 0 12.95n 0 13.05n {vdd} 17.95n {vdd} 18.05n 0
++ 22.95n 0 23.05n {vdd} 27.95n {vdd} 28.05n 0 32.95n 0 33.05n {vdd} 37.95n {vdd} 38.05n 0
++ 42.95n 0 43.05n {vdd} 47.95n {vdd} 48.05n 0) td=140n
+BRS rs rts V = {vdd} * (edgep(time - 143n) + edgep(time - 153n - 0.25p*(v(wb) - 10))
++ + edgep(time - 163n - 0.5p*(v(wb) - 10)) + edgep(time - 173n - 0.75p*(v(wb) - 10))
++ + edgep(time - 183n - 1p*(v(wb) - 10)))
+BWS ws wts V = {vdd} * (winp(time - 142.95n, v(wa)*1p, v(wb)*1p) + winp(time - 152.95n, v(wa)*1p, v(wb)*1p)
++ + winp(time - 162.95n, v(wa)*1p, v(wb)*1p) + winp(time - 172.95n, v(wa)*1p, v(wb)*1p)
++ + winp(time - 182.95n, v(wa)*1p, v(wb)*1p))
 
 * PFD and its pump
 RR rs ref 50
@@ -119,14 +144,14 @@ VO vcp 0 0.85
 CLE early 0 2f
 CLW wide 0 2f
 
-.save v(vdd) v(win) v(early) v(wide) v(up) v(upb) v(dn) v(dnb) v(xp.uq) v(xp.dq) v(xp.rstb)
+.save i(vo) v(wb) v(vdd) v(win) v(early) v(wide) v(up) v(upb) v(dn) v(dnb) v(xp.uq) v(xp.dq) v(xp.rstb)
 + v(xp.refg) v(xp.wsd) v(xp.rd2)
 * Steps of at most 20 ps between edges; the sources' corners put breakpoints at every edge and
 * the truncation-error control takes small steps through each transition. One copy with the
 * cases in turn takes the steps of each case alone, where copies side by side each took the
 * steps of all (and about 0.7 GB of memory a copy of PFD and pump).
 .options klu
-.tran 1p 140n 0 20p
+.tran 1p 190n 0 20p
 
 .control
 set num_threads=1
@@ -290,5 +315,49 @@ let lrw = (tlr - tlw) * 1e12
 let lrq = (tlr - tlq) * 1e12
 echo "loop_rstb_after_win_ps = $&lrw"
 echo "loop_rstb_after_q_ps = $&lrq"
+
+* case S: one UP pulse in each window, and the pump's charge there against REF's lateness
+meas tran wbs find v(wb) at=1n
+let lst = 0
+let dsk = vector(5)
+let qsk = vector(5)
+let ks = 0
+while ks < 5
+  let t0 = 142n + 10n*ks
+  let ins = (tc gt t0) * (tc lt (t0 + 7n))
+  let nsu = mean(ru * ins) * (np-1)
+  if abs(nsu - 1) gt 0.5
+    let lst = lst + 1
+  end
+  let t1 = t0 + 7n
+  meas tran qs integ i(vo) from=$&t0 to=$&t1
+  let qsk[ks] = qs
+  let dsk[ks] = 0.25 * ks * (wbs - 10)
+  let ks = ks + 1
+end
+echo "late_win_lost = $&lst"
+let dm = mean(dsk)
+let qm = mean(qsk)
+let gs = mean((dsk - dm) * (qsk - qm)) / mean((dsk - dm) * (dsk - dm))
+let dev = 0
+let ks = 0
+while ks < 5
+  let dk = abs((qsk[ks] - qm) / gs - (dsk[ks] - dm))
+  if dk gt dev
+    let dev = dk
+  end
+  let ks = ks + 1
+end
+echo "late_win_charge_dev_ps = $&dev"
+let qs0 = qsk[0] * 1e15
+let qs1 = qsk[1] * 1e15
+let qs2 = qsk[2] * 1e15
+let qs3 = qsk[3] * 1e15
+let qs4 = qsk[4] * 1e15
+echo "late_win_q0_fc = $&qs0"
+echo "late_win_q1_fc = $&qs1"
+echo "late_win_q2_fc = $&qs2"
+echo "late_win_q3_fc = $&qs3"
+echo "late_win_q4_fc = $&qs4"
 .endc
 .end

@@ -13,15 +13,18 @@
 * the REF flop: UP from the window's opening to FB's natural edge, about a, REF early.
 * The reset is the AND of both outputs through a delay chain (the flops need a reset pulse long
 * enough for the pump's switches to turn fully on: no dead zone), ORed with a window term. WIN's
-* fall reaches the reset only through a two-stage stretcher (WSD), later than a comparison
-* whose later edge passed the window gate takes to end by its own reset, so the window never cuts
-* a comparison short (third review, R3-1). The window term holds the reset from the stretched
-* fall for one clkdlybuf4s50 only and then releases it, so the flops wait out of reset through the
-* rest of the period and WIN gates only their clocks. A comparison that lost an edge (a late REF,
-* arriving after WIN fell) ends at the stretched fall, so its pulse is bounded by b and the
-* stretch, however late the edge. After a comparison's reset a flop (DONE) holds the reset until
-* the stretched window falls, so the REF edge that restarts a stalled ring in the same window is
-* blanked: each period one REF edge is paired with the FB edge it belongs to (DR-3).
+* fall reaches the reset only through a two-stage stretcher (WSD), later than a comparison at the
+* lock timing takes to end by its own reset, so in lock the window never cuts a comparison short
+* (third review, R3-1). A REF that comes late, near WIN's fall, is ended by the window term
+* together with FB's pulse, so the two pulses' difference still follows the lateness (the pfd
+* bench's case S; at tt the last window's stretched fall came 104 ps before its own reset, scratch
+* run w4tt). The window term holds the reset from the stretched fall for one clkdlybuf4s50 only and
+* then releases it, so the flops wait out of reset through the rest of the period and WIN gates
+* only their clocks. A comparison that lost an edge (a late REF, arriving after the input gates'
+* window term fell, shortly after WIN) ends at the stretched fall, so its pulse is bounded by b
+* and the stretch, however late the edge. After a comparison's reset a flop (DONE) holds the reset
+* until the stretched window falls, so the REF edge that restarts a stalled ring in the same
+* window is blanked: each period one REF edge is paired with the FB edge it belongs to (DR-3).
 * Polarity: REFO rising before FBO (within WIN) gives UP (ring slow, VC up); FBO first gives DN.
 *
 * Outputs: each flop output is buffered to a strong node, then split as in Figure 2.5 of "Design
@@ -55,22 +58,34 @@
 .subckt pfd REFO FBO WIN UP UPB DN DNB EARLY WIDE VDD VSS
 
 * ---------------- input gating -------------------------------------------------------------
-* Both inputs gated by the same window (WIND): the same cell and pins for each, so REF and FB
-* see the same gate delay and the same load. Each gate holds its own output while its input is
-* high (REFG = REFO & (WIND | REFG), an o21a_1 fed back), so an edge that passed before WIND
-* fell makes a whole clock pulse: at ff a plain AND's pulse, cut by WIN's fall 100 ps after the
-* edge, is too short to clock the flop. The flops leave reset a period before
-* the window opens, so WIND can follow WIN closely, which it must: at ss, -40 C the counter opens
-* WIN only 103 ps before FBO, and a WIND two gates behind WIN rose after FBO there (note
-* "PFD: window gate and reset release at the slow corners").
+* Both inputs gated by the same window (WIND): the same cell and pins for each, so REF and FB see
+* the same gate delay and the same load. Each gate holds its own output while its input is high,
+* so an edge that passed the window makes a whole clock pulse (a plain AND's pulse, cut by WIN's
+* fall 100 ps after the edge, is too short to clock the flop at ff). The hold takes effect only
+* once the gate's output has risen, so the window's term stays on past WIN's fall by a copy of
+* WIN whose fall is delayed (WGD): REFG = REFO & (WIND | WGD | REFG), an o31a_1 fed back. WIND
+* opens the gate (WGD rises an or2 later), WGD keeps it open for the gate's own delay after WIN
+* falls, so a REF edge
+* that comes while WIN is high is compared up to WIN's fall at every corner (run pfd, case S). The
+* flops leave reset a period before the window opens, so WIND can follow WIN closely, which it
+* must: at ss, -40 C the counter opens WIN only 103 ps before FBO, and a WIND two gates behind WIN
+* rose after FBO there (note "PFD: window gate and reset release at the slow corners").
 * Always-on transmission gate, N 1.5 / P 3.0: 15-27 ps of lag into the two gates' window pins (scratch
 * runs), so a slipped window's UP stays under a (WIN straight on the gates: slip_net_ps 300.0 at
 * ff, run p/pfd_ff), while REF leading by 40 ps still comes after WIND at ss, -40 C.
-* The gate also sets the least b the detector needs: FB must pass the gate before WIND falls.
+* The gate also sets the least b the detector needs: FB must pass the gate before its window term
+* falls.
 XMGWN WIN VDD WIND VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=4.16 ps=4.16
 XMGWP WIN VSS WIND VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 nf=1 ad=0.87 as=0.87 pd=7.16 ps=7.16
-XGF WIND FBG FBO VSS VSS VDD VDD FBG sky130_fd_sc_hd__o21a_1
-XGR WIND REFG REFO VSS VSS VDD VDD REFG sky130_fd_sc_hd__o21a_1
+XGF WIND FBG WGD FBO VSS VSS VDD VDD FBG sky130_fd_sc_hd__o31a_1
+XGR WIND REFG WGD REFO VSS VSS VDD VDD REFG sky130_fd_sc_hd__o31a_1
+* WGD = WIN OR (WIN through a clkdlybuf4s15): it rises one or2 after WIN, before the edges of a
+* comparison in lock reach the gates, and falls a clkdlybuf4s15 and an or2 after WIN. Its pin
+* is in parallel with WIND's in each gate and speeds it; WIN's delayed copy alone rose near FB
+* at ss and sped the later edge's gate only (a charge slope 26 % lower with REF early, scratch
+* run). Cells of its own, so the stretcher's WD1 keeps its load (pfd_late_dn_close at ss).
+XGD WIN VSS VSS VDD VDD WGL sky130_fd_sc_hd__clkdlybuf4s15_1
+XGO WIN WGL VSS VSS VDD VDD WGD sky130_fd_sc_hd__or2_1
 * Dummy clock pins where EARLY's hold flops sat, held in reset, keep the gated clocks' load
 XGRD REFG VSS VSS VSS VSS VDD VDD REFGQ sky130_fd_sc_hd__dfrtp_1
 XGFD FBG VSS VSS VSS VSS VDD VDD FBGQ sky130_fd_sc_hd__dfrtp_1

@@ -366,3 +366,10 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
      - Drawn W flop.
      - div_window_open; make acquire.
      - div_window_open met at tt, ss, ff; acquire_windows open (pending)
+   * - KC-2
+     - A REF late inside the window lost the input gate's self-hold race with WIN's fall; DN
+       ran alone.
+     - high
+     - A delayed copy of WIN holds the gate's window term.
+     - pfd bench case S (pfd_late_win_*).
+     - met at tt, ss, ff (runs w7*)

@@ -39,7 +39,7 @@ built stands in `signoff/pending` (see [Open items](#open-items)).
 
 | block | file | what it is |
 |---|---|---|
-| pfd | cells/pfd.spice | tri-state PFD of kit flops, released from reset a period ahead of each window, its clocks gated by WIN through a pass gate; every comparison ends by its own reset, WIN's fall reaching the reset only through a stretcher; complementary aligned outputs; EARLY from its own window gates, a hold pair, a NAND arbiter, a Seitz filter and a capture flop; WIDE toggle |
+| pfd | cells/pfd.spice | tri-state PFD of kit flops, released from reset a period ahead of each window, its clocks gated by WIN through a pass gate and self-holding gates whose window term a delayed copy of WIN holds past WIN's fall, so a REF edge that comes while WIN is high is compared; a comparison at the lock timing ends by its own reset, WIN's fall reaching the reset only through a stretcher; complementary aligned outputs; EARLY from its own window gates, a hold pair, a NAND arbiter, a Seitz filter and a capture flop; WIDE toggle |
 | cp | cells/cp.spice | the buffered current-steering pump, geometric ICP DAC (3 bits, 12-92 µA) on the reference side, 5-bit signed trim, make-before-break switch drivers, HOLD to VHOLD |
 | lf | cells/lf.spice | C1 0.85 pF (cap_mim_m3_1), R 30 kΩ (res_high_po), C2 0.15 pF |
 | dline | cells/dline.spice | REF splitter and replica stage, clocked-inverter injection multiplexer with a keeper, four pseudo-differential starved stages (lvt), degenerated V-to-I, 4-bit capacitor band, phase taps, FBO dummy matching REFO's load |

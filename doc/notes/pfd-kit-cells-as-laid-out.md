@@ -40,7 +40,9 @@ pulse. In a scratch copy of that deck at ff, zero offset, the held gate gives 51
 pulses with the window closing 99, 160 and 260 ps after the edges, where the AND gave none at
 99 ps. With it every pfd and pfdearly row is met at tt, ss and ff (runs P4): pfd_late_dn_close
 1413 / 1961 / 1064 ps and pfd_own_reset 167 / 104 / 184 ps, and the model bench characterises at
-every corner (runs P4).
+every corner (runs P4). That gate still lost a REF that came late within the window (at ff one more than
+about 95 ps after FB, with WIN falling about 160 ps after it); its window term is now held past
+WIN's fall (doc/notes/pfd-late-ref-ff-self-hold.md).
 
 **Benches.** The slower detector also outran three benches' time spans. The deadzone bench now
 integrates and reads EARLY to 3.6 ns, the model's charge deck runs 3.2 ns past the edges and its
