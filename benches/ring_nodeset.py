@@ -31,7 +31,8 @@ def dump(folder):
     deck = (folder / "run.sp").read_text().split("\n")
     lines, done = [], False
     for line in deck:
-        if "ring_nodeset.spice" in line:
+        # signoff writes the bench's nodeset into run.sp, so its lines go as well as the include
+        if "ring_nodeset.spice" in line or line.startswith(".nodeset"):
             continue
         if line.strip() == "save vhold" and not done:
             line = "save all"

@@ -372,4 +372,4 @@ runs every bench at tt, ss and ff through ``signoff run``; rows not met stand in
      - high
      - A delayed copy of WIN holds the gate's window term.
      - pfd bench case S (pfd_late_win_*).
-     - met at tt, ss, ff (runs w7*)
+     - met at tt, ss, ff (run CE)

@@ -110,6 +110,12 @@ of CI runs is in doc/notes/ci-time.md):
   model's charge and ring decks side by side; at tt its parameter file and printed figures
   equal run CA's except window_close_s, as in run CB (the flags decks' step); its two crossing
   conditions were not compared (doc/notes/ci-time.md).
+- **CE**: `.ci/run` on a clean clone of commit 8b7bbb5 beside ../shared (HOME unset, 8 cores):
+  the PFD's input gates with their window term held past WIN's fall (doc/notes/pfd-late-ref-ff-self-hold.md).
+  It failed: the ring bench read no value at any corner (its committed nodeset named the former
+  gates' inner nodes, regenerated since, doc/notes/ci-time.md), and loop_gain_agreement missed at
+  ff with the row off the pending list. Its figures replace the earlier runs' where the table
+  names CE; the ring rows are run CB's.
 - **A1**: `make acquire` at ss on the cells of run CA: the whole transistor MDLL from the
   logic's codes through ALIGN and acquisition (doc/notes/acquire.md).
 
@@ -123,7 +129,7 @@ described in the note it cites.
 | band_overlap | ≥ 10 % | 86.1 | 69.6 | 93.5 | CB | met |
 | pump_mismatch, 40 samples, 3σ, 0.5/0.85/1.2 V | ±5 % | -2.48 .. +2.61 | | | CA | met |
 | pump_mismatch_corners, nominal | ±5 % | -0.18 .. +0.17 over the three corners and 0.5/0.85/1.2 V | | | CA | met |
-| dead_zone: least charge gain ratio | ≥ 0.5 | 0.854 | 0.850 | 0.841 | CA | met (0.897 at ss, -40 °C, 1.71 V and 0.839 at ff, 105 °C, 1.71 V: rows dead_zone_cold and dead_zone_hot_low) |
+| dead_zone: least charge gain ratio | ≥ 0.5 | 0.855 | 0.838 | 0.853 | CE | met (0.897 at ss, -40 °C, 1.71 V and 0.839 at ff, 105 °C, 1.71 V: rows dead_zone_cold and dead_zone_hot_low) |
 | divider_count | 8 | 8 | 8 | 8 | CA | met |
 | select_margin | ≥ 100 ps | 192.9 | 71.5 | 269.3 | CA | not met at ss (pending): read in the restart window and with REF 29-37 ps ahead of and behind FB; 45.8 ps at ss, -40 °C (run D4) |
 | div_window_open (own row: SELB's fall before the free-running ring's natural edge reaches the FB leg, band 1, middle hold level) | ≥ 100 ps | 225.0 | 110.7 | 310.7 | CA | met; 74.2 ps at ss, -40 °C and 234.4 ps at ff, 105 °C, 1.71 V (run D4) |
@@ -131,18 +137,18 @@ described in the note it cites.
 | bias_iref, bias_vhold_*_range (own rows: each corner at -40 / 105 °C and 1.71 / 1.89 V) | 16-24 µA; 0.58-0.72 / 0.78-0.92 / 0.98-1.12 V | IREF 19.55-21.04 µA; levels 0.598-0.622 / 0.840-0.874 / 1.037-1.080 V over the 15 conditions | | | BA | met (met in run CA) |
 | out_duty | 45-55 % | 49.5 | 50.2 | 48.9 | CA | met |
 | out_edge | ≤ 150 ps | 54.3 | 63.5 | 46.9 | CA | met |
-| bandwidth_min (model, 80-100 MHz) | ≥ 2 MHz | 3.03 | 2.64 | 4.51 | CA | met; 1.97 MHz at ss, -40 °C, 1.71 V (row bandwidth_min_cold, pending: doc/notes/loop-dj-ss-crossings-bias.md) and 2.99 MHz at ff, 105 °C, 1.71 V |
-| bandwidth_max (model) | ≤ 8 MHz | 4.51 | 4.12 | 8.38 | CA | not met at ff (pending): 80 MHz locks near VL, where the ring's gain is 1.3 times its mean; 4.27 and 4.83 MHz at the two crossings |
+| bandwidth_min (model, 80-100 MHz) | ≥ 2 MHz | 3.11 | 2.63 | 4.61 | CE | met; 1.97 MHz at ss, -40 °C, 1.71 V (row bandwidth_min_cold, pending: doc/notes/loop-dj-ss-crossings-bias.md) and 3.09 MHz at ff, 105 °C, 1.71 V |
+| bandwidth_max (model) | ≤ 8 MHz | 4.64 | 4.11 | 8.60 | CE | not met at ff (pending): 80 MHz locks near VL, where the ring's gain is 1.3 times its mean; 4.27 and 4.83 MHz at the two crossings |
 | peaking (model) | ≤ 1 dB | 0.00 | 0.00 | 0.00 | CA | met (0.00 at the crossings) |
-| lock_time (model, ±90°) | ≤ 3 µs | 0.067 | 0.100 | 0.400 | CA | met (0.153 and 0.225 µs at the crossings) |
+| lock_time (model, ±90°) | ≤ 3 µs | 0.067 | 0.100 | 0.367 | CE | met (0.153 and 0.225 µs at the crossings) |
 | ring_hold_cover (bands between the hold levels cover 640-800 MHz) | 1 | 1 | 1 | 1 | CB | met, and by the model bench at every corner and crossing |
 | random_jitter (model) | ≤ 8 ps rms | | | | | not built (pending) |
 | lock_typical (loop bench: settling run, then the transistor MDLL started in lock) | 1 | 1 | | | CA | met |
 | lock_corners | 1 | 1 | 1 | 1 | CA | met from the loop bench's start: its transistor runs start in lock after a settling run. From the logic's own codes at ss, 100 MHz, through ALIGN and acquisition on transistors (run A1) the MDLL locks in 0.130 µs, but 5 of 65 REF edges after ALIGN's release are not taken (acquire_windows, pending); not run at tt and ff |
-| dj_injected at the bench's preset trim code, 200 steps a cycle | ≤ 20 ps pk-pk | 4.79 | 19.62 | 5.19 | CB | met at the preset code (4.85 / 19.65 / 5.19 ps in run CA; the run with the step halved not made for runs CA and CB). The DJ after the chip's own calibration is not measured: the sign-sign trim finds no EARLY flip within two codes of the preset at any corner (loop_trim_flip, pending) |
-| power, loop locked at 800 MHz | ≤ 12 mW | 5.76 | | | CA | met (stretch 8 mW met) |
-| model_agreement (largest gap after a 100 ps step) | ≤ 20 % | 4.02 | 4.35 | 141.62 | CB | not met at ff (pending): after the step REF comes 113 ps after FB at the PFD and is not compared, so DN runs alone for 669 ps (doc/notes/pfd-late-ref-ff-self-hold.md). Read over 10 periods after the step at every corner, where the row compares 40: not yet the row as specified (pending) |
-| loop_gain_agreement (own row: fitted G, model against transistors) | ≤ 20 % | 17.42 | 4.82 | 46.41 | CA | not met at ff (pending), the same cause |
+| dj_injected at the bench's preset trim code, 200 steps a cycle | ≤ 20 ps pk-pk | 4.66 | 16.81 | 5.19 | CE | met at the preset code (4.79 / 19.62 / 5.19 ps in run CB, before the PFD's window term was held; 4.85 / 19.65 / 5.19 ps in run CA; the run with the step halved not made for runs CA and CB). The DJ after the chip's own calibration is not measured: the sign-sign trim finds no EARLY flip within two codes of the preset at any corner (loop_trim_flip, pending) |
+| power, loop locked at 800 MHz | ≤ 12 mW | 5.77 | | | CE | met (stretch 8 mW met) |
+| model_agreement (largest gap after a 100 ps step) | ≤ 20 % | 1.71 | 3.55 | 9.98 | CE | met over the 10 periods after the step that the loop bench compares, where the row compares 40: not yet the row as specified (pending key model-agreement-40-periods). 141.62 % at ff in run CB, where the PFD did not compare a REF 113 ps late (doc/notes/pfd-late-ref-ff-self-hold.md) |
+| loop_gain_agreement (own row: fitted G, model against transistors) | ≤ 20 % | 3.42 | 2.24 | 22.21 | CE | not met at ff (pending): G 0.259 on the model against 0.201 on the transistors; not traced |
 | trim check: EARLY flip after the preset; codes to each end (own rows: a flip, ≥ 4 codes to each end) | | no flip; 19 / 12 | no flip; 14 / 17 | no flip; 26 / 5 | CA | no flip at any corner (pending: loop_trim_flip); the reach to each end met |
 | UP / DN width in lock, net charge a period | | 665.8 / 669.7 ps, -0.193 fC | 930.2 / 936.7 ps, -0.833 fC | 509.7 / 514.1 ps, -0.100 fC | CA | (R3-1; the held transistor run's last 8 periods, 4-11 periods after HOLD is released, while VC still moves toward lock) |
 | lock with an 80 MHz reference | | locked, DJ 9.07 ps, TRIM +3 | locked, DJ 4.99 ps, TRIM +1 | not contained: band 15 spans 671-950 MHz between the hold levels | L80 | schematic pump and the kit's plain cell netlists; locks at tt and ss; not at ff (R2-2, pending) |
@@ -234,6 +240,9 @@ result, not a failed command: `make` exits non-zero only when the run itself cou
 signoff/gavotte.toml with signoff/pump.toml beside it, and prints `signoff/pending` and the run's
 CPU time. The two together start no more simulations than the machine has cores (one slot for
 the pump's configuration, at most eight for the other, one for each 2.5 GB available). It needs no swap file. Run
+CE (a clean clone of 8b7bbb5, the PFD's held window term) took 106 minutes 16 s and 740
+CPU-minutes and failed on the ring bench's stale nodeset and on loop_gain_agreement at ff, then
+off the pending list; both are mended, and no whole CI has run since (doc/notes/ci-time.md). Run
 CD, the last one that passed (a clean clone of commit 1055ecf beside ../shared, HOME unset, 8 cores),
 started at 03:12:58 UTC on 27 December and ended at 04:57:59 (105 minutes 1 s: spec check
 5889 s, faults 394 s), peaked at 14 031 MB and used 778 CPU-minutes, with the table's 56

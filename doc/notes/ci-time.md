@@ -87,6 +87,7 @@ machine's 23.5 GB of RAM only), each alone on the machine:
 | CA | dabfba8 (the kit's cells as laid out; failed) | 07:00:33 - 09:43:05 (26 December) | 162 min 32 s | 8111 s | 1613 s | 768 s spec, 774 s DRC, beside | 14 710 MB | 1060 min |
 | CB | f98fb0f (CA's cells; the cuts of the afternoon session, below) | 15:58:21 - 17:45:35 (26 December) | 107 min 14 s | 5968 s | 448 s | 623 s spec, 429 s DRC, beside | 14 777 MB | 773 min |
 | CD | 1055ecf (CB's cells and benches; the model's charge and ring decks side by side, inject three decks at a time, the flow at nice -5) | 03:12:58 - 04:57:59 (27 December) | 105 min 1 s | 5889 s | 394 s | beside | 14 031 MB | 778 min |
+| CE | 8b7bbb5 (the PFD's input gates' window term held past WIN's fall, pfd case S, the fault pfd_window_term_unheld; failed: the ring bench read no value, loop_gain_agreement at ff off the pending list) | 15:38:26 - 17:24:42 (27 December) | 106 min 16 s | 5512 s | 847 s | beside | 13 754 MB | 740 min |
 
 Peak used memory is .ci/run's own sampler (total less available, every 5 s); a 10 s sampler
 beside run AA read its peak, 14.5 GB, 14 minutes in, with the three model corners, three div
@@ -376,3 +377,23 @@ The earlier analysis, kept for its figures: ngspice 45 takes Sparse 1.3 unless a
 with KLU the pfd deck ran in about 0.6 of the time with its figures equal to seven digits, the
 deadzone deck in 1188 s against 2004 s with charges within 0.3 %, and the model bench gained
 little (runs k/*).
+
+**Session of 27 December, evening: run CE.** `.ci/run` on a clean clone of 8b7bbb5 beside
+../shared (HOME unset, alone on the machine but for two scratch pfd runs in its first 8 minutes)
+took 106 minutes 16 s (spec check 5512 s, faults 847 s), 740 CPU-minutes user and 5 system, at
+a peak of 13 754 MB, and failed (exit 2, SIGNOFF FAIL on gavotte, SIGNOFF PASS on pump). Two
+causes, both mended after it and neither rerun in a whole CI:
+- The ring bench read no value at any corner: its committed nodeset (benches/ring_nodeset.spice)
+  still named the PFD's former input gates' inner nodes, and ngspice stops on such an entry
+  (doc/notes/ring-op-nodeset.md). Regenerated; the ring bench on it: runs w8tt and w8ss
+  (`signoff sim signoff/gavotte.toml ring --corner c`). The ring's work (about 60 CPU-minutes
+  over the three corners in runs CB to CD) is missing from run CE's CPU, so its 740 CPU-minutes
+  do not compare with run CD's 778.
+- loop_gain_agreement read 22.21 % at ff and was not on the pending list (it is now).
+The pfd bench's case S added 50 ns to each corner's deck: 4 min 19 s of CPU at ff alone (run
+w0, with it) against 4 min 36 s for the bench without it beside two loop runs (run w00), so the
+case's cost is within what the host's load moves; about 1.3 CPU-minutes a corner by the deck's
+length. The fault pfd_window_term_unheld passed in run CE (the pfd bench at tt, ss and ff with
+the patch) but took 846 s where the next longest fault took 511 s, so it set
+the faults' wall; it is not kept, for the landing's margin (the last landing, of 8a143ad, took 6712 s).
+

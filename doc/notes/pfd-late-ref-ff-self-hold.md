@@ -52,12 +52,17 @@ WIN falls. The FB gate is the same cell on the same pins. Runs w7* (the fix, sam
 | w7tt | tt | 0 | 2.07 | 0.03, -1.76, -3.41, -5.05, -6.84 | 1413.3 ps (1413.2) | 185.5 ps (167.2) |
 | w7ss | ss | 0 | 6.23 | 0.13, -2.53, -5.39, -7.95, -11.04 | 1961.8 ps (1961.4) | 130.6 ps (103.9) |
 | w7ff | ff | 0 | 3.32 | 0.09, -1.09, -2.17, -3.11, -4.11 | 1065.6 ps (1063.9) | 195.6 ps (184.1) |
+| w7sc | ss, -40 C | 0 | 4.95 | -0.48, -2.96, -5.65, -8.11, -10.98 | 2094.8 ps (2094.1) | 173.6 ps (151.2) |
+| w7fh | ff, 105 C, 1.71 V | 0 | 4.04 | 0.17, -1.53, -3.04, -4.80, -6.20 | 1236.8 ps | 150.9 ps |
 
-(In brackets: the cells of 8a143ad, runs w0*.) Every other pfd row stays met at tt, ss and ff.
-The model's charge deck at ss (a copy of run w3ms's two charge decks with this PFD, run cq) gives -3.162, -1.160, -0.396, -0.139, +0.115, +0.365, +0.859 fC at -120, -40, -10, 0,
-+10, +20, +40 ps against -3.165, -1.158, -0.395, -0.139, +0.115, +0.369, +0.880 fC on the
-cells of 8a143ad (run w00, the model bench at ss on 8a143ad): the charge slope with REF early is
-2.5 % lower at +40 ps, where WGD is still rising as REF arrives.
+(In brackets: the cells of 8a143ad, runs w0*.) Every other pfd row stays met at tt, ss, ff and
+both crossings, but pfd_late_dn_close at ss, -40 C, which misses on 8a143ad's cells as well (a
+crossing outside the sign-off corners; on the pending list under crossings). The model's charge
+deck at ss (a copy of run w3ms's two charge decks with this PFD, run cq) gives -3.162, -1.160,
+-0.396, -0.139, +0.115, +0.365, +0.859 fC at -120, -40, -10, 0, +10, +20, +40 ps against -3.165,
+-1.158, -0.395, -0.139, +0.115, +0.369, +0.880 fC on the cells of 8a143ad (run w00, the model
+bench at ss on 8a143ad): the charge slope with REF early is 2.5 % lower at +40 ps, where WGD is
+still rising as REF arrives.
 
 Two tries, not kept:
 - WGD taken from the stretcher's WD1 (runs w1*). It met case S (late_win_lost 0 at tt, ss and
@@ -76,4 +81,14 @@ Two tries, not kept:
 **Rows.** pfd_late_win_compared (late_win_lost, 0) and pfd_late_win_charge
 (late_win_charge_dev_ps, at most 20 ps) in signoff/gavotte.toml.
 
-**In the loop.** Run CE (below).
+**In the loop.** Run CE (`.ci/run` on a clean clone of 8b7bbb5, the fix): at ff the transistor
+loop's step response runs -100.4, +11.8, +23.4, +20.5 ps against the model's -100.0, +21.8,
++25.2, +18.6 ps, so model_agreement reads 9.98 % at ff (1.71 / 3.55 % at tt / ss; 141.62 % in run
+CB); loop_gain_agreement reads 3.42 / 2.24 / 22.21 % at tt / ss / ff (G 0.259 on the model
+against 0.201 on the transistors at ff), so that row now misses at ff for another reason, not
+traced (pending). DJ at the preset code 4.66 / 16.81 / 5.19 ps (4.79 / 19.62 / 5.19 ps in run
+CB), the trim's reach 19 / 12, 14 / 17 and 26 / 5 codes as before, ICP 3 at ff (the high hold
+level's deck again comes up with DN set, pending key loop-hold-level-ff). pfd_late_win_compared
+0 and pfd_late_win_charge 2.07 / 6.23 / 3.32 ps at tt / ss / ff. The inject bench still counts
+offset_edges 2 at ff and 1 at ss, so those are not this loss. With the earlier try of the hold
+(the delay cell alone, ICP 2 at ff) loop_gain_agreement read 18.05 % at ff (run w3).

@@ -36,3 +36,14 @@ A .nodeset is a starting point: it moves the path to the operating point, not th
 The ring deck's hold levels at ff read 0.608372 / 0.85488 / 1.05581 V with and without it
 (decks h0, h0n), and the loop's band search rates at tt 879.3 / 760.4 / 662.1 MHz as before
 (runs new_loop and ns_loop, tt).
+
+**A stale entry is an error, not a cost.** Run CE (`.ci/run` on a clean clone of 8b7bbb5, the
+PFD's input gates changed from o21a_1 to o31a_1 with an or2 and a delay cell added) read no
+ring row at any corner: the committed nodeset still named the former gates' inner nodes
+(xpfd.xgf.a_297_47 and the like), and ngspice stops on a .nodeset of a node that does not exist
+(".nodeset syntax error") where a deck gives it directly. The generator itself failed the same
+way on run CE's tt folder: signoff writes the bench's nodeset into run.sp, and the script left
+out only an include line. It now leaves out the .nodeset lines as well; rerun on run CE's
+spec/ring/tt folder it wrote 612 nodes (the new gates' inner nodes among them). So the nodeset
+must be regenerated with any change to the blocks' netlists, as its header says; the ring
+bench on the regenerated file: runs w8tt and w8ss (below the table in doc/notes/ci-time.md).
