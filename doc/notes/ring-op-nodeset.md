@@ -46,4 +46,8 @@ way on run CE's tt folder: signoff writes the bench's nodeset into run.sp, and t
 out only an include line. It now leaves out the .nodeset lines as well; rerun on run CE's
 spec/ring/tt folder it wrote 612 nodes (the new gates' inner nodes among them). So the nodeset
 must be regenerated with any change to the blocks' netlists, as its header says; the ring
-bench on the regenerated file: runs w8tt and w8ss (below the table in doc/notes/ci-time.md).
+bench on the regenerated file (runs w8tt and w8ss, `signoff sim signoff/gavotte.toml ring
+--corner c` on 8902f06, 17 min 55 s and 17 min 0 s): range_low 417.26 / 344.45 MHz, range_high
+1163.81 / 864.47 MHz, band_overlap 86.06 / 69.57 %, ring_ref_shift 0.144 / 0.151 %, ring_tap_diff
+0.519 / 2.365 ps at tt / ss, against run CB's 417.0 / 344.2, 1163.8 / 864.5, 86.1 / 69.6,
+0.144 / 0.151 and 0.51 / 2.35. The ring bench at ff was not run on it.
