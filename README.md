@@ -129,7 +129,7 @@ described in the note it cites.
 | band_overlap | ≥ 10 % | 86.1 | 69.6 | 93.5 | CB | met |
 | pump_mismatch, 40 samples, 3σ, 0.5/0.85/1.2 V | ±5 % | -2.48 .. +2.61 | | | CA | met |
 | pump_mismatch_corners, nominal | ±5 % | -0.18 .. +0.17 over the three corners and 0.5/0.85/1.2 V | | | CA | met |
-| dead_zone: least charge gain ratio | ≥ 0.5 | 0.855 | 0.838 | 0.853 | CE | met (0.897 at ss, -40 °C, 1.71 V and 0.839 at ff, 105 °C, 1.71 V: rows dead_zone_cold and dead_zone_hot_low) |
+| dead_zone: least charge gain ratio | ≥ 0.5 | 0.855 | 0.838 | 0.853 | CE | met (0.885 at ss, -40 °C, 1.71 V and 0.871 at ff, 105 °C, 1.71 V: rows dead_zone_cold and dead_zone_hot_low) |
 | divider_count | 8 | 8 | 8 | 8 | CA | met |
 | select_margin | ≥ 100 ps | 192.9 | 71.5 | 269.3 | CA | not met at ss (pending): read in the restart window and with REF 29-37 ps ahead of and behind FB; 45.8 ps at ss, -40 °C (run D4) |
 | div_window_open (own row: SELB's fall before the free-running ring's natural edge reaches the FB leg, band 1, middle hold level) | ≥ 100 ps | 225.0 | 110.7 | 310.7 | CA | met; 74.2 ps at ss, -40 °C and 234.4 ps at ff, 105 °C, 1.71 V (run D4) |
@@ -138,9 +138,9 @@ described in the note it cites.
 | out_duty | 45-55 % | 49.5 | 50.2 | 48.9 | CA | met |
 | out_edge | ≤ 150 ps | 54.3 | 63.5 | 46.9 | CA | met |
 | bandwidth_min (model, 80-100 MHz) | ≥ 2 MHz | 3.11 | 2.63 | 4.61 | CE | met; 1.97 MHz at ss, -40 °C, 1.71 V (row bandwidth_min_cold, pending: doc/notes/loop-dj-ss-crossings-bias.md) and 3.09 MHz at ff, 105 °C, 1.71 V |
-| bandwidth_max (model) | ≤ 8 MHz | 4.64 | 4.11 | 8.60 | CE | not met at ff (pending): 80 MHz locks near VL, where the ring's gain is 1.3 times its mean; 4.27 and 4.83 MHz at the two crossings |
+| bandwidth_max (model) | ≤ 8 MHz | 4.64 | 4.11 | 8.60 | CE | not met at ff (pending): 80 MHz locks near VL, where the ring's gain is 1.3 times its mean; 4.26 and 5.01 MHz at the two crossings |
 | peaking (model) | ≤ 1 dB | 0.00 | 0.00 | 0.00 | CA | met (0.00 at the crossings) |
-| lock_time (model, ±90°) | ≤ 3 µs | 0.067 | 0.100 | 0.367 | CE | met (0.153 and 0.225 µs at the crossings) |
+| lock_time (model, ±90°) | ≤ 3 µs | 0.067 | 0.100 | 0.367 | CE | met (0.153 and 0.200 µs at the crossings) |
 | ring_hold_cover (bands between the hold levels cover 640-800 MHz) | 1 | 1 | 1 | 1 | CB | met, and by the model bench at every corner and crossing |
 | random_jitter (model) | ≤ 8 ps rms | | | | | not built (pending) |
 | lock_typical (loop bench: settling run, then the transistor MDLL started in lock) | 1 | 1 | | | CA | met |
