@@ -386,7 +386,7 @@ causes, both mended after it and neither rerun in a whole CI:
 - The ring bench read no value at any corner: its committed nodeset (benches/ring_nodeset.spice)
   still named the PFD's former input gates' inner nodes, and ngspice stops on such an entry
   (doc/notes/ring-op-nodeset.md). Regenerated; the ring bench on it at tt and ss (runs w8tt and w8ss,
-  17 min 55 s and 17 min 0 s) reads run CB's figures within their last digit; ff was not run. The ring's work (about 60 CPU-minutes
+  17 min 55 s and 17 min 0 s) reads run CB's figures within their last digit, and at ff (run w9, 24 min 25 s) as well. The ring's work (about 60 CPU-minutes
   over the three corners in runs CB to CD) is missing from run CE's CPU, so its 740 CPU-minutes
   do not compare with run CD's 778.
 - loop_gain_agreement read 22.21 % at ff and was not on the pending list (it is now).

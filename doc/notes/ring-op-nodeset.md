@@ -50,4 +50,5 @@ bench on the regenerated file (runs w8tt and w8ss, `signoff sim signoff/gavotte.
 --corner c` on 8902f06, 17 min 55 s and 17 min 0 s): range_low 417.26 / 344.45 MHz, range_high
 1163.81 / 864.47 MHz, band_overlap 86.06 / 69.57 %, ring_ref_shift 0.144 / 0.151 %, ring_tap_diff
 0.519 / 2.365 ps at tt / ss, against run CB's 417.0 / 344.2, 1163.8 / 864.5, 86.1 / 69.6,
-0.144 / 0.151 and 0.51 / 2.35. The ring bench at ff was not run on it.
+0.144 / 0.151 and 0.51 / 2.35. At ff (run w9, on 6f1ab02, 24 min 25 s): 490.12 MHz, 1579.19 MHz,
+93.50 %, 0.064 % and -0.782 ps, against run CB's 489.6, 1579.2, 93.5, 0.065 and -0.79.
